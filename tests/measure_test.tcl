@@ -1,0 +1,130 @@
+# tests of the measurement procedures and post scripts
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools measure.tcl]
+
+set passed 0
+set failed 0
+set misses {}
+
+proc check {name script expected {tolerance 1e-9}} {
+    global passed failed misses
+    if {[catch {uplevel 1 $script} result]} {
+        incr failed
+        lappend misses "$name: error $result"
+        return
+    }
+    if {[string is double -strict $expected] && [string is double -strict $result]} {
+        if {$result == $expected} {
+            set good 1
+        } else {
+            set good [expr {abs($result - $expected) <= $tolerance}]
+        }
+    } else {
+        set good [expr {$result eq $expected}]
+    }
+    if {$good} {
+        incr passed
+    } else {
+        incr failed
+        lappend misses "$name: got $result, wanted $expected"
+    }
+}
+
+proc check_error {name script pattern} {
+    global passed failed misses
+    if {[catch {uplevel 1 $script} result] && [string match $pattern $result]} {
+        incr passed
+    } else {
+        incr failed
+        lappend misses "$name: no error matching '$pattern' ($result)"
+    }
+}
+
+proc run_script {folder args} {
+    global root env
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_TEMP) 27
+    set status [catch {exec tclsh {*}$args 2>@1} output]
+    unset env(SIGNOFF_DIR) env(SIGNOFF_TEMP)
+    return [list $status $output]
+}
+
+# tone with ripple, harmonics and uneven steps
+set times {}
+set values {}
+set t 0.0
+set step 0
+while {$t <= 410e-9} {
+    lappend times $t
+    lappend values [expr {0.9 + 0.056 * sin(2 * acos(-1) * 10e6 * $t + 0.3) + 0.01 * cos(2 * acos(-1) * 20e6 * $t) + 0.003 * sin(2 * acos(-1) * 2.4e9 * $t)}]
+    set t [expr {$t + (($step % 3) ? 37e-12 : 113e-12)}]
+    incr step
+}
+check dft_amplitude {measure::dft_amplitude $times $values 10e6 200e-9 400e-9} 0.056 2e-5
+check dft_second_tone {measure::dft_amplitude $times $values 20e6 200e-9 400e-9} 0.01 2e-5
+check dft_absent_tone {measure::dft_amplitude $times $values 30e6 200e-9 400e-9} 0.0 2e-5
+set inverted {}
+foreach value $values { lappend inverted [expr {1.8 - $value}] }
+check dft_sign_free {measure::dft_amplitude $times $inverted 10e6 200e-9 400e-9} 0.056 2e-5
+check_error dft_partial_period {measure::dft_amplitude $times $values 10e6 200e-9 350e-9} "*whole number*"
+check_error dft_outside {measure::dft_amplitude $times $values 10e6 300e-9 500e-9} "*outside*"
+check_error dft_lengths {measure::dft_amplitude $times [lrange $values 1 end] 10e6 200e-9 400e-9} "*differ*"
+
+# worst in both orders
+check worst_max_ab {measure::worst max {-9.5 -12.0}} -9.5
+check worst_max_ba {measure::worst max {-12.0 -9.5}} -9.5
+check worst_min_ab {measure::worst min {15.2 17.0}} 15.2
+check worst_min_ba {measure::worst min {17.0 15.2}} 15.2
+check_error worst_empty {measure::worst max {}} "*no values*"
+check_error worst_garbled {measure::worst max {1.0 abc}} "*not a number*"
+check_error worst_sense {measure::worst most {1.0}} "*neither*"
+
+# reflection
+check s11_matched {measure::s11_db 50 0} -inf
+check s11_high {measure::s11_db 100 0} [expr {20 * log10(50.0 / 150.0)}]
+check s11_low {measure::s11_db 30 0} [expr {20 * log10(20.0 / 80.0)}]
+check s11_reactive {measure::s11_db 50 50} [expr {20 * log10(50.0 / hypot(100, 50))}]
+
+# noise figure at 290 K and away from it
+set k 1.380649e-23
+check nf_290 {measure::nf_290_db [expr {sqrt(2 * 4 * $k * 290 * 50)}] 16.85} [expr {10 * log10(2)}] 1e-9
+check nf_hot {measure::nf_290_db [expr {sqrt(4 * $k * 358.15 * 50 + 4 * $k * 290 * 50)}] 85} [expr {10 * log10(2)}] 1e-9
+check nf_cold {measure::nf_290_db [expr {sqrt(4 * $k * 233.15 * 50 + 3 * 4 * $k * 290 * 50)}] -40} [expr {10 * log10(4)}] 1e-9
+check_error nf_below_source {measure::nf_290_db [expr {sqrt(0.5 * 4 * $k * 300 * 50)}] 27} "*below*"
+
+# files and logs
+set cases [file join $root tests cases]
+check_error columns_missing {measure::read_columns [file join $cases nothere.txt] 2} "*missing*"
+set scratch [file join [pwd] build tests]
+file mkdir $scratch
+set handle [open [file join $scratch garbled.txt] w]
+puts $handle " 1.0 2.0\n 2.0 two"
+close $handle
+check_error columns_garbled {measure::read_columns [file join $scratch garbled.txt] 2} "*not a number*"
+set handle [open [file join $scratch empty.txt] w]
+close $handle
+check_error columns_empty {measure::read_columns [file join $scratch empty.txt] 2} "*no data*"
+check logged_last {measure::logged [file join $cases worst run.log] settle_fast_us} 2.0
+check logged_spaced {measure::logged [file join $cases worst run.log] settle_slow_us} 3.25
+check_error logged_missing {measure::logged [file join $cases worst run.log] settle_us} "*prints no*"
+
+# post scripts end to end
+set result [run_script [file join $cases lna_ac] [file join $root tools lna_ac_post.tcl]]
+check lna_post_status {lindex $result 0} 0
+check lna_post_s11_hg {regexp -inline {s11_hg_db = \S+} [lindex $result 1]} [list [format "s11_hg_db = %.3f" [expr {20 * log10(50.0 / 150.0)}]]]
+check lna_post_s11_lg {regexp -inline {s11_lg_db = \S+} [lindex $result 1]} [list [format "s11_lg_db = %.3f" [expr {20 * log10(50.0 / hypot(100, 50))}]]]
+check lna_post_nf {regexp -inline {nf_db = \S+} [lindex $result 1]} [list [format "nf_db = %.3f" [expr {10 * log10(3)}]]]
+set result [run_script $scratch [file join $root tools lna_ac_post.tcl]]
+check lna_post_missing {lindex $result 0} 1
+set result [run_script [file join $cases worst] [file join $root tools worst.tcl] max settle_us settle_fast_us settle_slow_us]
+check worst_script_max {lindex $result 1} "settle_us = 3.25"
+set result [run_script [file join $cases worst] [file join $root tools worst.tcl] min settle_us settle_slow_us settle_fast_us]
+check worst_script_min {lindex $result 1} "settle_us = 2.0"
+set result [run_script [file join $cases worst] [file join $root tools worst.tcl] max settle_us settle_fast_us nothere_us]
+check worst_script_missing {lindex $result 0} 1
+
+foreach miss $misses {
+    puts "miss: $miss"
+}
+puts "measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
