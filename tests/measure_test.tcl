@@ -70,6 +70,13 @@ check_error dft_partial_period {measure::dft_amplitude $times $values 10e6 200e-
 check_error dft_outside {measure::dft_amplitude $times $values 10e6 300e-9 500e-9} "*outside*"
 check_error dft_lengths {measure::dft_amplitude $times [lrange $values 1 end] 10e6 200e-9 400e-9} "*differ*"
 
+# mean of a supply current with a tone on it
+check mean_dc {measure::mean $times $values 200e-9 400e-9} 0.9 2e-5
+check_error mean_outside {measure::mean $times $values 100e-9 500e-9} "*outside*"
+set ramp_times {0 1 2 4}
+set ramp_values {0 1 2 4}
+check mean_uneven {measure::mean $ramp_times $ramp_values 1 4} 2.5
+
 # worst in both orders
 check worst_max_ab {measure::worst max {-9.5 -12.0}} -9.5
 check worst_max_ba {measure::worst max {-12.0 -9.5}} -9.5

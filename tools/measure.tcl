@@ -100,6 +100,32 @@ proc measure::dft_amplitude {times values frequency start stop} {
     return [expr {2.0 / $span * hypot($real, $imaginary)}]
 }
 
+# time-weighted mean over a window
+proc measure::mean {times values start stop} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: times and values differ in length or are too short"
+    }
+    if {$stop <= $start || $start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "measure: window $start to $stop lies outside the waveform"
+    }
+    set points [list [list $start [sample_at $times $values $start]]]
+    foreach t $times v $values {
+        if {$t > $start && $t < $stop} {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points [list $stop [sample_at $times $values $stop]]
+    set area 0.0
+    set previous [lindex $points 0]
+    foreach point [lrange $points 1 end] {
+        lassign $previous ta va
+        lassign $point tb vb
+        set area [expr {$area + 0.5 * ($tb - $ta) * ($va + $vb)}]
+        set previous $point
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
 # worst of a list, by max or min
 proc measure::worst {sense values} {
     if {[llength $values] == 0} {

@@ -1,0 +1,91 @@
+# calibration bench: the trim search in d_cosim against the transistors,
+# then a receive window with the code it found
+source [file join [file dirname [file normalize [info script]]] testbench.tcl]
+
+set emf 0.01
+set rf 2.442e9
+set reference 0.0573
+set clock_period 125e-9
+set settle 100e-9
+set window 200e-9
+set stop 2.45e-6
+
+proc cosim_lines {vvp} {
+    set lines {}
+    lappend lines "vclock clock_src 0 pulse(0 {vdd} 10n 100p 100p [expr {$::clock_period / 2 - 100e-12}] $::clock_period)"
+    lappend lines "rclock clock_src clock_in 50"
+    lappend lines "xclock_buf clock_in 0 0 vlog vlog clock sky130_fd_sc_hd__buf_2"
+    lappend lines "vreset reset_src 0 pwl(0 0 50n 0 50.1n {vdd})"
+    lappend lines "rreset reset_src reset_in 50"
+    lappend lines "xreset_buf reset_in 0 0 vlog vlog reset_n sky130_fd_sc_hd__buf_2"
+    lappend lines "vstart start_src 0 pwl(0 0 100n 0 100.1n {vdd} 230n {vdd} 230.1n 0)"
+    lappend lines "rstart start_src start_in 50"
+    lappend lines "xstart_buf start_in 0 0 vlog vlog start sky130_fd_sc_hd__buf_2"
+    lappend lines "xcmp_buf cmp 0 0 vlog vlog cmp_logic sky130_fd_sc_hd__buf_2"
+    lappend lines ".model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)"
+    lappend lines ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)"
+    lappend lines ".model search d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p"
+    lappend lines "ainputs \[clock reset_n start cmp_logic\] \[clock_d reset_d start_d cmp_d\] to_logic"
+    lappend lines "asearch \[clock_d reset_d start_d cmp_d\] \[trim3_d trim2_d trim1_d trim0_d det_rst_d strobe_d done_d\] search"
+    lappend lines "aoutputs \[trim3_d trim2_d trim1_d trim0_d det_rst_d strobe_d done_d\] \[trim3_x trim2_x trim1_x trim0_x det_rst_x strobe_x done_x\] to_analog"
+    foreach net {trim3 trim2 trim1 trim0 det_rst strobe done} {
+        lappend lines "x${net}_buf ${net}_x 0 0 vlog vlog $net sky130_fd_sc_hd__buf_2"
+    }
+    return [join $lines \n]\n
+}
+
+if {[catch {
+    testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
+    set vdd $env(SIGNOFF_VDD)
+    set rtl [file join $testbench::root rtl]
+    set vvp [file join $env(SIGNOFF_DIR) sar_trim_cosim.vvp]
+    exec iverilog -g2012 -o $vvp [file join $rtl sar_trim.sv] [file join $rtl sar_trim_cosim.sv]
+
+    set deck [testbench::preamble "calibration"]
+    append deck [testbench::receiver $rf $emf $reference]
+    append deck [cosim_lines $vvp]
+    append deck [testbench::logic_pin hg "dc {vdd}"]
+    append deck [testbench::logic_pin test_en "dc 0"]
+    append deck [join [list \
+        ".control" \
+        "set num_threads=1" \
+        "save v(if_p) v(if_n) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(xdut.det) v(xdut.det_ref) v(cmp)" \
+        "tran 10p $stop 0 10p" \
+        "let if_diff = v(if_p) - v(if_n)" \
+        "wrdata calibration.txt if_diff v(done) v(trim0) v(trim1) v(trim2) v(trim3)" \
+        "wrdata calibration_detector.txt v(xdut.det) v(xdut.det_ref) v(cmp)" \
+        ".endc" \
+        ".end"] \n]
+    set base [testbench::run calibration $deck]
+    lassign [testbench::waveforms $base.txt 6] times if_diff done trim0 trim1 trim2 trim3
+
+    set finished ""
+    foreach t $times level $done {
+        if {$level > $vdd / 2} {
+            set finished $t
+            break
+        }
+    }
+    if {$finished eq ""} {
+        error "the search never raised done"
+    }
+    set start [expr {$finished + $settle}]
+    if {$start + $window > [lindex $times end]} {
+        error "done rose at $finished, too late for the receive window"
+    }
+    set code 0
+    foreach bit {0 1 2 3} levels [list $trim0 $trim1 $trim2 $trim3] {
+        if {[lindex $levels end] > $vdd / 2} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    set amplitude [measure::dft_amplitude $times $if_diff $testbench::if_frequency $start [expr {$start + $window}]]
+    set gain [measure::db20 [expr {$amplitude / $emf}]]
+} message]} {
+    puts stderr "calibration: $message"
+    exit 1
+}
+
+puts [format "gain_db = %.3f" $gain]
+puts "code = $code"
+puts [format "done_us = %.3f" [expr {$finished * 1e6}]]

@@ -1,0 +1,139 @@
+source [file join [file dirname [file normalize [info script]]] .. tools measure.tcl]
+
+namespace eval testbench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable stdcells /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    variable if_frequency 10e6
+    variable lo_emf 0.4
+}
+
+proc testbench::require {names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "testbench: $name is not set"
+        }
+    }
+}
+
+proc testbench::lo_frequency {rf} {
+    variable if_frequency
+    return [expr {($rf - $if_frequency) / 2.0}]
+}
+
+# models first: ngspice keeps the first definition of a subcircuit
+proc testbench::preamble {title} {
+    global env
+    variable root
+    variable stdcells
+    if {[info exists env(PDK_ROOT)]} {
+        set stdcells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    }
+    return [join [list \
+        $title \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $stdcells" \
+        ".include [file join $root cells veesub.sp]" \
+        ""] \n]
+}
+
+# supplies, rf from 50 ohm, lo phases, if load, reference tone
+proc testbench::receiver {rf emf reference} {
+    variable lo_emf
+    variable if_frequency
+    set lo [lo_frequency $rf]
+    set lines {}
+    lappend lines "vsupply vdd 0 {vdd}"
+    lappend lines "vlogic vlog 0 {vdd}"
+    lappend lines "vrf rf_src 0 sin(0 $emf $rf)"
+    lappend lines "rrf rf_src rf_in 50"
+    foreach phase {0 90 180 270} {
+        lappend lines "vlo$phase lo${phase}_src 0 sin(0 $lo_emf $lo 0 0 $phase)"
+        lappend lines "rlo$phase lo${phase}_src lo_in$phase 50"
+    }
+    lappend lines "rload if_p if_n 5k"
+    lappend lines "cload if_p if_n 2p"
+    lappend lines "vrefp refp_src 0 sin(0 $reference $if_frequency)"
+    lappend lines "rrefp refp_src cal_refp 50"
+    lappend lines "vrefn refn_src 0 sin(0 $reference $if_frequency 0 0 180)"
+    lappend lines "rrefn refn_src cal_refn 50"
+    lappend lines "ratest atest 0 1meg"
+    lappend lines "catest atest 0 10p"
+    lappend lines "xdut vdd 0 rf_in lo_in0 lo_in90 lo_in180 lo_in270 hg trim0 trim1 trim2 trim3"
+    lappend lines "+ det_rst strobe cal_refp cal_refn test_en if_p if_n cmp atest veesub"
+    return [join $lines \n]\n
+}
+
+# a logic pin driven by a kit buffer from a source with real edges
+proc testbench::logic_pin {net source} {
+    return [join [list \
+        "v${net}_src ${net}_src 0 $source" \
+        "r${net}_src ${net}_src ${net}_in 1k" \
+        "x${net}_buf ${net}_in 0 0 vlog vlog $net sky130_fd_sc_hd__buf_2" \
+        ""] \n]
+}
+
+proc testbench::code_pins {code} {
+    set text ""
+    foreach bit {0 1 2 3} {
+        set level [expr {(($code >> $bit) & 1) ? "{vdd}" : "0"}]
+        append text [logic_pin trim$bit "dc $level"]
+    }
+    return $text
+}
+
+# runs one deck in the run folder with one thread, and fails on any error
+proc testbench::run {name deck} {
+    global env
+    set folder $env(SIGNOFF_DIR)
+    set path [file join $folder $name.sp]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $init
+    set start [clock milliseconds]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $path >& [file join $folder $name.log]} message]
+    cd $here
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts stderr [format "%s: %.0f s of ngspice" $name $seconds]
+    if {$status} {
+        error "testbench: ngspice failed on $name ($message), see [file join $folder $name.log]"
+    }
+    set handle [open [file join $folder $name.log] r]
+    set log [read $handle]
+    close $handle
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error} $line] && ![regexp {time reversal} $line]} {
+            error "testbench: $name.log reports '$line'"
+        }
+        if {[regexp {failed!|simulation\(s\) aborted|Timestep too small} $line]} {
+            error "testbench: $name.log reports '$line'"
+        }
+    }
+    return [file join $folder $name]
+}
+
+# columns of a wrdata file written as time and value pairs
+proc testbench::waveforms {path count} {
+    set rows [measure::read_columns $path [expr {2 * $count}]]
+    set times {}
+    for {set index 0} {$index < $count} {incr index} {
+        set column($index) {}
+    }
+    foreach row $rows {
+        lappend times [lindex $row 0]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend column($index) [lindex $row [expr {2 * $index + 1}]]
+        }
+    }
+    set result [list $times]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result $column($index)
+    }
+    return $result
+}

@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by readers who had only the
+specification and the plan. Each finding below was worked by hand calculation
+and checked against the kit's figures. No requirement was eased. A second
+reading of the plan later gave five more cases, listed after the first table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A follower rectifier reads a 56 mV sine as about 20 mV (weak
+       inversion) or 6 to 8 mV (strong inversion), while a DC reference
+       carried the full 56 mV. Every bit then reads low, the code ends at 15
+       and the gain lands about 3 dB above target. Without a sink the hold
+       node drifts up and the code ends at 0.
+     - high
+     - Two matched weak-inversion rectifiers, one on the IF and one on a
+       10 MHz bench reference tone. The comparator decides one against the
+       other, so the rectifier law cancels. The detector is characterised
+       with tones, never with DC.
+     - det_balance row at every corner, with mismatch samples at typical;
+       the calibration bench. The code comparison against the model is
+       pending with the model.
+   * - 2
+     - The trim law (12 + code)/20 cannot give 3 dB of span each way with
+       steps under 0.45 dB, and the search error is one-sided (0 to -1
+       step), reaching -1.66 dB at a corner that trims down.
+     - medium
+     - Four bits are kept. The trimmed branches scale as (a + code)/(a + 8)
+       with a about 19 times the gain sensitivity, and the reference tone is
+       raised by half a step to centre the error.
+     - trim_table rows (every step positive, largest step and span
+       printed); trimmed_spread once the model lands.
+   * - 3
+     - With three clocks a bit the rectifier cannot both settle and keep its
+       20 MHz ripple below a step. Successive bits sample opposite ripple
+       extremes, leaving 0.55 to 0.65 dB of error.
+     - high
+     - Four clocks a bit at 8 MHz and a matched RC pole of about 50 ns after
+       each hold node. The strobe rises on the falling clock edge of the
+       fourth clock, 312.5 ns after the detector reset ends, and the
+       decision is taken on the next rising edge.
+     - calibration bench; the sar bench against the model is pending.
+   * - 4
+     - Followers of 40 um2 cover the detector share of the spread only to
+       about 1.35 sigma.
+     - medium
+     - Followers and comparator input pair of at least 160 um2, with the
+       share budgeted at 3 sigma.
+     - det_balance with three mismatch samples; a 30-sample model run
+       outside CI is pending with the model.
+   * - 5
+     - The calibration tone is compressed by about 0.35 dB, not 0.1 dB, and
+       the mixer-gate swing needed for the IIP3 row was understated.
+     - medium
+     - The trimmed gain is judged at the calibration tone's own level, so
+       only the change of compression counts. IIP3 stays a stretch row.
+     - trimmed_spread and iip3, both pending with the model.
+   * - 6
+     - In tester mode the atest pin (5 to 10 pF, a 1 Mohm meter) loaded the
+       hold node, moving the code by 3 to 6 steps.
+     - medium
+     - A separate follower from det drives atest through a transmission
+       gate.
+     - det_test row at every corner (shift of det with 10 pF and 1 Mohm on
+       atest); the calibration code with test_en = 1 against test_en = 0
+       is pending.
+   * - 7
+     - Gain read against the incident wave is 6 dB above a reading against
+       the source EMF, so 21 dB incident is only 15 dB from the EMF.
+     - medium
+     - Gain is read against the source EMF. The target is 21 dB from EMF
+       and the calibration tone is -36 dBm (10 mV EMF).
+     - chain and calibration benches; the DFT tests in
+       tests/measure_test.tcl with a tone of known amplitude.
+   * - 8
+     - A whole CI run did not fit 30 minutes on 8 cores.
+     - medium
+     - Three chain transients a corner with the gain step in the third, the
+       closed loop and its receive window in one transient, short benches
+       for planted faults.
+     - wall time of each configuration, written to its CI log.
+   * - 9
+     - The mixer's RF gates cannot sit at the LNA output level, which rests
+       at vdd through Ld.
+     - low
+     - MIM coupling into the mixer's RF gates, biased from ib_mix.
+     - chain bench.
+   * - 10
+     - A stability bar of -3 dB sat 0.5 dB from the structural loop gain of
+       a K = 4 beta multiplier (about -3.5 dB).
+     - low
+     - The locked bar is -2 dB.
+     - bias_stability row at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 16 20
+
+   * - No.
+     - Failing case
+     - Fix
+     - State
+     - Covered by
+   * - 1
+     - The IF reached the signal rectifier DC-coupled while the reference
+       was AC-coupled. A 20 mV offset between if_p and if_n reads about
+       1.4 mV high in a weak-inversion rectifier, so the search sets the
+       gain about 0.35 dB low.
+     - Both rectifiers take their inputs through identical MIM capacitors
+       and poly bias resistors from one shared bias node, so no DC offset
+       reaches either.
+     - fixed
+     - det_balance, whose IF tones carry a DC offset between the two sides.
+   * - 2
+     - A comparator that never decides at a slow or fast corner leaves the
+       code at 15, and the 15 dB function row still passes.
+     - The comparator is checked alone at every corner, and the code of the
+       calibration bench is to be compared with the model's search at the
+       same process, supply and temperature, at every corner.
+     - still open (listed); the comparator bench is built
+     - cmp_decide row at every corner; the code comparison is pending with
+       the model.
+   * - 3
+     - A bias cell that never starts reaches its final value (leakage) at
+       once, and settle_us passes.
+     - The start-up bench measures against the current of the conducting
+       operating point, so a cell that stays off has no settling time and
+       its run fails. The final current after each ramp is a row of its own.
+     - fixed
+     - bias_startup and the startup_final rows at every corner.
+   * - 4
+     - A signed model error passes a model that reads 3 dB low.
+     - The model error is to be the magnitude of the difference, with tests
+       of both signs.
+     - not built yet (listed)
+     - model_agreement, pending with the model.
+   * - 5
+     - The core is never assembled in layout, so swapped LO wires between
+       lobuf and mixer would pass DRC and LVS of the leaves.
+     - One drawn core cell is to hold lna, mixer and lobuf with their
+       wiring, pass DRC and LVS as a whole, and give the extracted netlist
+       that chain and lna_ac simulate.
+     - not built yet (listed)
+     - the drawn core, pending.

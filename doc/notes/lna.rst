@@ -1,0 +1,100 @@
+LNA
+===
+
+Design
+------
+
+The LNA is an inductively degenerated cascode. The input device (xm1, 240 um
+wide in 120 fingers of 2 um at L = 0.15 um) is biased by a one-finger replica
+(xm4) that takes ib. The replica gate reaches in_g through a 31 kohm poly
+resistor, and a 0.8 pF MIM on ib shunts the replica's noise. No gate-source
+MIM is fitted, because the Cgs of xm1 alone resonates with about 12.8 nH of
+series inductance (Lg, Ls and the DC block together). Ls sets the real part of
+the input impedance together with the losses of Lg and Ls.
+
+The cascode is split. The main device (xm2, 80 um) feeds out, and the dump
+device (xm3, 220 um) returns its share of the signal current to vdd. An
+inverter inside the cell drives the dump gate from hg, and a 3 pF gate-oxide
+capacitor (xm7) holds that gate at AC ground. With hg = 1 the dump device is
+off. With hg = 0 both cascodes conduct and the signal current reaching out
+falls by 10 dB. The dump device is 2.75 times the main one rather than 2.16,
+because in low gain the cascode node swings less, so the Miller load on xm1
+drops and the gate voltage rises by about 0.7 dB. The larger ratio restores a
+10 dB step. After hg falls, the dump gate is within 5% of vdd in 23 ns (a
+transient of the lna_ac circuit at typical).
+
+The load is Ld from vdd to out, in parallel with two 220 ohm poly resistors
+and a 1.26 pF MIM to vss inside the cell. The tank peaks at 2.44 GHz with a
+Q of about 1.9 when out carries the two mixer inputs (200 fF estimated). out
+sits at vdd in DC.
+
+Ports
+-----
+
+===========  =========  =====================================================
+Port         Direction  Function
+===========  =========  =====================================================
+vdd, vss     supply     1.7 to 1.9 V
+in_g         in         gate of xm1, from Lg
+deg          in/out     source of xm1, to Ls
+out          out        drain of the main cascode, to Ld and the mixer inputs
+hg           in         1 for high gain, 0 for low gain
+ib           in         20 uA bias current into the replica
+===========  =========  =====================================================
+
+Values at the top level
+-----------------------
+
+=========  ============================================  ====================
+Element    Value                                         Between
+=========  ============================================  ====================
+DC block   cap_mim_m3_1, w = l = 50 um (5.0 pF)          rf_in and Lg
+Lg         coil, l = 12.4n                               DC block and in_g
+Ls         coil, l = 0.37n                               deg and vss
+Ld         coil, l = 2.8n                                vdd and out
+=========  ============================================  ====================
+
+Every coil has q = 10 and f0 = 2.44g. A different load on out than 200 fF can
+be absorbed by the output MIM. The tank frequency moves by about 0.35% for
+each 10 fF.
+
+Results
+-------
+
+From the lna_ac bench. Gain is read from the source EMF to out. The current
+is the bench supply current in high gain, and includes the 20 uA of ib.
+
+=====================  =========  =========  =========
+Figure                 typical    slow_cold  fast_hot
+=====================  =========  =========  =========
+S11 high gain, worst   -21.4 dB   -20.6 dB   -22.7 dB
+S11 low gain, worst    -14.3 dB   -15.6 dB   -13.7 dB
+NF, worst              2.32 dB    1.85 dB    2.70 dB
+Gain at 2.412 GHz      13.20 dB   14.00 dB   12.03 dB
+Gain at 2.442 GHz      13.12 dB   13.82 dB   12.01 dB
+Gain at 2.484 GHz      12.94 dB   13.50 dB   11.93 dB
+Step at 2.442 GHz      9.96 dB    9.97 dB    10.09 dB
+Supply current         2.48 mA    2.35 mA    2.61 mA
+=====================  =========  =========  =========
+
+The worst S11 in high gain is at 2.484 GHz at every corner. The match is
+centred a little below the band centre (-32 dB at 2.442 GHz, typical), so the
+low-gain match, which moves up in frequency, stays below -13 dB.
+
+Design failures
+---------------
+
+The first cut gave 8.1 dB of gain and S11 of -10.7 dB at 2.448 GHz, typical,
+in a scratch copy of lna_ac. A 200 fF gate-source MIM on top of the Cgs of a
+208 um input device left too little input Q, and the 93 ohm load was too low.
+The MIM was removed, the input device widened to 240 um for 2.5 mA, Lg retuned
+to 12.4 nH and the load resistors lengthened.
+
+The gain step came out at 8.6 dB at typical in the same scratch bench. The
+0.8 pF MIM on the dump gate let that gate follow the cascode node by 12%, and
+the lower Miller load in low gain raised the gate voltage of xm1. A 3 pF
+gate-oxide decap and a cascode ratio of 2.75 instead of 2.16 give 9.96 dB.
+
+lna_ac stopped at typical with "Undefined parameter [pi]" in the coil, since
+the simulator's compatibility mode defines no pi. The coil now writes 2 pi as
+a number.
