@@ -13,23 +13,21 @@ set stop 2.45e-6
 proc cosim_lines {vvp} {
     set lines {}
     lappend lines "vclock clock_src 0 pulse(0 {vdd} 10n 100p 100p [expr {$::clock_period / 2 - 100e-12}] $::clock_period)"
-    lappend lines "rclock clock_src clock_in 50"
-    lappend lines "xclock_buf clock_in 0 0 vlog vlog clock sky130_fd_sc_hd__buf_2"
+    lappend lines "rclock clock_src clock 50"
+    lappend lines "cclock clock 0 5f"
     lappend lines "vreset reset_src 0 pwl(0 0 50n 0 50.1n {vdd})"
-    lappend lines "rreset reset_src reset_in 50"
-    lappend lines "xreset_buf reset_in 0 0 vlog vlog reset_n sky130_fd_sc_hd__buf_2"
+    lappend lines "rreset reset_src reset_n 50"
     lappend lines "vstart start_src 0 pwl(0 0 100n 0 100.1n {vdd} 230n {vdd} 230.1n 0)"
-    lappend lines "rstart start_src start_in 50"
-    lappend lines "xstart_buf start_in 0 0 vlog vlog start sky130_fd_sc_hd__buf_2"
-    lappend lines "xcmp_buf cmp 0 0 vlog vlog cmp_logic sky130_fd_sc_hd__buf_2"
+    lappend lines "rstart start_src start 50"
+    lappend lines "ccmp cmp 0 5f"
     lappend lines ".model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)"
     lappend lines ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)"
     lappend lines ".model search d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p"
-    lappend lines "ainputs \[clock reset_n start cmp_logic\] \[clock_d reset_d start_d cmp_d\] to_logic"
+    lappend lines "ainputs \[clock reset_n start cmp\] \[clock_d reset_d start_d cmp_d\] to_logic"
     lappend lines "asearch \[clock_d reset_d start_d cmp_d\] \[trim3_d trim2_d trim1_d trim0_d det_rst_d strobe_d done_d\] search"
     lappend lines "aoutputs \[trim3_d trim2_d trim1_d trim0_d det_rst_d strobe_d done_d\] \[trim3_x trim2_x trim1_x trim0_x det_rst_x strobe_x done_x\] to_analog"
     foreach net {trim3 trim2 trim1 trim0 det_rst strobe done} {
-        lappend lines "x${net}_buf ${net}_x 0 0 vlog vlog $net sky130_fd_sc_hd__buf_2"
+        lappend lines "x${net}_buf ${net}_x 0 0 vlog vlog $net sky130_fd_sc_hd__buf_1"
     }
     return [join $lines \n]\n
 }
@@ -50,7 +48,8 @@ if {[catch {
         ".control" \
         "set num_threads=1" \
         "save v(if_p) v(if_n) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(xdut.det) v(xdut.det_ref) v(cmp)" \
-        "tran 10p $stop 0 10p" \
+        "option reltol=3e-3" \
+        "tran 20p $stop 0 20p" \
         "let if_diff = v(if_p) - v(if_n)" \
         "wrdata calibration.txt if_diff v(done) v(trim0) v(trim1) v(trim2) v(trim3)" \
         "wrdata calibration_detector.txt v(xdut.det) v(xdut.det_ref) v(cmp)" \

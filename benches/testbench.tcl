@@ -48,8 +48,10 @@ proc testbench::receiver {rf emf reference} {
     lappend lines "vlogic vlog 0 {vdd}"
     lappend lines "vrf rf_src 0 sin(0 $emf $rf)"
     lappend lines "rrf rf_src rf_in 50"
+    # each phase lags the one before it by 90 degrees
     foreach phase {0 90 180 270} {
-        lappend lines "vlo$phase lo${phase}_src 0 sin(0 $lo_emf $lo 0 0 $phase)"
+        set lead [expr {(360 - $phase) % 360}]
+        lappend lines "vlo$phase lo${phase}_src 0 sin(0 $lo_emf $lo 0 0 $lead)"
         lappend lines "rlo$phase lo${phase}_src lo_in$phase 50"
     }
     lappend lines "rload if_p if_n 5k"
@@ -65,12 +67,11 @@ proc testbench::receiver {rf emf reference} {
     return [join $lines \n]\n
 }
 
-# a logic pin driven by a kit buffer from a source with real edges
+# a static or slow logic pin from a source behind 1 kohm
 proc testbench::logic_pin {net source} {
     return [join [list \
         "v${net}_src ${net}_src 0 $source" \
-        "r${net}_src ${net}_src ${net}_in 1k" \
-        "x${net}_buf ${net}_in 0 0 vlog vlog $net sky130_fd_sc_hd__buf_2" \
+        "r${net}_src ${net}_src $net 1k" \
         ""] \n]
 }
 

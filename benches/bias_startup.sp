@@ -1,0 +1,87 @@
+bias start-up from supply ramps of 100 ns and 100 us
+
+* supplies, each behind 10 ohm
+vsup_ref sup_ref 0 dc {vdd}
+vsup_fast sup_fast 0 pwl(0 0 0.1u 0 0.2u {vdd})
+vsup_slow sup_slow 0 pwl(0 0 0.1u 0 100.1u {vdd})
+rsup_ref sup_ref vdd_ref 10
+rsup_fast sup_fast vdd_fast 10
+rsup_slow sup_slow vdd_slow 10
+
+* reference copy held in the conducting state
+xref vdd_ref 0 lo_ref lo_ref lo_ref hi_ref lna_ref mix_ref if_ref det_ref cmp_ref bias
+.nodeset v(xref.vn)=0.75 v(xref.xcore.vp)={vdd-0.9}
+rlo_ref lo_ref 0 1k
+rhi_ref hi_ref vdd_ref 1k
+varef lna_ref lnad_ref 0
+xlna_ref lnad_ref lnad_ref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmix_ref mix_ref mix_ref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xif_ref if_ref if_ref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdet_ref det_ref det_ref 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmp_ref cmp_ref cmp_ref 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* fast ramp copy
+xfast vdd_fast 0 lo_fast lo_fast lo_fast hi_fast lna_fast mix_fast if_fast det_fast cmp_fast bias
+rlo_fast lo_fast 0 1k
+rhi_fast hi_fast vdd_fast 1k
+vafast lna_fast lnad_fast 0
+xlna_fast lnad_fast lnad_fast 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmix_fast mix_fast mix_fast 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xif_fast if_fast if_fast 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdet_fast det_fast det_fast 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmp_fast cmp_fast cmp_fast 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* slow ramp copy
+xslow vdd_slow 0 lo_slow lo_slow lo_slow hi_slow lna_slow mix_slow if_slow det_slow cmp_slow bias
+rlo_slow lo_slow 0 1k
+rhi_slow hi_slow vdd_slow 1k
+vaslow lna_slow lnad_slow 0
+xlna_slow lnad_slow lnad_slow 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmix_slow mix_slow mix_slow 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xif_slow if_slow if_slow 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdet_slow det_slow det_slow 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmp_slow cmp_slow cmp_slow 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Gear integration, because trapezoidal integration leaves the ammeter currents drifting
+* by several percent for tens of microseconds at -40 C while the devices have settled.
+.options method=gear
+
+.control
+set num_threads=1
+save i(varef) i(vafast) i(vaslow) i(vsup_ref)
+tran 2n 130u 0 20n
+
+* reference current from the held copy
+let iref = mean(i(varef))
+let ratio_fast = i(vafast)/iref
+let ratio_slow = i(vaslow)/iref
+let last = length(time) - 1
+let isupply = -mean(i(vsup_ref))
+echo held copy ib_lna $&iref A, supply $&isupply A
+
+* A sample counts as out of band when it is more than 5% off. The settling time is the last
+* such sample after the ramp ends. A copy still out of band at the end prints no figure.
+let out_fast = abs(ratio_fast - 1) gt 0.05
+let out_slow = abs(ratio_slow - 1) gt 0.05
+let t_fast = vecmax(time * out_fast)
+let t_slow = vecmax(time * out_slow)
+
+if out_fast[last] = 0
+  let settle_fast_us = 1e6 * max(t_fast - 0.2u, 0)
+  echo settle_fast_us = $&settle_fast_us
+else
+  echo error: fast ramp copy never settled in band
+end
+if out_slow[last] = 0
+  let settle_slow_us = 1e6 * max(t_slow - 100.1u, 0)
+  echo settle_slow_us = $&settle_slow_us
+else
+  echo error: slow ramp copy never settled in band
+end
+let final_ratio_fast = ratio_fast[last]
+let final_ratio_slow = ratio_slow[last]
+echo final_ratio_fast = $&final_ratio_fast
+echo final_ratio_slow = $&final_ratio_slow
+.endc
+
+.end

@@ -1,0 +1,86 @@
+* The cell is written with its nmos mirror gate link brought out as gate_m2 and vn, so that
+* bias_loop can open the loop at that gate. The cell bias ties the two together.
+.subckt bias_open vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_det ib_cmp gate_m2 vn
+
+* beta multiplier core
+xm1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ w/l 2 at 10 uA, strong enough for constant gm, weak enough for loop gain below -4 dB
+xm2 vp gate_m2 src vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ same unit as xm1, k = 4
+xrb src vss vss sky130_fd_pr__res_high_po w=2.85 l=78 $ about 9 kohm sets 10 uA a branch at typical
+xm3 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18 $ 18 mirror units of 0.556 uA, lvt for headroom at 1.7 V
+xm4 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18 $ 1:1 with xm3
+cw_vp vp vss 20f $ gate line along the mirror row
+cw_vn vn vss 5f $ local net to xm2 gate
+cw_src src vss 2f $ short net to rb
+
+* start-up
+xmpu1 pull vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series give under 1 uA of pull-up
+xmpu2 kick vss pull vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half of the pull-up
+xmsense kick vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ copy of xm1 sinks 10 uA, far more than the pull-up
+xmkick vp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the 12 pF gate line low in about 200 ns
+cw_kick kick vss 1f $ local node
+
+* untrimmed outputs
+xmlna ib_lna vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=36 mult=36 $ 36 units, 20 uA
+xmdet ib_det vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18 $ 18 units, 10 uA
+xmcmp ib_cmp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18 $ 18 units, 10 uA
+cw_lna ib_lna vss 2f $ stub up to the cell edge
+cw_det ib_det vss 2f $ stub up to the cell edge
+cw_cmp ib_cmp vss 2f $ stub up to the cell edge
+
+* trim inverters
+xinv0n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static gate load only
+xinv0p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider for the high pmos threshold
+xinv1n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as bit 0
+xinv1p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 0
+xinv2n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as bit 0
+xinv2p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 0
+xinv3n trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as bit 0
+xinv3p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 0
+cw_trim0 trim0_b vss 2f $ runs to both dacs
+cw_trim1 trim1_b vss 2f $ runs to both dacs
+cw_trim2 trim2_b vss 2f $ runs to both dacs
+cw_trim3 trim3_b vss 2f $ runs to both dacs
+
+* Every dac unit is steered either to its output or to vss, so the mirror units never leave
+* saturation and the code can change without disturbing vp. Switch wells sit at vdd because a
+* well tied to the unit drain is forward biased by the output when the switch is off.
+
+* mixer dac, (28 + code)/36 of 20 uA
+xmixf mixf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28 $ fixed part, 28 units
+xmixfs ib_mix vss mixf vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 $ always on, gives the fixed part the same drain voltage as the switched units
+xmix0 mix0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1 $ 1 unit
+xmix0o ib_mix trim0_b mix0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ one switch a unit
+xmix0d vss trim0 mix0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ dump, same as the output switch
+xmix1 mix1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 units
+xmix1o ib_mix trim1_b mix1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ one switch a unit
+xmix1d vss trim1 mix1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ dump
+xmix2 mix2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units
+xmix2o ib_mix trim2_b mix2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ one switch a unit
+xmix2d vss trim2 mix2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ dump
+xmix3 mix3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 8 units
+xmix3o ib_mix trim3_b mix3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ one switch a unit
+xmix3d vss trim3 mix3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ dump
+cw_mix ib_mix vss 3f $ joins the five switch drains
+
+* if dac, same as the mixer dac
+xiff iff vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28 $ fixed part, 28 units
+xiffs ib_if vss iff vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 $ always on
+xif0 if0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1 $ 1 unit
+xif0o ib_if trim0_b if0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ one switch a unit
+xif0d vss trim0 if0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ dump
+xif1 if1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 units
+xif1o ib_if trim1_b if1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ one switch a unit
+xif1d vss trim1 if1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ dump
+xif2 if2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units
+xif2o ib_if trim2_b if2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ one switch a unit
+xif2d vss trim2 if2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ dump
+xif3 if3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 8 units
+xif3o ib_if trim3_b if3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ one switch a unit
+xif3d vss trim3 if3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ dump
+cw_if ib_if vss 3f $ joins the five switch drains
+
+.ends bias_open
+
+.subckt bias vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_det ib_cmp
+xcore vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_det ib_cmp vn vn bias_open
+.ends bias

@@ -1,0 +1,53 @@
+.subckt comparator vdd vss det det_ref strobe out ib
+
+* preamplifier
+xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 $ 5 units of 2 uA, ib sits near 0.7 V
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 $ same unit as the ib diode, 10 uA tail
+xmin_det pre_det det tail vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=46.4 pd=384 ps=384 $ 640 um2 keeps the pair offset near 0.19 mV, weak inversion for gain
+xmin_ref pre_ref det_ref tail vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=46.4 pd=384 ps=384 $ as xmin_det
+xrl_det vdd pre_det vss sky130_fd_pr__res_high_po w=0.69 l=172 $ about 80 kohm, gain near 10 with 0.4 V of drop, wide so the pair matches to 0.3%
+xrl_ref vdd pre_ref vss sky130_fd_pr__res_high_po w=0.69 l=172 $ as xrl_det
+cw_tail tail vss 5f $ joins two wide sources
+cw_pre_det pre_det vss 3f $ local net
+cw_pre_ref pre_ref vss 3f $ local net
+
+* strongarm latch, precharged high while strobe is low
+xmclk lt strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.16 pd=4.6 ps=8.6 $ strong enough to decide within 1 ns
+xmla x1 pre_det lt vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.3 as=2.9 pd=18.3 ps=22.3 $ 32 um2, its offset is divided by the preamplifier gain
+xmlb x2 pre_ref lt vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.3 as=2.9 pd=18.3 ps=22.3 $ as xmla
+xmna o1 o2 x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled pair, short for speed
+xmnb o2 o1 x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmna
+xmpa o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the high side
+xmpb o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmpa
+xmra o1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge, 125 ns is plenty
+xmrb o2 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmra
+xmrc x1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the internal node too
+xmrd x2 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmrc
+cw_o1 o1 vss 2f $ local net
+cw_o2 o2 vss 2f $ local net
+
+* The latch nodes drive inverters, not the set-reset gates, because a gate input whose
+* series partner is on loads its node more than one whose partner is off. That gave 1.4 mV
+* of hysteresis.
+xia_n clear o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, same on both sides
+xia_p clear o1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider for the high pmos threshold
+xib_n set o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xia_n
+xib_p set o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xia_p
+
+* set-reset latch of nor gates, set when o2 falls (det above det_ref)
+xq_n1 q clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xq_n2 q q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xq_p1 q_mid clear vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, doubled
+xq_p2 q q_b q_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, doubled
+xqb_n1 q_b set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xqb_n2 q_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xqb_p1 q_b_mid set vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, doubled
+xqb_p2 q_b q q_b_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, doubled
+
+* output, with a matching idle inverter on q
+xon out q_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a logic input and its wire
+xop out q_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xon
+xdn q_idle q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balances the load on q
+xdp q_idle q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xdn
+cw_out out vss 2f $ stub to the cell edge
+.ends comparator

@@ -1,0 +1,85 @@
+* The rectifier followers and the level-shift device xmu have their bodies tied to their
+* sources, so they sit in an isolated p-well (deep n-well) when drawn.
+.subckt detector vdd vss if_p if_n ref_p ref_n rst det det_ref test_en atest ib
+
+* bias mirror, 2 uA a unit
+xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 $ 5 units take the 10 uA, ib sits near 0.7 V
+xmpref pgate ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit feeds the pmos reference
+xmpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide enough to stay near threshold at 2 uA
+xmpvb vb pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmpd, keeps 0.3 V of headroom at 1.7 V
+cw_ib ib vss 2f $ local net
+cw_pgate pgate vss 2f $ local net
+
+* follower gate bias, one node for both rectifiers
+xmu vb vb vmid vmid sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=60 ps=60 $ follower replica at 4 times their current density
+xmd vmid vmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, sets det near 0.8 V with 0.2 V of overdrive
+xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF holds vb against the gate currents
+cw_vb vb vss 10f $ runs to four resistors
+
+* input coupling, identical on both paths
+xcip if_p gip sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, four times the follower gate
+xcin if_n gin sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xcip
+xcrp ref_p grp sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xcip
+xcrn ref_n grn sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xcip
+xrip gip vb vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm, high-pass near 2.5 MHz so a common-mode step is gone in 300 ns
+xrin gin vb vss sky130_fd_pr__res_high_po w=0.69 l=20 $ as xrip
+xrrp grp vb vss sky130_fd_pr__res_high_po w=0.69 l=20 $ as xrip
+xrrn grn vb vss sky130_fd_pr__res_high_po w=0.69 l=20 $ as xrip
+cw_gip gip vss 2f $ short net to the follower gate
+cw_gin gin vss 2f $ short net to the follower gate
+cw_grp grp vss 2f $ short net to the follower gate
+cw_grn grn vss 2f $ short net to the follower gate
+
+* rectifiers
+xfip vdd gip hold hold sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=23.2 pd=192 ps=192 $ 320 um2 for matching, weak inversion at 1.6 uA
+xfin vdd gin hold hold sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=23.2 pd=192 ps=192 $ as xfip
+xfrp vdd grp hold_ref hold_ref sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=23.2 pd=192 ps=192 $ as xfip
+xfrn vdd grn hold_ref hold_ref sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=23.2 pd=192 ps=192 $ as xfip
+xch hold vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, large beside the 4 pF of filter and comparator, hold time constant near 140 ns
+xchr hold_ref vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ as xch
+xsink hold ib sink_mid vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=24 ps=24 m=2 mult=2 $ stacked with xsinkl, 3.2 uA from 1600 um2 so the two sinks match to 0.1%
+xsinkl sink_mid ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=24 ps=24 m=2 mult=2 $ lower half of the sink
+xsinkr hold_ref ib sink_mid_ref vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=24 ps=24 m=2 mult=2 $ as xsink
+xsinklr sink_mid_ref ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=24 ps=24 m=2 mult=2 $ as xsinkl
+cw_hold hold vss 5f $ follower sources to the hold capacitor
+cw_hold_ref hold_ref vss 5f $ as cw_hold
+
+* reset
+xrs hold rst rsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch only, the sink sets the current
+xrsink rsink ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ 8 uA pulls hold about 55 mV under its level
+xrsr hold_ref rst rsinkr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrs
+xrsinkr rsinkr ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ as xrsink
+cw_rst rst vss 3f $ runs to both switches
+
+* ripple filters
+* The filter is split into two matched sections, because one 50 ns pole leaves 0.1 dB of
+* error when the if and reference ripples are in opposite phase at the decision. Two sections
+* of about the same delay leave 0.03 to 0.06 dB.
+xrf1 hold mid vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm, the two sections give about 60 ns of delay
+xrf1r hold_ref mid_ref vss sky130_fd_pr__res_high_po w=0.35 l=10 $ as xrf1
+xcf1 mid vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
+xcf1r mid_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ as xcf1
+xrf2 mid det vss sky130_fd_pr__res_high_po w=0.35 l=7 $ shorter than xrf1 because the comparator gates add 2 pF
+xrf2r mid_ref det_ref vss sky130_fd_pr__res_high_po w=0.35 l=7 $ as xrf2
+xcf2 det vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, so the section does not rest on the comparator gate alone
+xcf2r det_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ as xcf2
+cw_mid mid vss 2f $ local net
+cw_mid_ref mid_ref vss 2f $ local net
+cw_det det vss 5f $ local part of the net to the comparator
+cw_det_ref det_ref vss 5f $ as cw_det
+
+* test buffer, with an idle copy on det_ref so that both filters see the same load
+xft vdd det tbuf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate on det, lvt keeps its output near 0.25 V, above the sink headroom
+xftr vdd det_ref tbufr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xft
+xfts tbuf ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 4 uA, far above what a 1 Mohm meter draws
+xftsr tbufr ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ as xfts
+xtinvn test_en_b test_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
+xtinvp test_en_b test_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider for the high pmos threshold
+xtgn tbuf test_en atest vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos side passes the 0.2 to 0.3 V buffer level
+xtgp tbuf test_en_b atest vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ other half of the gate
+xtgnr tbufr vss tbufr_out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ idle copy, held off
+xtgpr tbufr vdd tbufr_out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ idle copy, held off
+cw_tbuf tbuf vss 2f $ local net
+cw_tbufr tbufr vss 2f $ local net
+cw_atest atest vss 5f $ stub to the pad ring
+.ends detector

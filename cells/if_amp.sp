@@ -1,0 +1,18 @@
+* resistive-load if stage
+.subckt if_amp vdd vss in_p in_n out_p out_n ib
+
+* tail mirror
+xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the tail, wide so ib stays at 0.8 v
+xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=50 ad=29 as=30.16 pd=214.5 ps=223.08 $ 50 fingers, 1 ma from 20 ua
+cw_tail tail vss 4f $ local wiring
+
+* input pair
+xm1 out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide for moderate inversion, leaves the tail 0.17 v above saturation at slow_cold
+xm2 out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matches xm1
+
+* loads
+xr1 vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=2 $ 370 ohm puts mid code near the 21 db chain target
+xr2 vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=2 $ matches xr1
+cw_outp out_p vss 5f $ local wiring
+cw_outn out_n vss 5f $ local wiring
+.ends if_amp

@@ -1,0 +1,50 @@
+Design notes
+============
+
+Each entry is a failure met while the circuit was built, with its cause and
+fix. Failures inside one block are kept with that block's notes in
+doc/notes/ (lna, mixer, lobuf, if_amp, bias, detector, comparator). The ones
+below were met at the top level or in the benches.
+
+Mid-code gain below target
+--------------------------
+
+chain, typical, first whole circuit: the worse band edge gave 19.72 dB at mid
+code against the 21 dB design target, and the calibration bench then ended at
+code 15 with no range left above it (gain 21.19 dB). The IF stage loads were
+raised from 350 to 370 ohm. A first step to 400 ohm gave 21.95 dB, more than
+the block sensitivity predicted.
+
+Bench output in the project root
+--------------------------------
+
+chain, with stand-in cells: wrdata wrote its file into the directory that
+ngspice was started from, the project root, and the bench found no waveform.
+testbench::run now starts ngspice in the run folder, where it also finds the
+.spiceinit that sets one thread.
+
+Top-level nets in a probe
+-------------------------
+
+calibration, with stand-in cells: the deck saved v(det), which is a net
+inside the veesub instance, and ngspice stopped with "no such vector". Inner
+nets are probed as v(xdut.det).
+
+Closed-loop CPU time
+--------------------
+
+calibration, typical: with a 10 ps step limit the 2.45 us transient took
+1472 s of ngspice, over the 15 minute budget. Because the step count was set
+by the limit, the calibration deck now uses a 20 ps limit with reltol =
+3e-3. The chain_2412 deck at typical gave 19.950 dB at 10 ps and reltol =
+1e-3, and 19.939 dB at 20 ps and reltol = 3e-3, in 125 s and 78 s. Gear
+integration at 20 ps read 0.4 dB low and is not used. The KLU solver saved
+under 10%. The chain bench keeps the 10 ps limit and the default reltol.
+
+LO phase order
+--------------
+
+chain against mixer_tran: the first top-level bench let each LO phase lead
+the one before it, and the block bench let it lag. The order only changes
+the sign of the IF, but it decides which of I and Q a later Q path is. Both
+benches now let each phase lag the one before it by 90 degrees.

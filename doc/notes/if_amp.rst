@@ -1,0 +1,87 @@
+IF stage
+========
+
+The IF stage is an NMOS differential pair with 370 ohm poly loads. It is
+DC-coupled from the mixer outputs, so its input common mode is the mixer load
+drop below ``vdd`` (1.17 V at slow_cold). The tail is a 50 : 1 mirror from
+``ib`` at a length of 0.5 um and carries 1 mA at mid code. The pair is wide
+enough to run in moderate inversion, which keeps its gate-source voltage low
+and leaves the tail in saturation at slow_cold. ``in_p`` drives ``out_n``, so
+``out_p - out_n`` has the sign of ``in_p - in_n``.
+
+The output drives 5 kohm in parallel with 2 pF across ``out_p`` and ``out_n``,
+and the detector inputs, estimated at 1 pF from each output to ``vss``. The
+output pole is then near 100 MHz.
+
+Ports
+-----
+
+=========  =========  ===============================================
+Port       Direction  Function
+=========  =========  ===============================================
+vdd, vss   supply     1.7 to 1.9 V
+in_p       in         from ``mix_p``
+in_n       in         from ``mix_n``
+out_p      out        ``if_p``, in phase with ``in_p``
+out_n      out        ``if_n``
+ib         in         20 uA at mid code, sunk by a diode at 0.71 to 0.80 V
+=========  =========  ===============================================
+
+Sizes
+-----
+
+===========  ======================  ===========================================
+Device       Size                    Reason
+===========  ======================  ===========================================
+Pair         20/0.15 um, 4 fingers   gm 5.3 mS at 0.47 mA, tail in saturation
+Tail         200/0.5 um, 50 fingers  50 times the diode, 1 mA
+Diode        4/0.5 um                one finger of the tail, ``ib`` at 0.8 V
+Loads        370 ohm poly            mid code at the chain target
+===========  ======================  ===========================================
+
+Results
+-------
+
+The figures come from the schematic in ``mixer_tran``. The split into blocks
+was read from a copy of that testbench with one supply per block and further
+DFT bins, which is not part of the project.
+
+=======================================  =======  =========  ========
+Figure                                   typical  slow_cold  fast_hot
+=======================================  =======  =========  ========
+Gain, ``mix`` to ``out`` (dB)            3.40     4.73       1.84
+Supply current (mA)                      0.96     0.94       0.98
+``out_p``, ``out_n`` DC (V)              1.632    1.518      1.750
+Tail DC (V)                              0.468    0.285      0.672
+``ib`` DC (V)                            0.75     0.80       0.71
+=======================================  =======  =========  ========
+
+The tail saturation voltage at slow_cold is 0.10 V, from an operating point at
+the same input common mode. The gain follows the bias current with a
+sensitivity of 0.51 dB per dB at typical (0.45 at slow_cold, 0.54 at fast_hot),
+read from runs at 20 uA times 1.1 and divided by 1.1.
+
+Limits
+------
+
+At slow_cold and the highest trim code (23.9 uA on both ``ib`` pins) the mixer
+drop lowers the input common mode to 1.12 V and the tail to 0.21 V, which is
+still about 0.1 V above saturation. The gain keeps rising with the code (12.3 dB
+for the chain against 11.2 dB at mid code).
+
+Design notes
+------------
+
+``mixer_tran``, typical: the first cut with 390 ohm loads gave 4.0 dB against
+the 3 dB budget. The loads were cut to 350 ohm, which gives 3.4 dB.
+
+``mixer_tran``, slow_cold: with a 1/0.5 um diode and a 50/0.5 um tail, ``ib``
+sat at 0.96 V, above the 0.9 V the bias mirror allows, and the tail had only
+70 mV above saturation. A 4/0.5 um diode with a 200/0.5 um tail lowers ``ib``
+to 0.80 V and leaves 0.17 V of margin.
+
+chain, typical: with the whole circuit at mid code the worse band edge gave
+19.72 dB against the 21 dB target, so the calibration search ended at code 15
+with no margin left. The loads were raised to 400 ohm, which gave 21.95 dB,
+more than the block gain sensitivity predicted, and then set to 370 ohm. The
+results table above is from the 350 ohm cut in mixer_tran.

@@ -1,0 +1,88 @@
+LO buffer
+=========
+
+The LO buffer contains four identical chains, one for each phase. A 200 fF MIM
+couples ``lo_inX`` into a first inverter that is biased at its own threshold by
+a 20 kohm poly resistor from its output. Three tapered inverters follow and
+drive the two mixer switch gates of that phase. The chain has four inversions,
+so ``loX`` is high while ``lo_inX`` is in its positive half, one chain delay
+(about 230 ps at typical) later.
+
+The first stage sets the duty cycle. With a plain feedback resistor its input
+settles at the mean of its own output, which for a rail-to-rail output is the
+duty cycle times ``vdd``. Any distance between the threshold and ``vdd/2``
+therefore becomes a duty error, about 0.04% per mV here. Two measures remove
+it. The first inverter has equal NMOS and PMOS widths, which keeps its threshold
+a nearly fixed 65 mV below ``vdd/2`` (63, 74 and 66 mV at typical, slow_cold and
+fast_hot). A 270 kohm bleed from the input to ``vss`` then holds the input at
+0.93 of the output mean, which is that threshold. The later stages have their
+own rise and fall skews. The wide PMOS of the third stage makes its skew track
+that of the last stage, whose load is the nonlinear gate capacitance of the
+switches, so the two cancel over corners.
+
+Ports
+-----
+
+================  =========  ================================================
+Port              Direction  Function
+================  =========  ================================================
+vdd, vss          supply     1.7 to 1.9 V
+lo_in0..lo_in270  in         bench LO sines, no DC, 0.4 V EMF behind 50 ohm
+lo0..lo270        out        full-swing phases to the mixer switches
+================  =========  ================================================
+
+Sizes
+-----
+
+=========  ===========  ===========  ================================================
+Stage      NMOS (um)    PMOS (um)    Reason
+=========  ===========  ===========  ================================================
+1          2/0.15       2/0.15       threshold fixed against ``vdd/2``
+2          2/0.15       4/0.15       fanout of 3
+3          3/0.15       12/0.15      skew that cancels the last stage over corners
+4          6/0.15       16/0.15      two 16 um switch gates and 10 fF of route
+=========  ===========  ===========  ================================================
+
+Results
+-------
+
+The duty cycle comes from ``mixer_tran``, with the mixer as the load and 10 fF
+of route on each output. The current and the large-signal input impedance at
+1.216 GHz were read from a copy of that testbench with one supply per block,
+which is not part of the project, and the small-signal impedance from an AC
+analysis at the operating point.
+
+=============================================  =========  =========  =========
+Figure                                         typical    slow_cold  fast_hot
+=============================================  =========  =========  =========
+Duty cycle, lowest to highest phase (%)        49.88      50.63      49.53
+                                               to 49.89   to 50.65   to 49.54
+Supply current, four chains (mA)               1.30       1.12       1.57
+``lo_in`` large signal, parallel C (fF)        6.2        5.9        7.4
+``lo_in`` large signal, parallel R (kohm)      6.8        9.6        5.7
+``lo_in`` small signal, parallel C (fF)        1.3        8.3        3.0
+``lo_in`` small signal, parallel R (kohm)      4.7        14.6       3.4
+=============================================  =========  =========  =========
+
+The buffer with the mixer load was also run once, outside the project, at the
+crossings ss 85 C 1.7 V and 1.9 V, ff 85 C 1.7 V, ff -40 C 1.9 V and ss -40 C
+1.9 V, where the duty cycle of phase 0 stayed between 49.1% and 50.8%. Six
+mismatch samples at typical spread the duty cycle of single phases between
+49.3% and 50.6%.
+
+Design notes
+------------
+
+``mixer_tran``, slow_cold: the first cut, a plain self-biased inverter with a
+PMOS twice the NMOS width, gave 52.6%. Its threshold sits 66 mV below ``vdd/2``
+at slow_cold against 3 mV at fast_hot. The equal-width first stage with the
+270 kohm bleed fixed it.
+
+``mixer_tran``, slow_cold: with a 1/1 um first stage and a third stage of
+3/9 um the chain no longer reached the rails at -40 C and 1.7 V, and the third
+stage output spent 10% of the period high. The first two stages were doubled to
+2 um NMOS.
+
+Duty cycle readings over 10 ns and 20 ns windows jumped by up to 1.3% between
+windows, because the windows did not hold a whole number of LO periods. The
+testbench counts the time above ``vdd/2`` over exactly 243 periods.

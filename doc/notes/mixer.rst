@@ -1,0 +1,123 @@
+Mixer
+=====
+
+The mixer is a switched-Gm sub-harmonic mixer. Two source-coupled pairs share
+the RF gate node ``gi``. In pair A the RF device ``xmai`` drives ``mix_n`` and
+the bias device ``xmab`` drives ``mix_p``. Pair B is the mirror image. The
+common source of pair A reaches ``vss`` through the series switches
+(``lo0``, ``lo90``) or (``lo180``, ``lo270``), and that of pair B through
+(``lo90``, ``lo180``) or (``lo270``, ``lo0``). Exactly one pair conducts in each
+LO quarter, so the RF current changes sign at twice the LO rate while each load
+carries the same DC current throughout. The conducting pair turns the gate
+voltage into a differential current of gm v whatever the switch resistance, and
+the IF output is (2/pi) gm (RL || ro) v.
+
+The RF gates are coupled by a 1 pF MIM from ``rf``, which sits at ``vdd``
+through the LNA load coil. They are biased through 21 kohm from ``vb``, the gate
+of a diode-connected replica. The replica is one finger of an RF device above
+two narrow switches that stand for a conducting switch path, so that 20 uA sets
+0.6 mA in every conducting device. The replica needs about 1.05 V, more than
+the 0.9 V allowed on ``ib``, so ``ib`` is taken in a wide NMOS diode and turned
+round by an NMOS and a PMOS mirror (1 : 1) into the replica. This costs 40 uA
+from ``vdd``. The bias devices take ``vb`` directly, which is held to ``vss`` by
+1.8 pF.
+
+Each LO phase drives one upper and one lower switch, so every phase loads its
+buffer with the same two gates.
+
+The dummy Q-mixer input repeats both RF devices on their own 1 pF coupling cap
+and bias resistor. Their drains go to ``vdd`` and their common source to ``vss``
+through one always-on switch path, which is the state of a conducting I pair.
+The dummy switches are 15 um, 1 um narrower than the I switches, to offset the
+extra drain voltage of the dummy, so the dummy devices carry the current of the
+I devices when they conduct. The LNA therefore sees the input of a second
+mixer, and the dummy draws 1.2 mA, as the I mixer does on average.
+
+Ports
+-----
+
+==========  =========  ==========================================================
+Port        Direction  Function
+==========  =========  ==========================================================
+vdd, vss    supply     1.7 to 1.9 V
+rf          in         LNA output, DC at ``vdd``, AC-coupled inside
+lo0..lo270  in         full-swing LO phases from ``lobuf``
+mix_p       out        IF output, differential with ``mix_n``
+mix_n       out        IF output
+ib          in         20 uA at mid code, sunk by a diode at 0.71 to 0.80 V
+==========  =========  ==========================================================
+
+Sizes
+-----
+
+=====================  ===========================  ================================
+Device                 Size                         Reason
+=====================  ===========================  ================================
+RF and bias devices    21/0.25 um, 30 fingers       gm 4.4 mS at 0.6 mA, ro 10 kohm
+Replica                0.7/0.25 um, one finger      1/30 of an RF device
+Bias input             4/0.5 um NMOS, 8/0.5 um      ``ib`` below 0.9 V
+                       PMOS
+LO switches            16/0.15 um                   50 ohm, 60 mV at 1.2 mA
+Dummy switches         15/0.15 um                   same current as the I devices
+Loads                  800 ohm poly                 5 dB with ro
+Filter caps            2 pF MIM a side              IF pole near 100 MHz
+Coupling caps          1 pF MIM (I and dummy)       17 times the two gates
+=====================  ===========================  ================================
+
+Results
+-------
+
+The figures come from the schematic in ``mixer_tran`` (lobuf, mixer and if_amp,
+30 mV at 2.442 GHz behind 150 ohm on ``rf``, 20 uA on each ``ib``). The split
+into blocks was read from a copy of that testbench with one supply per block and
+further DFT bins, which is not part of the project.
+
+============================================  =======  =========  ========
+Figure                                        typical  slow_cold  fast_hot
+============================================  =======  =========  ========
+Gain, ``rf`` to ``mix_p - mix_n`` (dB)        5.11     6.49       3.91
+I mixer current (mA)                          1.15     1.13       1.15
+Dummy current (mA)                            1.19     1.19       1.20
+Supply current of the cell (mA)               2.38     2.36       2.39
+``mix_p``, ``mix_n`` DC (V)                   1.341    1.202      1.493
+``ib`` DC (V)                                 0.75     0.80       0.71
+``rf`` input, I plus dummy, switching (fF)    118      118        118
+``rf`` input parallel resistance (kohm)       -11.2    -10.6      -12.1
+LO kickback on ``rf`` at 2.432 GHz (mV)       2.3      2.1        2.4
+============================================  =======  =========  ========
+
+An AC analysis with the LO held static (pair A on) gives 108 fF in parallel
+with +11 kohm at typical (107 fF and 109 fF at slow_cold and fast_hot). The
+negative parallel resistance appears only while switching and is far above the
+150 ohm of the LNA tank. The ``ib`` level was read from an operating point.
+
+The gain follows the bias current with a sensitivity of 0.33 dB per dB of
+current at typical (0.30 at slow_cold, 0.36 at fast_hot), read from runs at
+20 uA times 1.1 and divided by 1.1. The spread over corners at a fixed 20 uA
+reflects the change of mobility and sheet resistance. A bias current that keeps
+gm times the poly resistance constant should remove most of it, which has not
+been run with the bias cell.
+
+Design notes
+------------
+
+``mixer_tran``, typical: the first cut used 12.6/0.15 um devices and gave 4.0 dB
+against 6.3 dB expected from (2/pi) gm RL. The output resistance of the short
+devices (4 kohm) shunts the loads, and the pair that is off still has 0.3 mS of
+subthreshold gm of the opposite sign. Devices of 21/0.25 um raise ro to 10 kohm
+and the gain to 5.1 dB.
+
+``mixer_tran``, typical: the dummy devices drew 8% more current than the I
+devices at the same gate voltage, because their drains sit at ``vdd``. Dummy
+switches of 15 um instead of 16 um bring both to within 4% while switching.
+
+Operating point, all corners: the first replica took ``ib`` directly and held
+it at 1.05 V (1.09 V at slow_cold), above the 0.9 V the bias mirror allows. The
+NMOS and PMOS mirrors in front of the replica bring ``ib`` to 0.80 V at most,
+and the replica switches were lengthened from 0.2 um to 0.24 um to restore
+0.6 mA.
+
+``mixer_tran``, typical: reading the RF amplitude over 488 whole RF cycles gave
+a gain 0.24 dB low. The 2.3 mV of LO kickback at 2.432 GHz leaks into that
+window. Over exactly 200 ns the two tones are orthogonal, so the testbench keeps
+that window.
