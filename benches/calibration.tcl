@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] testbench.tcl]
 
 set emf 0.01
 set rf 2.442e9
-set reference 0.0573
+# 56.1 mV a side at the 21 dB target, raised by half a mid-code trim step (0.15 dB)
+set reference 0.0571
 set clock_period 125e-9
 set settle 100e-9
 set window 200e-9

@@ -5,7 +5,8 @@ set emf 0.01
 set code 8
 set settle 150e-9
 set window 200e-9
-set reference 0.0573
+# 56.1 mV a side at the 21 dB target, raised by half a mid-code trim step (0.15 dB)
+set reference 0.0571
 
 proc chain_deck {name rf hg_source stop} {
     global emf code reference

@@ -17,8 +17,9 @@ ratest atest 0 1meg
 ccmp cmp 0 5f
 
 * tones, 10 MHz, each side behind 100 ohm
-vif_p if_p_src 0 dc 1.2 ac 1 sin(1.2 {if_amp} 10meg 0 0 0)
-vif_n if_n_src 0 dc 1.2 ac 1 180 sin(1.2 {if_amp} 10meg 0 0 180)
+* the if sides sit 20 mV apart, as a mixer and if stage offset would leave them
+vif_p if_p_src 0 dc 1.21 ac 1 sin(1.21 {if_amp} 10meg 0 0 0)
+vif_n if_n_src 0 dc 1.19 ac 1 180 sin(1.19 {if_amp} 10meg 0 0 180)
 vref_p ref_p_src 0 dc 0.9 sin(0.9 {ref_amp} 10meg 0 0 {ref_phase})
 vref_n ref_n_src 0 dc 0.9 sin(0.9 {ref_amp} 10meg 0 0 {ref_phase + 180})
 rif_p if_p_src if_p 100

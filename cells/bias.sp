@@ -45,36 +45,37 @@ cw_trim3 trim3_b vss 2f $ runs to both dacs
 * saturation and the code can change without disturbing vp. Switch wells sit at vdd because a
 * well tied to the unit drain is forward biased by the output when the switch is off.
 
-* mixer dac, (28 + code)/36 of 20 uA
-xmixf mixf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28 $ fixed part, 28 units
-xmixfs ib_mix vss mixf vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 $ always on, gives the fixed part the same drain voltage as the switched units
-xmix0 mix0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1 $ 1 unit
+* mixer dac, (16 + code)/24 of 20 ua in units of 1.5 um, so a step is about 0.84 times
+* 20 log(17/16) of gain at code 0, under 0.45 db
+xmixf mixf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=16 mult=16 $ fixed part, a = 16 units of 0.83 ua
+xmixfs ib_mix vss mixf vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ always on, gives the fixed part the same drain voltage as the switched units
+xmix0 mix0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1 mult=1 $ 1 unit
 xmix0o ib_mix trim0_b mix0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ one switch a unit
 xmix0d vss trim0 mix0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ dump, same as the output switch
-xmix1 mix1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 units
+xmix1 mix1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ 2 units
 xmix1o ib_mix trim1_b mix1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ one switch a unit
 xmix1d vss trim1 mix1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ dump
-xmix2 mix2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units
+xmix2 mix2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ 4 units
 xmix2o ib_mix trim2_b mix2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ one switch a unit
 xmix2d vss trim2 mix2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ dump
-xmix3 mix3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 8 units
+xmix3 mix3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8 $ 8 units
 xmix3o ib_mix trim3_b mix3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ one switch a unit
 xmix3d vss trim3 mix3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ dump
 cw_mix ib_mix vss 3f $ joins the five switch drains
 
 * if dac, same as the mixer dac
-xiff iff vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28 $ fixed part, 28 units
-xiffs ib_if vss iff vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 $ always on
-xif0 if0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1 $ 1 unit
+xiff iff vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=16 mult=16 $ fixed part, a = 16 units of 0.83 ua
+xiffs ib_if vss iff vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ always on
+xif0 if0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1 mult=1 $ 1 unit
 xif0o ib_if trim0_b if0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ one switch a unit
 xif0d vss trim0 if0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ dump
-xif1 if1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 units
+xif1 if1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ 2 units
 xif1o ib_if trim1_b if1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ one switch a unit
 xif1d vss trim1 if1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ dump
-xif2 if2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units
+xif2 if2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ 4 units
 xif2o ib_if trim2_b if2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ one switch a unit
 xif2d vss trim2 if2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ dump
-xif3 if3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 8 units
+xif3 if3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8 $ 8 units
 xif3o ib_if trim3_b if3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ one switch a unit
 xif3d vss trim3 if3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ dump
 cw_if ib_if vss 3f $ joins the five switch drains
