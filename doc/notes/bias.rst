@@ -21,10 +21,13 @@ node kick, a copy of xm1 that pulls kick low once vn conducts, and xmkick, which
 pmos gate line vp to vss while kick is high. In the conducting state kick sits below 10 mV
 and xmkick is off.
 
-The mixer and if branches are binary dacs of (28 + code) units, so the current at code 8 is
-36 units (20 uA) and the law is (28 + code)/36. Each unit is steered either to its output or
+The mixer and if branches are binary dacs of (16 + code) units of 1.5 um by 8 um (0.83 uA),
+so the current at code 8 is 24 units (20 uA) and the law is (16 + code)/24. The fixed part was
+28 units of the 1 um mirror unit in the first cut; it was cut to 16 at integration, because the
+mixer and IF gain moves 0.84 dB for each dB of current and the plan's rule (a about 19 times
+that sensitivity) gives 16, for a span of about 4.8 dB and no step above 0.45 dB. Each unit is steered either to its output or
 to vss by a pair of lvt switches, so the units stay in saturation and vp is not disturbed when
-the code changes. A 28-unit always-on switch gives the fixed part the same drain voltage as
+the code changes. A 16-unit always-on switch gives the fixed part the same drain voltage as
 the switched units. The code is trim3 (msb) to trim0, and a bit at vdd switches its units to
 the output.
 
@@ -40,8 +43,8 @@ Port     Direction Function
 vdd, vss supply    1.7 V to 1.9 V
 trim0-3  input     trim code, full-swing logic
 ib_lna   output    20 uA, untrimmed
-ib_mix   output    (28 + code)/36 of 20 uA
-ib_if    output    (28 + code)/36 of 20 uA
+ib_mix   output    (16 + code)/24 of 20 uA
+ib_if    output    (16 + code)/24 of 20 uA
 ib_det   output    10 uA, untrimmed
 ib_cmp   output    10 uA, untrimmed
 ======== ========= =========================================
@@ -65,6 +68,10 @@ bias_startup    ib_lna (uA)    20.2      13.7      29.6
 trim_table      ib_mix code 8  20.2      13.7      29.6
 bias_startup    supply (uA)    109       74        160
 =============== ============== ========= ========= =========
+
+The trim_table rows above are from the first cut with a = 28. With a = 16, trim_table at
+typical gives a smallest step of 4.16%, a largest step of 0.526 dB of current (code 0 to 1)
+and a span of 5.74 dB (signoff sim trim_table, typical).
 
 The supply current includes the 80 uA that the outputs deliver at code 8. The currents follow
 the constant-gm law, so they rise with temperature and fall with the poly sheet resistance. At
