@@ -16,7 +16,38 @@ veesub is the I-path receive front-end of a 2.4 GHz WLAN low-IF radio, at transi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/veesub.toml` (through `make test`) on 2026-12-24, the commit before the one that added this table, and every figure is from the schematic: no block is drawn yet, and the model is not built. The chain bench applied mid code 8; the calibration bench applied the code that sar_trim found in the same transient.
+
+| Row | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Conversion gain, high gain, worse band edge (mid code) | at least 15 dB | 21.29 dB | 20.40 dB | 21.44 dB | schematic, chain |
+| Conversion gain after the on-chip trim search | at least 15 dB | 21.45 dB (code 8) | 21.84 dB (code 12) | 21.23 dB (code 7) | schematic, calibration |
+| Gain step, high to low gain | 10 dB +- 2 dB | 9.73 dB | 9.68 dB | 9.88 dB | schematic, chain |
+| LNA noise figure, worst over the band (estimate from .noise) | at most 5 dB | 2.32 dB | 2.01 dB | 2.52 dB | schematic, lna_ac |
+| S11, high gain, worst over the band | at most -8 dB | -21.3 dB | -24.8 dB | -18.6 dB | schematic, lna_ac |
+| S11, low gain, worst over the band | printed | -14.3 dB | -14.7 dB | -14.3 dB | schematic, lna_ac |
+| Supply power, high gain, receiving | at most 24 mW | 13.0 mW | | | schematic, chain |
+| Bias settling after the supply ramp | at most 10 us | 0.98 us | 1.21 us | 0.06 us | schematic, bias_startup |
+| Bias loop gain, peak | at most -2 dB | -4.37 dB | -4.74 dB | -3.97 dB | schematic, bias_loop |
+| Trimmed gain spread | +-1.5 dB | not built | | | model (pending) |
+| Model agreement | at most 1 dB | not built | | | model (pending) |
+| IIP3, high gain (stretch) | at least -16 dBm | not built | | | model (pending) |
+| Trim search bench, reset test, flow slack and routing | | not built | | | logic (pending) |
+
+Project rows, from the same run:
+
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Detector balance, 56 mV tones, 20 mV IF offset, 3 mismatch samples (typical in the run above; the other corners by `signoff sim det_balance`) | +-0.35 dB | -0.110 to +0.058 dB | -0.072 to +0.037 dB | -0.157 to +0.082 dB |
+| Detector balance, same, without mismatch (`signoff sim det_balance --samples 0`) | +-0.35 dB | 0.000 dB | 0.000 dB | 0.000 dB |
+| Detector shift with test_en = 1, 10 pF and 1 Mohm on atest | +-0.05 dB | -0.006 dB | 0.000 dB | -0.001 dB |
+| Smallest trim step of the branch current | at least 0.5% | 4.16% | 4.17% | 4.16% |
+| Largest trim step, current (printed) | | 0.53 dB | 0.53 dB | 0.53 dB |
+| Trim span, current (printed) | | 5.74 dB | 5.74 dB | 5.74 dB |
+| Final bias current after the 100 ns and 100 us ramps, of the conducting value | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 |
+| Wrong comparator decisions at +-1 mV | 0 | 0 | 0 | 0 |
+
+The closed-loop calibration took 788 s, 746 s and 808 s of ngspice at typical, slow_cold and fast_hot, and the whole `signoff run` 816 s of wall time on 8 cores.
 
 Conversion gain is read against the EMF of the 50 ohm source, from a DFT of the differential IF over two IF periods (200 ns) after settling, with 5 kohm parallel 2 pF across if_p and if_n. The noise figure is an estimate from .noise of the LNA with its coils and the mixer inputs as load, with the source referred to 290 K. ngspice gives no mixer noise figure.
 
@@ -24,7 +55,9 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While any ro
 
 ## Status
 
-STATUS_TEXT
+Every block is a first-cut schematic, and the whole circuit, with the trim search acting in ngspice through d_cosim, calibrates and receives at every corner. Nothing is drawn yet, so the rows that the specification states on the extracted core (conversion gain and S11) are judged on the schematic. The real-number model, its trim search and the rows that rest on it (trimmed spread, model agreement, IIP3), the logic's own bench, reset test and OpenROAD flow, the layout and the planted faults are not built yet. Until the model lands, the chain bench applies mid code 8 at every corner and says so in its log. signoff/pending lists each of these with its reason, and `make test` prints it.
+
+The project's own rows cover the review's findings: the detector's balance with a DC offset between the IF sides (with three mismatch samples at typical), the shift of the detector in tester mode, the trim table, the final bias current after each start-up ramp, and the comparator's decisions at plus and minus 1 mV. The design review and its cases are in doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst and the block notes in doc/notes/.
 
 ## Using it
 
