@@ -60,6 +60,18 @@ proc measure::sample_at {times values t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
+# samples inside a window, with interpolated end points
+proc measure::window_points {times values start stop} {
+    set points [list [list $start [sample_at $times $values $start]]]
+    foreach t $times v $values {
+        if {$t > $start && $t < $stop} {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points [list $stop [sample_at $times $values $stop]]
+    return $points
+}
+
 # amplitude of one tone over a window of whole periods
 # The samples need not be uniform: the product with cos and sin is integrated
 # by the trapezoid rule between the simulator's own time points.
@@ -78,13 +90,7 @@ proc measure::dft_amplitude {times values frequency start stop} {
         error "measure: window holds $periods periods, not a whole number"
     }
     set omega [expr {2.0 * acos(-1) * $frequency}]
-    set points [list [list $start [sample_at $times $values $start]]]
-    foreach t $times v $values {
-        if {$t > $start && $t < $stop} {
-            lappend points [list $t $v]
-        }
-    }
-    lappend points [list $stop [sample_at $times $values $stop]]
+    set points [window_points $times $values $start $stop]
     set real 0.0
     set imaginary 0.0
     set previous [lindex $points 0]
@@ -108,13 +114,7 @@ proc measure::mean {times values start stop} {
     if {$stop <= $start || $start < [lindex $times 0] || $stop > [lindex $times end]} {
         error "measure: window $start to $stop lies outside the waveform"
     }
-    set points [list [list $start [sample_at $times $values $start]]]
-    foreach t $times v $values {
-        if {$t > $start && $t < $stop} {
-            lappend points [list $t $v]
-        }
-    }
-    lappend points [list $stop [sample_at $times $values $stop]]
+    set points [window_points $times $values $start $stop]
     set area 0.0
     set previous [lindex $points 0]
     foreach point [lrange $points 1 end] {
