@@ -24,7 +24,7 @@ and xmkick is off.
 The mixer and if branches are binary dacs of (16 + code) units of 1.5 um by 8 um (0.83 uA),
 so the current at code 8 is 24 units (20 uA) and the law is (16 + code)/24. The fixed part was
 28 units of the 1 um mirror unit in the first cut; it was cut to 16 at integration, because the
-mixer and IF gain moves 0.84 dB for each dB of current and the plan's rule (a about 19 times
+mixer and IF gain moves 0.84 dB for each dB of current and the architecture's trim rule (a about 19 times
 that sensitivity) gives 16, for a span of about 4.8 dB and no step above 0.45 dB. Each unit is steered either to its output or
 to vss by a pair of lvt switches, so the units stay in saturation and vp is not disturbed when
 the code changes. A 16-unit always-on switch gives the fixed part the same drain voltage as
