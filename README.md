@@ -16,7 +16,7 @@ veesub is the I-path receive front-end of a 2.4 GHz WLAN low-IF radio, at transi
 
 ## Results
 
-Every figure below is from one `signoff run signoff/veesub.toml` (through `make test`) on 2026-12-24, the commit before the one that added this table, and every figure is from the schematic: no block is drawn yet, and the model is not built. The chain bench applied mid code 8; the calibration bench applied the code that sar_trim found in the same transient.
+Every figure below is from one `signoff run signoff/veesub.toml` (through `make test`) on 2026-12-24 at commit d4adda8 (the .ci/run on a clean clone of commit 5305b52 gave the same figures, in 925 s of wall time), and every figure is from the schematic: no block is drawn yet, and the model is not built. The chain bench applied mid code 8; the calibration bench applied the code that sar_trim found in the same transient.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
