@@ -6,7 +6,7 @@ x1 vdd 0 lo lo lo hi lna mix if det cmp gate_m2 vn bias_open
 rlo lo 0 1k
 rhi hi vdd 1k
 
-* The inductor closes the loop at dc and the capacitor drives the opened gate for ac.
+* the inductor closes the loop at dc and the capacitor drives the opened gate for ac.
 lbreak vn gate_m2 1e6
 cinject inject gate_m2 1
 vinject inject 0 dc 0 ac 1

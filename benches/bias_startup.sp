@@ -42,7 +42,7 @@ xif_slow if_slow if_slow 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9
 xdet_slow det_slow det_slow 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcmp_slow cmp_slow cmp_slow 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Gear integration, because trapezoidal integration leaves the ammeter currents drifting
+* gear integration, because trapezoidal integration leaves the ammeter currents drifting
 * by several percent for tens of microseconds at -40 C while the devices have settled.
 .options method=gear
 
@@ -59,8 +59,8 @@ let last = length(time) - 1
 let isupply = -mean(i(vsup_ref))
 echo held copy ib_lna $&iref A, supply $&isupply A
 
-* A sample counts as out of band when it is more than 5% off. The settling time is the last
-* such sample after the ramp ends. A copy still out of band at the end prints no figure.
+* a sample counts as out of band when it is more than 5% off. the settling time is the last
+* such sample after the ramp ends. a copy still out of band at the end prints no figure.
 let out_fast = abs(ratio_fast - 1) gt 0.05
 let out_slow = abs(ratio_slow - 1) gt 0.05
 let t_fast = vecmax(time * out_fast)

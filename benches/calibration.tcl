@@ -45,17 +45,10 @@ if {[catch {
     append deck [cosim_lines $vvp]
     append deck [testbench::logic_pin hg "dc {vdd}"]
     append deck [testbench::logic_pin test_en "dc 0"]
-    append deck [join [list \
-        ".control" \
-        "set num_threads=1" \
-        "save v(if_p) v(if_n) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(xdut.det) v(xdut.det_ref) v(cmp)" \
-        "option reltol=3e-3" \
-        "tran 20p $stop 0 20p" \
-        "let if_diff = v(if_p) - v(if_n)" \
-        "wrdata calibration.txt if_diff v(done) v(trim0) v(trim1) v(trim2) v(trim3)" \
-        "wrdata calibration_detector.txt v(xdut.det) v(xdut.det_ref) v(cmp)" \
-        ".endc" \
-        ".end"] \n]
+    set saves "v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(xdut.det) v(xdut.det_ref) v(cmp)"
+    append deck [testbench::transient $saves {reltol=3e-3} $stop 20p [list \
+        "calibration.txt if_diff v(done) v(trim0) v(trim1) v(trim2) v(trim3)" \
+        "calibration_detector.txt v(xdut.det) v(xdut.det_ref) v(cmp)"]]
     set base [testbench::run calibration $deck]
     lassign [testbench::waveforms $base.txt 6] times if_diff done trim0 trim1 trim2 trim3
 

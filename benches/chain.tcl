@@ -17,16 +17,7 @@ proc chain_deck {name rf hg_source stop} {
     append deck [testbench::logic_pin det_rst "dc 0"]
     append deck [testbench::logic_pin strobe "dc 0"]
     append deck [testbench::logic_pin test_en "dc 0"]
-    append deck [join [list \
-        ".control" \
-        "set num_threads=1" \
-        "save v(if_p) v(if_n) i(vsupply)" \
-        "tran 10p $stop 0 10p" \
-        "let if_diff = v(if_p) - v(if_n)" \
-        "let supply = -i(vsupply)" \
-        "wrdata $name.txt if_diff supply" \
-        ".endc" \
-        ".end"] \n]
+    append deck [testbench::transient "i(vsupply)" {} $stop 10p [list "$name.txt if_diff i(vsupply)"]]
     return $deck
 }
 
@@ -58,7 +49,7 @@ if {[catch {
     lassign [testbench::waveforms $base.txt 2] times if_diff supply
     set high [gain_db $times $if_diff $settle]
     set low [gain_db $times $if_diff [expr {$step_time + 100e-9}]]
-    set power [expr {1e3 * $vdd * [measure::mean $times $supply $settle [expr {$settle + $window}]]}]
+    set power [expr {-1e3 * $vdd * [measure::mean $times $supply $settle [expr {$settle + $window}]]}]
     puts stderr [format "chain_step: high %.2f dB, low %.2f dB" $high $low]
 } message]} {
     puts stderr "chain: $message"

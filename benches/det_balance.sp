@@ -46,8 +46,8 @@ let rin = 1 / real(1 / zin)
 let cin = imag(1 / zin) / (2 * pi * 10meg)
 echo if_p load at 10 MHz: $&rin ohm parallel $&cin F
 
-* The fourth decision (2.9375 us) is read 1 ns before the strobe edge, so the latch's own
-* kick on det does not enter the reading. The waveform is put on a 0.2 ns grid and read at
+* the fourth decision (2.9375 us) is read 1 ns before the strobe edge, so the latch's own
+* kick on det does not enter the reading. the waveform is put on a 0.2 ns grid and read at
 * that index, because meas would print its own result as a figure.
 set sample = 14682
 save v(det) v(det_ref) i(vsup)
@@ -79,8 +79,8 @@ else
   echo det_balance_db = $&det_balance_db
 end
 
-* Reference tone in quadrature, so the two 20 MHz ripples are in opposite phase at the
-* decision. This is only reported, because the if phase is arbitrary in use.
+* reference tone in quadrature, so the two 20 MHz ripples are in opposite phase at the
+* decision. this is only reported, because the if phase is arbitrary in use.
 alterparam if_amp = 56m
 alterparam ref_phase = 90
 reset

@@ -35,7 +35,7 @@ rtest test_src test_en 100
 .control
 set num_threads=1
 
-* The fourth decision (2.9375 us) is read 1 ns before the strobe edge on a 0.2 ns grid,
+* the fourth decision (2.9375 us) is read 1 ns before the strobe edge on a 0.2 ns grid,
 * because meas would print its own result as a figure.
 set sample = 14682
 save v(det) v(det_ref)

@@ -42,7 +42,7 @@ save v(vdd) v(rf) v(out_p) v(out_n) v(lo0) v(lo90) v(lo180) v(lo270) i(vsup)
 tran 5p 400n 200n 5p
 linearize
 
-* 10 mhz if over two periods against the rf tone at the pin. The window must stay
+* 10 mhz if over two periods against the rf tone at the pin. the window must stay
 * exactly 200 ns, so that the 2.432 ghz lo kickback on rf falls in another bin.
 let if_diff = v(out_p) - v(out_n)
 let if_cos = 2*mean(if_diff*cos(2*pi*10e6*time))

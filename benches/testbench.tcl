@@ -84,6 +84,20 @@ proc testbench::code_pins {code} {
     return $text
 }
 
+# control block of a transient with the differential if, one thread
+proc testbench::transient {saves options stop step outputs} {
+    set lines [list ".control" "set num_threads=1" "save v(if_p) v(if_n) $saves"]
+    foreach option $options {
+        lappend lines "option $option"
+    }
+    lappend lines "tran $step $stop 0 $step" "let if_diff = v(if_p) - v(if_n)"
+    foreach output $outputs {
+        lappend lines "wrdata $output"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
 # runs one deck in the run folder with one thread, and fails on any error
 proc testbench::run {name deck} {
     global env

@@ -1,5 +1,3 @@
-* The cell is written with its nmos mirror gate link brought out as gate_m2 and vn, so that
-* bias_loop can open the loop at that gate. The cell bias ties the two together.
 .subckt bias_open vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_det ib_cmp gate_m2 vn
 
 * beta multiplier core
@@ -41,8 +39,8 @@ cw_trim1 trim1_b vss 2f $ runs to both dacs
 cw_trim2 trim2_b vss 2f $ runs to both dacs
 cw_trim3 trim3_b vss 2f $ runs to both dacs
 
-* Every dac unit is steered either to its output or to vss, so the mirror units never leave
-* saturation and the code can change without disturbing vp. Switch wells sit at vdd because a
+* every dac unit is steered either to its output or to vss, so the mirror units never leave
+* saturation and the code can change without disturbing vp. switch wells sit at vdd because a
 * well tied to the unit drain is forward biased by the output when the switch is off.
 
 * mixer dac, (16 + code)/24 of 20 ua in units of 1.5 um, so a step is about 0.84 times
@@ -82,6 +80,7 @@ cw_if ib_if vss 3f $ joins the five switch drains
 
 .ends bias_open
 
+* bias_loop opens the link from vn to the gate of xm2, so the core brings it out as two pins
 .subckt bias vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_det ib_cmp
 xcore vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_det ib_cmp vn vn bias_open
 .ends bias

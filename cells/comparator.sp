@@ -26,8 +26,8 @@ xmrd x2 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 cw_o1 o1 vss 2f $ local net
 cw_o2 o2 vss 2f $ local net
 
-* The latch nodes drive inverters, not the set-reset gates, because a gate input whose
-* series partner is on loads its node more than one whose partner is off. That gave 1.4 mV
+* the latch nodes drive inverters, not the set-reset gates, because a gate input whose
+* series partner is on loads its node more than one whose partner is off. that gave 1.4 mV
 * of hysteresis.
 xia_n clear o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, same on both sides
 xia_p clear o1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider for the high pmos threshold

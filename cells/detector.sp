@@ -1,5 +1,3 @@
-* The rectifier followers and the level-shift device xmu have their bodies tied to their
-* sources, so they sit in an isolated p-well (deep n-well) when drawn.
 .subckt detector vdd vss if_p if_n ref_p ref_n rst det det_ref test_en atest ib
 
 * bias mirror, 2 uA a unit
@@ -31,6 +29,8 @@ cw_grp grp vss 2f $ short net to the follower gate
 cw_grn grn vss 2f $ short net to the follower gate
 
 * rectifiers
+* followers and xmu have their bodies on their sources, so they need an isolated p-well
+* (deep n-well) when drawn.
 xfip vdd gip hold hold sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=23.2 pd=192 ps=192 $ 320 um2 for matching, weak inversion at 1.6 uA
 xfin vdd gin hold hold sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=23.2 pd=192 ps=192 $ as xfip
 xfrp vdd grp hold_ref hold_ref sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=23.2 pd=192 ps=192 $ as xfip
@@ -52,8 +52,8 @@ xrsinkr rsinkr ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 p
 cw_rst rst vss 3f $ runs to both switches
 
 * ripple filters
-* The filter is split into two matched sections, because one 50 ns pole leaves 0.1 dB of
-* error when the if and reference ripples are in opposite phase at the decision. Two sections
+* the filter is split into two matched sections, because one 50 ns pole leaves 0.1 dB of
+* error when the if and reference ripples are in opposite phase at the decision. two sections
 * of about the same delay leave 0.03 to 0.06 dB.
 xrf1 hold mid vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm, the two sections give about 60 ns of delay
 xrf1r hold_ref mid_ref vss sky130_fd_pr__res_high_po w=0.35 l=10 $ as xrf1
