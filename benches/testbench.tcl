@@ -2,7 +2,6 @@ source [file join [file dirname [file normalize [info script]]] .. tools measure
 
 namespace eval testbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable stdcells /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     variable if_frequency 10e6
     variable lo_emf 0.4
 }
@@ -25,9 +24,10 @@ proc testbench::lo_frequency {rf} {
 proc testbench::preamble {title} {
     global env
     variable root
-    variable stdcells
-    if {[info exists env(PDK_ROOT)]} {
-        set stdcells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    require {PDK_ROOT SIGNOFF_NETLIST SIGNOFF_HEADER}
+    set stdcells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file exists $stdcells]} {
+        error "testbench: $stdcells is missing, so PDK_ROOT does not hold sky130A"
     }
     return [join [list \
         $title \
