@@ -48,9 +48,8 @@ end
 
 if opened_ok = 1
   ac dec 50 1k 10g
-  let loop_db = db(v(vn)/v(gate_m2))
-  let peak_gain_db = vecmax(loop_db)
-  echo peak_gain_db = $&peak_gain_db
+  let loop_gain = v(vn)/v(gate_m2)
+  wrdata bias_loop.txt loop_gain
 end
 .endc
 

@@ -51,37 +51,8 @@ set num_threads=1
 save i(varef) i(vafast) i(vaslow) i(vsup_ref)
 tran 2n 130u 0 20n
 
-* reference current from the held copy
-let iref = mean(i(varef))
-let ratio_fast = i(vafast)/iref
-let ratio_slow = i(vaslow)/iref
-let last = length(time) - 1
-let isupply = -mean(i(vsup_ref))
-echo held copy ib_lna $&iref A, supply $&isupply A
-
-* a sample counts as out of band when it is more than 5% off. the settling time is the last
-* such sample after the ramp ends. a copy still out of band at the end prints no figure.
-let out_fast = abs(ratio_fast - 1) gt 0.05
-let out_slow = abs(ratio_slow - 1) gt 0.05
-let t_fast = vecmax(time * out_fast)
-let t_slow = vecmax(time * out_slow)
-
-if out_fast[last] = 0
-  let settle_fast_us = 1e6 * max(t_fast - 0.2u, 0)
-  echo settle_fast_us = $&settle_fast_us
-else
-  echo error: fast ramp copy never settled in band
-end
-if out_slow[last] = 0
-  let settle_slow_us = 1e6 * max(t_slow - 100.1u, 0)
-  echo settle_slow_us = $&settle_slow_us
-else
-  echo error: slow ramp copy never settled in band
-end
-let final_ratio_fast = ratio_fast[last]
-let final_ratio_slow = ratio_slow[last]
-echo final_ratio_fast = $&final_ratio_fast
-echo final_ratio_slow = $&final_ratio_slow
+* settling against the held copy is worked out by tools/post.tcl
+wrdata bias_startup.txt i(varef) i(vafast) i(vaslow)
 .endc
 
 .end

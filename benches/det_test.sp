@@ -35,44 +35,25 @@ rtest test_src test_en 100
 .control
 set num_threads=1
 
-* the fourth decision (2.9375 us) is read 1 ns before the strobe edge on a 0.2 ns grid,
-* because meas would print its own result as a figure.
-set sample = 14682
-save v(det) v(det_ref)
+* det at the fourth decision is read by tools/post.tcl
+save v(det)
 tran 0.2n 3u
-linearize v(det)
-let det_off = v(det)[$sample]
-echo det with test_en low $&det_off V
-set det_off = "$&det_off"
+wrdata det_test_off.txt v(det)
 
 * slope from the if tone 1 dB higher
 alterparam if_amp = 62.833m
 reset
 save v(det)
 tran 0.2n 3u
-linearize v(det)
-let slope = v(det)[$sample] - $det_off
-set slope = "$&slope"
-let slope_mv = 1000 * slope
-echo slope $&slope_mv mV/dB at 56 mV
+wrdata det_test_up.txt v(det)
 
 * test buffer on, atest loaded by 10 pF parallel 1 Mohm
 alterparam if_amp = 56m
 alterparam test_level = 1
 reset
-save v(det) v(atest)
+save v(det)
 tran 0.2n 3u
-linearize v(det) v(atest)
-let det_on = v(det)[$sample]
-let atest_level = v(atest)[$sample]
-echo det with test_en high $&det_on V, atest $&atest_level V
-
-if $slope < 0.1m
-  echo error: detector slope too small to convert
-else
-  let det_test_shift_db = (det_on - $det_off) / $slope
-  echo det_test_shift_db = $&det_test_shift_db
-end
+wrdata det_test_on.txt v(det)
 .endc
 
 .end

@@ -42,30 +42,8 @@ save v(vdd) v(rf) v(out_p) v(out_n) v(lo0) v(lo90) v(lo180) v(lo270) i(vsup)
 tran 5p 400n 200n 5p
 linearize
 
-* 10 mhz if over two periods against the rf tone at the pin. the window must stay
-* exactly 200 ns, so that the 2.432 ghz lo kickback on rf falls in another bin.
+* conversion, lo duty and supply are worked out by tools/post.tcl. the 5 ps grid keeps the
+* duty reading within 0.1 %.
 let if_diff = v(out_p) - v(out_n)
-let if_cos = 2*mean(if_diff*cos(2*pi*10e6*time))
-let if_sin = 2*mean(if_diff*sin(2*pi*10e6*time))
-let rf_cos = 2*mean(v(rf)*cos(2*pi*2.442e9*time))
-let rf_sin = 2*mean(v(rf)*sin(2*pi*2.442e9*time))
-let mix_conv_db = 10*log10((if_cos^2 + if_sin^2)/(rf_cos^2 + rf_sin^2))
-
-* duty as the time above vdd/2, over a whole number of lo periods (243)
-let half = mean(v(vdd))/2
-let whole = time lt (time[0] + 243/1.216e9)
-let duty = vector(4)
-let duty[0] = 100*mean(whole*(v(lo0) gt half))/mean(whole)
-let duty[1] = 100*mean(whole*(v(lo90) gt half))/mean(whole)
-let duty[2] = 100*mean(whole*(v(lo180) gt half))/mean(whole)
-let duty[3] = 100*mean(whole*(v(lo270) gt half))/mean(whole)
-let lo_duty_min_pct = vecmin(duty)
-let lo_duty_max_pct = vecmax(duty)
-
-let mix_supply_ma = -1000*mean(i(vsup))
-
-echo mix_conv_db = $&mix_conv_db
-echo lo_duty_min_pct = $&lo_duty_min_pct
-echo lo_duty_max_pct = $&lo_duty_max_pct
-echo mix_supply_ma = $&mix_supply_ma
+wrdata mixer_tran.txt if_diff v(rf) v(lo0) v(lo90) v(lo180) v(lo270) v(vdd) i(vsup)
 .endc

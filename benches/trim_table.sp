@@ -54,26 +54,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   setplot $point
 end
 
+* steps and span are worked out by tools/post.tcl
 setplot $table
 if valid = 1
-  let step_min = 1
-  let step_max_db = -100
-  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    let step = imix[$code + 1] - imix[$code]
-    let step_db = 20 * log10(imix[$code + 1] / imix[$code])
-    if step < step_min
-      let step_min = step
-    end
-    if step_db > step_max_db
-      let step_max_db = step_db
-    end
-  end
-  let trim_step_min_pct = 100 * step_min / imix[8]
-  let trim_step_max_db = step_max_db
-  let trim_span_db = 20 * log10(imix[15] / imix[0])
-  echo trim_step_min_pct = $&trim_step_min_pct
-  echo trim_step_max_db = $&trim_step_max_db
-  echo trim_span_db = $&trim_span_db
+  let code = vector(16)
+  setscale code
+  wrdata trim_table.txt imix
 end
 .endc
 

@@ -99,6 +99,42 @@ check nf_hot {measure::nf_290_db [expr {sqrt(4 * $k * 358.15 * 50 + 4 * $k * 290
 check nf_cold {measure::nf_290_db [expr {sqrt(4 * $k * 233.15 * 50 + 3 * 4 * $k * 290 * 50)}] -40} [expr {10 * log10(4)}] 1e-9
 check_error nf_below_source {measure::nf_290_db [expr {sqrt(0.5 * 4 * $k * 300 * 50)}] 27} "*below*"
 
+# duty cycle, crossings between samples
+check duty_half {measure::duty_pct {0 1 2 3 4} {0 1 0 1 0} 0.5 0 4} 50.0
+check duty_low_threshold {measure::duty_pct {0 1 2 3 4} {0 1 0 1 0} 0.25 0 4} 75.0
+check duty_high_threshold {measure::duty_pct {0 1 2 3 4} {0 1 0 1 0} 0.75 0 4} 25.0
+check_error duty_outside {measure::duty_pct {0 1 2} {0 1 0} 0.5 0 3} "*outside*"
+
+# settling against a held reference
+set settle_times {0 1 2 3 4 5}
+check settle_last_out {measure::settling_time $settle_times {0 0.5 0.9 0.97 1.02 1.0} 0.05 0.5} 1.5
+check settle_late_excursion {measure::settling_time $settle_times {0 0.97 1.0 1.08 1.02 1.0} 0.05 0.5} 2.5
+check settle_at_once {measure::settling_time $settle_times {0 1.0 1.0 1.0 1.0 1.0} 0.05 0.5} 0.0
+check_error settle_never {measure::settling_time $settle_times {0 0.5 0.9 0.97 1.02 1.1} 0.05 0.5} "*outside 1*"
+check_error settle_instant {measure::settling_time $settle_times {0 0.5 0.9 0.97 1.02 1.0} 0.05 6} "*outside the waveform*"
+
+# trim table of (16 + code)/24, rising and falling
+set rising {}
+for {set code 0} {$code < 16} {incr code} {
+    lappend rising [expr {(16.0 + $code) / 24.0 * 20e-6}]
+}
+lassign [measure::trim_steps $rising] step_min_pct step_max_db span_db
+check trim_step_min {set step_min_pct} [expr {100.0 / 24.0}] 1e-9
+check trim_step_max {set step_max_db} [expr {20 * log10(17.0 / 16.0)}] 1e-9
+check trim_span {set span_db} [expr {20 * log10(31.0 / 16.0)}] 1e-9
+check trim_falling {lindex [measure::trim_steps [lreverse $rising]] 0} [expr {-100.0 / 23.0}] 1e-9
+check_error trim_short {measure::trim_steps [lrange $rising 1 end]} "*16 wanted*"
+check_error trim_garbled {measure::trim_steps [lreplace $rising 3 3 x]} "*not a positive*"
+
+# level shift against a 1 dB slope
+check shift_up {measure::shift_db 0.800 0.8005 0.802} 0.25 1e-9
+check shift_down {measure::shift_db 0.800 0.7990 0.802} -0.5 1e-9
+check_error shift_flat {measure::shift_db 0.800 0.8005 0.80005} "*too small*"
+
+# peak of a complex response, in both orders
+check peak_ab {measure::peak_db {{1 0.5 0} {2 0 0.6} {3 0.3 0.3}}} [expr {20 * log10(0.6)}] 1e-9
+check peak_ba {measure::peak_db {{3 0.3 0.3} {2 0 0.6} {1 0.5 0}}} [expr {20 * log10(0.6)}] 1e-9
+
 # files and logs
 set cases [file join $root tests cases]
 check_error columns_missing {measure::read_columns [file join $cases nothere.txt] 2} "*missing*"
@@ -129,6 +165,40 @@ set result [run_script [file join $cases worst] [file join $root tools worst.tcl
 check worst_script_min {lindex $result 1} "settle_us = 2.0"
 set result [run_script [file join $cases worst] [file join $root tools worst.tcl] max settle_us settle_fast_us nothere_us]
 check worst_script_missing {lindex $result 0} 1
+
+# deck post script on synthetic waveforms: if at twice the rf, phases at 50, 40, 50 and 60 %
+set mixer [file join $scratch mixer]
+file mkdir $mixer
+set handle [open [file join $mixer mixer_tran.txt] w]
+set pi [expr {acos(-1)}]
+for {set index 0} {$index <= 20000} {incr index} {
+    set t [expr {200e-9 + $index * 10e-12}]
+    set row [list $t [expr {0.02 * sin(2 * $pi * 10e6 * $t)}]]
+    lappend row $t [expr {1.8 + 0.01 * sin(2 * $pi * 2.442e9 * $t)}]
+    foreach offset {0.0 0.309017 0.0 -0.309017} quarter {0 1 2 3} {
+        lappend row $t [expr {0.9 + 0.9 * (sin(2 * $pi * 1.216e9 * $t - $quarter * $pi / 2) - $offset)}]
+    }
+    lappend row $t 1.8 $t -4e-3
+    puts $handle $row
+}
+close $handle
+set result [run_script $mixer [file join $root tools post.tcl] mixer_tran]
+set output [lindex $result 1]
+check post_mixer_status {lindex $result 0} 0
+check post_mixer_conversion {lindex [regexp -inline {mix_conv_db = (\S+)} $output] 1} [expr {20 * log10(2.0)}] 2e-3
+check post_mixer_duty_min {lindex [regexp -inline {lo_duty_min_pct = (\S+)} $output] 1} 40.0 0.01
+check post_mixer_duty_max {lindex [regexp -inline {lo_duty_max_pct = (\S+)} $output] 1} 60.0 0.01
+check post_mixer_supply {lindex [regexp -inline {mix_supply_ma = (\S+)} $output] 1} 4.0 1e-4
+set result [run_script [file join $cases post] [file join $root tools post.tcl] trim_table]
+check post_trim {regexp -inline {trim_step_min_pct = \S+} [lindex $result 1]} [list [format "trim_step_min_pct = %.4f" [expr {100.0 / 24.0}]]]
+set result [run_script [file join $cases post] [file join $root tools post.tcl] bias_loop]
+check post_loop {regexp -inline {peak_gain_db = \S+} [lindex $result 1]} [list [format "peak_gain_db = %.4f" [expr {20 * log10(0.6)}]]]
+set result [run_script [file join $cases post] [file join $root tools post.tcl] det_test]
+check post_det_test {regexp -inline {det_test_shift_db = \S+} [lindex $result 1]} [list "det_test_shift_db = -0.2500"]
+set result [run_script [file join $cases post] [file join $root tools post.tcl] bias_startup]
+check post_startup_missing {lindex $result 0} 1
+set result [run_script [file join $cases post] [file join $root tools post.tcl] nothere]
+check post_unknown_bench {lindex $result 0} 1
 
 foreach miss $misses {
     puts "miss: $miss"

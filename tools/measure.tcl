@@ -37,6 +37,22 @@ proc measure::read_columns {path count} {
     return $rows
 }
 
+# columns of a wrdata file written as time and value pairs: a time list, then one list a vector
+proc measure::waveforms {path count} {
+    set rows [read_columns $path [expr {2 * $count}]]
+    set result [list {}]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result {}
+    }
+    foreach row $rows {
+        lset result 0 end+1 [lindex $row 0]
+        for {set index 0} {$index < $count} {incr index} {
+            lset result [expr {$index + 1}] end+1 [lindex $row [expr {2 * $index + 1}]]
+        }
+    }
+    return $result
+}
+
 # linear interpolation of a sampled waveform
 proc measure::sample_at {times values t} {
     set last [expr {[llength $times] - 1}]
@@ -204,4 +220,94 @@ proc measure::logged {path name} {
         error "measure: $name in $path is '$found', not a number"
     }
     return [expr {double($found)}]
+}
+
+# share of a window spent above a threshold, in percent
+# Crossings are placed by linear interpolation between samples.
+proc measure::duty_pct {times values threshold start stop} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: times and values differ in length or are too short"
+    }
+    if {$stop <= $start || $start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "measure: window $start to $stop lies outside the waveform"
+    }
+    set points [window_points $times $values $start $stop]
+    set high 0.0
+    set previous [lindex $points 0]
+    foreach point [lrange $points 1 end] {
+        lassign $previous ta va
+        lassign $point tb vb
+        set above_a [expr {$va > $threshold}]
+        set above_b [expr {$vb > $threshold}]
+        if {$above_a && $above_b} {
+            set high [expr {$high + $tb - $ta}]
+        } elseif {$above_a != $above_b} {
+            set crossing [expr {$ta + ($threshold - $va) * ($tb - $ta) / ($vb - $va)}]
+            set high [expr {$high + ($above_a ? $crossing - $ta : $tb - $crossing)}]
+        }
+        set previous $point
+    }
+    return [expr {100.0 * $high / ($stop - $start)}]
+}
+
+# time after a reference instant at which a ratio last lay outside 1 +- tolerance
+# A waveform that ends outside the band has not settled, and has no settling time.
+proc measure::settling_time {times ratios tolerance from} {
+    if {[llength $times] != [llength $ratios] || [llength $times] < 2} {
+        error "measure: times and values differ in length or are too short"
+    }
+    if {$from < [lindex $times 0] || $from >= [lindex $times end]} {
+        error "measure: instant $from lies outside the waveform"
+    }
+    if {abs([lindex $ratios end] - 1.0) > $tolerance} {
+        error "measure: ratio ends at [lindex $ratios end], outside 1 +- $tolerance"
+    }
+    set last $from
+    foreach t $times ratio $ratios {
+        if {$t > $from && abs($ratio - 1.0) > $tolerance} {
+            set last $t
+        }
+    }
+    return [expr {$last - $from}]
+}
+
+# smallest step of a code table in percent of the mid-code value, largest step and span in dB
+proc measure::trim_steps {currents} {
+    if {[llength $currents] != 16} {
+        error "measure: [llength $currents] codes, 16 wanted"
+    }
+    foreach current $currents {
+        if {![string is double -strict $current] || $current <= 0} {
+            error "measure: code current '$current' is not a positive number"
+        }
+    }
+    set step_min inf
+    set step_max_db -inf
+    foreach low [lrange $currents 0 end-1] high [lrange $currents 1 end] {
+        set step_min [expr {min($step_min, $high - $low)}]
+        set step_max_db [expr {max($step_max_db, 20.0 * log10($high / $low))}]
+    }
+    return [list \
+        [expr {100.0 * $step_min / [lindex $currents 8]}] \
+        $step_max_db \
+        [expr {20.0 * log10([lindex $currents 15] / [lindex $currents 0])}]]
+}
+
+# level difference in dB of amplitude, from a reading one dB above the base
+proc measure::shift_db {base shifted one_db_up} {
+    set slope [expr {$one_db_up - $base}]
+    if {$slope < 0.1e-3} {
+        error "measure: slope [expr {1e3 * $slope}] mV/dB is too small to convert"
+    }
+    return [expr {($shifted - $base) / $slope}]
+}
+
+# largest magnitude of a complex response in dB
+proc measure::peak_db {rows} {
+    set values {}
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        lappend values [db20 [expr {hypot($real, $imaginary)}]]
+    }
+    return [worst max $values]
 }
