@@ -135,6 +135,39 @@ check_error shift_flat {measure::shift_db 0.800 0.8005 0.80005} "*too small*"
 check peak_ab {measure::peak_db {{1 0.5 0} {2 0 0.6} {3 0.3 0.3}}} [expr {20 * log10(0.6)}] 1e-9
 check peak_ba {measure::peak_db {{3 0.3 0.3} {2 0 0.6} {1 0.5 0}}} [expr {20 * log10(0.6)}] 1e-9
 
+# phase margin of two poles at 1 MHz and 100 MHz with a gain of 10, and of a loop past 180 degrees
+proc returned_rows {gain poles first last} {
+    set rows {}
+    for {set decade $first} {$decade <= $last + 1e-9} {set decade [expr {$decade + 0.02}]} {
+        set frequency [expr {10.0 ** $decade}]
+        set real [expr {-$gain}]
+        set imaginary 0.0
+        foreach pole $poles {
+            set x [expr {$frequency / $pole}]
+            set denominator [expr {1.0 + $x * $x}]
+            lassign [list [expr {($real + $imaginary * $x) / $denominator}] [expr {($imaginary - $real * $x) / $denominator}]] real imaginary
+        }
+        lappend rows [list $frequency $real $imaginary]
+    }
+    return $rows
+}
+proc two_pole_margin {gain low high} {
+    set bottom $low
+    set top [expr {$high * $gain}]
+    for {set round 0} {$round < 200} {incr round} {
+        set middle [expr {sqrt($bottom * $top)}]
+        set magnitude [expr {$gain / sqrt((1 + ($middle / $low) ** 2) * (1 + ($middle / $high) ** 2))}]
+        if {$magnitude > 1} { set bottom $middle } else { set top $middle }
+    }
+    set degrees [expr {180.0 / acos(-1)}]
+    return [expr {180.0 - $degrees * (atan($middle / $low) + atan($middle / $high))}]
+}
+check margin_two_poles {measure::phase_margin_deg [returned_rows 10 {1e6 1e8} 3 11]} [two_pole_margin 10 1e6 1e8] 0.2
+check margin_close_poles {measure::phase_margin_deg [returned_rows 100 {1e6 3e6} 3 11]} [two_pole_margin 100 1e6 3e6] 0.2
+check margin_three_poles {expr {[measure::phase_margin_deg [returned_rows 100 {1e6 2e6 4e6} 3 11]] < 0}} 1
+check_error margin_low_gain {measure::phase_margin_deg [returned_rows 0.5 {1e6 1e8} 3 11]} "*not above one*"
+check_error margin_short_sweep {measure::phase_margin_deg [returned_rows 10 {1e6 1e8} 3 5]} "*never falls*"
+
 # files and logs
 set cases [file join $root tests cases]
 check_error columns_missing {measure::read_columns [file join $cases nothere.txt] 2} "*missing*"

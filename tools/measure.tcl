@@ -311,3 +311,35 @@ proc measure::peak_db {rows} {
     }
     return [worst max $values]
 }
+
+# phase margin of a loop opened at one point, from the signal returned per unit injected
+# The loop gain is minus the returned signal. It must exceed one at the first frequency
+# and cross one in the sweep.
+proc measure::phase_margin_deg {rows} {
+    set degrees [expr {180.0 / acos(-1)}]
+    set previous ""
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        set phase [expr {$degrees * atan2(-$imaginary, -$real)}]
+        if {$previous eq ""} {
+            if {$magnitude <= 1.0} {
+                error "measure: loop gain $magnitude at $frequency Hz is not above one"
+            }
+        } else {
+            lassign $previous last_magnitude last_phase
+            while {$phase - $last_phase > 180.0} {
+                set phase [expr {$phase - 360.0}]
+            }
+            while {$phase - $last_phase < -180.0} {
+                set phase [expr {$phase + 360.0}]
+            }
+            if {$magnitude <= 1.0} {
+                set share [expr {log($last_magnitude) / (log($last_magnitude) - log($magnitude))}]
+                return [expr {180.0 + $last_phase + $share * ($phase - $last_phase)}]
+            }
+        }
+        set previous [list $magnitude $phase]
+    }
+    error "measure: loop gain never falls to one in the sweep"
+}

@@ -67,6 +67,14 @@ proc post::trim_table {folder} {
     return [list trim_step_min_pct $step_min_pct trim_step_max_db $step_max_db trim_span_db $span_db]
 }
 
+proc post::lobuf_loop {folder} {
+    set rows [measure::read_columns [file join $folder lobuf_loop.txt] 3]
+    lassign [lindex $rows 0] frequency real imaginary
+    return [list \
+        lobuf_loop_dc_db [measure::db20 [expr {hypot($real, $imaginary)}]] \
+        lobuf_phase_margin_deg [measure::phase_margin_deg $rows]]
+}
+
 # det is read 1 ns before the fourth strobe edge, so the latch's own kick stays out
 proc post::det_test {folder} {
     set decision 2.9364e-6
@@ -80,7 +88,7 @@ proc post::det_test {folder} {
 set bench [lindex $argv 0]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 if {[llength $argv] != 1 || [info commands post::$bench] eq ""} {
-    puts stderr "usage: post.tcl mixer_tran|bias_startup|bias_loop|trim_table|det_test"
+    puts stderr "usage: post.tcl mixer_tran|bias_startup|bias_loop|lobuf_loop|trim_table|det_test"
     exit 1
 }
 if {[catch {post::$bench $folder} figures]} {
