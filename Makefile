@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl measure-test signoff test receive calibrate pending clean
+.PHONY: all rtl measure-test signoff test receive calibrate crossings pending clean
 
 all: rtl
 
@@ -43,6 +43,16 @@ receive: rtl
 
 calibrate: rtl
 	$(SIGNOFF) sim signoff/veesub.toml calibration --corner typical
+
+# each short bench once at every crossing corner, outside CI, two at a time
+CROSSING_BENCHES := lna_ac mixer_tran lobuf_loop bias_startup bias_loop trim_table det_test cmp_decide
+CROSSING_CORNERS := ss_hot ff_hot_low ss_cold_rc_low ff_hot_rc_high
+crossings:
+	@mkdir -p $(BUILD)/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	    echo "$$bench $$corner"; done; done | \
+	    xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim signoff/robustness.toml $$0 --corner $$1 > $(BUILD)/crossings/$$0.$$1.log 2>&1; \
+	        grep -E "^$$0 $$1:" $(BUILD)/crossings/$$0.$$1.log || echo "$$0 $$1: no figures, see $(BUILD)/crossings/$$0.$$1.log"'
 
 clean:
 	rm -rf $(BUILD)

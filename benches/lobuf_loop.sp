@@ -1,7 +1,6 @@
 lo buffer first stage loop gain, opened at the inverter gates
 
-vsup sup 0 dc {vdd}
-rsup sup vdd 10
+vsup vdd 0 dc {vdd}
 
 * one chain at rest, its lo input behind the 50 ohm source. the whole buffer sits beside it,
 * idle, so that the open chain is read from the same cell file.

@@ -70,6 +70,43 @@ crossings ss 85 C 1.7 V and 1.9 V, ff 85 C 1.7 V, ff -40 C 1.9 V and ss -40 C
 mismatch samples at typical spread the duty cycle of single phases between
 49.3% and 50.6%.
 
+First-stage loop
+----------------
+
+The first inverter with its feedback resistor is a feedback amplifier. The
+testbench ``lobuf_loop`` opens the loop at the two gates of the first inverter
+(``lobuf_chain_open`` brings them out as the pin ``gate``), closes it at DC
+through 1 MH and injects through 1 F. A replica of the first inverter, loaded by
+the gates of a second stage, keeps the gate load on the input node. The chain's
+LO input rests behind 50 ohm and its output carries 30 fF of route. The supply is
+ideal, so that only the first-stage loop is seen. The loop has a pole near 40 MHz
+from the feedback resistor and the input node, and the inverter's own pole near
+2 GHz.
+
+From ``signoff sim signoff/veesub.toml lobuf_loop`` and ``signoff sim
+signoff/robustness.toml lobuf_loop`` on 2026-12-24, schematic:
+
+===================  ==================  =================
+Corner               Loop gain at DC     Phase margin
+===================  ==================  =================
+typical              20.9 dB             85.1 deg
+slow_cold            19.8 dB             91.2 deg
+fast_hot             19.5 dB             87.5 deg
+ss 1.7 V 85 C        22.0 dB             84.1 deg
+ff 1.7 V 85 C        19.5 dB             88.1 deg
+ss, res/cap low      18.9 dB             93.0 deg
+ff, res/cap high     19.6 dB             89.5 deg
+===================  ==================  =================
+
+With the LO absent every stage of the chain rests near its own threshold, so the
+whole chain is a linear amplifier with a gain of about 60 dB and draws crowbar
+current. Fed through 10 ohm with no decoupling, the supply closes a second loop
+around the chain. The first bench run with the idle buffer beside it on such a
+supply gave a resonance near 209 MHz and a phase margin of -28 degrees at ff,
+1.7 V, 85 C. 100 pF of decoupling on the supply node brought that to 66 degrees
+(83.7 degrees at typical). The core has no decoupling capacitor yet, so this
+case is kept open until one is drawn.
+
 Design notes
 ------------
 
