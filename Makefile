@@ -15,19 +15,25 @@ $(BUILD)/rtl/sar_trim_cosim.vvp: rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 measure-test:
 	tclsh tests/measure_test.tcl
 
-# every configuration in turn, with its wall time in its log
+# every configuration at once, because the long closed-loop runs of two of them would
+# otherwise follow each other; each log ends with its wall time
 signoff: rtl
-	@mkdir -p $(BUILD)/logs
+	@rm -rf $(BUILD)/logs && mkdir -p $(BUILD)/logs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    log=$(BUILD)/logs/$$name.log; \
+	    ( start=$$(date +%s); \
+	      $(SIGNOFF) run $$config > $$log 2>&1; echo $$? > $$log.code; \
+	      echo "wall time: $$(( $$(date +%s) - start )) s" >> $$log ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    log=$(BUILD)/logs/$$name.log; \
-	    start=$$(date +%s); \
-	    $(SIGNOFF) run $$config > $$log 2>&1; code=$$?; \
-	    echo "wall time: $$(( $$(date +%s) - start )) s" >> $$log; \
 	    cat $$log; \
+	    code=$$(cat $$log.code 2>/dev/null || echo none); \
 	    verdict=$$(grep -E '^SIGNOFF ' $$log | tail -n 1); \
 	    case "$$verdict" in \
-	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$code -eq 0 ] || status=1 ;; \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ "$$code" = 0 ] || status=1 ;; \
 	        *) echo "$$config: $${verdict:-no verdict}"; status=1 ;; \
 	    esac; \
 	done; exit $$status
