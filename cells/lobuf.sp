@@ -19,8 +19,4 @@ xn3 d c vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 
 xp3 d c vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 4x pfet so the stage 3 skew cancels the stage 4 skew over corners
 xn4 lo d vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ drives two 16 um switch gates
 xp4 lo d vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ drives two 16 um switch gates
-cw_a a vss 2f $ local wiring
-cw_b b vss 1f $ local wiring
-cw_c c vss 1f $ local wiring
-cw_d d vss 2f $ local wiring
 .ends lobuf_chain

@@ -1,0 +1,317 @@
+# device row and net channel shared by the block scripts
+#
+# A block is one row of kit generator devices. Every terminal is brought up on
+# metal3 to its own metal4 track in the channel above the row, one track a net,
+# and every substrate ring is brought down on metal2 to the vss or vdd rail
+# (metal3) below the row. The channel starts at y = 0, so blocks abut on it.
+
+set track_pitch 1.2
+set track_height 0.6
+set device_gap 2.0
+
+proc on_grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+# via stacks centred on x y
+proc via12 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+}
+
+proc via23 {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via34 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc block_begin {name} {
+    global devices
+    set devices {}
+    load $name
+    box values 0 0 0 0
+}
+
+# record a device; drawing waits for block_end, which knows the row height
+proc mos {name type l w nf drain gate source} {
+    global devices
+    lappend devices [list mos $name $type $l $w $nf $drain $gate $source]
+}
+
+proc res {name w l top bottom} {
+    global devices
+    lappend devices [list res $name $w $l $top $bottom]
+}
+
+proc cap {name w l top bottom} {
+    global devices
+    lappend devices [list cap $name $w $l $top $bottom]
+}
+
+# finger pitch of the kit generator
+proc finger_pitch {l nf} {
+    set pitch [expr {$l + 0.29}]
+    if {$nf > 1 && $pitch < 0.48} {set pitch 0.48}
+    return $pitch
+}
+
+# half width and height of the device, and how far the wiring reaches past them
+proc device_size {device} {
+    lassign $device kind name
+    switch $kind {
+        mos {
+            lassign $device - - type l w nf
+            set half [expr {$nf * [finger_pitch $l $nf] / 2.0 + 0.66}]
+            if {$half < 1.2} {set half 1.2}
+            set ring [expr {$type eq "n" ? 0.785 : 0.83}]
+            return [list $half $half [expr {$w / 2.0 + $ring + 0.2}] [expr {$w / 2.0 + $ring + 0.2}]]
+        }
+        res {
+            lassign $device - - w l
+            set half [expr {$w / 2.0 + 0.65}]
+            if {$half < 1.2} {set half 1.2}
+            set height [expr {$l / 2.0 + 2.85}]
+            return [list $half $half $height $height]
+        }
+        cap {
+            lassign $device - - w l
+            return [list [expr {$w / 2.0 + 0.93}] [expr {$w / 2.0 + 1.15}] \
+                [expr {$l / 2.0 + 0.2}] [expr {$l / 2.0 + 2.4}]]
+        }
+    }
+}
+
+# terminal on metal3 going up to its track, ring on metal2 going down to a rail
+proc up {net x y} {
+    global ups
+    lappend ups [list $net $x $y]
+}
+
+proc down {net x y} {
+    global downs
+    lappend downs [list $net $x $y]
+}
+
+proc draw_mos {device cx cy} {
+    lassign $device - name type l w nf drain gate source
+    set pitch [finger_pitch $l $nf]
+    set hw [expr {$w / 2.0}]
+    if {$type eq "n"} {
+        set gate_offset 0.19
+        set ring [expr {$cy - $hw - 0.785}]
+        set body vss
+    } else {
+        set gate_offset 0.235
+        set ring [expr {$cy - $hw - 0.83}]
+        set body vdd
+    }
+    set half_x [expr {$nf * $pitch / 2.0 + 0.57}]
+    set half_y [expr {$hw + ($type eq "n" ? 0.785 : 0.83)}]
+    box values [on_grid [expr {$cx - $half_x}]]um [on_grid [expr {$cy - $half_y}]]um \
+        [on_grid [expr {$cx - $half_x}]]um [on_grid [expr {$cy - $half_y}]]um
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf $nf guard 1
+
+    # gates joined by a poly bar and a metal1 bar along the top contacts
+    set first [expr {$cx - ($nf - 1) * $pitch / 2.0}]
+    set last [expr {$cx + ($nf - 1) * $pitch / 2.0}]
+    set reach [expr {$l / 2.0 > 0.165 ? $l / 2.0 : 0.165}]
+    set top [expr {$cy + $hw}]
+    set bottom [expr {$cy - $hw}]
+    set contact [expr {$top + $gate_offset}]
+    if {$nf > 1} {
+        rect poly [expr {$first - $reach}] [expr {$top + 0.11}] \
+            [expr {$last + $reach}] [expr {$contact + 0.25}]
+    }
+    set reach [expr {$l / 2.0 > 0.145 ? $l / 2.0 : 0.145}]
+    rect metal1 [expr {$first - $reach}] [expr {$contact - 0.03}] \
+        [expr {$last + $reach}] [expr {$contact + 0.2}]
+    via12 $cx [expr {$contact + 0.2}]
+    via23 $cx [expr {$contact + 0.2}]
+    up $gate $cx $contact
+
+    # the generator leaves the lower gate contacts as small islands
+    set lower [expr {$bottom - $gate_offset}]
+    rect metal1 [expr {$first - $reach}] [expr {$lower - 0.27}] \
+        [expr {$last + $reach}] [expr {$lower + 0.03}]
+
+    # drain columns strapped on metal2 at the top, source columns at the bottom
+    set xd [expr {$cx - 0.8}]
+    set xs [expr {$cx + 0.8}]
+    set dmin $xd; set dmax $xd; set smin $xs; set smax $xs
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        if {$i % 2 == 0} {
+            rect metal1 [expr {$x - 0.16}] [expr {$top - 0.26}] [expr {$x + 0.16}] $top
+            rect via1 [expr {$x - 0.13}] [expr {$top - 0.26}] [expr {$x + 0.13}] $top
+            if {$x < $dmin} {set dmin $x}
+            if {$x > $dmax} {set dmax $x}
+        } else {
+            rect metal1 [expr {$x - 0.16}] $bottom [expr {$x + 0.16}] [expr {$bottom + 0.26}]
+            rect via1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] [expr {$bottom + 0.26}]
+            if {$x < $smin} {set smin $x}
+            if {$x > $smax} {set smax $x}
+        }
+    }
+    rect metal2 [expr {$dmin - 0.16}] [expr {$top - 0.26}] [expr {$dmax + 0.16}] $top
+    rect metal2 [expr {$smin - 0.16}] $bottom [expr {$smax + 0.16}] [expr {$bottom + 0.26}]
+    via23 $xd [expr {$top - 0.07}]
+    via23 $xs [expr {$bottom + 0.07}]
+    up $drain $xd [expr {$top - 0.27}]
+    up $source $xs [expr {$bottom - 0.13}]
+
+    # substrate ring tap
+    rect locali [expr {$cx - 0.085}] [expr {$ring - 0.17}] [expr {$cx + 0.085}] [expr {$ring + 0.17}]
+    rect viali [expr {$cx - 0.085}] [expr {$ring - 0.085}] [expr {$cx + 0.085}] [expr {$ring + 0.085}]
+    via12 $cx $ring
+    down $body $cx $ring
+}
+
+proc draw_res {device cx cy} {
+    lassign $device - name w l top bottom
+    set half_x [expr {$w / 2.0 + 0.565}]
+    set half_y [expr {$l / 2.0 + 2.645}]
+    box values [on_grid [expr {$cx - $half_x}]]um [on_grid [expr {$cy - $half_y}]]um \
+        [on_grid [expr {$cx - $half_x}]]um [on_grid [expr {$cy - $half_y}]]um
+    set variant [string map {. p} [format %.2f $w]]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$variant $name w $w l $l guard 1
+
+    set upper [expr {$cy + $l / 2.0 + 1.0}]
+    set lower [expr {$cy - $l / 2.0 - 1.0}]
+    via12 $cx $upper
+    via23 $cx $upper
+    up $top $cx [expr {$upper - 0.2}]
+    via12 $cx $lower
+    rect metal2 [expr {$cx - 0.19}] [expr {$lower - 0.19}] [expr {$cx + 0.99}] [expr {$lower + 0.19}]
+    via23 [expr {$cx + 0.8}] $lower
+    up $bottom [expr {$cx + 0.8}] [expr {$lower - 0.2}]
+
+    set ring [expr {$cy - $half_y}]
+    rect locali [expr {$cx - 0.085}] [expr {$ring - 0.17}] [expr {$cx + 0.085}] [expr {$ring + 0.17}]
+    rect viali [expr {$cx - 0.085}] [expr {$ring - 0.085}] [expr {$cx + 0.085}] [expr {$ring + 0.085}]
+    via12 $cx $ring
+    down vss $cx $ring
+}
+
+proc draw_cap {device cx cy} {
+    lassign $device - name w l top bottom
+    box values [on_grid [expr {$cx - $w / 2.0 - 0.93}]]um [on_grid [expr {$cy - $l / 2.0 - 0.2}]]um \
+        [on_grid [expr {$cx - $w / 2.0 - 0.93}]]um [on_grid [expr {$cy - $l / 2.0 - 0.2}]]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+
+    # top plate through a metal4 tab clear of the bottom plate, bottom plate straight up
+    set xt [expr {$cx - 0.73}]
+    set edge [expr {$cy + $l / 2.0}]
+    rect metal4 [expr {$xt - 0.3}] [expr {$edge - 1.0}] [expr {$xt + 0.3}] [expr {$edge + 2.2}]
+    via34 $xt [expr {$edge + 1.9}]
+    up $top $xt [expr {$edge + 1.7}]
+    up $bottom [expr {$cx + $w / 2.0 + 0.95}] [expr {$edge - 0.5}]
+}
+
+# place the row under the channel, then draw tracks, rails and takeoffs
+proc block_end {name ports {full {}}} {
+    global devices ups downs track_pitch track_height device_gap
+    set ups {}
+    set downs {}
+
+    set top 0
+    set bottom 0
+    foreach device $devices {
+        lassign [device_size $device] left right below above
+        if {$above > $top} {set top $above}
+        if {$below > $bottom} {set bottom $below}
+    }
+    set cy [expr {-1.0 - $top}]
+    set x 3.0
+    foreach device $devices {
+        lassign [device_size $device] left right
+        set cx [expr {$x + $left}]
+        draw_[lindex $device 0] $device $cx $cy
+        set x [expr {$cx + $right + $device_gap}]
+    }
+    set width [expr {$x + 1.0}]
+
+    # tracks: vss, vdd, ports, then internal nets in order of first use
+    set nets [list vss vdd]
+    foreach net $ports {if {$net ni $nets} {lappend nets $net}}
+    foreach item $ups {
+        set net [lindex $item 0]
+        if {$net ni $nets} {lappend nets $net}
+    }
+    set index 0
+    foreach net $nets {
+        set y [expr {1.0 + $index * $track_pitch}]
+        set track($net) $y
+        incr index
+        if {$net in $ports || $net in $full || $net in {vss vdd}} {
+            set span($net) [list 0 $width]
+        }
+    }
+    foreach item $ups {
+        lassign $item net x y
+        set ty $track($net)
+        rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$ty + $track_height}]
+        via34 $x [expr {$ty + $track_height / 2.0}]
+        if {![info exists span($net)]} {
+            set span($net) [list $x $x]
+        } else {
+            lassign $span($net) a b
+            if {$x < $a} {set a $x}
+            if {$x > $b} {set b $x}
+            set span($net) [list $a $b]
+        }
+    }
+    foreach net $nets {
+        if {![info exists span($net)]} continue
+        lassign $span($net) a b
+        if {$net ni $ports && $net ni $full && $net ni {vss vdd}} {
+            set a [expr {$a - 0.3}]
+            set b [expr {$b + 0.3}]
+        }
+        rect metal4 $a $track($net) $b [expr {$track($net) + $track_height}]
+    }
+
+    # rails below the row, joined to their tracks at the left edge
+    set low [expr {$cy - $bottom}]
+    set rail(vss) [expr {$low - 2.0}]
+    set rail(vdd) [expr {$low - 5.0}]
+    foreach net {vss vdd} join {0.8 1.8} {
+        rect metal3 0 [expr {$rail($net) - 1.0}] $width [expr {$rail($net) + 1.0}]
+        via23 $join $rail($net)
+        rect metal2 [expr {$join - 0.19}] $rail($net) [expr {$join + 0.19}] [expr {$track($net) + 0.5}]
+        via23 $join [expr {$track($net) + $track_height / 2.0}]
+        via34 $join [expr {$track($net) + $track_height / 2.0}]
+    }
+    foreach item $downs {
+        lassign $item net x y
+        rect metal2 [expr {$x - 0.19}] $rail($net) [expr {$x + 0.19}] $y
+        via23 $x $rail($net)
+    }
+
+    # port labels on the tracks at the left edge
+    foreach net $ports {
+        set y [expr {$track($net) + $track_height / 2.0}]
+        box values 0.1um [on_grid [expr {$y - 0.2}]]um 0.5um [on_grid [expr {$y + 0.2}]]um
+        label $net c metal4
+        port make
+    }
+
+    global block_tracks
+    foreach net $nets {set block_tracks($name,$net) $track($net)}
+    set block_tracks($name,width) $width
+
+    box values 0 0 0 0
+    save $name
+    writeall force
+}
