@@ -32,11 +32,4 @@ xrload2 out vdd vss sky130_fd_pr__res_high_po w=5.73 l=2.6
 * 1.26 pf tunes ld to 2.44 ghz together with the mixer inputs
 xcout out vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* wire loads
-* gate bus along 120 fingers
-cw_gate in_g vss 10f
-cw_deg deg vss 5f
-cw_cascode cascode vss 5f
-cw_out out vss 10f
-cw_dump dump_gate vss 2f
 .ends lna

@@ -17,7 +17,6 @@ xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf ac ground for the bias 
 * i mixer rf coupling
 xcci rf gi sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, 17x the two gates
 xrgi vb gi vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, far above the 65 ohm coupling reactance
-cw_gi gi vss 5f $ gate wiring
 
 * pair a, rf device to mix_n
 xmai mix_n gi sa vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ l=0.25 for 10 kohm ro, gm 4.4 ms at 0.6 ma
@@ -26,8 +25,6 @@ xmab mix_p vb sa vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248
 * pair b, rf device to mix_p
 xmbi mix_p gi sb vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ matches xmai
 xmbb mix_n vb sb vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ matches xmai
-cw_sa sa vss 4f $ common source wiring
-cw_sb sb vss 4f $ common source wiring
 
 * lo switches, each phase drives one upper and one lower switch
 xsa1 sa lo0 na1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 50 ohm, 60 mv at 1.2 ma
@@ -42,15 +39,14 @@ xsb4 nb2 lo0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd
 * loads and if filter
 xrlp vdd mix_p vss sky130_fd_pr__res_high_po w=2.85 l=5.75 $ 800 ohm gives 5 db with the device ro
 xrln vdd mix_n vss sky130_fd_pr__res_high_po w=2.85 l=5.75 $ matches xrlp
-xcfp mix_p vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf, pole near 100 mhz
-xcfn mix_n vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ matches xcfp
-cw_mixp mix_p vss 10f $ output wiring
-cw_mixn mix_n vss 10f $ output wiring
+xcfp1 mix_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=17 $ two halves of 2 pf, pole near 100 mhz; the generator draws at most 30 um a side
+xcfp2 mix_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=17 $ matches xcfp1
+xcfn1 mix_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=17 $ matches xcfp1
+xcfn2 mix_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=17 $ matches xcfp1
 
 * dummy q input, always on
 xccq rf gq sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches xcci
 xrgq vb gq vss sky130_fd_pr__res_high_po w=0.35 l=20 $ matches xrgi
-cw_gq gq vss 5f $ gate wiring
 xmqa vdd gq sq vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ matches xmai
 xmqb vdd gq sq vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ matches xmbi
 xsq1 sq vdd nq vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=2.175 as=3.2625 pd=16.16 ps=24.24 $ one path for both devices as in a conducting i pair, 1 um narrower for the higher drain voltage

@@ -137,9 +137,17 @@ proc draw_mos {device cx cy} {
     set reach [expr {$l / 2.0 > 0.145 ? $l / 2.0 : 0.145}]
     rect metal1 [expr {$first - $reach}] [expr {$contact - 0.03}] \
         [expr {$last + $reach}] [expr {$contact + 0.2}]
-    via12 $cx [expr {$contact + 0.2}]
-    via23 $cx [expr {$contact + 0.2}]
-    up $gate $cx $contact
+    # wide devices get a takeoff every 8 um along their bars and straps
+    set taps {0}
+    for {set offset 8.0} {$offset + 1.2 < $nf * $pitch / 2.0} {set offset [expr {$offset + 8.0}]} {
+        lappend taps $offset [expr {-$offset}]
+    }
+    foreach offset $taps {
+        set x [expr {$cx + $offset}]
+        via12 $x [expr {$contact + 0.2}]
+        via23 $x [expr {$contact + 0.2}]
+        up $gate $x $contact
+    }
 
     # the generator leaves the lower gate contacts as small islands
     set lower [expr {$bottom - $gate_offset}]
@@ -166,10 +174,12 @@ proc draw_mos {device cx cy} {
     }
     rect metal2 [expr {$dmin - 0.16}] [expr {$top - 0.26}] [expr {$dmax + 0.16}] $top
     rect metal2 [expr {$smin - 0.16}] $bottom [expr {$smax + 0.16}] [expr {$bottom + 0.26}]
-    via23 $xd [expr {$top - 0.07}]
-    via23 $xs [expr {$bottom + 0.07}]
-    up $drain $xd [expr {$top - 0.27}]
-    up $source $xs [expr {$bottom - 0.13}]
+    foreach offset $taps {
+        via23 [expr {$xd + $offset}] [expr {$top - 0.07}]
+        via23 [expr {$xs + $offset}] [expr {$bottom + 0.07}]
+        up $drain [expr {$xd + $offset}] [expr {$top - 0.27}]
+        up $source [expr {$xs + $offset}] [expr {$bottom - 0.13}]
+    }
 
     # substrate ring tap
     rect locali [expr {$cx - 0.085}] [expr {$ring - 0.17}] [expr {$cx + 0.085}] [expr {$ring + 0.17}]
@@ -284,8 +294,8 @@ proc block_end {name ports {full {}}} {
 
     # rails below the row, joined to their tracks at the left edge
     set low [expr {$cy - $bottom}]
-    set rail(vss) [expr {$low - 2.0}]
-    set rail(vdd) [expr {$low - 5.0}]
+    set rail(vss) [expr {$low - 2.5}]
+    set rail(vdd) [expr {$low - 5.5}]
     foreach net {vss vdd} join {0.8 1.8} {
         rect metal3 0 [expr {$rail($net) - 1.0}] $width [expr {$rail($net) + 1.0}]
         via23 $join $rail($net)
