@@ -2,9 +2,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl measure-test signoff test receive calibrate pending clean
+.PHONY: all rtl layout measure-test signoff test receive calibrate pending clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/rtl/sar_trim_cosim.vvp
 
@@ -12,11 +12,21 @@ $(BUILD)/rtl/sar_trim_cosim.vvp: rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# the drawn core from its Magic scripts; the generator's cells are rewritten each time
+layout: $(BUILD)/layout/core.mag
+
+$(BUILD)/layout/core.mag: $(wildcard layout/*.tcl)
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && echo 'source ../../layout/core.tcl; quit -noprompt' | \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > build.log 2>&1
+	test -s $@
+
 measure-test:
 	tclsh tests/measure_test.tcl
 
 # every configuration in turn, with its wall time in its log
-signoff: rtl
+signoff: rtl layout
 	@mkdir -p $(BUILD)/logs
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -11,10 +11,8 @@ xls deg vss coil l=0.37n
 * ld tunes the output tank to 2.44 ghz
 xld vdd lna_out coil l=2.8n
 
-* core
-xlna vdd vss in_g deg lna_out hg ib_lna lna
-xmixer vdd vss lna_out lo0 lo90 lo180 lo270 mix_p mix_n ib_mix mixer
-xlobuf vdd vss lo_in0 lo_in90 lo_in180 lo_in270 lo0 lo90 lo180 lo270 lobuf
+* drawn core: lna, mixer, lo buffer
+xcore vdd vss in_g deg lna_out hg ib_lna ib_mix lo_in0 lo_in90 lo_in180 lo_in270 mix_p mix_n core
 
 * if, bias, detector, comparator
 xif vdd vss mix_p mix_n if_p if_n ib_if if_amp
@@ -23,11 +21,6 @@ xdet vdd vss if_p if_n cal_refp cal_refn det_rst det det_ref test_en atest ib_de
 xcmp vdd vss det det_ref strobe cmp ib_cmp comparator
 
 * inter-block wire loads, estimated
-cw_lna_out lna_out vss 20f
-cw_lo0 lo0 vss 10f
-cw_lo90 lo90 vss 10f
-cw_lo180 lo180 vss 10f
-cw_lo270 lo270 vss 10f
 cw_mix_p mix_p vss 5f
 cw_mix_n mix_n vss 5f
 cw_if_p if_p vss 10f

@@ -1,0 +1,37 @@
+core input match, the drawn core alone with bench coils, lo static
+vvdd vdd 0 {vdd}
+vsrc emf 0 dc 0 ac 1
+rsrc emf rf_in 50
+
+* coils and dc block as the top level has them
+xdcblock rf_in rf_coil sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xlg rf_coil in_g coil l=12.4n
+xls deg 0 coil l=0.37n
+xld vdd lna_out coil l=2.8n
+
+* lo inputs at rest, bias currents at mid code
+rlo0 lo_in0 0 50
+rlo90 lo_in90 0 50
+rlo180 lo_in180 0 50
+rlo270 lo_in270 0 50
+ilna vdd ib_lna dc 20u
+imix vdd ib_mix dc 20u
+
+* if stage as the mixer load, with the if load
+iif vdd ib_if dc 20u
+xif vdd 0 mix_p mix_n if_p if_n ib_if if_amp
+rload if_p if_n 5k
+cload if_p if_n 2p
+
+* high gain
+vhg hg 0 {vdd}
+
+xdut vdd 0 in_g deg lna_out hg ib_lna ib_mix lo_in0 lo_in90 lo_in180 lo_in270 mix_p mix_n core
+
+.control
+set num_threads=1
+ac lin 13 2.412g 2.484g
+let zin = v(rf_in)/(-i(vsrc))
+wrdata core_zin_hg.txt zin
+.endc
+.end

@@ -1,0 +1,85 @@
+set here [file dirname [info script]]
+foreach block {lna mixer lobuf} {source [file join $here $block.tcl]}
+
+load core
+set gap(lna) 4.0
+set gap(mixer) 6.0
+set x 0.0
+foreach block {lna mixer lobuf} {
+    set origin($block) $x
+    box values [on_grid $x]um 0 [on_grid $x]um 0
+    getcell $block child 0 0 parent [on_grid $x]um 0
+    set right($block) [expr {$x + $block_tracks($block,width)}]
+    if {[info exists gap($block)]} {set x [expr {$right($block) + $gap($block)}]}
+}
+
+proc track {block net} {
+    global block_tracks
+    return $block_tracks($block,$net)
+}
+
+# supplies run straight across the gaps on their tracks
+foreach net {vss vdd} {
+    set y [track lna $net]
+    foreach block {lna mixer} {
+        rect metal4 $right($block) $y [expr {$right($block) + $gap($block)}] [expr {$y + $track_height}]
+    }
+}
+
+# one jog a connection: metal4 from the left block, metal3 across, metal4 into the right block
+proc jog {from from_net to to_net x} {
+    global right origin track_height
+    set y1 [expr {[track $from $from_net] + $track_height / 2.0}]
+    set y2 [expr {[track $to $to_net] + $track_height / 2.0}]
+    set half [expr {$track_height / 2.0}]
+    rect metal4 $right($from) [expr {$y1 - $half}] [expr {$x + 0.2}] [expr {$y1 + $half}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y2 - $half}] $origin($to) [expr {$y2 + $half}]
+    via34 $x $y1
+    via34 $x $y2
+    if {$y1 < $y2} {
+        rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    } else {
+        rect metal3 [expr {$x - 0.2}] $y2 [expr {$x + 0.2}] $y1
+    }
+}
+
+jog lna out mixer rf [expr {$right(lna) + 2.0}]
+
+# the lo phases cross the gap at 1 um steps, each with the same metal3 rise and
+# the same total metal4 length
+set step 0
+foreach {mixer_net buffer_net} {lo270 lo270 lo180 lo180 lo90 lo90 lo0 lo0} {
+    jog mixer $mixer_net lobuf $buffer_net [expr {$right(mixer) + 1.5 + $step}]
+    incr step
+}
+
+# pins on metal4 over the block tracks
+proc pin {name block net at} {
+    global origin right track_height
+    set y [track $block $net]
+    if {$at eq "left"} {
+        set x [expr {$origin($block) + 0.6}]
+    } else {
+        set x [expr {$right($block) - 1.0}]
+    }
+    rect metal4 $x $y [expr {$x + 0.4}] [expr {$y + $track_height}]
+    box values [on_grid $x]um [on_grid $y]um [on_grid [expr {$x + 0.4}]]um [on_grid [expr {$y + $track_height}]]um
+    label $name c metal4
+    port make
+}
+
+pin vdd lna vdd left
+pin vss lna vss left
+pin in_g lna in_g left
+pin deg lna deg left
+pin hg lna hg left
+pin ib_lna lna ib left
+pin lna_out lna out right
+pin ib_mix mixer ib left
+pin mix_p mixer mix_p left
+pin mix_n mixer mix_n left
+foreach phase {0 90 180 270} {pin lo_in$phase lobuf lo_in$phase right}
+
+box values 0 0 0 0
+save core
+writeall force
