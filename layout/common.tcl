@@ -5,7 +5,7 @@
 # and every substrate ring is brought down on metal2 to the vss or vdd rail
 # (metal3) below the row. The channel starts at y = 0, so blocks abut on it.
 
-set track_pitch 1.2
+set track_pitch 1.6
 set track_height 0.6
 set device_gap 2.0
 
@@ -229,30 +229,31 @@ proc draw_cap {device cx cy} {
     up $bottom [expr {$cx + $w / 2.0 + 0.95}] [expr {$edge - 0.5}]
 }
 
-# place the row under the channel, then draw tracks, rails and takeoffs
-proc block_end {name ports {full {}}} {
-    global devices ups downs track_pitch track_height device_gap
+# place the row under the channel, tops aligned so that the takeoffs stay short,
+# then draw tracks, rails and takeoffs; edges names the nets that must reach the
+# left, right or both (full) edges of the block, and the nets in matched share one span
+proc block_end {name ports {edges {}} {matched {}}} {
+    global devices ups downs track_pitch track_height device_gap block_tracks
     set ups {}
     set downs {}
 
-    set top 0
     set bottom 0
     foreach device $devices {
         lassign [device_size $device] left right below above
-        if {$above > $top} {set top $above}
-        if {$below > $bottom} {set bottom $below}
+        if {$below + $above > $bottom} {set bottom [expr {$below + $above}]}
     }
-    set cy [expr {-1.0 - $top}]
     set x 3.0
     foreach device $devices {
-        lassign [device_size $device] left right
+        lassign [device_size $device] left right below above
         set cx [expr {$x + $left}]
-        draw_[lindex $device 0] $device $cx $cy
+        draw_[lindex $device 0] $device $cx [expr {-1.0 - $above}]
         set x [expr {$cx + $right + $device_gap}]
     }
     set width [expr {$x + 1.0}]
+    dict set edges vss full
+    dict set edges vdd full
 
-    # tracks: vss, vdd, ports, then internal nets in order of first use
+    # tracks: vss, vdd, ports in the order given, then internal nets in order of first use
     set nets [list vss vdd]
     foreach net $ports {if {$net ni $nets} {lappend nets $net}}
     foreach item $ups {
@@ -261,12 +262,8 @@ proc block_end {name ports {full {}}} {
     }
     set index 0
     foreach net $nets {
-        set y [expr {1.0 + $index * $track_pitch}]
-        set track($net) $y
+        set track($net) [expr {1.0 + $index * $track_pitch}]
         incr index
-        if {$net in $ports || $net in $full || $net in {vss vdd}} {
-            set span($net) [list 0 $width]
-        }
     }
     foreach item $ups {
         lassign $item net x y
@@ -274,26 +271,41 @@ proc block_end {name ports {full {}}} {
         rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$ty + $track_height}]
         via34 $x [expr {$ty + $track_height / 2.0}]
         if {![info exists span($net)]} {
-            set span($net) [list $x $x]
+            set span($net) [list [expr {$x - 0.5}] [expr {$x + 0.5}]]
         } else {
             lassign $span($net) a b
-            if {$x < $a} {set a $x}
-            if {$x > $b} {set b $x}
+            if {$x - 0.5 < $a} {set a [expr {$x - 0.5}]}
+            if {$x + 0.5 > $b} {set b [expr {$x + 0.5}]}
             set span($net) [list $a $b]
         }
     }
     foreach net $nets {
-        if {![info exists span($net)]} continue
+        if {![info exists span($net)]} {set span($net) [list 0 $width]}
         lassign $span($net) a b
-        if {$net ni $ports && $net ni $full && $net ni {vss vdd}} {
-            set a [expr {$a - 0.3}]
-            set b [expr {$b + 0.3}]
+        switch [expr {[dict exists $edges $net] ? [dict get $edges $net] : ""}] {
+            left {set a 0}
+            right {set b $width}
+            full {set a 0; set b $width}
         }
+        set span($net) [list $a $b]
+    }
+    if {[llength $matched] > 0} {
+        set a [lindex $span([lindex $matched 0]) 0]
+        set b [lindex $span([lindex $matched 0]) 1]
+        foreach net $matched {
+            lassign $span($net) first last
+            if {$first < $a} {set a $first}
+            if {$last > $b} {set b $last}
+        }
+        foreach net $matched {set span($net) [list $a $b]}
+    }
+    foreach net $nets {
+        lassign $span($net) a b
         rect metal4 $a $track($net) $b [expr {$track($net) + $track_height}]
     }
 
     # rails below the row, joined to their tracks at the left edge
-    set low [expr {$cy - $bottom}]
+    set low [expr {-1.0 - $bottom}]
     set rail(vss) [expr {$low - 2.5}]
     set rail(vdd) [expr {$low - 5.5}]
     foreach net {vss vdd} join {0.8 1.8} {
@@ -309,16 +321,20 @@ proc block_end {name ports {full {}}} {
         via23 $x $rail($net)
     }
 
-    # port labels on the tracks at the left edge
-    foreach net $ports {
+    # port labels at the start of their tracks
+    foreach net [lrange $nets 0 [llength $ports]+1] {
+        set x [lindex $span($net) 0]
         set y [expr {$track($net) + $track_height / 2.0}]
-        box values 0.1um [on_grid [expr {$y - 0.2}]]um 0.5um [on_grid [expr {$y + 0.2}]]um
+        box values [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y - 0.2}]]um \
+            [on_grid [expr {$x + 0.5}]]um [on_grid [expr {$y + 0.2}]]um
         label $net c metal4
         port make
     }
 
-    global block_tracks
-    foreach net $nets {set block_tracks($name,$net) $track($net)}
+    foreach net $nets {
+        set block_tracks($name,$net) $track($net)
+        set block_tracks($name,$net,span) $span($net)
+    }
     set block_tracks($name,width) $width
 
     box values 0 0 0 0

@@ -53,32 +53,28 @@ foreach {mixer_net buffer_net} {lo270 lo270 lo180 lo180 lo90 lo90 lo0 lo0} {
     incr step
 }
 
-# pins on metal4 over the block tracks
-proc pin {name block net at} {
-    global origin right track_height
+# pins on metal4 at the start of the block tracks
+proc pin {name block net} {
+    global origin block_tracks track_height
     set y [track $block $net]
-    if {$at eq "left"} {
-        set x [expr {$origin($block) + 0.6}]
-    } else {
-        set x [expr {$right($block) - 1.0}]
-    }
+    set x [expr {$origin($block) + [lindex $block_tracks($block,$net,span) 0] + 0.6}]
     rect metal4 $x $y [expr {$x + 0.4}] [expr {$y + $track_height}]
     box values [on_grid $x]um [on_grid $y]um [on_grid [expr {$x + 0.4}]]um [on_grid [expr {$y + $track_height}]]um
     label $name c metal4
     port make
 }
 
-pin vdd lna vdd left
-pin vss lna vss left
-pin in_g lna in_g left
-pin deg lna deg left
-pin hg lna hg left
-pin ib_lna lna ib left
-pin lna_out lna out right
-pin ib_mix mixer ib left
-pin mix_p mixer mix_p left
-pin mix_n mixer mix_n left
-foreach phase {0 90 180 270} {pin lo_in$phase lobuf lo_in$phase right}
+pin vdd lna vdd
+pin vss lna vss
+pin in_g lna in_g
+pin deg lna deg
+pin hg lna hg
+pin ib_lna lna ib
+pin lna_out lna out
+pin ib_mix mixer ib
+pin mix_p mixer mix_p
+pin mix_n mixer mix_n
+foreach phase {0 90 180 270} {pin lo_in$phase lobuf lo_in$phase}
 
 box values 0 0 0 0
 save core

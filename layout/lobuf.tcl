@@ -20,4 +20,5 @@ foreach phase {0 90 180 270} {
     foreach device $chain {{*}$device}
 }
 
-block_end lobuf {vdd vss lo_in0 lo_in90 lo_in180 lo_in270 lo0 lo90 lo180 lo270}
+block_end lobuf {lo_in0 lo_in90 lo_in180 lo_in270 lo0 lo90 lo180 lo270} \
+    {lo0 left lo90 left lo180 left lo270 left} {lo0 lo90 lo180 lo270}
