@@ -12,7 +12,8 @@ $(BUILD)/rtl/sar_trim_cosim.vvp: rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-# the drawn core from its Magic scripts; the generator's cells are rewritten each time
+# the drawn core from its Magic scripts, and its extraction with the fingers merged;
+# the generator's cells are rewritten each time
 layout: $(BUILD)/layout/core.mag
 
 $(BUILD)/layout/core.mag: $(wildcard layout/*.tcl)
@@ -20,6 +21,9 @@ $(BUILD)/layout/core.mag: $(wildcard layout/*.tcl)
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && echo 'source ../../layout/core.tcl; quit -noprompt' | \
 	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > build.log 2>&1
+	cd $(BUILD)/layout && echo 'source ../../layout/extract.tcl; quit -noprompt' | \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > extract.log 2>&1
+	tclsh tools/merge_fingers.tcl $(BUILD)/layout/core_flat.spice $(BUILD)/layout/core_merged.spice core
 	test -s $@
 
 measure-test:

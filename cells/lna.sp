@@ -2,8 +2,9 @@
 .subckt lna vdd vss in_g deg out hg ib
 
 * input device and cascodes
-* 120 fingers of the bias replica for 2.5 ma, gm about 33 ms and cgs for the 12 nh match
-xm1 cascode in_g deg vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+* 100 fingers of the bias replica for 2 ma; the drawn gate and source wiring adds about 50 ff
+* to cgs, so 20 fingers came off to keep the 12 nh match centred
+xm1 cascode in_g deg vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100 ad=29 as=29.58 pd=229 ps=233.58
 * wide enough to leave 0.7 v across xm1 at the slow corner
 xm2 out vdd cascode vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 * 2.75 times xm2 for a 10 db step once the lower low-gain miller load is counted
@@ -29,7 +30,7 @@ xm7 vss dump_gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=80 ad=58 as=59.45
 * two of 220 ohm in parallel hold the tank q near 2 with a 2.8 nh ld
 xrload1 out vdd vss sky130_fd_pr__res_high_po w=5.73 l=2.6
 xrload2 out vdd vss sky130_fd_pr__res_high_po w=5.73 l=2.6
-* 1.26 pf tunes ld to 2.44 ghz together with the mixer inputs
-xcout out vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 1.17 pf tunes ld to 2.44 ghz together with the mixer inputs and the 0.1 pf of drawn output wiring
+xcout out vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 .ends lna

@@ -64,17 +64,18 @@ proc pin {name block net} {
     port make
 }
 
+# in the order of the schematic's ports, which the extraction keeps
 pin vdd lna vdd
 pin vss lna vss
 pin in_g lna in_g
 pin deg lna deg
+pin lna_out lna out
 pin hg lna hg
 pin ib_lna lna ib
-pin lna_out lna out
 pin ib_mix mixer ib
+foreach phase {0 90 180 270} {pin lo_in$phase lobuf lo_in$phase}
 pin mix_p mixer mix_p
 pin mix_n mixer mix_n
-foreach phase {0 90 180 270} {pin lo_in$phase lobuf lo_in$phase}
 
 box values 0 0 0 0
 save core
