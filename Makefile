@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl layout measure-test signoff test receive calibrate pending clean
+.PHONY: all rtl layout picture measure-test signoff test receive calibrate pending clean
 
 all: rtl layout
 
@@ -25,6 +25,12 @@ $(BUILD)/layout/core.mag: $(wildcard layout/*.tcl)
 	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > extract.log 2>&1
 	tclsh tools/merge_fingers.tcl $(BUILD)/layout/core_flat.spice $(BUILD)/layout/core_merged.spice core
 	test -s $@
+
+# doc/core.png, committed, redrawn from the built core
+picture: layout
+	cd $(BUILD)/layout && echo 'load core; gds write core.gds; quit -noprompt' | \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > gds.log 2>&1
+	klayout -zz -r tools/core_png.py -rd gds=$(BUILD)/layout/core.gds -rd png=doc/core.png
 
 measure-test:
 	tclsh tests/measure_test.tcl

@@ -50,9 +50,10 @@ proc mos {name type l w nf drain gate source} {
     lappend devices [list mos $name $type $l $w $nf $drain $gate $source]
 }
 
-proc res {name w l top bottom} {
+# segments > 1 folds the resistor into that many series pieces of l each
+proc res {name w l top bottom {segments 1}} {
     global devices
-    lappend devices [list res $name $w $l $top $bottom]
+    lappend devices [list res $name $w $l $top $bottom $segments]
 }
 
 proc cap {name w l top bottom} {
@@ -79,10 +80,10 @@ proc device_size {device} {
             return [list $half $half [expr {$w / 2.0 + $ring + 0.2}] [expr {$w / 2.0 + $ring + 0.2}]]
         }
         res {
-            lassign $device - - w l
-            set half [expr {$w / 2.0 + 0.65}]
+            lassign $device - - w l - - segments
+            set half [expr {($segments - 1) * 0.415 + $w / 2.0 + 0.65}]
             if {$half < 1.2} {set half 1.2}
-            set height [expr {$l / 2.0 + 2.85}]
+            set height [expr {$l / 2.0 + ($segments > 1 ? 0.77 : 2.85)}]
             return [list $half $half $height $height]
         }
         cap {
@@ -189,23 +190,43 @@ proc draw_mos {device cx cy} {
 }
 
 proc draw_res {device cx cy} {
-    lassign $device - name w l top bottom
-    set half_x [expr {$w / 2.0 + 0.565}]
-    set half_y [expr {$l / 2.0 + 2.645}]
-    box values [on_grid [expr {$cx - $half_x}]]um [on_grid [expr {$cy - $half_y}]]um \
-        [on_grid [expr {$cx - $half_x}]]um [on_grid [expr {$cy - $half_y}]]um
+    lassign $device - name w l top bottom segments
     set variant [string map {. p} [format %.2f $w]]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_$variant $name w $w l $l guard 1
-
-    set upper [expr {$cy + $l / 2.0 + 1.0}]
-    set lower [expr {$cy - $l / 2.0 - 1.0}]
-    via12 $cx $upper
-    via23 $cx $upper
-    up $top $cx [expr {$upper - 0.2}]
-    via12 $cx $lower
-    rect metal2 [expr {$cx - 0.19}] [expr {$lower - 0.19}] [expr {$cx + 0.99}] [expr {$lower + 0.19}]
-    via23 [expr {$cx + 0.8}] $lower
-    up $bottom [expr {$cx + 0.8}] [expr {$lower - 0.2}]
+    if {$segments > 1} {
+        # folded: the contacts sit on li at the far ends of the first and last piece
+        set half_x [expr {($segments - 1) * 0.415 + $w / 2.0 + 0.565}]
+        set half_y [expr {$l / 2.0 + 0.565}]
+        box values [on_grid [expr {$cx - $half_x}]]um [on_grid [expr {$cy - $half_y}]]um \
+            [on_grid [expr {$cx - $half_x}]]um [on_grid [expr {$cy - $half_y}]]um
+        magic::gencell sky130::sky130_fd_pr__res_high_po_$variant $name w $w l $l \
+            nx $segments snake 1 guard 1
+        set xt [expr {$cx + ($segments - 1) * 0.415}]
+        set xb [expr {$cx - ($segments - 1) * 0.415}]
+        set upper [expr {$cy + $l / 2.0 - 1.08}]
+        set lower [expr {$cy - $l / 2.0 + 1.08}]
+        foreach x [list $xt $xb] y [list $upper $lower] {
+            rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            via12 $x $y
+            via23 $x $y
+        }
+        up $top $xt [expr {$upper - 0.2}]
+        up $bottom $xb [expr {$lower - 0.2}]
+    } else {
+        set half_x [expr {$w / 2.0 + 0.565}]
+        set half_y [expr {$l / 2.0 + 2.645}]
+        box values [on_grid [expr {$cx - $half_x}]]um [on_grid [expr {$cy - $half_y}]]um \
+            [on_grid [expr {$cx - $half_x}]]um [on_grid [expr {$cy - $half_y}]]um
+        magic::gencell sky130::sky130_fd_pr__res_high_po_$variant $name w $w l $l guard 1
+        set upper [expr {$cy + $l / 2.0 + 1.0}]
+        set lower [expr {$cy - $l / 2.0 - 1.0}]
+        via12 $cx $upper
+        via23 $cx $upper
+        up $top $cx [expr {$upper - 0.2}]
+        via12 $cx $lower
+        rect metal2 [expr {$cx - 0.19}] [expr {$lower - 0.19}] [expr {$cx + 0.99}] [expr {$lower + 0.19}]
+        via23 [expr {$cx + 0.8}] $lower
+        up $bottom [expr {$cx + 0.8}] [expr {$lower - 0.2}]
+    }
 
     set ring [expr {$cy - $half_y}]
     rect locali [expr {$cx - 0.085}] [expr {$ring - 0.17}] [expr {$cx + 0.085}] [expr {$ring + 0.17}]
