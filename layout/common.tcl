@@ -5,8 +5,8 @@
 # and every substrate ring is brought down on metal2 to the vss or vdd rail
 # (metal3) below the row. The channel starts at y = 0, so blocks abut on it.
 
-set track_pitch 1.6
-set track_height 0.6
+set track_pitch 2.0
+set track_height 0.4
 set device_gap 2.0
 
 proc on_grid {value} {

@@ -2,11 +2,12 @@ source [file join [file dirname [info script]] common.tcl]
 
 block_begin lobuf
 
+# the coupling capacitor has its bottom plate on lo_in, away from the inverter input
 # the 270 um bleed is folded into nine pieces, whose bends leave 270 um of body
 # chains 90 and 270 are mirror images of 0 and 180, so every phase has the same neighbours
 foreach phase {0 90 180 270} {
     set chain {}
-    lappend chain [list cap xc$phase 10 10 lo_in$phase a$phase]
+    lappend chain [list cap xc$phase 10 10 a$phase lo_in$phase]
     lappend chain [list res xrs$phase 0.35 30.35 a$phase vss 9]
     lappend chain [list res xr$phase 0.35 19 b$phase a$phase]
     lappend chain [list mos xn1_$phase n 0.15 2 1 b$phase a$phase vss]

@@ -4,8 +4,8 @@ LNA
 Design
 ------
 
-The LNA is an inductively degenerated cascode. The input device (xm1, 240 um
-wide in 120 fingers of 2 um at L = 0.15 um) is biased by a one-finger replica
+The LNA is an inductively degenerated cascode. The input device (xm1, 200 um
+wide in 100 fingers of 2 um at L = 0.15 um) is biased by a one-finger replica
 (xm4) that takes ib. The replica gate reaches in_g through a 31 kohm poly
 resistor, and a 0.8 pF MIM on ib shunts the replica's noise. No gate-source
 MIM is fitted, because the Cgs of xm1 alone resonates with about 12.8 nH of
@@ -24,9 +24,15 @@ drops and the gate voltage rises by about 0.7 dB. The larger ratio restores a
 transient of the lna_ac circuit at typical).
 
 The load is Ld from vdd to out, in parallel with two 220 ohm poly resistors
-and a 1.26 pF MIM to vss inside the cell. The tank peaks at 2.44 GHz with a
-Q of about 1.9 when out carries the two mixer inputs (200 fF estimated). out
+and a 1.17 pF MIM to vss inside the cell. The tank peaks at 2.44 GHz with a
+Q of about 1.9 when out carries the two mixer inputs and the drawn wiring. out
 sits at vdd in DC.
+
+The input device had 120 fingers (2.5 mA) and the tank capacitor 1.26 pF
+until the core was drawn. The drawn gate and source wiring adds about 50 fF
+across the gate, which moved the input match below the band, and the output
+wiring adds about 0.1 pF to out. Twenty fingers and 0.09 pF were taken off to
+centre both again (see the layout notes).
 
 Ports
 -----
@@ -61,8 +67,10 @@ each 10 fF.
 Results
 -------
 
-From the lna_ac bench. Gain is read from the source EMF to out. The current
-is the bench supply current in high gain, and includes the 20 uA of ib.
+From the lna_ac bench on the schematic, with the sizes before the core was
+drawn (120 fingers, 1.26 pF). Gain is read from the source EMF to out. The
+current is the bench supply current in high gain, and includes the 20 uA of
+ib. The figures on the drawn core are in the layout notes.
 
 =====================  =========  =========  =========
 Figure                 typical    slow_cold  fast_hot
