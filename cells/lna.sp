@@ -30,7 +30,7 @@ xm7 vss dump_gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=80 ad=58 as=59.45
 * two of 220 ohm in parallel hold the tank q near 2 with a 2.8 nh ld
 xrload1 out vdd vss sky130_fd_pr__res_high_po w=5.73 l=2.6
 xrload2 out vdd vss sky130_fd_pr__res_high_po w=5.73 l=2.6
-* 1.17 pf tunes ld to 2.44 ghz together with the mixer inputs and the 0.1 pf of drawn output wiring
-xcout out vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* 1.08 pf tunes ld to 2.45 ghz together with the mixer inputs and the 0.2 pf of drawn output wiring
+xcout out vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 .ends lna

@@ -8,7 +8,7 @@ xchain270 vdd vss lo_in270 lo270 lobuf_chain
 
 * one phase: self-biased input inverter, then three tapered inverters
 .subckt lobuf_chain vdd vss lo_in lo
-xc a lo_in sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff, 30x the first gate; bottom plate on lo_in keeps its substrate capacitance off a
+xc lo_in a sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff, 30x the first gate
 xr b a vss sky130_fd_pr__res_high_po w=0.35 l=19 $ 20 kohm feedback, light load on b
 xrs a vss vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 270 kohm bleed holds a at 0.93 of mean(b), which is the threshold
 xn1 b a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal widths keep the threshold a fixed 65 mv below vdd/2 at every corner

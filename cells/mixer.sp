@@ -15,7 +15,7 @@ xrb rep vb vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, with xcb keeps s
 xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf ac ground for the bias devices
 
 * i mixer rf coupling
-xcci gi rf sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, 17x the two gates; bottom plate on rf keeps its substrate capacitance off the gates
+xcci rf gi sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, 17x the two gates
 xrgi vb gi vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, far above the 65 ohm coupling reactance
 
 * pair a, rf device to mix_n
@@ -45,7 +45,7 @@ xcfn1 mix_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=17 $ matches xcfp1
 xcfn2 mix_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=17 $ matches xcfp1
 
 * dummy q input, always on
-xccq gq rf sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches xcci
+xccq rf gq sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches xcci
 xrgq vb gq vss sky130_fd_pr__res_high_po w=0.35 l=20 $ matches xrgi
 xmqa vdd gq sq vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ matches xmai
 xmqb vdd gq sq vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ matches xmbi

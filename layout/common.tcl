@@ -5,7 +5,7 @@
 # and every substrate ring is brought down on metal2 to the vss or vdd rail
 # (metal3) below the row. The channel starts at y = 0, so blocks abut on it.
 
-set track_pitch 2.0
+set track_pitch 1.6
 set track_height 0.4
 set device_gap 2.0
 
@@ -75,14 +75,14 @@ proc device_size {device} {
         mos {
             lassign $device - - type l w nf
             set half [expr {$nf * [finger_pitch $l $nf] / 2.0 + 0.66}]
-            if {$half < 1.2} {set half 1.2}
+            if {$half < 1.4} {set half 1.4}
             set ring [expr {$type eq "n" ? 0.785 : 0.83}]
             return [list $half $half [expr {$w / 2.0 + $ring + 0.2}] [expr {$w / 2.0 + $ring + 0.2}]]
         }
         res {
             lassign $device - - w l - - segments
             set half [expr {($segments - 1) * 0.415 + $w / 2.0 + 0.65}]
-            if {$half < 1.2} {set half 1.2}
+            if {$half < 1.6} {set half 1.6}
             set height [expr {$l / 2.0 + ($segments > 1 ? 0.77 : 2.85)}]
             return [list $half $half $height $height]
         }
@@ -156,8 +156,8 @@ proc draw_mos {device cx cy} {
         [expr {$last + $reach}] [expr {$lower + 0.03}]
 
     # drain columns strapped on metal2 at the top, source columns at the bottom
-    set xd [expr {$cx - 0.8}]
-    set xs [expr {$cx + 0.8}]
+    set xd [expr {$cx - 1.0}]
+    set xs [expr {$cx + 1.0}]
     set dmin $xd; set dmax $xd; set smin $xs; set smax $xs
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$cx + ($i - $nf / 2.0) * $pitch}]
@@ -223,9 +223,9 @@ proc draw_res {device cx cy} {
         via23 $cx $upper
         up $top $cx [expr {$upper - 0.2}]
         via12 $cx $lower
-        rect metal2 [expr {$cx - 0.19}] [expr {$lower - 0.19}] [expr {$cx + 0.99}] [expr {$lower + 0.19}]
-        via23 [expr {$cx + 0.8}] $lower
-        up $bottom [expr {$cx + 0.8}] [expr {$lower - 0.2}]
+        rect metal2 [expr {$cx - 0.19}] [expr {$lower - 0.19}] [expr {$cx + 1.39}] [expr {$lower + 0.19}]
+        via23 [expr {$cx + 1.2}] $lower
+        up $bottom [expr {$cx + 1.2}] [expr {$lower - 0.2}]
     }
 
     set ring [expr {$cy - $half_y}]
@@ -274,18 +274,26 @@ proc block_end {name ports {edges {}} {matched {}}} {
     dict set edges vss full
     dict set edges vdd full
 
-    # tracks: vss, vdd, ports in the order given, then internal nets in order of first use
-    set nets [list vss vdd]
-    foreach net $ports {if {$net ni $nets} {lappend nets $net}}
+    # tracks: vss, vdd, internal nets in order of first use, then ports in the
+    # order given (- leaves a track empty); inner nets nearest the row keep their
+    # takeoffs short, which matters most where a takeoff runs beside its own
+    # inverter's output
+    set order [list vss vdd]
     foreach item $ups {
         set net [lindex $item 0]
-        if {$net ni $nets} {lappend nets $net}
+        if {$net ni $order && $net ni $ports} {lappend order $net}
     }
+    foreach net $ports {if {$net eq "-" || $net ni $order} {lappend order $net}}
+    set nets {}
     set index 0
-    foreach net $nets {
-        set track($net) [expr {1.0 + $index * $track_pitch}]
+    foreach net $order {
+        if {$net ne "-"} {
+            lappend nets $net
+            set track($net) [expr {1.0 + $index * $track_pitch}]
+        }
         incr index
     }
+    set ports [lsearch -all -inline -not -exact $ports -]
     foreach item $ups {
         lassign $item net x y
         set ty $track($net)
@@ -343,7 +351,7 @@ proc block_end {name ports {edges {}} {matched {}}} {
     }
 
     # port labels at the start of their tracks
-    foreach net [lrange $nets 0 [llength $ports]+1] {
+    foreach net [concat vss vdd $ports] {
         set x [lindex $span($net) 0]
         set y [expr {$track($net) + $track_height / 2.0}]
         box values [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y - 0.2}]]um \

@@ -20,7 +20,7 @@ mos xm2 n 0.15 2 40 out vdd cascode
 # output tank at the edge towards the mixer
 res xrload1 5.73 2.6 out vdd
 res xrload2 5.73 2.6 out vdd
-cap xcout 24 24 out vss
+cap xcout 23 23 out vss
 
 # in_g and deg kept apart by a static track
 block_end lna {in_g hg deg ib out} {out right}

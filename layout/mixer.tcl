@@ -21,10 +21,9 @@ cap xcfn1 30 17 mix_n vss
 cap xcfp2 30 17 mix_p vss
 cap xcfn2 30 17 mix_n vss
 
-# rf coupling next to the array, i then dummy q, with the bottom plate on rf
-# so that its substrate capacitance stays off the gates
-cap xcci 22 22 gi rf
-cap xccq 22 22 gq rf
+# rf coupling next to the array, i then dummy q
+cap xcci 22 22 rf gi
+cap xccq 22 22 rf gq
 res xrgi 0.35 20 vb gi
 res xrgq 0.35 20 vb gq
 mos xsq1 n 0.15 3.75 4 sq vdd nq
@@ -53,5 +52,6 @@ mos xsa4 n 0.15 4 4 na2 lo270 vss
 mos xsb3 n 0.15 4 4 sb lo270 nb2
 mos xsb4 n 0.15 4 4 nb2 lo0 vss
 
-block_end mixer {rf lo0 lo90 lo180 lo270 mix_p mix_n ib} \
+# an empty track on each side of every lo phase gives the four the same surroundings
+block_end mixer {rf - lo0 - lo90 - lo180 - lo270 - mix_p mix_n ib} \
     {rf left lo0 right lo90 right lo180 right lo270 right} {lo0 lo90 lo180 lo270}

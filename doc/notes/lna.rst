@@ -24,14 +24,14 @@ drops and the gate voltage rises by about 0.7 dB. The larger ratio restores a
 transient of the lna_ac circuit at typical).
 
 The load is Ld from vdd to out, in parallel with two 220 ohm poly resistors
-and a 1.17 pF MIM to vss inside the cell. The tank peaks at 2.44 GHz with a
+and a 1.08 pF MIM to vss inside the cell. The tank peaks at 2.44 GHz with a
 Q of about 1.9 when out carries the two mixer inputs and the drawn wiring. out
 sits at vdd in DC.
 
 The input device had 120 fingers (2.5 mA) and the tank capacitor 1.26 pF
 until the core was drawn. The drawn gate and source wiring adds about 50 fF
 across the gate, which moved the input match below the band, and the output
-wiring adds about 0.1 pF to out. Twenty fingers and 0.09 pF were taken off to
+wiring adds about 0.2 pF to out. Twenty fingers and 0.18 pF were taken off to
 centre both again (see the layout notes).
 
 Ports
