@@ -250,6 +250,11 @@ proc draw_cap {device cx cy} {
     up $bottom [expr {$cx + $w / 2.0 + 0.95}] [expr {$edge - 0.5}]
 }
 
+proc compare_start {spans first second} {
+    set start [dict create {*}$spans]
+    return [expr {[lindex [dict get $start $first] 0] < [lindex [dict get $start $second] 0] ? -1 : 1}]
+}
+
 # place the row under the channel, tops aligned so that the takeoffs stay short,
 # then draw tracks, rails and takeoffs; edges names the nets that must reach the
 # left, right or both (full) edges of the block, and the nets in matched share one span
@@ -274,31 +279,11 @@ proc block_end {name ports {edges {}} {matched {}}} {
     dict set edges vss full
     dict set edges vdd full
 
-    # tracks: vss, vdd, internal nets in order of first use, then ports in the
-    # order given (- leaves a track empty); inner nets nearest the row keep their
-    # takeoffs short, which matters most where a takeoff runs beside its own
-    # inverter's output
-    set order [list vss vdd]
+    # spans: each net from its first to its last takeoff, or to the edges asked for
+    set nets [list vss vdd]
     foreach item $ups {
-        set net [lindex $item 0]
-        if {$net ni $order && $net ni $ports} {lappend order $net}
-    }
-    foreach net $ports {if {$net eq "-" || $net ni $order} {lappend order $net}}
-    set nets {}
-    set index 0
-    foreach net $order {
-        if {$net ne "-"} {
-            lappend nets $net
-            set track($net) [expr {1.0 + $index * $track_pitch}]
-        }
-        incr index
-    }
-    set ports [lsearch -all -inline -not -exact $ports -]
-    foreach item $ups {
-        lassign $item net x y
-        set ty $track($net)
-        rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$ty + $track_height}]
-        via34 $x [expr {$ty + $track_height / 2.0}]
+        lassign $item net x
+        if {$net ni $nets} {lappend nets $net}
         if {![info exists span($net)]} {
             set span($net) [list [expr {$x - 0.5}] [expr {$x + 0.5}]]
         } else {
@@ -327,6 +312,57 @@ proc block_end {name ports {edges {}} {matched {}}} {
             if {$last > $b} {set b $last}
         }
         foreach net $matched {set span($net) [list $a $b]}
+    }
+
+    # tracks: vss and vdd, then the inner nets as low as their spans allow, so
+    # that their takeoffs stay short, then the ports in the order given (- leaves
+    # a track empty). Inner nets are taken by their names without the trailing
+    # digits in order of first use, so repeated cells (the four lo chains) get
+    # the same tracks.
+    set track(vss) 1.0
+    set track(vdd) [expr {1.0 + $track_pitch}]
+    set families {}
+    foreach net $nets {
+        if {$net in {vss vdd} || $net in $ports} continue
+        set family [regsub {_?[0-9]+$} $net ""]
+        dict lappend families $family $net
+    }
+    set top 1
+    dict for {family members} $families {
+        foreach net [lsort -command [list compare_start [array get span]] $members] {
+            lassign $span($net) a b
+            set index 2
+            while {1} {
+                set free 1
+                foreach other [expr {[info exists used($index)] ? $used($index) : {}}] {
+                    lassign $other c d
+                    if {$a < $d + 0.6 && $c < $b + 0.6} {set free 0; break}
+                }
+                if {$free} break
+                incr index
+            }
+            lappend used($index) [list $a $b]
+            set track($net) [expr {1.0 + $index * $track_pitch}]
+            if {$index > $top} {set top $index}
+        }
+    }
+    set index [expr {$top + 1}]
+    foreach net $ports {
+        if {$net ne "-" && ![info exists track($net)]} {
+            set track($net) [expr {1.0 + $index * $track_pitch}]
+        }
+        incr index
+    }
+    set ports [lsearch -all -inline -not -exact $ports -]
+    foreach net $ports {
+        if {$net ni $nets} {lappend nets $net; set span($net) [list 0 $width]}
+    }
+
+    foreach item $ups {
+        lassign $item net x y
+        set ty $track($net)
+        rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$ty + $track_height}]
+        via34 $x [expr {$ty + $track_height / 2.0}]
     }
     foreach net $nets {
         lassign $span($net) a b
