@@ -17,11 +17,10 @@ rlo270 lo_in270 0 50
 ilna vdd ib_lna dc 20u
 imix vdd ib_mix dc 20u
 
-* if stage as the mixer load, with the if load
-iif vdd ib_if dc 20u
-xif vdd 0 mix_p mix_n if_p if_n ib_if if_amp
-rload if_p if_n 5k
-cload if_p if_n 2p
+* if stage input pair as the mixer load, about 35 ff a side of gate and
+* miller overlap, estimated from its 20/0.15 um devices
+cifp mix_p 0 35f
+cifn mix_n 0 35f
 
 * high gain
 vhg hg 0 {vdd}

@@ -17,27 +17,33 @@ Floorplan
 Every block is one row of generator devices under a wiring channel. Each
 device keeps the substrate or well ring that the generator draws. Its gate,
 drain and source are strapped inside the device (metal1 gate bar, metal2 drain
-and source straps) and brought up on metal3 to one metal4 track for each net in
+and source straps) and brought up on metal3, 1 um apart, to a metal4 track in
 the channel above the row. Devices wider than 16 um have a takeoff every 8 um.
 The rings are brought down on metal2 to a vss and a vdd rail (metal3) below
 the row, and both rails are joined to their tracks at the left edge of the
-block. Device tops are aligned, so the takeoffs into the channel stay short.
+block. Device tops are aligned.
+
+The tracks are 0.4 um wide at a 1.6 um pitch. vss and vdd take the two lowest
+tracks of every block. The inner nets come next, each on the lowest track that
+its span leaves free, so that their takeoffs stay short. Nets of one family
+(a0, a90, a180 and a270 in the LO buffer) are placed together, so the four
+chains get the same tracks. The ports follow, one track each, in a fixed order.
 
 The blocks sit side by side, LNA, mixer, LO buffer, with their channels at the
-same height. vss and vdd are the two lowest tracks of every block and run
-straight across the gaps. The LNA output reaches the mixer's RF track through
-one metal3 jog in the 4 um gap, and the four LO phases cross the 6 um gap
-between the mixer and the buffer in the same way.
+same height, so vss and vdd run straight across the gaps. The LNA output
+reaches the mixer's RF track through one metal3 jog in the 4 um gap, and the
+four LO phases cross the 6 um gap between the mixer and the buffer in the same
+way.
 
 ==========  ============  ================================================
 Block       Area (um2)    Row, left to right
 ==========  ============  ================================================
-lna         19944         dump-gate decap and driver, gate bias, xm1, xm3,
+lna         18951         dump-gate decap and driver, gate bias, xm1, xm3,
                           xm2, load resistors, tank capacitor
-mixer       41836         bias replica, loads and IF capacitors, coupling
+mixer       34694         bias replica, loads and IF capacitors, coupling
                           capacitors, common-centroid array, LO switches
-lobuf       24070         four chains, 0 and 180 forward, 90 and 270 mirrored
-core        101348        lna, mixer, lobuf
+lobuf       18030         four chains, 0 and 180 forward, 90 and 270 mirrored
+core        83504         lna, mixer, lobuf
 ==========  ============  ================================================
 
 The pins are labelled on metal4 in the core, at the start of their block
