@@ -1,9 +1,4 @@
-# device row and net channel shared by the block scripts
-#
-# A block is one row of kit generator devices. Every terminal is brought up on
-# metal3 to its own metal4 track in the channel above the row, one track a net,
-# and every substrate ring is brought down on metal2 to the vss or vdd rail
-# (metal3) below the row. The channel starts at y = 0, so blocks abut on it.
+# row and channel drawing shared by the block scripts
 
 set track_pitch 1.6
 set track_height 0.4
@@ -44,7 +39,8 @@ proc block_begin {name} {
     box values 0 0 0 0
 }
 
-# record a device; drawing waits for block_end, which knows the row height
+# record a device; drawing waits for block_end, which knows the row height.
+# w is the width of one finger, as the generator takes it
 proc mos {name type l w nf drain gate source} {
     global devices
     lappend devices [list mos $name $type $l $w $nf $drain $gate $source]

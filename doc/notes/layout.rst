@@ -79,13 +79,10 @@ Device       Before              Drawn               Reason
 lna xm1      120 fingers         100 fingers         drawn gate and source wiring
                                                      adds about 50 fF across the
                                                      gate and lowered the match
-lna xcout    25 x 25 um          24 x 24 um          0.1 pF of drawn wiring on out
+lna xcout    25 x 25 um          23 x 23 um          0.2 pF of drawn wiring on out
+                                                     lowered the tank to 2.38 GHz
 mixer xcfp,  one 32 x 32 um      two 30 x 17 um      the generator draws at most
 xcfn                                                 30 um a side
-mixer xcci,  top plate on rf     top plate on the    bottom-plate substrate
-xccq                             gate                capacitance on rf, not on the
-                                                     gates
-lobuf xc     top plate on lo_in  top plate on a      the same, on lo_in
 lobuf xrs    one 270 um bar      nine folded pieces  row height; the generator's
                                                      bends leave 270.03 um
 ===========  ==================  ==================  ==============================
@@ -96,35 +93,40 @@ because the extraction carries the wiring now.
 Checks
 ------
 
-From ``signoff run signoff/core.toml --only drc,lvs,pex`` on 2026-12-24:
+From ``signoff run signoff/core.toml`` on 2026-12-24 (SIGNOFF PASS, 63 s):
 
-==========  ===============  ===========  ======================
-Cell        DRC violations   LVS          Wiring (fF, Magic)
-==========  ===============  ===========  ======================
-lna         0                match        638
-mixer       0                match        1073
-lobuf       0                match        653
-core        0                match        2369
-==========  ===============  ===========  ======================
+==========  ===============  ===========================  =================
+Cell        DRC violations   LVS                          Wiring (fF)
+==========  ===============  ===========================  =================
+lna         0                12 devices, 7 ports match    605
+mixer       0                35 devices, 10 ports match   982
+lobuf       0                44 devices, 10 ports match   462
+core        0                91 devices, 14 ports match   2053
+==========  ===============  ===========================  =================
 
 DRC is zero in the kit's KLayout deck on one thread and in Magic's full rules.
 The planted fault lo_phases_crossed (lo90 and lo180 crossed between the buffer
 and the mixer) is caught by LVS on the core.
 
-Capacitance on the nets that matter most, from Magic's flat extraction of the
-core (build/layout/core_flat.spice):
+Capacitance on the nets that matter most, from the merged netlist of the core
+(build/layout/core_merged.spice, same capacitors as Magic's flat extraction):
 
 ============================  =========  ================================
 Net                           Total fF   Largest parts
 ============================  =========  ================================
-in_g                          55         vss 26, deg 13, cascode 12
-deg                           59         cascode 38, in_g 13
-lna_out                       231        vss, the coupling capacitors'
-                                         edges (44 each to gi and gq)
-gi (RF gates, I)              121        lna_out 44, vss 30, vb 10
-sa, sb (common sources)       74, 72     vss 24
-lo0 to lo270                  48 to 54   neighbouring phases, vss
+in_g                          57         vss 27, deg 14, cascode 14
+deg                           60         cascode 38, in_g 14
+cascode                       151        vdd 48, deg 38, dump gate 20
+lna_out                       205        vss 93, gi 44, gq 43
+gi, gq (RF gates)             107, 103   lna_out 44, vss 30
+sa, sb (common sources)       53, 52     vss 11 to 14
+lo0, lo90, lo180, lo270       41, 42,    neighbouring tracks, vss
+                              43, 43
+a in the four LO chains       26 to 27   vss 10 to 11, lo_in 10
 ============================  =========  ================================
+
+The 44 fF between lna_out and each RF gate is extracted at the edges of the
+coupling capacitors, in parallel with them.
 
 Extraction and run time
 -----------------------
@@ -134,31 +136,63 @@ Magic extracts one device a finger, 618 transistors where the schematic has
 read the project's own netlist, build/layout/core_merged.spice, written by
 tools/merge_fingers.tcl from Magic's flat extraction. It merges the fingers of
 each transistor (same model, nets, finger width and length) into one device
-with nf, w, ad, as, pd and ps summed, into 61 transistors, and keeps every
-capacitor, resistor and MIM as extracted. It holds 2324 fF of wiring
-capacitance against Magic's 2326 fF, and signoff matches it against the
-schematic before each run. lna_ac gave -24.01 dB of S11 on Magic's extraction
-and -24.13 dB on the merged one (typical).
+with nf, w, ad, as, pd and ps summed, 61 transistors in all, and keeps every
+capacitor, resistor and MIM as extracted. It holds 2050 fF of wiring
+capacitance against Magic's 2053 fF, and signoff matches it against the
+schematic before each run. On an earlier cut of the core, lna_ac gave -24.01 dB
+of S11 on Magic's extraction and -24.13 dB on the merged one (typical).
 
-All times are ngspice wall time at typical on the shared machine, 2026-12-24:
+Times are ngspice wall time at typical on the shared machine, 2026-12-24, with
+the other sessions running:
 
 =============  ==========  ==================  ==================  ===============
 Bench          Budget      Magic extraction    Merged fingers      Schematic
 =============  ==========  ==================  ==================  ===============
-lna_ac         20 s        14.9 s              11.6 s
-chain_2412     180 s       550 s               109 s               149 s
-chain_2484     180 s                           133 s
-chain_step     180 s                           274 s
-calibration    15 min                          CALTIME
+lna_ac         20 s        14.9 s              12.0 s
+chain_2412     180 s       550 s               122 s               154 s
+chain_2484     180 s                           123 s               149 s
+chain_step     180 s                           233 s               276 s
+calibration    15 min                          867 s (631 s)
 =============  ==========  ==================  ==================  ===============
 
-The chain on Magic's extraction was stopped after its first transient.
-chain_step runs 650 ns against 350 ns for the band-edge transients.
+The chain on Magic's extraction was stopped after its first transient, on an
+earlier cut of the core. The schematic column was run at the same time as the
+calibration, with the sizes of the drawn core. chain_step runs 650 ns against
+350 ns for the band-edge transients, so it passes 180 s on the schematic as
+well. The calibration took 867 s while the schematic chain ran beside it, and
+631 s of wall time on an earlier cut of the core, with less load on the
+machine.
 
 Results on the extracted core
 -----------------------------
 
-RESULTS
+All at 2026-12-24 on the merged netlist of the core as committed. The schematic
+column is from the README (before the core was drawn, 120 fingers in xm1).
+
+=================================  ===========  ==========  ==========  ==========
+Row                                Schematic    typical     slow_cold   fast_hot
+=================================  ===========  ==========  ==========  ==========
+s11_core (core_ac, core alone)                  -24.18 dB   -24.08 dB   -24.58 dB
+s11_hg (lna_ac)                    -21.3 dB     -23.93 dB   -22.31 dB   -20.87 dB
+s11_lg (lna_ac)                    -14.3 dB     -13.86 dB   -14.20 dB   -14.02 dB
+lna_nf (lna_ac)                    2.32 dB      2.53 dB     2.24 dB     2.69 dB
+conv_gain_hg (chain, mid code)     21.29 dB     18.92 dB
+lg_step (chain)                    9.73 dB      9.68 dB
+power (chain)                      13.0 mW      13.45 mW
+calibration gain (code)            21.45 (8)    20.80 (15)
+=================================  ===========  ==========  ==========  ==========
+
+The conversion gain lost 2.4 dB against the schematic. The schematic with the
+sizes of the drawn core gives 20.52 dB (chain, same day), so the wiring costs
+1.6 dB, and the resizing, which centres the match and the tank on the
+extracted core rather than on the schematic, 0.8 dB. Removing capacitors from
+copies of the extracted netlist raised chain_2412 from 19.07 dB to 19.96 dB
+without those of the mixer's inner nets and to 19.24 dB without those of the
+LO buffer's inner nets.
+
+The calibration search ends at code 15, the top of its range, at 20.80 dB,
+against the 21.18 dB that the reference tone stands for, so the loop has no
+range left above mid code on the extracted core.
 
 Design failures
 ---------------
@@ -193,8 +227,19 @@ gives the same capacitances as signoff's extraction. Magic writes some areas
 with a scale suffix (1.05792k), which the merge script first read as text.
 
 chain, typical: the extracted core gave a conversion gain of 16.92 dB at mid
-code against 21.29 dB on the schematic. The schematic with the new LNA sizes
-gives 20.80 dB at 2.412 GHz, so the resizing costs 0.5 dB and the wiring the
-rest. With the capacitors of the LO buffer and the LO nets removed from a copy
-of the extracted netlist, chain_2412 rose from 17.29 to 18.48 dB; with those of
-the mixer's inner nets removed, to 18.87 dB.
+code, and the calibration search ended at code 15 (18.07 dB). Removing the
+capacitors of the LO buffer's inner nets from a copy of the netlist gave back
+2.0 dB at 2.412 GHz. The inner nets had their tracks above the ports, so the
+gate and drain takeoffs of each inverter ran 0.4 um apart for about 30 um, and
+12.5 fF between the first inverter's input a and its output b was multiplied
+by the inverter's gain. The inner nets
+now take the lowest tracks, the takeoffs of a device are 1 um apart (1.2 um at
+the resistors), and families of nets share tracks, which brought a-b to 2.8 fF
+and the gain to 18.92 dB.
+
+Turning the coupling capacitors over (bottom plate on rf and lo_in) did not
+take capacitance off the gates or a, and it cost 0.7 dB through the extra load
+on lna_out, so it was undone.
+
+lna_ac and a sweep of core_ac, typical: the output tank peaked at 2.38 GHz with
+0.2 pF of drawn wiring on lna_out. xcout went from 24 to 23 um a side.
