@@ -188,7 +188,10 @@ sizes of the drawn core gives 20.52 dB (chain, same day), so the wiring costs
 extracted core rather than on the schematic, 0.8 dB. Removing capacitors from
 copies of the extracted netlist raised chain_2412 from 19.07 dB to 19.96 dB
 without those of the mixer's inner nets and to 19.24 dB without those of the
-LO buffer's inner nets.
+LO buffer's inner nets. Within the mixer, sa and sb alone gave back 0.61 dB
+and gi and gq alone 0.32 dB. The common-centroid array spreads the four halves
+on each of sa and sb over the whole array, so their source straps and track
+run about 100 um.
 
 The calibration search ends at code 15, the top of its range, at 20.80 dB,
 against the 21.18 dB that the reference tone stands for, so the loop has no
