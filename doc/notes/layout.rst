@@ -18,7 +18,7 @@ Every block is one row of generator devices under a wiring channel. Each
 device keeps the substrate or well ring that the generator draws. Its gate,
 drain and source are strapped inside the device (metal1 gate bar, metal2 drain
 and source straps) and brought up on metal3, 1 um apart, to a metal4 track in
-the channel above the row. Devices wider than 16 um have a takeoff every 8 um.
+the channel above the row. Wide devices have a takeoff every 8 um.
 The rings are brought down on metal2 to a vss and a vdd rail (metal3) below
 the row, and both rails are joined to their tracks at the left edge of the
 block. Device tops are aligned.
@@ -167,7 +167,8 @@ Results on the extracted core
 -----------------------------
 
 All at 2026-12-24 on the merged netlist of the core as committed. The schematic
-column is from the README (before the core was drawn, 120 fingers in xm1).
+column is the project's result table from before the core was drawn (120
+fingers in xm1).
 
 =================================  ===========  ==========  ==========  ==========
 Row                                Schematic    typical     slow_cold   fast_hot

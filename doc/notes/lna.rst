@@ -32,7 +32,7 @@ The input device had 120 fingers (2.5 mA) and the tank capacitor 1.26 pF
 until the core was drawn. The drawn gate and source wiring adds about 50 fF
 across the gate, which moved the input match below the band, and the output
 wiring adds about 0.2 pF to out. Twenty fingers and 0.18 pF were taken off to
-centre both again (see the layout notes).
+centre both again (Drawn core, sizes changed by the layout).
 
 Ports
 -----
@@ -70,7 +70,8 @@ Results
 From the lna_ac bench on the schematic, with the sizes before the core was
 drawn (120 fingers, 1.26 pF). Gain is read from the source EMF to out. The
 current is the bench supply current in high gain, and includes the 20 uA of
-ib. The figures on the drawn core are in the layout notes.
+ib. The figures on the drawn core are in Drawn core, results on the extracted
+core.
 
 =====================  =========  =========  =========
 Figure                 typical    slow_cold  fast_hot
