@@ -2,9 +2,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl measure-test signoff test receive calibrate crossings pending clean
+.PHONY: all rtl layout picture measure-test signoff test receive calibrate crossings pending clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/rtl/sar_trim_cosim.vvp
 
@@ -12,12 +12,32 @@ $(BUILD)/rtl/sar_trim_cosim.vvp: rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# the drawn core from its Magic scripts, and its extraction with the fingers merged;
+# the generator's cells are rewritten each time
+layout: $(BUILD)/layout/core.mag
+
+$(BUILD)/layout/core.mag: $(wildcard layout/*.tcl)
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && echo 'source ../../layout/core.tcl; quit -noprompt' | \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > build.log 2>&1
+	cd $(BUILD)/layout && echo 'source ../../layout/extract.tcl; quit -noprompt' | \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > extract.log 2>&1
+	tclsh tools/merge_fingers.tcl $(BUILD)/layout/core_flat.spice $(BUILD)/layout/core_merged.spice core
+	test -s $@
+
+# doc/core.png, committed, redrawn from the built core
+picture: layout
+	cd $(BUILD)/layout && echo 'load core; gds write core.gds; quit -noprompt' | \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > gds.log 2>&1
+	klayout -zz -r tools/core_png.py -rd gds=$(BUILD)/layout/core.gds -rd png=doc/core.png
+
 measure-test:
 	tclsh tests/measure_test.tcl
 
 # every configuration at once, because the long closed-loop runs of two of them would
 # otherwise follow each other; each log ends with its wall time
-signoff: rtl
+signoff: rtl layout
 	@rm -rf $(BUILD)/logs && mkdir -p $(BUILD)/logs
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
