@@ -22,41 +22,16 @@ rstrobe strobe_src strobe 100
 
 .control
 set num_threads=1
-set error_count = 0
-set sign_list = ( 1 -1 -1 1 1 -1 1 -1 )
+set wr_singlescale
 
-* out is read 60 ns after each strobe edge on the 0.2 ns grid of linearize, because meas
-* would print its own result as a figure
+* one waveform file a common mode, counted by tools/cmp_decide_post.tcl
 foreach level 0.75 0.85 0.95
   alterparam cm = $level
   reset
   save v(out) v(vdd) i(vsup)
   tran 0.2n 5.2u
-  let supply = -mean(i(vsup))
-  if $level = 0.85
-    let supply_ua = 1e6 * supply
-    set supply_ua = "$&supply_ua"
-  end
-  linearize v(out) v(vdd)
-  let errors = $error_count
-  set bit = 0
-  foreach sign $sign_list
-    let rise_index = (1.4975u + $bit * 0.5u) / 0.2n
-    let fall_index = (1.6225u + $bit * 0.5u) / 0.2n
-    let expected = ($sign + 1) / 2
-    let after_rise = v(out)[rise_index] gt 0.5 * v(vdd)[rise_index]
-    let after_fall = v(out)[fall_index] gt 0.5 * v(vdd)[fall_index]
-    let errors = errors + abs(after_rise - expected) + abs(after_fall - expected)
-    let bit_next = $bit + 1
-    set bit = "$&bit_next"
-  end
-  set error_count = "$&errors"
+  wrdata cmp_decide_$level v(out) v(vdd) i(vsup)
 end
-
-let cmp_errors = $error_count
-let cmp_supply_ua = $supply_ua
-echo cmp_errors = $&cmp_errors
-echo cmp_supply_ua = $&cmp_supply_ua
 .endc
 
 .end

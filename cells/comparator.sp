@@ -11,10 +11,25 @@ cw_tail tail vss 5f $ joins two wide sources
 cw_pre_det pre_det vss 3f $ local net
 cw_pre_ref pre_ref vss 3f $ local net
 
+* second stage, isolates the first stage from the latch
+* the latch input devices take their channel charge from their gates when strobe rises. on
+* the 80 kohm first stage that kick was 0.4 V common and up to 25 mV differential, so the
+* small latch inputs now sit on this low-impedance stage instead.
+xmtail2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 $ 10 uA, as xmtail
+xm2_det amp_det pre_det tail2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=5.8 pd=48 ps=48 $ 80 um2, its offset is divided by the first stage gain
+xm2_ref amp_ref pre_ref tail2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=5.8 pd=48 ps=48 $ as xm2_det
+xrl2_det vdd amp_det vss sky130_fd_pr__res_high_po w=0.69 l=86 $ about 40 kohm, gain near 5 with 0.2 V of drop
+xrl2_ref vdd amp_ref vss sky130_fd_pr__res_high_po w=0.69 l=86 $ as xrl2_det
+cw_tail2 tail2 vss 3f $ local net
+cw_amp_det amp_det vss 3f $ local net
+cw_amp_ref amp_ref vss 3f $ local net
+
 * strongarm latch, precharged high while strobe is low
+* the inputs cross over, because the second stage inverts once more: amp_ref is high when det
+* is below det_ref, as pre_det was.
 xmclk lt strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.16 pd=4.6 ps=8.6 $ strong enough to decide within 1 ns
-xmla x1 pre_det lt vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.3 as=2.9 pd=18.3 ps=22.3 $ 32 um2, its offset is divided by the preamplifier gain
-xmlb x2 pre_ref lt vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.3 as=2.9 pd=18.3 ps=22.3 $ as xmla
+xmla x1 amp_ref lt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, small charge, its offset is divided by both stages
+xmlb x2 amp_det lt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmla
 xmna o1 o2 x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled pair, short for speed
 xmnb o2 o1 x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmna
 xmpa o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the high side

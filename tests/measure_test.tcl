@@ -99,6 +99,18 @@ check nf_hot {measure::nf_290_db [expr {sqrt(4 * $k * 358.15 * 50 + 4 * $k * 290
 check nf_cold {measure::nf_290_db [expr {sqrt(4 * $k * 233.15 * 50 + 3 * 4 * $k * 290 * 50)}] -40} [expr {10 * log10(4)}] 1e-9
 check_error nf_below_source {measure::nf_290_db [expr {sqrt(0.5 * 4 * $k * 300 * 50)}] 27} "*below*"
 
+# latch decisions against a supply that moves
+set times {0 1 2 3 4 5}
+set out {0.0 1.7 1.7 0.0 0.95 0.95}
+set supply {1.8 1.8 1.8 1.8 1.8 2.0}
+check decisions_right {measure::wrong_decisions $times $out $supply {{1.5 1} {3.0 0}}} 0
+check decisions_two_wrong {measure::wrong_decisions $times $out $supply {{1.5 0} {2.0 1} {3.0 1}}} 2
+check decisions_half_supply {measure::wrong_decisions $times $out $supply {{4.0 1} {5.0 0}}} 0
+check_error decisions_outside {measure::wrong_decisions $times $out $supply {{6.0 1}}} "*outside*"
+check_error decisions_level {measure::wrong_decisions $times $out $supply {{1.0 2}}} "*neither*"
+check_error decisions_lengths {measure::wrong_decisions $times [lrange $out 1 end] $supply {{1.0 1}}} "*differ*"
+check_error decisions_none {measure::wrong_decisions $times $out $supply {}} "*no decisions*"
+
 # files and logs
 set cases [file join $root tests cases]
 check_error columns_missing {measure::read_columns [file join $cases nothere.txt] 2} "*missing*"
@@ -129,6 +141,44 @@ set result [run_script [file join $cases worst] [file join $root tools worst.tcl
 check worst_script_min {lindex $result 1} "settle_us = 2.0"
 set result [run_script [file join $cases worst] [file join $root tools worst.tcl] max settle_us settle_fast_us nothere_us]
 check worst_script_missing {lindex $result 0} 1
+
+# cmp_decide post script on written waveforms, out following det - det_ref
+proc write_decisions {folder level flipped} {
+    set signs {1 -1 -1 1 1 -1 1 -1}
+    set handle [open [file join $folder cmp_decide_$level] w]
+    for {set step 0} {$step <= 5200} {incr step 5} {
+        set t [expr {$step * 1e-9}]
+        set bit [expr {int(floor(($t - 1.4375e-6) / 500e-9))}]
+        set high 0
+        if {$bit >= 0 && $bit < 8} {
+            set high [expr {[lindex $signs $bit] > 0}]
+            if {$bit == $flipped} {
+                set high [expr {!$high}]
+            }
+        }
+        puts $handle [format "%.6e %.4f 1.8 %.6e" $t [expr {$high ? 1.8 : 0.0}] [expr {$level == 0.85 ? -20e-6 : -5e-6}]]
+    }
+    close $handle
+}
+set decisions [file join $scratch decisions]
+file mkdir $decisions
+foreach level {0.75 0.85 0.95} {
+    write_decisions $decisions $level -1
+}
+set result [run_script $decisions [file join $root tools cmp_decide_post.tcl]]
+check cmp_post_clean {regexp -inline {cmp_errors = \S+} [lindex $result 1]} [list "cmp_errors = 0"]
+check cmp_post_supply {regexp -inline {cmp_supply_ua = \S+} [lindex $result 1]} [list "cmp_supply_ua = 20.00"]
+write_decisions $decisions 0.95 5
+set result [run_script $decisions [file join $root tools cmp_decide_post.tcl]]
+check cmp_post_flipped {regexp -inline {cmp_errors = \S+} [lindex $result 1]} [list "cmp_errors = 2"]
+file delete [file join $decisions cmp_decide_0.75]
+set result [run_script $decisions [file join $root tools cmp_decide_post.tcl]]
+check cmp_post_missing {lindex $result 0} 1
+set handle [open [file join $decisions cmp_decide_0.75] w]
+puts $handle "1e-9 0.0 1.8\n"
+close $handle
+set result [run_script $decisions [file join $root tools cmp_decide_post.tcl]]
+check cmp_post_garbled {lindex $result 0} 1
 
 foreach miss $misses {
     puts "miss: $miss"

@@ -205,3 +205,31 @@ proc measure::logged {path name} {
     }
     return [expr {double($found)}]
 }
+
+# wrong latch decisions, each check a time and the expected logic level
+proc measure::wrong_decisions {times values supply checks} {
+    if {[llength $times] != [llength $values] || [llength $times] != [llength $supply] || [llength $times] < 2} {
+        error "measure: times, output and supply differ in length or are too short"
+    }
+    if {[llength $checks] == 0} {
+        error "measure: no decisions to check"
+    }
+    set errors 0
+    foreach check $checks {
+        if {[llength $check] != 2} {
+            error "measure: decision check '$check' is not a time and a level"
+        }
+        lassign $check t expected
+        if {$expected ni {0 1}} {
+            error "measure: expected level '$expected' is neither 0 nor 1"
+        }
+        if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+            error "measure: decision at $t lies outside the waveform"
+        }
+        set level [expr {[sample_at $times $values $t] > 0.5 * [sample_at $times $supply $t]}]
+        if {$level != $expected} {
+            incr errors
+        }
+    }
+    return $errors
+}
