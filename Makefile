@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl measure-test signoff test receive calibrate pending clean
+.PHONY: all rtl measure-test signoff test receive calibrate threshold-fast-hot pending clean
 
 all: rtl
 
@@ -43,6 +43,10 @@ receive: rtl
 
 calibrate: rtl
 	$(SIGNOFF) sim signoff/veesub.toml calibration --corner typical
+
+# the 30 mismatch samples of the threshold row at fast_hot, outside CI
+threshold-fast-hot:
+	$(SIGNOFF) sim signoff/veesub.toml threshold --corner fast_hot --samples 30
 
 clean:
 	rm -rf $(BUILD)

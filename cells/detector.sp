@@ -9,20 +9,20 @@ cw_ib ib vss 2f $ local net
 cw_pgate pgate vss 2f $ local net
 
 * follower gate bias, one node for both rectifiers
-xmu vb vb vmid vmid sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=60 ps=60 $ follower replica at 4 times their current density
+xmu vb vb vmid vmid sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20 ad=29 as=29 pd=120 ps=120 $ follower replica at 4 times their current density
 xmd vmid vmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, sets det near 0.8 V with 0.2 V of overdrive
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF holds vb against the gate currents
 cw_vb vb vss 10f $ runs to four resistors
 
 * input coupling, identical on both paths
-xcip if_p gip sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, four times the follower gate
-xcin if_n gin sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xcip
-xcrp ref_p grp sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xcip
-xcrn ref_n grn sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xcip
-xrip gip vb vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm, high-pass near 2.5 MHz so a common-mode step is gone in 300 ns
-xrin gin vb vss sky130_fd_pr__res_high_po w=0.69 l=20 $ as xrip
-xrrp grp vb vss sky130_fd_pr__res_high_po w=0.69 l=20 $ as xrip
-xrrn grn vb vss sky130_fd_pr__res_high_po w=0.69 l=20 $ as xrip
+xcip if_p gip sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pF, four times the follower gate
+xcin if_n gin sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ as xcip
+xcrp ref_p grp sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ as xcip
+xcrn ref_n grn sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ as xcip
+xrip gip vb vss sky130_fd_pr__res_high_po w=0.69 l=10 $ about 5 kohm, high-pass near 2.5 MHz so a common-mode step is gone in 300 ns
+xrin gin vb vss sky130_fd_pr__res_high_po w=0.69 l=10 $ as xrip
+xrrp grp vb vss sky130_fd_pr__res_high_po w=0.69 l=10 $ as xrip
+xrrn grn vb vss sky130_fd_pr__res_high_po w=0.69 l=10 $ as xrip
 cw_gip gip vss 2f $ short net to the follower gate
 cw_gin gin vss 2f $ short net to the follower gate
 cw_grp grp vss 2f $ short net to the follower gate
@@ -31,11 +31,11 @@ cw_grn grn vss 2f $ short net to the follower gate
 * rectifiers
 * followers and xmu have their bodies on their sources, so they need an isolated p-well
 * (deep n-well) when drawn.
-xfip vdd gip hold hold sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=23.2 pd=192 ps=192 $ 320 um2 for matching, weak inversion at 1.6 uA
-xfin vdd gin hold hold sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=23.2 pd=192 ps=192 $ as xfip
-xfrp vdd grp hold_ref hold_ref sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=23.2 pd=192 ps=192 $ as xfip
-xfrn vdd grn hold_ref hold_ref sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=23.2 pd=192 ps=192 $ as xfip
-xch hold vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, large beside the 4 pF of filter and comparator, hold time constant near 140 ns
+xfip vdd gip hold hold sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=46.4 pd=384 ps=384 $ 640 um2, each follower offset reaches det at half weight
+xfin vdd gin hold hold sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=46.4 pd=384 ps=384 $ as xfip
+xfrp vdd grp hold_ref hold_ref sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=46.4 pd=384 ps=384 $ as xfip
+xfrn vdd grn hold_ref hold_ref sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=46.4 pd=384 ps=384 $ as xfip
+xch hold vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, large beside the 2 pF of filter, hold time constant near 140 ns
 xchr hold_ref vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ as xch
 xsink hold ib sink_mid vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=24 ps=24 m=2 mult=2 $ stacked with xsinkl, 3.2 uA from 1600 um2 so the two sinks match to 0.1%
 xsinkl sink_mid ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=24 ps=24 m=2 mult=2 $ lower half of the sink
@@ -46,21 +46,21 @@ cw_hold_ref hold_ref vss 5f $ as cw_hold
 
 * reset
 xrs hold rst rsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch only, the sink sets the current
-xrsink rsink ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ 8 uA pulls hold about 55 mV under its level
+xrsink rsink ib vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=2 ad=7.25 as=14.5 pd=26.2 ps=52.4 $ 8 uA pulls hold about 55 mV under its level, 1000 um2 because its mismatch is left in det at the decision
 xrsr hold_ref rst rsinkr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrs
-xrsinkr rsinkr ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ as xrsink
+xrsinkr rsinkr ib vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=2 ad=7.25 as=14.5 pd=26.2 ps=52.4 $ as xrsink
 cw_rst rst vss 3f $ runs to both switches
 
 * ripple filters
 * the filter is split into two matched sections, because one 50 ns pole leaves 0.1 dB of
 * error when the if and reference ripples are in opposite phase at the decision. two sections
 * of about the same delay leave 0.03 to 0.06 dB.
-xrf1 hold mid vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm, the two sections give about 60 ns of delay
-xrf1r hold_ref mid_ref vss sky130_fd_pr__res_high_po w=0.35 l=10 $ as xrf1
+xrf1 hold mid vss sky130_fd_pr__res_high_po w=0.7 l=20 $ about 10 kohm, the two sections give about 60 ns of delay
+xrf1r hold_ref mid_ref vss sky130_fd_pr__res_high_po w=0.7 l=20 $ as xrf1
 xcf1 mid vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 xcf1r mid_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ as xcf1
-xrf2 mid det vss sky130_fd_pr__res_high_po w=0.35 l=7 $ shorter than xrf1 because the comparator gates add 2 pF
-xrf2r mid_ref det_ref vss sky130_fd_pr__res_high_po w=0.35 l=7 $ as xrf2
+xrf2 mid det vss sky130_fd_pr__res_high_po w=0.7 l=8.4 $ shorter than xrf1 because the comparator gates add 4 pF
+xrf2r mid_ref det_ref vss sky130_fd_pr__res_high_po w=0.7 l=8.4 $ as xrf2
 xcf2 det vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, so the section does not rest on the comparator gate alone
 xcf2r det_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ as xcf2
 cw_mid mid vss 2f $ local net

@@ -111,6 +111,15 @@ check_error decisions_level {measure::wrong_decisions $times $out $supply {{1.0 
 check_error decisions_lengths {measure::wrong_decisions $times [lrange $out 1 end] $supply {{1.0 1}}} "*differ*"
 check_error decisions_none {measure::wrong_decisions $times $out $supply {}} "*no decisions*"
 
+# flipping level of a bisection
+check flip_level {measure::flip_level {{0 1 1} {-0.75 0 0} {-0.375 1 1}}} {-0.5625 0.375 0}
+check flip_level_reordered {measure::flip_level {{-0.375 1 1} {0 1 1} {-0.75 0 0}}} {-0.5625 0.375 0}
+check flip_level_positive {measure::flip_level {{0 0 0} {0.75 1 1} {0.375 0 1}}} {0.1875 0.375 1}
+check_error flip_level_one_way {measure::flip_level {{0 1 1} {-0.75 1 1}}} "*outside*"
+check_error flip_level_crossed {measure::flip_level {{0.5 0 0} {0.2 1 1}}} "*decided low above*"
+check_error flip_level_garbled {measure::flip_level {{0 2 1} {0.5 0 0}}} "*neither*"
+check_error flip_level_short {measure::flip_level {{0 1}}} "*not a level*"
+
 # files and logs
 set cases [file join $root tests cases]
 check_error columns_missing {measure::read_columns [file join $cases nothere.txt] 2} "*missing*"
@@ -179,6 +188,19 @@ puts $handle "1e-9 0.0 1.8\n"
 close $handle
 set result [run_script $decisions [file join $root tools cmp_decide_post.tcl]]
 check cmp_post_garbled {lindex $result 0} 1
+
+# threshold post script on a written search
+set search [file join $scratch search]
+file mkdir $search
+set handle [open [file join $search threshold_steps.txt] w]
+puts $handle "\n0 0 0\n0.75 1 1\n0.375 1 1\n0.1875 0 0\n0.28125 1 1"
+close $handle
+set result [run_script $search [file join $root tools threshold_post.tcl]]
+check threshold_post_level {regexp -inline {threshold_error_db = \S+} [lindex $result 1]} [list "threshold_error_db = 0.2344"]
+check threshold_post_bracket {regexp -inline {threshold_bracket_db = \S+} [lindex $result 1]} [list "threshold_bracket_db = 0.0938"]
+file delete [file join $search threshold_steps.txt]
+set result [run_script $search [file join $root tools threshold_post.tcl]]
+check threshold_post_missing {lindex $result 0} 1
 
 foreach miss $misses {
     puts "miss: $miss"

@@ -233,3 +233,40 @@ proc measure::wrong_decisions {times values supply checks} {
     }
     return $errors
 }
+
+# flipping level of a search, from steps of level, earlier decision and last decision
+# The level is the middle of the narrowest bracket between a step decided low and one decided
+# high. Steps whose two decisions differ are counted, and the last decision is used.
+proc measure::flip_level {steps} {
+    set below {}
+    set above {}
+    set split 0
+    foreach step $steps {
+        if {[llength $step] != 3} {
+            error "measure: search step '$step' is not a level and two decisions"
+        }
+        lassign $step level earlier last
+        foreach decision [list $earlier $last] {
+            if {$decision != 0 && $decision != 1} {
+                error "measure: decision '$decision' is neither 0 nor 1"
+            }
+        }
+        if {$earlier != $last} {
+            incr split
+        }
+        if {$last == 1} {
+            lappend above $level
+        } else {
+            lappend below $level
+        }
+    }
+    if {[llength $above] == 0 || [llength $below] == 0} {
+        error "measure: the search never decided both ways, so the flip lies outside its range"
+    }
+    set high [tcl::mathfunc::min {*}$above]
+    set low [tcl::mathfunc::max {*}$below]
+    if {$low >= $high} {
+        error "measure: a level of $low was decided low above one of $high decided high"
+    }
+    return [list [expr {($low + $high) / 2.0}] [expr {$high - $low}] $split]
+}
