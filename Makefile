@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl measure-test signoff test receive calibrate threshold-fast-hot pending clean
+.PHONY: all rtl measure-test signoff test receive calibrate threshold-fast-hot crossings pending clean
 
 all: rtl
 
@@ -47,6 +47,14 @@ calibrate: rtl
 # the 30 mismatch samples of the threshold row at fast_hot, outside CI
 threshold-fast-hot:
 	$(SIGNOFF) sim signoff/veesub.toml threshold --corner fast_hot --samples 30
+
+# the shortest detector and comparator benches at every crossing corner, outside CI
+crossings:
+	@status=0; for corner in typical ss_hot ff_hot_low ss_cold_rc_low ff_hot_rc_high; do \
+	    for bench in cmp_decide det_test threshold; do \
+	        $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || status=1; \
+	    done; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)
