@@ -1,6 +1,6 @@
 .subckt comparator vdd vss det det_ref strobe out ib
 
-* preamplifier
+* first stage
 xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 $ 5 units of 2 uA, ib sits near 0.7 V
 xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 $ same unit as the ib diode, 10 uA tail
 xmin_det pre_det det tail vss sky130_fd_pr__nfet_01v8 w=640 l=2 nf=128 ad=92.8 as=92.8 pd=768 ps=768 $ 1280 um2 keeps the pair offset near 0.13 mV, weak inversion for gain
@@ -11,10 +11,10 @@ cw_tail tail vss 5f $ joins two wide sources
 cw_pre_det pre_det vss 3f $ local net
 cw_pre_ref pre_ref vss 3f $ local net
 
-* second stage, isolates the first stage from the latch
-* the latch input devices take their channel charge from their gates when strobe rises. on
-* the 80 kohm first stage that kick was 0.4 V common and up to 25 mV differential, so the
-* small latch inputs now sit on this low-impedance stage instead.
+* second stage, between the first stage and the latch
+* the latch inputs draw their channel charge from their gates when strobe rises. taken from the
+* first stage outputs that kick was 0.5 V common and up to 25 mV differential, so the latch
+* sits on this stage, which keeps the sign, and the first stage moves by about 10 mV.
 xmtail2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 $ 10 uA, as xmtail
 xm2_det amp_det pre_det tail2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=5.8 pd=48 ps=48 $ 80 um2, its offset is divided by the first stage gain
 xm2_ref amp_ref pre_ref tail2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=5.8 pd=48 ps=48 $ as xm2_det

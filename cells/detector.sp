@@ -35,7 +35,7 @@ xfip vdd gip hold hold sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=46.4 p
 xfin vdd gin hold hold sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=46.4 pd=384 ps=384 $ as xfip
 xfrp vdd grp hold_ref hold_ref sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=46.4 pd=384 ps=384 $ as xfip
 xfrn vdd grn hold_ref hold_ref sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=46.4 pd=384 ps=384 $ as xfip
-xch hold vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, large beside the 2 pF of filter, hold time constant near 140 ns
+xch hold vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, hold time constant near 140 ns
 xchr hold_ref vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ as xch
 xsink hold ib sink_mid vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=24 ps=24 m=2 mult=2 $ stacked with xsinkl, 3.2 uA from 1600 um2 so the two sinks match to 0.1%
 xsinkl sink_mid ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=24 ps=24 m=2 mult=2 $ lower half of the sink
@@ -59,7 +59,7 @@ xrf1 hold mid vss sky130_fd_pr__res_high_po w=0.7 l=20 $ about 10 kohm, the two 
 xrf1r hold_ref mid_ref vss sky130_fd_pr__res_high_po w=0.7 l=20 $ as xrf1
 xcf1 mid vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 xcf1r mid_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ as xcf1
-xrf2 mid det vss sky130_fd_pr__res_high_po w=0.7 l=8.4 $ shorter than xrf1 because the comparator gates add 4 pF
+xrf2 mid det vss sky130_fd_pr__res_high_po w=0.7 l=8.4 $ shorter than xrf1 because the comparator gates add 3 pF
 xrf2r mid_ref det_ref vss sky130_fd_pr__res_high_po w=0.7 l=8.4 $ as xrf2
 xcf2 det vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, so the section does not rest on the comparator gate alone
 xcf2r det_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ as xcf2

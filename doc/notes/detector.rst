@@ -5,30 +5,34 @@ Design
 ------
 
 The detector holds two identical rectifiers, one on the if outputs and one on the reference
-tone. Each input enters through a 5 pF MIM capacitor and is biased from the shared node vb
-through a 10 kohm res_high_po, so a dc offset between if_p and if_n never reaches the
+tone. Each input enters through a 10 pF MIM capacitor and is biased from the shared node vb
+through a 5 kohm res_high_po, so a dc offset between if_p and if_n never reaches the
 rectifier and both rectifiers sit at one common mode. The high-pass corner is near 2.5 MHz,
-and the gate keeps about 76% of the 10 MHz tone.
+and the gate keeps about 76% of the 10 MHz tone (measured with 5 pF and followers of half
+the area, a ratio that the present sizes keep).
 
-Each rectifier is a pair of nmos source followers of 160 um by 2 um (320 um2) on a common 4 pF
+Each rectifier is a pair of nmos source followers of 320 um by 2 um (640 um2) on a common 4 pF
 hold capacitor, with a 3.2 uA sink. The followers run in weak inversion at 1.6 uA, so the hold
 level follows n Ut ln I0(A / n Ut) of the gate amplitude A. The follower bodies are tied to the
 hold node, so vb needs about 0.15 V less than with the bodies at vss, which keeps the pmos
 source of vb in saturation at 1.7 V. The followers and the level-shift device xmu therefore sit
-in an isolated p-well when drawn. The sinks are stacks of
-two 20 um by 20 um devices, each drawn twice, so the two sinks match to about 0.1%.
+in an isolated p-well when drawn. The sinks are stacks of two 20 um by 20 um devices, each
+drawn twice, so the two sinks match to about 0.1%.
 
 The vb node is a replica of the followers (xmu, body tied, at four times their current
 density) on a narrow diode xmd, fed by 2 uA from a pmos mirror. The det level therefore tracks
 one nmos threshold and stays near 0.8 V at every corner, where the comparator input pair has
 enough headroom.
 
-While rst is high, each hold node is pulled down by an extra 8 uA, which sets it about 55 mV
-under its level. After rst falls the hold recovers with a time constant near 140 ns. Each hold
-node is followed by a ripple filter of two matched sections (10 kohm with 1 pF, then 7 kohm
-with 1 pF and the comparator gates), about 60 ns of delay in all. At the decision, 312.5 ns
-after rst falls, det is still about 3 mV under its final level, but both paths carry the same
-residue, so it reduces the slope by about 3% and does not shift the balance.
+While rst is high, each hold node is pulled down by an extra 8 uA from a 50 um by 20 um
+device, which sets it about 55 mV under its level. After rst falls the hold recovers with a
+time constant near 140 ns. Each hold node is followed by a ripple filter of two matched
+sections (10 kohm with 1 pF, then 4.2 kohm with 1 pF and the 3 pF of comparator gates), about
+60 ns of delay in all. The filter resistors are 0.7 um wide, because their mismatch moves the
+residue at the decision. At the decision, 312.5 ns after rst falls, det is still about 3 mV
+under its final level, but both paths carry the same residue, so it reduces the slope by about
+3% and does not shift the balance. The recovery and residue were measured with the earlier
+320 um2 followers, which ran at the same current and so had the same transconductance.
 
 A low-threshold nmos follower of 4 um by 0.5 um on det drives atest through a transmission
 gate when test_en is high, and an idle copy sits on det_ref so that both filters carry the same
@@ -50,35 +54,114 @@ atest            output    analog test pin
 ib               input     10 uA from the bias cell into a diode near 0.7 V
 ================ ========= ===================================================
 
-The load on each of if_p and if_n at 10 MHz is 16.9 kohm in parallel with 1.29 pF at typical
-(17.7 kohm and 1.32 pF at slow_cold, 16.2 kohm and 1.30 pF at fast_hot).
+The load on each of if_p and if_n at 10 MHz is 8.66 kohm in parallel with 2.45 pF at typical
+(9.11 kohm and 2.51 pF at slow_cold, 8.25 kohm and 2.48 pF at fast_hot). The doubled follower
+area doubled the coupling capacitors and halved the bias resistors, so this load is twice
+what it was with 320 um2 followers (16.9 kohm and 1.29 pF at typical).
 
 Results
 -------
 
 The figures come from det_balance and det_test with 56 mV tones on both inputs, each side
-behind 100 ohm, a 10 uA ib and the comparator as the load.
+behind 100 ohm, a 10 uA ib and the comparator as the load. All are from the schematic, on
+2026-12-24.
 
 =========== ==================================== ========= ========= =========
 Bench       Figure                               typical   slow_cold fast_hot
 =========== ==================================== ========= ========= =========
-det_balance det_balance_db                       0.00002   -0.00001  -0.00003
-det_balance det and det_ref (V)                  0.819     0.855     0.786
-det_balance slope of det - det_ref (mV/dB)       2.41      2.93      1.97
-det_balance reference in quadrature (dB)         0.046     0.033     0.062
-det_balance supply without ib (uA)               21.5      22.2      21.0
-det_test    det_test_shift_db                    -0.0063   0.0005    -0.0012
-det_test    atest (V)                            0.239     0.215     0.258
+det_balance det_balance_db                       0.00000   0.00000   0.00000
+det_balance det and det_ref (V)                  0.818     0.855     0.782
+det_balance slope of det - det_ref (mV/dB)       2.46      3.00      2.02
+det_balance reference in quadrature (dB)         0.063     0.057     0.074
+det_balance supply without ib (uA)               24.7      26.1      23.8
+det_test    det_test_shift_db                    -0.0018   0.0000    -0.0027
+det_test    atest (V)                            0.238     0.216     0.255
 =========== ==================================== ========= ========= =========
 
-With mismatch, signoff's two typical samples of det_balance gave -0.078 dB and 0.043 dB. A
-run of 12 seeds outside signoff (same deck, MC_MM_SWITCH on) gave a standard deviation of
-0.071 dB, so the 3-sigma balance is about 0.21 dB. The followers contribute most of it.
+signoff's three typical mismatch samples of det_balance gave -0.038 dB to 0.020 dB.
 
 The if phase is arbitrary in use, so the quadrature figure is an error that the calibration
-can meet on any bit. A common-mode step of 5 mV on both if inputs at the start of the bit moves
-the balance by 0.077 dB at typical (scratch deck outside the benches). The error grows in
+can meet on any bit. A common-mode step of 5 mV on both if inputs at the start of the bit moved
+the balance by 0.077 dB at typical with the earlier 5 pF and 10 kohm coupling (scratch deck
+outside the benches), whose 50 ns time constant the present coupling keeps. The error grows in
 proportion to the step.
+
+Threshold of detector and comparator
+------------------------------------
+
+The threshold bench drives the detector and the comparator together, with the reference tone at
+56 mV and the if tone searched by bisection in one ngspice run from -1.5 dB to +1.5 dB in eight
+steps. Each step runs three 500 ns bits at the calibration's timing (rst for the first 125 ns,
+strobe from 437.5 ns, out read at the end of the bit) and takes the decision of the third bit.
+The deck writes each step's level and its second and third decisions, and
+tools/threshold_post.tcl prints threshold_error_db, the middle of the final bracket in dB
+against the reference (0 for a matched pair), with the bracket width (0.0117 dB) and the count
+of steps whose two decisions differ. A sample takes about 38 s of CPU.
+
+========================== =========== ============== ==========================
+Corner                     samples     sigma (dB)     range and 3 sigma (dB)
+========================== =========== ============== ==========================
+typical                    30          0.105          -0.193 to 0.193, -0.309 to 0.324
+fast_hot (make target)     30          0.146          -0.264 to 0.287, -0.421 to 0.453
+========================== =========== ============== ==========================
+
+The row threshold_mismatch holds the typical figure to +-0.35 dB and is met with 0.026 dB to
+spare. The same 30 samples at fast_hot (`make threshold-fast-hot`) miss the share by 0.10 dB,
+because the detector slope there is 2.02 mV/dB against 2.46 mV/dB, so every offset counts 22%
+more in dB, and the weak-inversion followers and pair are no better matched at 85 C. This is an
+unmet figure, not a row.
+
+Without mismatch the threshold lies within one bracket of zero at every corner:
+
+========================== ====================== ============== =======================
+Corner                     threshold_error_db     det_test (dB)  cmp_decide errors
+========================== ====================== ============== =======================
+typical                    -0.0059                -0.0018        0
+slow_cold                  0.0059                 0.0000         0
+fast_hot                   -0.0059                -0.0027        0
+ss_hot                     0.0059                 0.0021         0
+ff_hot_low                 -0.0059                0.0062         0
+ss_cold_rc_low             0.0059                 0.0052         0
+ff_hot_rc_high             -0.0059                -0.0017        0
+========================== ====================== ============== =======================
+
+The crossing figures come from `make crossings` (benches/crossings.toml, which adds det_test
+and threshold to the robustness corners). One bisection step at slow_cold, ss_hot, ff_hot_low and
+ss_cold_rc_low decided differently on its second and third bit, which puts the memory between
+bits under one bracket width.
+
+The contributors were found from the schematic in two parts. The sensitivity of
+threshold_error_db to each element was taken with the threshold deck without mismatch, a
+scratch copy of the cells with a dc source in series with one gate (0.5 mV to 10 mV) or one
+resistor, capacitor or sink changed by 1% to 5%, and the bisection read to 0.005 dB. The
+kit's mismatch of each element was taken at typical from 40 seeds of an operating-point deck
+with two copies of that element at its own bias (the difference between the two, or for the
+followers that difference over the square root of 2). Their product gives the sigma of each
+contributor:
+
+=============================================== ================ =========== ===========
+Contributor                                     kit sigma        typical dB  fast_hot dB
+=============================================== ================ =========== ===========
+four followers, 640 um2 each                    0.136 mV each    0.064       0.077
+comparator first stage pair, 1280 um2           0.124 mV         0.056       0.067
+comparator second stage pair, 80 um2            0.444 mV         0.021       0.035
+latch inputs, 4 um2                             2.32 mV          0.013       0.028
+first stage loads, 1.38 um by 344 um            0.10%            0.018       0.027
+hold sinks, 1600 um2 stacks                     0.12%            0.013       0.019
+first filter resistors, 0.7 um by 20 um         0.96%            0.014       0.016
+latch cross-coupled pair, 4 um2                 2.32 mV          0.005       0.015
+second filter resistors, 0.7 um by 8.4 um       1.4%             0.007       0.010
+reset sinks, 1000 um2                           0.14%            0.004       0.007
+second stage loads, 0.69 um by 172 um           0.29%            0.007       0.011
+sum of the listed contributors                                   0.093       0.119
+measured by the 30 samples                                       0.105       0.146
+=============================================== ================ =========== ===========
+
+The followers and the comparator's first stage pair dominate. Both are limited by capacitance:
+the followers load the coupling capacitors, so their area costs if load, and the first stage
+pair loads the ripple filter. The listed sum falls short of the measured sigma by 11% at typical
+and 18% at fast_hot, which the kit's mismatch at 85 C (the seeds were taken at 27 C) and the sampling
+error of 30 samples (about 13% of sigma) can both cover.
 
 Design failures
 ---------------
@@ -108,3 +191,18 @@ sink was doubled with the hold capacitor, which keeps the ripple and gives 0.077
 det_test, fast_hot. A test follower of 10 um by 1 um shifted det by -0.019 dB, because its
 gate capacitance on det changes when the loaded pin stops its source from following. A 4 um by
 0.5 um follower shifts it by under 0.007 dB.
+
+threshold with mismatch, typical, 30 samples. With 320 um2 followers, 5 pF coupling, 8 uA reset
+sinks of four 2 um by 2 um devices drawn with m=4 and 0.35 um filter resistors, detector and
+comparator together gave 0.244 dB sigma. By the sensitivity method above the followers gave
+0.085 dB, the reset sinks 0.093 dB (3.1% between the two sinks, left in det at the decision as
+part of the reset residue), the filter resistors 0.03 dB and the comparator 0.15 dB, most of it
+from its first stage pair and the 0.3 um2 cross-coupled pair of the latch (see the comparator
+notes). The listed parts summed to 0.20 dB. The
+followers were doubled with their coupling capacitors, the reset sinks became one 1000 um2
+device each, and the filter resistors were made twice as wide and long. With the comparator
+changes, the 30 samples give 0.105 dB.
+
+threshold with mismatch, fast_hot, 30 samples. 0.146 dB sigma, 3 sigma 0.45 dB against the
+0.35 dB share. Not mended: the two largest contributors need twice their area again, which
+would halve the if load resistance once more or double the comparator's load on the filter.
