@@ -90,7 +90,7 @@ Threshold of detector and comparator
 ------------------------------------
 
 The threshold bench drives the detector and the comparator together, with the reference tone at
-56 mV and the if tone searched by bisection in one ngspice run from -1.5 dB to +1.5 dB in eight
+56 mV, the if sides 20 mV apart in dc, every input behind 100 ohm, and the if tone searched by bisection in one ngspice run from -1.5 dB to +1.5 dB in eight
 steps. Each step runs three 500 ns bits at the calibration's timing (rst for the first 125 ns,
 strobe from 437.5 ns, out read at the end of the bit) and takes the decision of the third bit.
 The deck writes each step's level and its second and third decisions, and
@@ -107,9 +107,9 @@ fast_hot (make target)     30          0.146          -0.264 to 0.287, -0.421 to
 
 The row threshold_mismatch holds the typical figure to +-0.35 dB and is met with 0.026 dB to
 spare. The same 30 samples at fast_hot (`make threshold-fast-hot`) miss the share by 0.10 dB,
-because the detector slope there is 2.02 mV/dB against 2.46 mV/dB, so every offset counts 22%
-more in dB, and the weak-inversion followers and pair are no better matched at 85 C. This is an
-unmet figure, not a row.
+because the detector slope there is 2.02 mV/dB against 2.46 mV/dB and the comparator's gain is
+lower, so the same offsets count 20% or more in dB (table below). This is an unmet figure, not
+a row.
 
 Without mismatch the threshold lies within one bracket of zero at every corner:
 
