@@ -57,7 +57,9 @@ ib               input     10 uA from the bias cell into a diode near 0.7 V
 The load on each of if_p and if_n at 10 MHz is 8.66 kohm in parallel with 2.45 pF at typical
 (9.11 kohm and 2.51 pF at slow_cold, 8.25 kohm and 2.48 pF at fast_hot). The doubled follower
 area doubled the coupling capacitors and halved the bias resistors, so this load is twice
-what it was with 320 um2 followers (16.9 kohm and 1.29 pF at typical).
+what it was with 320 um2 followers (16.9 kohm and 1.29 pF at typical). The heavier load takes 0.17 dB of
+conversion gain: chain at typical with mid code gives 21.12 dB at the worse band edge against
+21.29 dB before, and calibration at typical still ends at code 8, with 21.29 dB.
 
 Results
 -------
