@@ -104,3 +104,7 @@ loads, latch inputs of 2 um2 and the original 0.3 um2 cross-coupled pair, and th
 first stage at their earlier sizes, the threshold spread was 0.244 dB sigma. The cross-coupled pair (15.8 mV sigma between the two devices) reached the input at half
 the weight of the latch inputs, and so did the 2 um2 inputs themselves. The second stage loads
 were raised to 80 kohm and the latch inputs and cross-coupled pair to 4 um2 each.
+
+cmp_decide, ff, 1.9 V, 85 C with res and cap high. A first stage pair of 2560 um2 with a
+320 um2 second stage pair, tried for more threshold margin, made one wrong decision (two wrong
+readings). It was not kept, and the cause was not analysed further.
