@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl layout picture measure-test signoff test receive calibrate crossings pending clean
+.PHONY: all rtl layout picture measure-test signoff test receive calibrate threshold-fast-hot crossings pending clean
 
 all: rtl layout
 
@@ -70,15 +70,19 @@ receive: rtl
 calibrate: rtl
 	$(SIGNOFF) sim signoff/veesub.toml calibration --corner typical
 
-# each short bench once at every crossing corner, outside CI, two at a time
-CROSSING_BENCHES := lna_ac mixer_tran lobuf_loop bias_startup bias_loop trim_table det_test cmp_decide
-CROSSING_CORNERS := ss_hot ff_hot_low ss_cold_rc_low ff_hot_rc_high
+# the 30 mismatch samples of the threshold row at fast_hot, outside CI
+threshold-fast-hot:
+	$(SIGNOFF) sim signoff/veesub.toml threshold --corner fast_hot --samples 30
+
+# each short bench at typical and at every crossing corner, outside CI; one bench at a
+# time, whose corners run side by side
+CROSSING_BENCHES := lna_ac mixer_tran lobuf_loop bias_startup bias_loop trim_table det_test cmp_decide threshold
 crossings:
 	@mkdir -p $(BUILD)/crossings
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-	    echo "$$bench $$corner"; done; done | \
-	    xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim signoff/robustness.toml $$0 --corner $$1 > $(BUILD)/crossings/$$0.$$1.log 2>&1; \
-	        grep -E "^$$0 $$1:" $(BUILD)/crossings/$$0.$$1.log || echo "$$0 $$1: no figures, see $(BUILD)/crossings/$$0.$$1.log"'
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim signoff/robustness.toml $$bench > $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
+	    grep -E "^$$bench [a-z_]+:" $(BUILD)/crossings/$$bench.log; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

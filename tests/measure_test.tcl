@@ -168,6 +168,27 @@ check margin_three_poles {expr {[measure::phase_margin_deg [returned_rows 100 {1
 check_error margin_low_gain {measure::phase_margin_deg [returned_rows 0.5 {1e6 1e8} 3 11]} "*not above one*"
 check_error margin_short_sweep {measure::phase_margin_deg [returned_rows 10 {1e6 1e8} 3 5]} "*never falls*"
 
+# latch decisions against a supply that moves
+set times {0 1 2 3 4 5}
+set out {0.0 1.7 1.7 0.0 0.95 0.95}
+set supply {1.8 1.8 1.8 1.8 1.8 2.0}
+check decisions_right {measure::wrong_decisions $times $out $supply {{1.5 1} {3.0 0}}} 0
+check decisions_two_wrong {measure::wrong_decisions $times $out $supply {{1.5 0} {2.0 1} {3.0 1}}} 2
+check decisions_half_supply {measure::wrong_decisions $times $out $supply {{4.0 1} {5.0 0}}} 0
+check_error decisions_outside {measure::wrong_decisions $times $out $supply {{6.0 1}}} "*outside*"
+check_error decisions_level {measure::wrong_decisions $times $out $supply {{1.0 2}}} "*neither*"
+check_error decisions_lengths {measure::wrong_decisions $times [lrange $out 1 end] $supply {{1.0 1}}} "*differ*"
+check_error decisions_none {measure::wrong_decisions $times $out $supply {}} "*no decisions*"
+
+# flipping level of a bisection
+check flip_level {measure::flip_level {{0 1 1} {-0.75 0 0} {-0.375 1 1}}} {-0.5625 0.375 0}
+check flip_level_reordered {measure::flip_level {{-0.375 1 1} {0 1 1} {-0.75 0 0}}} {-0.5625 0.375 0}
+check flip_level_positive {measure::flip_level {{0 0 0} {0.75 1 1} {0.375 0 1}}} {0.1875 0.375 1}
+check_error flip_level_one_way {measure::flip_level {{0 1 1} {-0.75 1 1}}} "*outside*"
+check_error flip_level_crossed {measure::flip_level {{0.5 0 0} {0.2 1 1}}} "*decided low above*"
+check_error flip_level_garbled {measure::flip_level {{0 2 1} {0.5 0 0}}} "*neither*"
+check_error flip_level_short {measure::flip_level {{0 1}}} "*not a level*"
+
 # files and logs
 set cases [file join $root tests cases]
 check_error columns_missing {measure::read_columns [file join $cases nothere.txt] 2} "*missing*"
@@ -232,6 +253,57 @@ set result [run_script [file join $cases post] [file join $root tools post.tcl] 
 check post_startup_missing {lindex $result 0} 1
 set result [run_script [file join $cases post] [file join $root tools post.tcl] nothere]
 check post_unknown_bench {lindex $result 0} 1
+
+# cmp_decide post script on written waveforms, out following det - det_ref
+proc write_decisions {folder level flipped} {
+    set signs {1 -1 -1 1 1 -1 1 -1}
+    set handle [open [file join $folder cmp_decide_$level] w]
+    for {set step 0} {$step <= 5200} {incr step 5} {
+        set t [expr {$step * 1e-9}]
+        set bit [expr {int(floor(($t - 1.4375e-6) / 500e-9))}]
+        set high 0
+        if {$bit >= 0 && $bit < 8} {
+            set high [expr {[lindex $signs $bit] > 0}]
+            if {$bit == $flipped} {
+                set high [expr {!$high}]
+            }
+        }
+        puts $handle [format "%.6e %.4f 1.8 %.6e" $t [expr {$high ? 1.8 : 0.0}] [expr {$level == 0.85 ? -20e-6 : -5e-6}]]
+    }
+    close $handle
+}
+set decisions [file join $scratch decisions]
+file mkdir $decisions
+foreach level {0.75 0.85 0.95} {
+    write_decisions $decisions $level -1
+}
+set result [run_script $decisions [file join $root tools cmp_decide_post.tcl]]
+check cmp_post_clean {regexp -inline {cmp_errors = \S+} [lindex $result 1]} [list "cmp_errors = 0"]
+check cmp_post_supply {regexp -inline {cmp_supply_ua = \S+} [lindex $result 1]} [list "cmp_supply_ua = 20.00"]
+write_decisions $decisions 0.95 5
+set result [run_script $decisions [file join $root tools cmp_decide_post.tcl]]
+check cmp_post_flipped {regexp -inline {cmp_errors = \S+} [lindex $result 1]} [list "cmp_errors = 2"]
+file delete [file join $decisions cmp_decide_0.75]
+set result [run_script $decisions [file join $root tools cmp_decide_post.tcl]]
+check cmp_post_missing {lindex $result 0} 1
+set handle [open [file join $decisions cmp_decide_0.75] w]
+puts $handle "1e-9 0.0 1.8\n"
+close $handle
+set result [run_script $decisions [file join $root tools cmp_decide_post.tcl]]
+check cmp_post_garbled {lindex $result 0} 1
+
+# threshold post script on a written search
+set search [file join $scratch search]
+file mkdir $search
+set handle [open [file join $search threshold_steps.txt] w]
+puts $handle "\n0 0 0\n0.75 1 1\n0.375 1 1\n0.1875 0 0\n0.28125 1 1"
+close $handle
+set result [run_script $search [file join $root tools threshold_post.tcl]]
+check threshold_post_level {regexp -inline {threshold_error_db = \S+} [lindex $result 1]} [list "threshold_error_db = 0.2344"]
+check threshold_post_bracket {regexp -inline {threshold_bracket_db = \S+} [lindex $result 1]} [list "threshold_bracket_db = 0.0938"]
+file delete [file join $search threshold_steps.txt]
+set result [run_script $search [file join $root tools threshold_post.tcl]]
+check threshold_post_missing {lindex $result 0} 1
 
 foreach miss $misses {
     puts "miss: $miss"

@@ -343,3 +343,68 @@ proc measure::phase_margin_deg {rows} {
     }
     error "measure: loop gain never falls to one in the sweep"
 }
+
+# wrong latch decisions, each check a time and the expected logic level
+proc measure::wrong_decisions {times values supply checks} {
+    if {[llength $times] != [llength $values] || [llength $times] != [llength $supply] || [llength $times] < 2} {
+        error "measure: times, output and supply differ in length or are too short"
+    }
+    if {[llength $checks] == 0} {
+        error "measure: no decisions to check"
+    }
+    set errors 0
+    foreach check $checks {
+        if {[llength $check] != 2} {
+            error "measure: decision check '$check' is not a time and a level"
+        }
+        lassign $check t expected
+        if {$expected ni {0 1}} {
+            error "measure: expected level '$expected' is neither 0 nor 1"
+        }
+        if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+            error "measure: decision at $t lies outside the waveform"
+        }
+        set level [expr {[sample_at $times $values $t] > 0.5 * [sample_at $times $supply $t]}]
+        if {$level != $expected} {
+            incr errors
+        }
+    }
+    return $errors
+}
+
+# flipping level of a search, from steps of level, earlier decision and last decision
+# The level is the middle of the narrowest bracket between a step decided low and one decided
+# high. Steps whose two decisions differ are counted, and the last decision is used.
+proc measure::flip_level {steps} {
+    set below {}
+    set above {}
+    set split 0
+    foreach step $steps {
+        if {[llength $step] != 3} {
+            error "measure: search step '$step' is not a level and two decisions"
+        }
+        lassign $step level earlier last
+        foreach decision [list $earlier $last] {
+            if {$decision != 0 && $decision != 1} {
+                error "measure: decision '$decision' is neither 0 nor 1"
+            }
+        }
+        if {$earlier != $last} {
+            incr split
+        }
+        if {$last == 1} {
+            lappend above $level
+        } else {
+            lappend below $level
+        }
+    }
+    if {[llength $above] == 0 || [llength $below] == 0} {
+        error "measure: the search never decided both ways, so the flip lies outside its range"
+    }
+    set high [tcl::mathfunc::min {*}$above]
+    set low [tcl::mathfunc::max {*}$below]
+    if {$low >= $high} {
+        error "measure: a level of $low was decided low above one of $high decided high"
+    }
+    return [list [expr {($low + $high) / 2.0}] [expr {$high - $low}] $split]
+}
