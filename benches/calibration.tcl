@@ -1,5 +1,7 @@
 # calibration bench: the trim search in d_cosim against the transistors,
-# then a receive window with the code it found
+# then a receive window with the code it found.
+# with the argument test it runs the loop with test_en low and high at once
+# and prints the difference of the codes.
 source [file join [file dirname [file normalize [info script]]] testbench.tcl]
 
 set emf 0.01
@@ -9,7 +11,7 @@ set reference 0.0571
 set clock_period 125e-9
 set settle 100e-9
 set window 200e-9
-set stop 2.45e-6
+set stop 2.7e-6
 
 proc cosim_lines {vvp} {
     set lines {}
@@ -18,7 +20,9 @@ proc cosim_lines {vvp} {
     lappend lines "cclock clock 0 5f"
     lappend lines "vreset reset_src 0 pwl(0 0 50n 0 50.1n {vdd})"
     lappend lines "rreset reset_src reset_n 50"
-    lappend lines "vstart start_src 0 pwl(0 0 100n 0 100.1n {vdd} 230n {vdd} 230.1n 0)"
+    # start waits out the first 300 ns, in which the if common mode falls about 60 mV as the
+    # lo buffers start switching, and then stays high through done as a tester would leave it
+    lappend lines "vstart start_src 0 pwl(0 0 350n 0 350.1n {vdd})"
     lappend lines "rstart start_src start 50"
     lappend lines "ccmp cmp 0 5f"
     lappend lines ".model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)"
@@ -33,23 +37,23 @@ proc cosim_lines {vvp} {
     return [join $lines \n]\n
 }
 
-if {[catch {
-    testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
-    set vdd $env(SIGNOFF_VDD)
-    set rtl [file join $testbench::root rtl]
-    set vvp [file join $env(SIGNOFF_DIR) sar_trim_cosim.vvp]
-    exec iverilog -g2012 -o $vvp [file join $rtl sar_trim.sv] [file join $rtl sar_trim_cosim.sv]
-
-    set deck [testbench::preamble "calibration"]
+proc calibration_deck {name vvp test_en} {
+    global rf emf reference stop
+    set deck [testbench::preamble $name]
     append deck [testbench::receiver $rf $emf $reference]
     append deck [cosim_lines $vvp]
     append deck [testbench::logic_pin hg "dc {vdd}"]
-    append deck [testbench::logic_pin test_en "dc 0"]
+    append deck [testbench::logic_pin test_en [expr {$test_en ? "dc {vdd}" : "dc 0"}]]
     set saves "v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(xdut.det) v(xdut.det_ref) v(cmp)"
     append deck [testbench::transient $saves {reltol=3e-3} $stop 20p [list \
-        "calibration.txt if_diff v(done) v(trim0) v(trim1) v(trim2) v(trim3)" \
-        "calibration_detector.txt v(xdut.det) v(xdut.det_ref) v(cmp)"]]
-    set base [testbench::run calibration $deck]
+        "$name.txt if_diff v(done) v(trim0) v(trim1) v(trim2) v(trim3)" \
+        "${name}_detector.txt v(xdut.det) v(xdut.det_ref) v(cmp)"]]
+    return $deck
+}
+
+# code, gain and done time of a finished closed loop
+proc loop_result {name base} {
+    global vdd settle window emf
     lassign [testbench::waveforms $base.txt 6] times if_diff done trim0 trim1 trim2 trim3
 
     set finished ""
@@ -60,25 +64,67 @@ if {[catch {
         }
     }
     if {$finished eq ""} {
-        error "the search never raised done"
+        error "$name: the search never raised done"
     }
     set start [expr {$finished + $settle}]
-    if {$start + $window > [lindex $times end]} {
-        error "done rose at $finished, too late for the receive window"
+    set end [expr {$start + $window}]
+    if {$end > [lindex $times end]} {
+        error "$name: done rose at $finished, too late for the receive window"
     }
+    set late [testbench::check_reversals $name $end]
+    if {$late} {
+        puts stderr "$name: $late d_cosim time reversals after the receive window"
+    }
+
     set code 0
     foreach bit {0 1 2 3} levels [list $trim0 $trim1 $trim2 $trim3] {
         if {[lindex $levels end] > $vdd / 2} {
             incr code [expr {1 << $bit}]
         }
     }
-    set amplitude [measure::dft_amplitude $times $if_diff $testbench::if_frequency $start [expr {$start + $window}]]
+    set amplitude [measure::dft_amplitude $times $if_diff $testbench::if_frequency $start $end]
     set gain [measure::db20 [expr {$amplitude / $emf}]]
+    return [list $code $gain $finished]
+}
+
+if {[catch {
+    testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
+    set vdd $env(SIGNOFF_VDD)
+    set test_mode [expr {[lindex $argv 0] eq "test"}]
+    if {[llength $argv] > 1 || ([llength $argv] == 1 && !$test_mode)} {
+        error "usage: tclsh benches/calibration.tcl ?test?"
+    }
+    set rtl [file join $testbench::root rtl]
+    set vvp [file join $env(SIGNOFF_DIR) sar_trim_cosim.vvp]
+    exec iverilog -g2012 -o $vvp [file join $rtl sar_trim.sv] [file join $rtl sar_trim_cosim.sv]
+    set reference_gain [measure::db20 [expr {2 * $reference / $emf}]]
+
+    if {$test_mode} {
+        set runs {}
+        foreach test_en {0 1} {
+            set name calibration_test$test_en
+            lappend runs [testbench::launch $name [calibration_deck $name $vvp $test_en]]
+        }
+        foreach run $runs test_en {0 1} {
+            lassign [loop_result [lindex $run 0] [testbench::finish $run 1]] code($test_en) gain($test_en)
+            puts stderr [format "test_en = %d: code %d, gain %.3f dB" $test_en $code($test_en) $gain($test_en)]
+        }
+    } else {
+        set base [testbench::run calibration [calibration_deck calibration $vvp 0] 1]
+        lassign [loop_result calibration $base] code gain finished
+    }
 } message]} {
     puts stderr "calibration: $message"
     exit 1
 }
 
-puts [format "gain_db = %.3f" $gain]
-puts "code = $code"
-puts [format "done_us = %.3f" [expr {$finished * 1e6}]]
+if {$test_mode} {
+    puts "code_test_off = $code(0)"
+    puts "code_test_on = $code(1)"
+    puts "test_en_code_diff = [expr {$code(1) - $code(0)}]"
+} else {
+    puts [format "gain_db = %.3f" $gain]
+    puts [format "gain_error_db = %.3f" [expr {$gain - $reference_gain}]]
+    puts "code = $code"
+    puts [format "done_us = %.3f" [expr {$finished * 1e6}]]
+}

@@ -1,6 +1,6 @@
 detector balance between equal tones on the if and reference inputs
 
-.param if_amp=56m ref_amp=56m ref_phase=0
+.param if_amp=56m ref_amp=56m ref_phase=0 cm_step=0
 vsup sup 0 dc {vdd}
 rsup sup vdd 10
 
@@ -18,77 +18,63 @@ ccmp cmp 0 5f
 
 * tones, 10 MHz, each side behind 100 ohm
 * the if sides sit 20 mV apart, as a mixer and if stage offset would leave them
-vif_p if_p_src 0 dc 1.21 ac 1 sin(1.21 {if_amp} 10meg 0 0 0)
-vif_n if_n_src 0 dc 1.19 ac 1 180 sin(1.19 {if_amp} 10meg 0 0 180)
+vif_p if_p_src 0 dc 1.21 sin(1.21 {if_amp} 10meg 0 0 0)
+vif_n if_n_src 0 dc 1.19 sin(1.19 {if_amp} 10meg 0 0 180)
 vref_p ref_p_src 0 dc 0.9 sin(0.9 {ref_amp} 10meg 0 0 {ref_phase})
 vref_n ref_n_src 0 dc 0.9 sin(0.9 {ref_amp} 10meg 0 0 {ref_phase + 180})
-rif_p if_p_src if_p 100
-rif_n if_n_src if_n 100
+rif_p if_step_p if_p 100
+rif_n if_step_n if_n 100
 rref_p ref_p_src ref_p 100
 rref_n ref_n_src ref_n 100
 
-* logic, 500 ns a bit: reset for the first 125 ns, strobe 312.5 ns after reset falls
-vrst rst_src 0 pulse(0 {vdd} 1u 100p 100p 125n 500n)
-vstrobe strobe_src 0 pulse(0 {vdd} 1.4375u 100p 100p 125n 500n)
+* common-mode step of a code change on both if sides, 62.5 ns before the last reset
+* 30 mV is four trim units of the if stage, the trial step of bit 2
+vstep_p if_step_p if_p_src pwl(0 0 2.4375u 0 2.4425u {cm_step})
+vstep_n if_step_n if_n_src pwl(0 0 2.4375u 0 2.4425u {cm_step})
+
+* logic as sar_trim drives it, 500 ns a bit: a code change at 0.9375 us and every 500 ns,
+* det_rst 62.5 ns later for 62.5 ns, strobe 437.5 ns after the code change
+vrst rst_src 0 pulse(0 {vdd} 1u 100p 100p 62.5n 500n)
+vstrobe strobe_src 0 pulse(0 {vdd} 1.375u 100p 100p 125n 500n)
 vtest test_src 0 dc 0
 rrst rst_src rst 100
 rstrobe strobe_src strobe 100
 rtest test_src test_en 100
 
+* the post script reads det - det_ref 1 ns before the fourth strobe (2.875 us), so the
+* latch's own kick on det does not enter the reading
 .control
 set num_threads=1
+save v(det) v(det_ref)
 
-* if input load at 10 MHz
-op
-ac lin 1 10meg 10meg
-let zin = v(if_p) / ((v(if_p_src) - v(if_p)) / 100)
-let rin = 1 / real(1 / zin)
-let cin = imag(1 / zin) / (2 * pi * 10meg)
-echo if_p load at 10 MHz: $&rin ohm parallel $&cin F
+* equal tones
+tran 0.2n 2.9u
+wrdata det_equal.txt v(det) v(det_ref)
 
-* the fourth decision (2.9375 us) is read 1 ns before the strobe edge, so the latch's own
-* kick on det does not enter the reading. the waveform is put on a 0.2 ns grid and read at
-* that index, because meas would print its own result as a figure.
-set sample = 14682
-save v(det) v(det_ref) i(vsup)
-tran 0.2n 3u
-linearize v(det) v(det_ref) i(vsup)
-let det_supply_ua = -1e6 * mean(i(vsup)[12500,14999])
-let det_level = v(det)[$sample]
-let ref_level = v(det_ref)[$sample]
-let diff_equal = det_level - ref_level
-echo det $&det_level V, det_ref $&ref_level V, detector supply $&det_supply_ua uA
-set diff_equal = "$&diff_equal"
-
-* slope from the if tone 1 dB higher
+* if tone 1 dB higher, for the slope
 alterparam if_amp = 62.833m
 reset
-save v(det) v(det_ref)
-tran 0.2n 3u
-linearize v(det) v(det_ref)
-let slope = v(det)[$sample] - v(det_ref)[$sample] - $diff_equal
-let slope_mv = 1000 * slope
-echo slope $&slope_mv mV/dB at 56 mV
+tran 0.2n 2.9u
+wrdata det_high.txt v(det) v(det_ref)
 
-set slope = "$&slope"
-
-if $slope < 0.1m
-  echo error: detector slope too small to convert
-else
-  let det_balance_db = $diff_equal / $slope
-  echo det_balance_db = $&det_balance_db
-end
+* common-mode steps up and down before the last reset
+alterparam if_amp = 56m
+alterparam cm_step = 30m
+reset
+tran 0.2n 2.9u
+wrdata det_step_up.txt v(det) v(det_ref)
+alterparam cm_step = -30m
+reset
+tran 0.2n 2.9u
+wrdata det_step_down.txt v(det) v(det_ref)
 
 * reference tone in quadrature, so the two 20 MHz ripples are in opposite phase at the
-* decision. this is only reported, because the if phase is arbitrary in use.
-alterparam if_amp = 56m
+* decision. only reported, because the if phase is arbitrary in use.
+alterparam cm_step = 0
 alterparam ref_phase = 90
 reset
-save v(det) v(det_ref)
-tran 0.2n 3u
-linearize v(det) v(det_ref)
-let quadrature_db = (v(det)[$sample] - v(det_ref)[$sample] - $diff_equal) / $slope
-echo reference in quadrature moves the balance by $&quadrature_db dB
+tran 0.2n 2.9u
+wrdata det_quadrature.txt v(det) v(det_ref)
 .endc
 
 .end

@@ -4,6 +4,8 @@ namespace eval testbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable if_frequency 10e6
     variable lo_emf 0.4
+    variable reversals
+    array set reversals {}
 }
 
 proc testbench::require {names} {
@@ -98,8 +100,9 @@ proc testbench::transient {saves options stop step outputs} {
     return [join $lines \n]
 }
 
-# runs one deck in the run folder with one thread, and fails on any error
-proc testbench::run {name deck} {
+# starts ngspice on one deck in the run folder, one thread, and returns its pipe
+# the pipe is opened for writing because its output goes to the log
+proc testbench::launch {name deck} {
     global env
     set folder $env(SIGNOFF_DIR)
     set path [file join $folder $name.sp]
@@ -109,11 +112,20 @@ proc testbench::run {name deck} {
     set init [open [file join $folder .spiceinit] w]
     puts $init "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
     close $init
-    set start [clock milliseconds]
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $path >& [file join $folder $name.log]} message]
+    set pipe [open "|ngspice -b $path >& [file join $folder $name.log]" w]
     cd $here
+    return [list $name $pipe [clock milliseconds]]
+}
+
+# waits for a launched run and fails on any error in its log
+proc testbench::finish {run {cosim 0}} {
+    global env
+    variable reversals
+    lassign $run name pipe start
+    set folder $env(SIGNOFF_DIR)
+    set status [catch {close $pipe} message]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     puts stderr [format "%s: %.0f s of ngspice" $name $seconds]
     if {$status} {
@@ -122,15 +134,44 @@ proc testbench::run {name deck} {
     set handle [open [file join $folder $name.log] r]
     set log [read $handle]
     close $handle
+    set reversals($name) {}
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error} $line] && ![regexp {time reversal} $line]} {
+        if {[regexp {time reversal} $line]} {
+            if {![regexp {time reversal \(([-+.0-9eE]+)->([-+.0-9eE]+)\)} $line -> digital analog]
+                    || ![string is double -strict $digital] || ![string is double -strict $analog]} {
+                error "testbench: $name.log reports '$line', which gives no times"
+            }
+            lappend reversals($name) [expr {min($digital, $analog)}]
+            continue
+        }
+        if {[regexp -nocase {^\s*error} $line]} {
             error "testbench: $name.log reports '$line'"
         }
         if {[regexp {failed!|simulation\(s\) aborted|Timestep too small} $line]} {
             error "testbench: $name.log reports '$line'"
         }
     }
+    if {!$cosim && [llength $reversals($name)]} {
+        error "testbench: $name.log reports a time reversal without any logic in the deck"
+    }
     return [file join $folder $name]
+}
+
+proc testbench::run {name deck {cosim 0}} {
+    return [finish [launch $name $deck] $cosim]
+}
+
+# d_cosim reversals (analog times, s) before the end of a window fail a run, later ones are counted
+proc testbench::check_reversals {name end} {
+    variable reversals
+    set late 0
+    foreach t $reversals($name) {
+        if {$t < $end} {
+            error [format "testbench: $name.log reports a d_cosim time reversal at %.4g us, before the window ends at %.4g us" [expr {$t * 1e6}] [expr {$end * 1e6}]]
+        }
+        incr late
+    }
+    return $late
 }
 
 # columns of a wrdata file written as time and value pairs

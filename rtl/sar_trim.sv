@@ -14,6 +14,8 @@ module sar_trim (
     localparam logic [3:0] MID_CODE = 4'b1000;
 
     logic       searching;
+    logic       start_last;
+    logic       reset_armed;
     logic [1:0] bit_index;
     logic [1:0] phase;
     logic [3:0] one_hot;
@@ -23,47 +25,55 @@ module sar_trim (
     // search sequencer: four clocks a bit, the decision at the end of the fourth
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            searching <= 1'b0;
-            bit_index <= 2'd3;
-            phase     <= 2'd0;
-            trim      <= MID_CODE;
-            det_rst   <= 1'b0;
-            done      <= 1'b0;
-        end else if (!searching) begin
-            det_rst <= 1'b0;
-            if (start) begin
-                searching <= 1'b1;
-                bit_index <= 2'd3;
-                phase     <= 2'd0;
-                trim      <= MID_CODE;
-                det_rst   <= 1'b1;
-                done      <= 1'b0;
-            end
-        end else if (phase != 2'd3) begin
-            phase   <= phase + 2'd1;
-            det_rst <= 1'b0;
+            searching  <= 1'b0;
+            start_last <= 1'b1;
+            bit_index  <= 2'd3;
+            phase      <= 2'd0;
+            trim       <= MID_CODE;
+            done       <= 1'b0;
         end else begin
-            // cmp high: the IF is above the reference, so the trial bit is cleared
-            if (bit_index == 2'd0) begin
-                trim      <= cmp ? (trim & ~one_hot) : trim;
-                searching <= 1'b0;
-                done      <= 1'b1;
+            start_last <= start;
+
+            // a start held high after done must not search again, so only its rising edge counts
+            if (!searching) begin
+                if (start && !start_last) begin
+                    searching <= 1'b1;
+                    bit_index <= 2'd3;
+                    phase     <= 2'd0;
+                    trim      <= MID_CODE;
+                    done      <= 1'b0;
+                end
+            end else if (phase != 2'd3) begin
+                phase <= phase + 2'd1;
             end else begin
-                trim      <= (cmp ? (trim & ~one_hot) : trim) | (one_hot >> 1);
-                bit_index <= bit_index - 2'd1;
-                phase     <= 2'd0;
-                det_rst   <= 1'b1;
+                // cmp high: the IF is above the reference, so the trial bit is cleared
+                if (bit_index == 2'd0) begin
+                    trim      <= cmp ? (trim & ~one_hot) : trim;
+                    searching <= 1'b0;
+                    done      <= 1'b1;
+                end else begin
+                    trim      <= (cmp ? (trim & ~one_hot) : trim) | (one_hot >> 1);
+                    bit_index <= bit_index - 2'd1;
+                    phase     <= 2'd0;
+                end
             end
         end
     end
 
-    // strobe rises half a clock before the decision edge
+    // det_rst covers the second half of the first clock of a bit, so the common-mode step of
+    // the trial code has passed the detector's input coupling before its reset ends, and the
+    // rectifiers have 312 ns to settle before the strobe. strobe rises half a clock before the
+    // decision edge.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            strobe <= 1'b0;
+            reset_armed <= 1'b0;
+            strobe      <= 1'b0;
         end else begin
-            strobe <= searching && (phase == 2'd3);
+            reset_armed <= searching && (phase == 2'd0);
+            strobe      <= searching && (phase == 2'd3);
         end
     end
+
+    assign det_rst = reset_armed && (phase == 2'd0);
 
 endmodule

@@ -85,6 +85,16 @@ check worst_min_ba {measure::worst min {17.0 15.2}} 15.2
 check_error worst_empty {measure::worst max {}} "*no values*"
 check_error worst_garbled {measure::worst max {1.0 abc}} "*not a number*"
 check_error worst_sense {measure::worst most {1.0}} "*neither*"
+check worst_abs_ab {measure::worst abs {0.12 -0.31}} -0.31
+check worst_abs_ba {measure::worst abs {-0.31 0.12}} -0.31
+check worst_abs_positive {measure::worst abs {-0.05 0.2 0.1}} 0.2
+
+# detector slope per dB
+check slope_known {measure::detector_slope 0.0031 0.0007 1.0} 0.0024 1e-12
+check slope_half_db {measure::detector_slope 0.0019 0.0007 0.5} 0.0024 1e-12
+check_error slope_swapped {measure::detector_slope 0.0007 0.0031 1.0} "*wrong sign*"
+check_error slope_garbled {measure::detector_slope 0.0031 abc 1.0} "*not a number*"
+check_error slope_no_step {measure::detector_slope 0.0031 0.0007 0} "*not positive*"
 
 # reflection
 check s11_matched {measure::s11_db 50 0} -inf
@@ -129,6 +139,39 @@ set result [run_script [file join $cases worst] [file join $root tools worst.tcl
 check worst_script_min {lindex $result 1} "settle_us = 2.0"
 set result [run_script [file join $cases worst] [file join $root tools worst.tcl] max settle_us settle_fast_us nothere_us]
 check worst_script_missing {lindex $result 0} 1
+
+# det_balance post script on written waveforms: det - det_ref is 0.5 mV with equal tones and
+# 2.9 mV with the if 1 dB higher, so 2.4 mV/dB, then the worst step in either order
+proc write_balance {folder case difference {ramp 0}} {
+    set handle [open [file join $folder det_$case.txt] w]
+    foreach t {0 1e-6 2e-6 2.874e-6 3e-6} {
+        set det [expr {0.8 + $ramp * $t * 1e3}]
+        puts $handle " $t $det $t [expr {$det - $difference}]"
+    }
+    close $handle
+}
+set balance [file join $scratch det_balance]
+file mkdir $balance
+write_balance $balance equal 0.0005
+write_balance $balance high 0.0029 1.0
+write_balance $balance step_up 0.00074
+write_balance $balance step_down 0.00002
+write_balance $balance quadrature 0.0011
+set result [run_script $balance [file join $root tools det_balance_post.tcl] 2.874e-6]
+check balance_post_status {lindex $result 0} 0
+check balance_post_worst {regexp -inline {det_balance_db = \S+} [lindex $result 1]} [list [format "det_balance_db = %.4f" [expr {0.00074 / 0.0024}]]]
+write_balance $balance step_down -0.00098
+write_balance $balance step_up 0.00026
+set result [run_script $balance [file join $root tools det_balance_post.tcl] 2.874e-6]
+check balance_post_worst_swapped {regexp -inline {det_balance_db = \S+} [lindex $result 1]} [list [format "det_balance_db = %.4f" [expr {-0.00098 / 0.0024}]]]
+set result [run_script $balance [file join $root tools det_balance_post.tcl] 3.5e-6]
+check balance_post_late {lindex $result 0} 1
+write_balance $balance high 0.0005
+set result [run_script $balance [file join $root tools det_balance_post.tcl] 2.874e-6]
+check balance_post_flat {lindex $result 0} 1
+file delete [file join $balance det_quadrature.txt]
+set result [run_script $balance [file join $root tools det_balance_post.tcl] 2.874e-6]
+check balance_post_missing {lindex $result 0} 1
 
 foreach miss $misses {
     puts "miss: $miss"

@@ -139,8 +139,34 @@ proc measure::worst {sense values} {
     switch -- $sense {
         max { return [tcl::mathfunc::max {*}$values] }
         min { return [tcl::mathfunc::min {*}$values] }
-        default { error "measure: sense '$sense' is neither max nor min" }
+        abs {
+            set found [lindex $values 0]
+            foreach value $values {
+                if {abs($value) > abs($found)} {
+                    set found $value
+                }
+            }
+            return $found
+        }
+        default { error "measure: sense '$sense' is neither max, min nor abs" }
     }
+}
+
+# detector slope in V/dB from the differences det - det_ref at two if levels
+proc measure::detector_slope {high equal step_db} {
+    foreach value [list $high $equal $step_db] {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    if {$step_db <= 0} {
+        error "measure: level step $step_db dB is not positive"
+    }
+    set slope [expr {($high - $equal) / $step_db}]
+    if {$slope < 1e-4} {
+        error [format "measure: detector slope %.3g V/dB is too small to convert, or has the wrong sign" $slope]
+    }
+    return $slope
 }
 
 proc measure::s11_db {real imaginary {reference 50.0}} {
