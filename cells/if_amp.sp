@@ -11,8 +11,8 @@ xm1 out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 
 xm2 out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matches xm1
 
 * loads
-xr1 vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=2 $ 370 ohm puts mid code near the 21 db chain target
-xr2 vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=2 $ matches xr1
+xr1 vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=2.75 $ 457 ohm, 1.5 db above the target at mid code so that the search lands near code 4 and leaves room for the extracted core
+xr2 vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=2.75 $ matches xr1
 cw_outp out_p vss 5f $ local wiring
 cw_outn out_n vss 5f $ local wiring
 .ends if_amp
