@@ -1,7 +1,7 @@
 IF stage
 ========
 
-The IF stage is an NMOS differential pair with 370 ohm poly loads. It is
+The IF stage is an NMOS differential pair with 457 ohm poly loads. It is
 DC-coupled from the mixer outputs, so its input common mode is the mixer load
 drop below ``vdd`` (1.17 V at slow_cold). The tail is a 50 : 1 mirror from
 ``ib`` at a length of 0.5 um and carries 1 mA at mid code. The pair is wide
@@ -36,7 +36,7 @@ Device       Size                    Reason
 Pair         20/0.15 um, 4 fingers   gm 5.3 mS at 0.47 mA, tail in saturation
 Tail         200/0.5 um, 50 fingers  50 times the diode, 1 mA
 Diode        4/0.5 um                one finger of the tail, ``ib`` at 0.8 V
-Loads        370 ohm poly            mid code at the chain target
+Loads        457 ohm poly            search lands near code 4
 ===========  ======================  ===========================================
 
 Results
@@ -85,3 +85,13 @@ chain, typical: with the whole circuit at mid code the worse band edge gave
 with no margin left. The loads were raised to 400 ohm, which gave 21.95 dB,
 more than the block gain sensitivity predicted, and then set to 370 ohm. The
 results table above is from the 350 ohm cut in mixer_tran.
+
+calibration, ss_hot (ss, 1.7 V, 85 C): with 370 ohm loads the closed loop ended at code
+14 of 15, and fixed-code transients at 2.442 GHz showed why. Above code 8 the gain at ss_hot
+rose only 0.15 dB a code (20.24 dB at code 8, 21.13 dB at 14, 21.07 dB at 15), so any gain
+lost in the drawn core would have run the search off the top. Interpolated between the measured
+codes, the gain crossed the reference's 21.15 dB at code 7.5 (typical), 10.2 (slow_cold), 7.0
+(fast_hot) and 9.3 (ff_hot_low), and never at ss_hot, whose highest gain was 21.13 dB at
+code 14. The loads were raised to 457 ohm, which lifts the gain by
+1.21 dB (fast_hot, code 4: 20.23 dB to 21.44 dB), so the search lands at codes 3 to 7 on the
+schematic and keeps room for about 1 dB of loss in the extracted core.

@@ -1,0 +1,118 @@
+Calibration
+===========
+
+Design
+------
+
+The trim code is set once, at 27 C, by a successive-approximation search in sar_trim on an
+8 MHz clock. A search begins on a rising edge of start, sampled by the clock, and starts from
+code 8. A start held high after done does not search again. Each bit takes four clocks
+(500 ns), the MSB first, and done rises 2 us after the start edge with the code held.
+
+=============================== =================================================
+Time from the bit's first edge  Event
+=============================== =================================================
+0                               trial code applied
+62.5 ns                         det_rst rises
+125 ns                          det_rst falls
+437.5 ns                        strobe rises and the comparator decides
+500 ns                          cmp is registered, the bit is kept or cleared
+=============================== =================================================
+
+cmp = 1 means that the IF reads above the reference, and clears the trial bit, so the search
+ends on the highest code whose gain lies below the gain that the reference tone stands for.
+
+A code change steps the IF common mode, by 28 mV for the four units of the bit-2 trial at
+typical with the former 370 ohm loads, because the IF tail is trimmed. The step reaches the IF
+rectifier through its input coupling and not the reference rectifier. The trial code is
+therefore applied half a clock before det_rst, the detector's input coupling settles with a
+time constant near 30 ns (5 kohm bias resistors), and three lvt switches tie hold, mid and det
+to their reference copies while det_rst is high. Whatever the step left in the hold and filter
+nodes is cleared at the end of the reset, and the two paths settle from one level for 312 ns
+before the strobe.
+
+Testbench
+---------
+
+The calibration bench runs the search in d_cosim against the whole circuit at the bench
+clock, with a -36 dBm tone at 2.442 GHz (10 mV EMF) and a 57.1 mV reference tone a side. The
+reference stands for a gain of 20 log(2 x 57.1 mV / 10 mV) = 21.15 dB. start rises at 350 ns,
+because the IF common mode falls by about 60 mV in the first 300 ns while the LO buffers start
+switching, and stays high to the end. The gain is read from a DFT of the differential IF over
+200 ns, 100 ns after done, in the same transient.
+
+============== ===================================================================
+Figure         Meaning
+============== ===================================================================
+gain_db        conversion gain with the code found
+gain_error_db  gain_db less 21.15 dB
+code           code held after done
+done_us        time at which done rose
+============== ===================================================================
+
+A d_cosim time reversal before the end of the receive window fails the run, and later ones are
+counted in the command log. With the argument test the bench runs the loop with test_en low
+and with test_en high as two ngspice processes at once, and prints the difference of the two
+codes (test_en_code_diff).
+
+A true search ends between one trim step below the reference's gain and that gain, because
+gain and reference are read at the same tone and compression cancels. The largest gain step
+was measured from fixed-code transients at 2.442 GHz, stepping between codes 0 and 1 in both
+directions every 300 ns and reading the gain over the last 200 ns of each segment (370 ohm
+loads). It is the step from code 0 to code 1, as the trim law predicts.
+
+========== ======================
+Corner     Gain step, code 0 to 1
+========== ======================
+typical    0.43 to 0.47 dB
+slow_cold  0.43 to 0.48 dB
+fast_hot   0.41 to 0.44 dB
+========== ======================
+
+The calibration_error row therefore holds gain_error_db between -0.50 dB and +0.05 dB at
+every corner without mismatch. Under mismatch (calibration_mismatch, three samples at typical
+in the robustness configuration) the window is widened on each side by the 0.35 dB that the
+error budget gives the detector and comparator at 3 sigma, to -0.85 dB and +0.40 dB.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Design notes
+------------
+
+calibration, typical, before the fixes: the search ended at code 8 (21.45 dB) where the gain
+at code 7 was already below the reference (20.93 dB), 0.27 dB above the reference's gain
+against a window of one step below to zero. A copy of the bench with the detector nodes saved
+showed two causes. The IF common mode fell by 58 mV between 0.15 us and 0.3 us as the LO
+buffers started switching. The step passed the detector's input coupling, pulled the shared
+gate bias vb down by 30 mV, and left det - det_ref at -1.4 mV at the first strobe (0.62 us)
+against +0.7 mV once settled, so the first bit read the IF about 0.9 dB low and kept code 8.
+Each code change did the same on a smaller scale. A fixed-code steady reading agreed with the
+gain within 0.02 dB, so the law itself was not at fault. The start was moved to 350 ns.
+
+calibration, typical, 14 mismatch samples: codes 3, 6, 8 and 12 only. With the code held at 8
+for one bit and then stepped to 4, det - det_ref read -1.09 mV at the next strobe against
+about -2.5 mV for the settled code-4 level, 0.6 dB high. A scratch deck of the detector and
+comparator with the IF replaced by sources reproduced it: a 28 mV common-mode step with the
+gain change of four codes left +1.0 mV (0.45 dB) at the strobe for a code decrease and -1.0 mV
+(0.44 dB) for an increase. The excursion charged the IF hold node and its ripple filter while the gate
+deviation lasted, the reset did not clear the filter, and the difference then decayed with
+about 180 ns. Moving det_rst later or shortening it did not help (0.42 to 0.57 dB for five
+other timings), and halving the input coupling resistors only halved it (0.25 dB). Tying the two paths
+together during the reset, with 5 kohm coupling and a 62.5 ns det_rst, brings det_balance's
+50 mV step error to 0.024 dB (typical), 0.052 dB (slow_cold) and 0.008 dB (fast_hot). The same
+deck with the former detector and a 125 ns det_rst gives 0.39 dB at typical for a 30 mV step. The
+equalizers were first standard nfets of 2 um, which hardly conduct at 0.85 V at slow_cold and
+left 0.14 dB there for a 30 mV step. The slope of det - det_ref falls from 2.37 mV/dB to 1.70 mV/dB at typical
+because the paths start each bit from one level.
+
+sar_trim, start held high: the idle branch sampled start on every clock, so a start held past
+done set the code back to 8 and searched again every 2 us. The bench passed only because its
+start pulse covered exactly one rising clock edge. A search now begins on a rising edge of
+start, and the bench holds start high to the end.
+
+calibration, slow_cold: calibration.log reported a d_cosim time reversal after done, and the
+bench ignored the message everywhere. The bench now reads the two times of each reversal,
+fails the run on one before the end of the receive window, and counts the later ones.
