@@ -134,14 +134,24 @@ proc testbench::finish {run {cosim 0}} {
     set handle [open [file join $folder $name.log] r]
     set log [read $handle]
     close $handle
-    set reversals($name) {}
+    set reversals($name) [scan_log $name $log]
+    if {!$cosim && [llength $reversals($name)]} {
+        error "testbench: $name.log reports a time reversal without any logic in the deck"
+    }
+    return [file join $folder $name]
+}
+
+# fails on an error line in an ngspice log, and returns the d_cosim time reversals in it,
+# each as the earlier of its two times
+proc testbench::scan_log {name log} {
+    set found {}
     foreach line [split $log \n] {
         if {[regexp {time reversal} $line]} {
             if {![regexp {time reversal \(([-+.0-9eE]+)->([-+.0-9eE]+)\)} $line -> digital analog]
                     || ![string is double -strict $digital] || ![string is double -strict $analog]} {
                 error "testbench: $name.log reports '$line', which gives no times"
             }
-            lappend reversals($name) [expr {min($digital, $analog)}]
+            lappend found [expr {min($digital, $analog)}]
             continue
         }
         if {[regexp -nocase {^\s*error} $line]} {
@@ -151,10 +161,7 @@ proc testbench::finish {run {cosim 0}} {
             error "testbench: $name.log reports '$line'"
         }
     }
-    if {!$cosim && [llength $reversals($name)]} {
-        error "testbench: $name.log reports a time reversal without any logic in the deck"
-    }
-    return [file join $folder $name]
+    return $found
 }
 
 proc testbench::run {name deck {cosim 0}} {

@@ -173,6 +173,20 @@ file delete [file join $balance det_quadrature.txt]
 set result [run_script $balance [file join $root tools det_balance_post.tcl] 2.874e-6]
 check balance_post_missing {lindex $result 0} 1
 
+# ngspice logs of the benches, with d_cosim time reversals
+source [file join $root benches testbench.tcl]
+set reversal_log "Reference value :  2.00997e-06Error: time reversal (2.010069e-06->2.01006315e-06) in Icarus Shim VPI!\nReference value :  2.01035e-06"
+check scan_reversal {testbench::scan_log run $reversal_log} 2.01006315e-06
+check scan_clean {llength [testbench::scan_log run "Reference value :  1e-09\nNo. of Data Rows : 3"]} 0
+check_error scan_garbled {testbench::scan_log run "Error: time reversal (abc->def) in Icarus Shim VPI!"} "*gives no times*"
+check_error scan_error {testbench::scan_log run "Error: no such vector if_diff"} "*reports*"
+set testbench::reversals(late) {2.80e-6 2.71e-6}
+check reversals_late {testbench::check_reversals late 2.685e-6} 2
+set testbench::reversals(early) {2.80e-6 1.02e-6}
+check_error reversals_early {testbench::check_reversals early 2.685e-6} "*before the window ends*"
+set testbench::reversals(order) {1.02e-6 2.80e-6}
+check_error reversals_early_first {testbench::check_reversals order 2.685e-6} "*before the window ends*"
+
 foreach miss $misses {
     puts "miss: $miss"
 }
