@@ -109,7 +109,7 @@ if {[catch {
         }
         foreach run $runs test_en {0 1} {
             lassign [loop_result [lindex $run 0] [testbench::finish $run 1]] code($test_en) gain($test_en)
-            puts stderr [format "test_en = %d: code %d, gain %.3f dB" $test_en $code($test_en) $gain($test_en)]
+            puts stderr [format "loop with test_en at %d: code %d, gain %.3f dB" $test_en $code($test_en) $gain($test_en)]
         }
     } else {
         set base [testbench::run calibration [calibration_deck calibration $vvp 0] 1]
