@@ -28,7 +28,9 @@ rref_p ref_p_src ref_p 100
 rref_n ref_n_src ref_n 100
 
 * common-mode step of a code change on both if sides, 62.5 ns before the last reset
-* 50 mV is a little over four trim units of the if stage (the trial step of bit 2) at fast_hot
+* 10 mV is twice the step that the four trim units of the bit-2 trial leave at the if output
+* (5 mV on the extracted core at typical), the common-mode keeper of the if stage having
+* taken the rest
 vstep_p if_step_p if_p_src pwl(0 0 2.4375u 0 2.4425u {cm_step})
 vstep_n if_step_n if_n_src pwl(0 0 2.4375u 0 2.4425u {cm_step})
 
@@ -59,11 +61,11 @@ wrdata det_high.txt v(det) v(det_ref)
 
 * common-mode steps up and down before the last reset
 alterparam if_amp = 56m
-alterparam cm_step = 50m
+alterparam cm_step = 10m
 reset
 tran 0.2n 2.9u
 wrdata det_step_up.txt v(det) v(det_ref)
-alterparam cm_step = -50m
+alterparam cm_step = -10m
 reset
 tran 0.2n 2.9u
 wrdata det_step_down.txt v(det) v(det_ref)

@@ -19,10 +19,12 @@ rlo270 lo_source270 lo_in270 50
 * bias currents at mid code
 imix 0 ib_mix 20u
 iif 0 ib_if 20u
+* the seven dumped units of mid code
+icomp 0 ib_if_comp 5.83u
 
 x1 vdd 0 lo_in0 lo_in90 lo_in180 lo_in270 lo0 lo90 lo180 lo270 lobuf
 x2 vdd 0 rf lo0 lo90 lo180 lo270 mix_p mix_n ib_mix mixer
-x3 vdd 0 mix_p mix_n out_p out_n ib_if if_amp
+x3 vdd 0 mix_p mix_n out_p out_n ib_if ib_if_comp if_amp
 
 * lo routes from the buffer to the switches
 cw_lo0 lo0 0 10f

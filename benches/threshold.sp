@@ -29,7 +29,7 @@ rref_p ref_p_src ref_p 100
 rref_n ref_n_src ref_n 100
 
 * 8 MHz logic, 500 ns a bit: det_rst for the first 125 ns, strobe from 437.5 ns
-vrst rst_src 0 pulse(0 {vdd} 0 100p 100p 125n 500n)
+vrst rst_src 0 pulse(0 {vdd} 62.5n 100p 100p 62.5n 500n)
 vstrobe strobe_src 0 pulse(0 {vdd} 437.5n 100p 100p 125n 500n)
 vtest test_src 0 dc 0
 rrst rst_src rst 100

@@ -1,4 +1,4 @@
-.subckt bias_open vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_det ib_cmp gate_m2 vn
+.subckt bias_open vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_if_comp ib_det ib_cmp gate_m2 vn
 
 * beta multiplier core
 xm1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ w/l 2 at 10 uA, strong enough for constant gm, weak enough for loop gain below -4 dB
@@ -61,26 +61,28 @@ xmix3o ib_mix trim3_b mix3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.2
 xmix3d vss trim3 mix3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ dump
 cw_mix ib_mix vss 3f $ joins the five switch drains
 
-* if dac, same as the mixer dac
+* if dac, same as the mixer dac, except that its dumped units leave as ib_if_comp, which the
+* if stage sinks from its loads so that their current, and the if common mode, stay the same
+* at every code
 xiff iff vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=16 mult=16 $ fixed part, a = 16 units of 0.83 ua
 xiffs ib_if vss iff vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ always on
 xif0 if0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1 mult=1 $ 1 unit
 xif0o ib_if trim0_b if0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ one switch a unit
-xif0d vss trim0 if0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ dump
+xif0d ib_if_comp trim0 if0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ dump
 xif1 if1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ 2 units
 xif1o ib_if trim1_b if1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ one switch a unit
-xif1d vss trim1 if1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ dump
+xif1d ib_if_comp trim1 if1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ dump
 xif2 if2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ 4 units
 xif2o ib_if trim2_b if2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ one switch a unit
-xif2d vss trim2 if2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ dump
+xif2d ib_if_comp trim2 if2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ dump
 xif3 if3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8 $ 8 units
 xif3o ib_if trim3_b if3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ one switch a unit
-xif3d vss trim3 if3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ dump
+xif3d ib_if_comp trim3 if3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ dump
 cw_if ib_if vss 3f $ joins the five switch drains
 
 .ends bias_open
 
 * bias_loop opens the link from vn to the gate of xm2, so the core brings it out as two pins
-.subckt bias vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_det ib_cmp
-xcore vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_det ib_cmp vn vn bias_open
+.subckt bias vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_if_comp ib_det ib_cmp
+xcore vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_if_comp ib_det ib_cmp vn vn bias_open
 .ends bias

@@ -19,7 +19,7 @@ xcip if_p gip sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pF, four times the f
 xcin if_n gin sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ as xcip
 xcrp ref_p grp sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ as xcip
 xcrn ref_n grn sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ as xcip
-xrip gip vb vss sky130_fd_pr__res_high_po w=0.69 l=10 $ about 5 kohm, high-pass near 3 MHz, lower would load the if harder
+xrip gip vb vss sky130_fd_pr__res_high_po w=0.69 l=10 $ about 5 kohm, high-pass near 3 MHz
 xrin gin vb vss sky130_fd_pr__res_high_po w=0.69 l=10 $ as xrip
 xrrp grp vb vss sky130_fd_pr__res_high_po w=0.69 l=10 $ as xrip
 xrrn grn vb vss sky130_fd_pr__res_high_po w=0.69 l=10 $ as xrip
@@ -49,15 +49,7 @@ xrs hold rst rsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xrsink rsink ib vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=2 ad=7.25 as=14.5 pd=26.2 ps=52.4 $ 8 uA pulls hold about 55 mV under its level, 1000 um2 because its mismatch is left in det at the decision
 xrsr hold_ref rst rsinkr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrs
 xrsinkr rsinkr ib vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=2 ad=7.25 as=14.5 pd=26.2 ps=52.4 $ as xrsink
-cw_rst rst vss 5f $ runs to both switches and the equalizers
-
-* equalizers, on during reset
-* a code change steps the if common mode, which reaches only the if rectifier. the hold and
-* filter nodes of the two paths are tied together during reset, so that the difference left
-* by the step before the reset is cleared and only the settled tones decide.
-xeqh hold rst hold_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and wide, a standard nfet hardly conducts at 0.85 V and slow_cold
-xeqm mid rst mid_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xeqh
-xeqd det rst det_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xeqh
+cw_rst rst vss 3f $ runs to both switches
 
 * ripple filters
 * the filter is split into two matched sections, because one 50 ns pole leaves 0.1 dB of

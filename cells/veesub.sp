@@ -15,8 +15,8 @@ xld vdd lna_out coil l=2.8n
 xcore vdd vss in_g deg lna_out hg ib_lna ib_mix lo_in0 lo_in90 lo_in180 lo_in270 mix_p mix_n core
 
 * if, bias, detector, comparator
-xif vdd vss mix_p mix_n if_p if_n ib_if if_amp
-xbias vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_det ib_cmp bias
+xif vdd vss mix_p mix_n if_p if_n ib_if ib_if_comp if_amp
+xbias vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_if_comp ib_det ib_cmp bias
 xdet vdd vss if_p if_n cal_refp cal_refn det_rst det det_ref test_en atest ib_det detector
 xcmp vdd vss det det_ref strobe cmp ib_cmp comparator
 
@@ -28,6 +28,7 @@ cw_if_n if_n vss 10f
 cw_ib_lna ib_lna vss 10f
 cw_ib_mix ib_mix vss 20f
 cw_ib_if ib_if vss 20f
+cw_ib_if_comp ib_if_comp vss 20f
 cw_ib_det ib_det vss 20f
 cw_ib_cmp ib_cmp vss 20f
 cw_det det vss 5f
