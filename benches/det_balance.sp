@@ -1,6 +1,6 @@
 detector balance between equal tones on the if and reference inputs
 
-.param if_amp=56m ref_amp=56m ref_phase=0 cm_step=0
+.param if_amp=56m ref_amp=56m ref_phase=0 cm_step=0 before=0
 vsup sup 0 dc {vdd}
 rsup sup vdd 10
 
@@ -18,8 +18,11 @@ ccmp cmp 0 5f
 
 * tones, 10 MHz, each side behind 100 ohm
 * the if sides sit 20 mV apart, as a mixer and if stage offset would leave them
-vif_p if_p_src 0 dc 1.21 sin(1.21 {if_amp} 10meg 0 0 0)
-vif_n if_n_src 0 dc 1.19 sin(1.19 {if_amp} 10meg 0 0 180)
+* before the last code change (2.4375 us) the if tone is 'before' dB off its final level, as
+* the previous trial code left it
+bif_p if_p_src 0 v = 1.21 + {if_amp} * (1 + ({before_gain} - 1) * (1 - u(time - 2.4375e-6))) * sin(6.283185307e7 * time)
+bif_n if_n_src 0 v = 1.19 - {if_amp} * (1 + ({before_gain} - 1) * (1 - u(time - 2.4375e-6))) * sin(6.283185307e7 * time)
+.param before_gain={pwr(10, before / 20)}
 vref_p ref_p_src 0 dc 0.9 sin(0.9 {ref_amp} 10meg 0 0 {ref_phase})
 vref_n ref_n_src 0 dc 0.9 sin(0.9 {ref_amp} 10meg 0 0 {ref_phase + 180})
 rif_p if_step_p if_p 100
@@ -70,9 +73,21 @@ reset
 tran 0.2n 2.9u
 wrdata det_step_down.txt v(det) v(det_ref)
 
+* the if tone 1 dB lower, then 1 dB higher, in the bits before the last code change, as a code
+* change of about two units leaves it: what the detector keeps of the previous bit
+alterparam cm_step = 0
+alterparam before = -1
+reset
+tran 0.2n 2.9u
+wrdata det_from_low.txt v(det) v(det_ref)
+alterparam before = 1
+reset
+tran 0.2n 2.9u
+wrdata det_from_high.txt v(det) v(det_ref)
+
 * reference tone in quadrature, so the two 20 MHz ripples are in opposite phase at the
 * decision. only reported, because the if phase is arbitrary in use.
-alterparam cm_step = 0
+alterparam before = 0
 alterparam ref_phase = 90
 reset
 tran 0.2n 2.9u

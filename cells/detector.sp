@@ -46,21 +46,21 @@ cw_hold_ref hold_ref vss 5f $ as cw_hold
 
 * reset
 xrs hold rst rsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch only, the sink sets the current
-xrsink rsink ib vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=2 ad=7.25 as=14.5 pd=26.2 ps=52.4 $ 8 uA pulls hold about 55 mV under its level, 1000 um2 because its mismatch is left in det at the decision
+xrsink rsink ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=4 ad=14.5 as=21.75 pd=52.4 ps=78.6 $ 32 uA: a deep reset clears what the previous bit left in hold (8 uA left 0.12 dB of a 1 dB step), 1000 um2 because its mismatch is left in det at the decision
 xrsr hold_ref rst rsinkr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrs
-xrsinkr rsinkr ib vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=2 ad=7.25 as=14.5 pd=26.2 ps=52.4 $ as xrsink
+xrsinkr rsinkr ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=4 ad=14.5 as=21.75 pd=52.4 ps=78.6 $ as xrsink
 cw_rst rst vss 3f $ runs to both switches
 
 * ripple filters
-* the filter is split into two matched sections, because one 50 ns pole leaves 0.1 dB of
-* error when the if and reference ripples are in opposite phase at the decision. two sections
-* of about the same delay leave 0.03 to 0.06 dB.
-xrf1 hold mid vss sky130_fd_pr__res_high_po w=0.7 l=20 $ about 10 kohm, the two sections give about 60 ns of delay
-xrf1r hold_ref mid_ref vss sky130_fd_pr__res_high_po w=0.7 l=20 $ as xrf1
+* the filter is split into two matched sections, because one pole leaves more of the 20 mhz
+* ripple when the if and reference ripples are in opposite phase at the decision. a slower
+* filter leaves less ripple but more of the previous bit's level (det_balance prints both).
+xrf1 hold mid vss sky130_fd_pr__res_high_po w=0.7 l=10 $ about 5 kohm; with the comparator pair on det, 10 kohm and 4.2 kohm made a lag near 150 ns, and with the 8 uA reset left 0.12 to 0.14 dB of a 1 dB change at the decision
+xrf1r hold_ref mid_ref vss sky130_fd_pr__res_high_po w=0.7 l=10 $ as xrf1
 xcf1 mid vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 xcf1r mid_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ as xcf1
-xrf2 mid det vss sky130_fd_pr__res_high_po w=0.7 l=8.4 $ shorter than xrf1 because the comparator gates add 3 pF
-xrf2r mid_ref det_ref vss sky130_fd_pr__res_high_po w=0.7 l=8.4 $ as xrf2
+xrf2 mid det vss sky130_fd_pr__res_high_po w=0.7 l=4.2 $ about 2.1 kohm, shorter than xrf1 because det carries the comparator gates
+xrf2r mid_ref det_ref vss sky130_fd_pr__res_high_po w=0.7 l=4.2 $ as xrf2
 xcf2 det vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, so the section does not rest on the comparator gate alone
 xcf2r det_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ as xcf2
 cw_mid mid vss 2f $ local net

@@ -48,3 +48,11 @@ chain against mixer_tran: the first top-level bench let each LO phase lead
 the one before it, and the block bench let it lag. The order only changes
 the sign of the IF, but it decides which of I and Q a later Q path is. Both
 benches now let each phase lag the one before it by 90 degrees.
+
+Logic path in lower case
+------------------------
+
+calibration, typical, in a scratch copy of the project under a folder with a capital letter:
+the deck named the logic for d_cosim by its full path, and ngspice lower-cases its netlist,
+sim_args too, so Icarus found no file and the search never raised done. The run failed, as it
+must. The logic is now named relative to the run folder, where ngspice starts.

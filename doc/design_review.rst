@@ -157,3 +157,127 @@ Second review
        that chain and lna_ac simulate.
      - not built yet (listed)
      - the drawn core, pending.
+
+Third review: the first landing
+-------------------------------
+
+The whole chain, as it first landed on the schematic, was reviewed against runs
+of its own benches and by hand calculation. Each case below was seen in a run
+or shown by calculation, and is mended at its cause. The figures are from the
+runs that the last column names, on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 14 24
+
+   * - No.
+     - Failing case
+     - Fix
+     - State
+     - Covered by
+   * - 1
+     - The trim loop decided on code-change transients. 14 mismatch samples
+       of the calibration bench at typical ended only at codes 3, 6, 8 and
+       12, with gains from 19.83 to 21.86 dB. A code change stepped the IF
+       common mode by about 7 mV a unit, which reached the IF rectifier
+       through its coupling and not the reference rectifier, and the first
+       decision was taken while det - det_ref still rose from the start of
+       the tone.
+     - The IF stage keeps its load current constant: the trim units that
+       the code leaves off are sunk from the two IF loads (the common-mode
+       keeper), so the IF common mode moves by under 1 mV from code 4 to
+       code 12 at typical, slow_cold and fast_hot, against 12 mV a unit
+       without it. sar_trim applies each trial code half a clock before
+       det_rst, and the bench starts the search at 350 ns, after the LO
+       buffers have started.
+     - fixed
+     - det_balance (a 10 mV common-mode step before the last reset, steady
+       tones, three mismatch samples at typical); calibration_mismatch
+       (three mismatch samples of the closed loop at typical, robustness
+       configuration).
+   * - 2
+     - Without mismatch the search ended 0.27 dB (typical), 0.66 dB
+       (slow_cold) and 0.05 dB (fast_hot) above the reference's gain,
+       where a true search ends between one trim step below that gain and
+       that gain. det and det_ref were still recovering from det_rst at
+       each strobe.
+     - The causes were the common-mode steps of case 1 and the start-up of
+       the LO buffers. Both paths now recover from one reset together, so
+       the recovery scales the reading and does not shift it.
+     - CAL_STATE
+     - calibration_error at every corner, which replaces the former
+       calibration_offset entry.
+   * - 3
+     - Comparator kickback at ff, 1.9 V, 85 C with res and cap high: four
+       wrong decisions, the latch inputs swinging the 80 kohm preamplifier
+       loads by about 25 mV.
+     - A second gain stage with low-impedance loads stands between the
+       preamplifier and the latch, so the kick no longer reaches the
+       first stage's loads.
+     - fixed
+     - cmp_decide at every corner; comparator_decides_crossing at that
+       crossing (robustness configuration); the planted fault
+       comparator_latch_uncrossed.
+   * - 4
+     - Detector mismatch over its share: det_balance's 30 samples gave
+       3 sigma of 0.32 to 0.42 dB for the detector alone, against +-0.35 dB
+       for detector and comparator together.
+     - Followers of 640 um2 with 10 pF coupling, reset sinks of 1000 um2,
+       and a larger comparator input pair. The detector and comparator are
+       judged together by a threshold search over 30 samples.
+     - fixed at typical; fast_hot listed
+     - threshold_mismatch (30 samples, 3 sigma, typical): THR_TYP. The
+       same 30 samples at fast_hot (`make threshold-fast-hot`, outside CI)
+       give THR_FH and stay in signoff/pending.
+   * - 5
+     - sar_trim searched again every 2 us while start stayed high.
+     - A search begins on a rising edge of start.
+     - fixed
+     - the calibration bench holds start high to its end, past done and the
+       receive window; the logic's own reset bench is pending.
+   * - 6
+     - A d_cosim time reversal was ignored everywhere.
+     - The bench reads the times of each reversal, fails the run on one
+       before the end of the receive window and counts later ones in the
+       command log.
+     - fixed
+     - tests/measure_test.tcl (log scans with early, late and garbled
+       reversals).
+   * - 7
+     - A closed loop at ss, 1.7 V, 85 C ended at code 14 of 15, and the
+       extracted core loses gain.
+     - IF loads of 640 ohm with the keeper of case 1, which recentres the
+       codes on the extracted core.
+     - fixed
+     - trim_code_margin (codes 2 to 13) at every corner, and
+       trim_code_crossing at ss, 1.7 V, 85 C (robustness configuration).
+   * - 8
+     - Magic writes one device a finger, so the extracted core would take
+       about 23 minutes in the closed loop.
+     - The project's own extraction merges parallel fingers and keeps
+       Magic's capacitors (tools/merge_fingers.tcl, the extracted key):
+       618 fingers become 61 devices.
+     - fixed
+     - the wall time of each configuration in the CI log; the calibration
+       bench prints its ngspice time.
+   * - 9
+     - testbench.tcl fell back to a fixed kit path without PDK_ROOT.
+     - A bench stops with an error naming PDK_ROOT, or naming the path
+       when PDK_ROOT does not hold sky130A.
+     - fixed
+     - tests/measure_test.tcl (PDK_ROOT unset, empty, and a made-up kit).
+   * - 10
+     - The LO buffer's first stage is a feedback amplifier whose stability
+       was never shown.
+     - A short AC bench opens the loop at the first inverter's gates.
+     - fixed
+     - lobuf_stability (at least 45 degrees) at every corner, and at the
+       four crossings outside CI: 84 to 93 degrees. Its loop through a
+       supply without decoupling stays listed as lobuf_supply_decoupling.
+
+Two findings of the second review close with this landing: the drawn core
+holds lna, mixer and lobuf with their wiring, passes DRC and LVS as a whole,
+and its planted fault (lo90 and lo180 crossed between lobuf and mixer) fails
+LVS (signoff/core.toml). A circuit fault in a block that stays schematic
+(comparator_latch_uncrossed) fails the comparator_decides row. The code
+comparison against the model stays open with the model.

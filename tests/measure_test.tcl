@@ -331,6 +331,8 @@ write_balance $balance equal 0.0005
 write_balance $balance high 0.0029 1.0
 write_balance $balance step_up 0.00074
 write_balance $balance step_down 0.00002
+write_balance $balance from_low -0.00031
+write_balance $balance from_high 0.00043
 write_balance $balance quadrature 0.0011
 set result [run_script $balance [file join $root tools det_balance_post.tcl] 2.874e-6]
 check balance_post_status {lindex $result 0} 0
@@ -339,6 +341,14 @@ write_balance $balance step_down -0.00098
 write_balance $balance step_up 0.00026
 set result [run_script $balance [file join $root tools det_balance_post.tcl] 2.874e-6]
 check balance_post_worst_swapped {regexp -inline {det_balance_db = \S+} [lindex $result 1]} [list [format "det_balance_db = %.4f" [expr {-0.00098 / 0.0024}]]]
+write_balance $balance from_high 0.00112
+set result [run_script $balance [file join $root tools det_balance_post.tcl] 2.874e-6]
+check balance_post_worst_memory {regexp -inline {det_balance_db = \S+} [lindex $result 1]} [list [format "det_balance_db = %.4f" [expr {0.00112 / 0.0024}]]]
+write_balance $balance from_high 0.00043
+write_balance $balance from_low -0.00112
+set result [run_script $balance [file join $root tools det_balance_post.tcl] 2.874e-6]
+check balance_post_worst_memory_low {regexp -inline {det_balance_db = \S+} [lindex $result 1]} [list [format "det_balance_db = %.4f" [expr {-0.00112 / 0.0024}]]]
+write_balance $balance from_low -0.00031
 set result [run_script $balance [file join $root tools det_balance_post.tcl] 3.5e-6]
 check balance_post_late {lindex $result 0} 1
 write_balance $balance high 0.0005
@@ -361,6 +371,19 @@ set testbench::reversals(early) {2.80e-6 1.02e-6}
 check_error reversals_early {testbench::check_reversals early 2.685e-6} "*before the window ends*"
 set testbench::reversals(order) {1.02e-6 2.80e-6}
 check_error reversals_early_first {testbench::check_reversals order 2.685e-6} "*before the window ends*"
+
+# a bench stops with a clear error when the kit cannot be found, instead of a fixed path
+set saved_env [array get env]
+set env(SIGNOFF_NETLIST) netlist.spice
+set env(SIGNOFF_HEADER) header.spice
+unset -nocomplain env(PDK_ROOT)
+check_error preamble_no_pdk_root {testbench::preamble t} "*PDK_ROOT is not set*"
+set env(PDK_ROOT) ""
+check_error preamble_empty_pdk_root {testbench::preamble t} "*PDK_ROOT is not set*"
+set env(PDK_ROOT) [file join [pwd] nokit]
+check_error preamble_wrong_kit {testbench::preamble t} "*does not hold sky130A*"
+array unset env
+array set env $saved_env
 
 foreach miss $misses {
     puts "miss: $miss"

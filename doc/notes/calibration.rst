@@ -22,14 +22,16 @@ Time from the bit's first edge  Event
 cmp = 1 means that the IF reads above the reference, and clears the trial bit, so the search
 ends on the highest code whose gain lies below the gain that the reference tone stands for.
 
-A code change steps the IF common mode, by 28 mV for the four units of the bit-2 trial at
-typical with the former 370 ohm loads, because the IF tail is trimmed. The step reaches the IF
-rectifier through its input coupling and not the reference rectifier. The trial code is
-therefore applied half a clock before det_rst, the detector's input coupling settles with a
-time constant near 30 ns (5 kohm bias resistors), and three lvt switches tie hold, mid and det
-to their reference copies while det_rst is high. Whatever the step left in the hold and filter
-nodes is cleared at the end of the reset, and the two paths settle from one level for 312 ns
-before the strobe.
+Three things must settle inside each bit for the decision to read the trial code alone. The
+IF common mode: the IF tail is trimmed, so a code change would step the IF common mode by
+about 13 mV a unit with the 640 ohm loads, and the step reaches the IF rectifier through its
+input coupling and not the reference rectifier. The IF stage's common-mode keeper sinks the
+trim units that the code leaves off from the two loads, so the load current no longer
+changes with the code (see the IF stage notes), and the trial code is applied half a clock
+before det_rst, so that the input coupling (50 ns) has settled by the end of the reset. The
+gain: the LNA's gate bias follows a code change with about 35 ns (8 kohm against the 5 pF of
+the input network). The detector: its 32 uA reset and a ripple filter of half its former resistance leave
+about 3% of the previous bit's level at the strobe (det_balance's memory cases).
 
 Testbench
 ---------

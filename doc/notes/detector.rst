@@ -24,15 +24,18 @@ density) on a narrow diode xmd, fed by 2 uA from a pmos mirror. The det level th
 one nmos threshold and stays near 0.8 V at every corner, where the comparator input pair has
 enough headroom.
 
-While rst is high, each hold node is pulled down by an extra 8 uA from a 50 um by 20 um
-device, which sets it about 55 mV under its level. After rst falls the hold recovers with a
-time constant near 140 ns. Each hold node is followed by a ripple filter of two matched
-sections (10 kohm with 1 pF, then 4.2 kohm with 1 pF and the 3 pF of comparator gates), about
-60 ns of delay in all. The filter resistors are 0.7 um wide, because their mismatch moves the
-residue at the decision. At the decision, 312.5 ns after rst falls, det is still about 3 mV
-under its final level, but both paths carry the same residue, so it reduces the slope by about
-3% and does not shift the balance. The recovery and residue were measured with the earlier
-320 um2 followers, which ran at the same current and so had the same transconductance.
+While rst is high, each hold node is pulled down by an extra 32 uA from a 100 um by 10 um
+device. The deep reset makes the followers conduct hard for 62.5 ns, which clears most of what
+the previous bit left in the hold. Each hold node is followed by a ripple filter of two matched
+sections (5 kohm with 1 pF, then 2.1 kohm with 1 pF and the comparator's input pair). The
+filter resistors are 0.7 um wide, because their mismatch moves the residue at the decision.
+At the decision, 312.5 ns after rst falls, det is still a few mV under its final level, but
+both paths carry the same residue, so it lowers the slope a little and does not shift the
+balance.
+
+The filter sets a balance between two errors. A slower filter leaves less of the 20 MHz ripple
+(the reference in quadrature in det_balance) and more of the previous bit's level (det_balance's
+cases with the if tone 1 dB off in the bits before the last code change).
 
 A low-threshold nmos follower of 4 um by 0.5 um on det drives atest through a transmission
 gate when test_en is high, and an idle copy sits on det_ref so that both filters carry the same
@@ -93,7 +96,7 @@ Threshold of detector and comparator
 
 The threshold bench drives the detector and the comparator together, with the reference tone at
 56 mV, the if sides 20 mV apart in dc, every input behind 100 ohm, and the if tone searched by bisection in one ngspice run from -1.5 dB to +1.5 dB in eight
-steps. Each step runs three 500 ns bits at the calibration's timing (rst for the first 125 ns,
+steps. Each step runs three 500 ns bits at the calibration's timing (rst from 62.5 ns to 125 ns,
 strobe from 437.5 ns, out read at the end of the bit) and takes the decision of the third bit.
 The deck writes each step's level and its second and third decisions, and
 tools/threshold_post.tcl prints threshold_error_db, the middle of the final bracket in dB
@@ -127,8 +130,8 @@ ss_cold_rc_low             0.0059                 0.0052         0
 ff_hot_rc_high             -0.0059                -0.0017        0
 ========================== ====================== ============== =======================
 
-The crossing figures come from `make crossings` (benches/crossings.toml, which adds det_test
-and threshold to the robustness corners). One bisection step at slow_cold, ss_hot, ff_hot_low and
+The crossing figures come from `make crossings`, which runs det_test and threshold, among
+others, at the corners of the robustness configuration. One bisection step at slow_cold, ss_hot, ff_hot_low and
 ss_cold_rc_low decided differently on its second and third bit, which puts the memory between
 bits under one bracket width.
 
@@ -208,3 +211,17 @@ changes, the 30 samples give 0.105 dB.
 threshold with mismatch, fast_hot, 30 samples. 0.146 dB sigma, 3 sigma 0.45 dB against the
 0.35 dB share. Not mended: the two largest contributors need twice their area again, which
 would halve the if load resistance once more or double the comparator's load on the filter.
+
+calibration, typical, extracted core: the search landed 0.11 dB above the reference's gain,
+where a true search ends at or below it. A copy of det_balance with the if tone 1 dB lower
+in the bits before the last code change (outside the benches) read -0.115 dB, and 1 dB higher
++0.143 dB: the detector kept about an eighth of the previous bit at the decision. The saved
+nodes showed hold - hold_ref at -0.24 mV just after the reset and det - det_ref at -1.15 mV, so
+most of the lag sat in the ripple filter, whose second section carried the comparator's large
+input pair (the pair had grown to 1280 um2 for matching), and the rest in the hold. Halving the
+hold capacitor changed nothing (-0.108 dB), and with no reset it doubled (-0.213 dB). Filter
+resistors of a third gave -0.046 dB with the ripple error in quadrature at -0.065 dB (from
+-0.017 dB); a reset sink of four times the current on top gave -0.014 dB and -0.050 dB. Half
+the filter resistance with the fourfold reset gave -0.034 dB, +0.042 dB and -0.037 dB in
+quadrature, the balance kept. det_balance now prints both memory cases and holds them in its
+row.

@@ -1,13 +1,23 @@
 IF stage
 ========
 
-The IF stage is an NMOS differential pair with 457 ohm poly loads. It is
+The IF stage is an NMOS differential pair with 640 ohm poly loads and a
+common-mode keeper. It is
 DC-coupled from the mixer outputs, so its input common mode is the mixer load
 drop below ``vdd`` (1.17 V at slow_cold). The tail is a 50 : 1 mirror from
 ``ib`` at a length of 0.5 um and carries 1 mA at mid code. The pair is wide
 enough to run in moderate inversion, which keeps its gate-source voltage low
 and leaves the tail in saturation at slow_cold. ``in_p`` drives ``out_n``, so
 ``out_p - out_n`` has the sign of ``in_p - in_n``.
+
+The tail is trimmed with the rest of the bias, so a code change would move
+the load current and with it the output common mode, by about 13 mV a trim
+unit with 640 ohm loads. The keeper holds the load current constant: the bias
+cell's IF DAC sends the units that the code leaves off to ``ib_comp``, whose
+diode (xmc, one finger of the tail) drives a sink on each output. Each sink
+has 21 fingers; 25, half the tail's 50, over-corrected by about 2 mV a unit,
+because the sinks sit about 0.9 V above the tail and gain from channel-length
+modulation.
 
 The output drives 5 kohm in parallel with 2 pF across ``out_p`` and ``out_n``,
 and the detector inputs, estimated at 1 pF from each output to ``vss``. The
@@ -25,6 +35,7 @@ in_n       in         from ``mix_n``
 out_p      out        ``if_p``, in phase with ``in_p``
 out_n      out        ``if_n``
 ib         in         20 uA at mid code, sunk by a diode at 0.71 to 0.80 V
+ib_comp    in         the trim units left off, sunk by the keeper diode
 =========  =========  ===============================================
 
 Sizes
@@ -36,7 +47,10 @@ Device       Size                    Reason
 Pair         20/0.15 um, 4 fingers   gm 5.3 mS at 0.47 mA, tail in saturation
 Tail         200/0.5 um, 50 fingers  50 times the diode, 1 mA
 Diode        4/0.5 um                one finger of the tail, ``ib`` at 0.8 V
-Loads        457 ohm poly            search lands near code 4
+Keeper       4/0.5 um diode, two     load current constant over the code
+             84/0.5 um sinks
+Loads        640 ohm poly            search lands near mid code on the
+                                     extracted core
 ===========  ======================  ===========================================
 
 Results
@@ -95,3 +109,16 @@ codes, the gain crossed the reference's 21.15 dB at code 7.5 (typical), 10.2 (sl
 code 14. The loads were raised to 457 ohm, which lifts the gain by
 1.21 dB (fast_hot, code 4: 20.23 dB to 21.44 dB), so the search lands at codes 3 to 7 on the
 schematic and keeps room for about 1 dB of loss in the extracted core.
+
+chain and calibration, extracted core: the drawn core lost about 1.6 dB of
+conversion gain to its wiring (see the drawn core notes), and with 457 ohm
+loads the search would again have run short of range. The loads are now 640 ohm.
+
+calibration, typical, extracted core, with 640 ohm loads and no keeper: a code
+change stepped the IF common mode by about 13 mV a unit, which reached only the
+IF rectifier. The keeper was added. With 25-finger sinks a scratch deck of the
+whole receiver with fixed codes (outside the benches) read the IF common mode
+at 1.3935 V, 1.3969 V, 1.3989 V, 1.4011 V and 1.4109 V at codes 4, 6, 7, 8 and
+12 (typical): about 2 mV a unit the other way. With 21-finger sinks the same
+deck read 1.4178 V, 1.4169 V, 1.4168 V, 1.4169 V and 1.4178 V at typical, and
+stayed within 1.3 mV at slow_cold and 2.2 mV at fast_hot over codes 4 to 12.
