@@ -15,10 +15,8 @@ xm3 vdd dump_gate cascode vss sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=110 ad=31.
 xm4 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.8 pf shunts the replica noise ahead of the bias resistor
 xcbias ib vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* about 8 kohm: with the 5 pf of the input network it settles the gate bias of a trim step with
-* 35 ns, well inside a search bit; 31 kohm took 125 ns and left the gain 0.04 db short at the
-* decision. it adds about 0.2 db of noise figure
-xrbias ib in_g vss sky130_fd_pr__res_high_po w=0.35 l=8
+* 31 kohm, its noise is well below the source's at the gate
+xrbias ib in_g vss sky130_fd_pr__res_high_po w=0.35 l=30
 
 * dump gate drive
 * pulls the dump gate low in high gain

@@ -10,7 +10,7 @@ mos xm6 p 0.15 2 1 dump_gate hg vdd
 # gate bias
 mos xm4 n 0.15 2 1 ib ib vss
 cap xcbias 20 20 ib vss
-res xrbias 0.35 8 ib in_g
+res xrbias 0.35 30 ib in_g
 
 # input device, one finger array in its own substrate ring, next to its cascodes
 mos xm1 n 0.15 2 100 cascode in_g deg

@@ -38,12 +38,12 @@ way.
 ==========  ============  ================================================
 Block       Area (um2)    Row, left to right
 ==========  ============  ================================================
-lna         15625         dump-gate decap and driver, gate bias, xm1, xm3,
+lna         18951         dump-gate decap and driver, gate bias, xm1, xm3,
                           xm2, load resistors, tank capacitor
 mixer       34694         bias replica, loads and IF capacitors, coupling
                           capacitors, common-centroid array, LO switches
 lobuf       18030         four chains, 0 and 180 forward, 90 and 270 mirrored
-core        80131         lna, mixer, lobuf
+core        83504         lna, mixer, lobuf
 ==========  ============  ================================================
 
 The pins are labelled on metal4 in the core, at the start of their block

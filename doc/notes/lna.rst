@@ -6,11 +6,9 @@ Design
 
 The LNA is an inductively degenerated cascode. The input device (xm1, 200 um
 wide in 100 fingers of 2 um at L = 0.15 um) is biased by a one-finger replica
-(xm4) that takes ib. The replica gate reaches in_g through an 8 kohm poly
-resistor, and a 0.8 pF MIM on ib shunts the replica's noise. The resistor and
-the 5 pF of the input network set how fast the gain follows a trim code, which
-must settle well inside one 500 ns bit of the trim search (see Design
-failures). No gate-source
+(xm4) that takes ib. The replica gate reaches in_g through a 31 kohm poly
+resistor, and a 0.8 pF MIM on ib shunts the replica's noise. The LNA's bias is
+not trimmed, so the resistor plays no part in the trim search. No gate-source
 MIM is fitted, because the Cgs of xm1 alone resonates with about 12.8 nH of
 series inductance (Lg, Ls and the DC block together). Ls sets the real part of
 the input impedance together with the losses of Lg and Ls.
@@ -112,14 +110,12 @@ the simulator's compatibility mode defines no pi. The coil now writes 2 pi as
 a number.
 
 calibration, typical, extracted core: the search landed 0.11 dB above the
-reference's gain. A scratch deck of the whole receiver with the code stepped
-from 4 to 6 (outside the benches) showed the conversion gain settling with a
-time constant near 125 ns: 0.045 dB short of its final value 250 ns after the
-step and 0.02 dB short after 350 ns, so each decision read part of the previous
-code. The slow node was the gate of xm1: 31 kohm of bias resistor against the
-5 pF of the DC block and Cgs. The resistor is now 8 kohm (xrbias 8 um long,
-drawn in layout/lna.tcl), which costs about 0.2 dB of noise figure: lna_ac on
-the schematic at typical gave 2.70 dB against 2.51 dB with 31 kohm, and on the
-extracted core 2.72 dB, 2.41 dB and 2.92 dB at typical, slow_cold and fast_hot
-(`signoff sim signoff/veesub.toml lna_ac`, 2026-12-24). The drawn LNA shrank
-from 18951 um2 to 15625 um2.
+reference's gain, and the conversion gain was seen to settle with a time
+constant near 125 ns after a code change (scratch deck of the whole receiver,
+code stepped from 4 to 6, outside the benches). The LNA's gate bias (31 kohm
+against about 5 pF) was suspected first, and an 8 kohm resistor was drawn and
+extracted. The settling did not change (0.045 dB short of the final gain 250 ns
+after the step with either resistor), because ib_lna does not move with the
+code: the LNA is not trimmed. The resistor, which had cost 0.2 dB of noise
+figure (lna_ac, schematic, typical: 2.70 dB against 2.51 dB), went back to
+31 kohm. The slow node was the mixer's RF gate bias (see the mixer notes).
