@@ -55,9 +55,13 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While any ro
 
 ## Status
 
-Every block is a first-cut schematic, and the whole circuit, with the trim search acting in ngspice through d_cosim, calibrates and receives at every corner. Nothing is drawn yet, so the rows that the specification states on the extracted core (conversion gain and S11) are judged on the schematic. The real-number model, its trim search and the rows that rest on it (trimmed spread, model agreement, IIP3), the logic's own bench, reset test and OpenROAD flow, the layout and the planted faults are not built yet. Until the model lands, the chain bench applies mid code 8 at every corner and says so in its log. signoff/pending lists each of these with its reason, and `make test` prints it.
+The LNA, the mixer and the LO buffer are drawn as one Magic cell, core, which passes DRC and LVS (signoff/core.toml) and is simulated from its extraction in every bench that holds it: chain, lna_ac and the closed-loop calibration. The IF stage, the bias cell, the detector and the comparator are schematics. Where a bench holds both, signoff's own tables call the row schematic, because some of its blocks are; the core in it is the extracted one (build/layout/core_merged.spice). The whole circuit, with the trim search acting in ngspice through d_cosim, calibrates and receives at every corner.
 
-The project's own rows cover the review's findings: the detector's balance with a DC offset between the IF sides (with three mismatch samples at typical), the shift of the detector in tester mode, the trim table, the final bias current after each start-up ramp, and the comparator's decisions at plus and minus 1 mV. The design review and its cases are in doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst and the block notes in doc/notes/.
+Not built yet: the real-number model, its trim search and the rows that rest on it (trimmed spread, model agreement, IIP3), the logic's own bench, reset test and OpenROAD flow, their planted faults, and the datasheet. Until the model lands, the chain bench applies mid code 8 at every corner and says so in its log.
+
+Open design items, each in signoff/pending with its reason: at ss, 1.7 V, -40 C with res and cap low the closed loop still ends at code 15 on the extracted core in the run named above (a wider first LO buffer stage was drawn afterwards; see below); at ff, 1.9 V, 85 C with res and cap high it ends one code low; the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples; and the core has no supply decoupling drawn for the LO buffer.
+
+The design review and its cases are in doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst and the block notes in doc/notes/ (doc/notes/layout.rst for the drawn core, doc/notes/crossings.rst for the crossing corners).
 
 ## Using it
 
@@ -69,6 +73,8 @@ The project needs these tools on the PATH, as installed on the design machines:
 | ngspice 45 with XSPICE d_cosim | every circuit bench |
 | Icarus Verilog 13 | sar_trim, run inside ngspice by d_cosim |
 | tclsh 8.6 | bench scripts and measurement procedures |
+| Magic 8.3 | draws the core from layout/*.tcl and extracts it |
+| Netgen, KLayout | used by signoff for LVS and DRC; KLayout also draws doc/core.png |
 | GNU make | the build |
 
 The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
@@ -78,6 +84,10 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 | `make test` | the measurement tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make receive` | the chain bench at the typical corner, printing the conversion gain |
 | `make calibrate` | the closed-loop calibration at the typical corner |
+| `make layout` | draws the core in build/layout and writes its merged-finger extraction |
+| `make picture` | redraws doc/core.png from the built core |
+| `make crossings` | each block's short bench at typical and at the four crossing corners of signoff/robustness.toml, outside CI |
+| `make threshold-fast-hot` | the threshold bench over 30 mismatch samples at fast_hot, outside CI |
 | `signoff sim signoff/veesub.toml BENCH --corner typical` | one bench at one corner |
 
 .ci/run installs the Debian packages that it uses and calls `make test`.
@@ -105,7 +115,8 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 | cells/ | one hand-written SPICE subcircuit a block, and the top level cells/veesub.sp |
 | rtl/ | sar_trim.sv and the wrapper that d_cosim loads |
 | benches/ | ngspice decks and the Tcl command benches (chain, calibration) |
-| tools/ | measurement procedures (DFT, worst-of picks, S11, noise figure) and post scripts |
+| tools/ | measurement procedures (DFT, worst-of picks, S11, noise figure), post scripts, and merge_fingers.tcl, which merges the fingers of the extracted core |
 | tests/ | tests of the measurement procedures; their inputs are in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes, block notes |
+| layout/ | Magic Tcl scripts: one a block (lna, mixer, lobuf), core.tcl that places and wires them, the extraction script |
+| signoff/ | sign-off configurations (veesub, core, robustness), the locked limits and the pending list |
+| doc/ | design review table, design notes, block notes, and core.png (the drawn core, written by `make picture`) |
