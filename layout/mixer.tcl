@@ -10,8 +10,8 @@ mos xmp2 p 0.5 4 2 rep pb vdd
 mos xmr n 0.25 0.7 1 rep rep nr1
 mos xsr1 n 0.24 0.42 1 nr1 vdd nr2
 mos xsr2 n 0.24 0.42 1 nr2 vdd vss
-res xrb 0.35 10 rep vb
-cap xcb 30 30 vb vss
+res xrb 0.35 2 rep vb
+cap xcb 20 20 vb vss
 
 # loads and if filter
 res xrlp 2.85 5.75 vdd mix_p

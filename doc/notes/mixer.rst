@@ -20,7 +20,8 @@ two narrow switches that stand for a conducting switch path, so that 20 uA sets
 the 0.9 V allowed on ``ib``, so ``ib`` is taken in a wide NMOS diode and turned
 round by an NMOS and a PMOS mirror (1 : 1) into the replica. This costs 40 uA
 from ``vdd``. The bias devices take ``vb`` directly, which is held to ``vss`` by
-1.8 pF.
+0.8 pF behind 3 kohm from the replica. The bias is trimmed, so ``vb`` must follow
+a trim step well inside one 500 ns bit of the trim search.
 
 Each LO phase drives one upper and one lower switch, so every phase loads its
 buffer with the same two gates.
@@ -121,3 +122,15 @@ and the replica switches were lengthened from 0.2 um to 0.24 um to restore
 a gain 0.24 dB low. The 2.3 mV of LO kickback at 2.432 GHz leaks into that
 window. Over exactly 200 ns the two tones are orthogonal, so the testbench keeps
 that window.
+
+calibration, typical and ff_hot_rc_high, extracted core: the loop read each trial code partly
+as the code before it. A scratch deck of the whole receiver with the code stepped from 8 to 4
+and from 4 to 6 (outside the benches) showed the conversion gain settling with a time constant
+near 110 ns at typical and 150 ns at ff, 1.9 V, 85 C with res and cap high, where it was still
+0.175 dB high 250 ns after the step from 8 to 4. The replica node settled with the same time
+constant: 11 kohm from the replica into the 1.8 pF on ``vb``, with the bias devices' gates. The
+LNA's gate bias and the RF gate resistors were tried first in copies of the extracted netlist
+and changed nothing, because the LNA is not trimmed and the RF gates follow ``vb`` within
+30 ns. With about 3 kohm (xrb 2 um long) alone the gain was 0.095 dB high after 250 ns, and with
+0.45 pF as well 0.051 dB, at a cost of 0.16 dB of gain from the switching kicks on ``vb``.
+xrb is now 2 um and xcb 20 um a side (0.8 pF), drawn in layout/mixer.tcl.

@@ -1,0 +1,93 @@
+Crossing corners
+================
+
+The three sign-off corners pair slow transistors with a low supply, cold and high-value
+passives (slow_cold), and fast transistors with a high supply, heat and low-value passives
+(fast_hot). The plan's crossings take the pairings that those leave out. Each block's shortest
+bench was run once at each crossing, outside CI, through `make crossings`, which runs
+signoff/robustness.toml, the project's own configuration of kind models with these corners:
+
+================  =======  ======  =====  =============
+Corner            Process  vdd     Temp   res and cap
+================  =======  ======  =====  =============
+typical           tt       1.8 V   27 C   typical
+ss_hot            ss       1.7 V   85 C   typical
+ff_hot_low        ff       1.7 V   85 C   typical
+ss_cold_rc_low    ss       1.7 V   -40 C  low
+ff_hot_rc_high    ff       1.9 V   85 C   high
+================  =======  ======  =====  =============
+
+A case that failed at a crossing is kept as a row of that configuration at that crossing:
+comparator_decides_crossing (cmp_decide at ff_hot_rc_high), trim_code_crossing (calibration at
+ss_hot and ss_cold_rc_low) and calibration_error_crossing (calibration at ss_hot and
+ff_hot_rc_high). lna_ac, chain and calibration hold the extracted core; the other benches hold
+schematic blocks.
+
+Short benches
+-------------
+
+From `make crossings` on 2026-12-24 (commit 8ac1d59), except mixer_tran and lobuf_loop, which
+were run again with `signoff sim signoff/robustness.toml BENCH` after the LO buffer's first stage
+was widened (commit 25fdab3, same day).
+
+==============  ==========================  ========  ========  ==========  ==============  ==============
+Bench           Figure                      typical   ss_hot    ff_hot_low  ss_cold_rc_low  ff_hot_rc_high
+==============  ==========================  ========  ========  ==========  ==============  ==============
+lna_ac          S11 high gain (dB)          -23.93    -23.42    -23.39      -23.65          -22.60
+lna_ac          S11 low gain (dB)           -13.86    -13.00    -13.98      -13.87          -14.32
+lna_ac          noise figure (dB)           2.53      3.02      2.94        2.05            2.91
+mixer_tran      conversion gain (dB)        11.94     10.33     10.46       10.86           12.56
+mixer_tran      LO duty cycle (%)           50.00     49.63     49.27       50.56           50.21
+lobuf_loop      phase margin (deg)          85.3      81.1      91.5        88.1            93.6
+lobuf_loop      loop gain at DC (dB)        21.6      23.8      18.6        21.4            18.3
+bias_startup    settling (us)               0.98      0.71      0.08        0.71            1.19
+bias_startup    final current ratio         1.00      1.00      1.00        1.00            1.00
+bias_loop       peak loop gain (dB)         -4.37     -4.15     -4.34       -4.26           -4.66
+trim_table      smallest step (%)           4.16      4.16      4.16        4.16            4.16
+trim_table      span (dB)                   5.74      5.74      5.74        5.74            5.74
+det_test        shift with test_en (dB)     0.026     0.020     0.028       0.011           0.021
+threshold       threshold error (dB)        -0.006    -0.006    -0.006      0.006           -0.006
+cmp_decide      wrong decisions                                                             0
+==============  ==========================  ========  ========  ==========  ==============  ==============
+
+cmp_decide runs only where a row names it in this configuration; the comparator notes give it
+at every crossing from an earlier run, with the same comparator. The threshold bracket is
+0.0117 dB, so every threshold lies within half a bracket of zero.
+
+Closed loop
+-----------
+
+`signoff sim signoff/robustness.toml calibration --corner CORNER --samples 0` on 2026-12-24, on
+the extracted core, after the LO buffer's first stage was widened:
+
+==============  =====  =========  ==========================
+Corner          Code   Gain (dB)  Gain less the reference's
+==============  =====  =========  ==========================
+ss_hot          10     21.246     +0.093 dB
+ff_hot_low      8      20.772     -0.381 dB
+ss_cold_rc_low  8      20.903     -0.251 dB
+ff_hot_rc_high  3      20.202     -0.951 dB
+==============  =====  =========  ==========================
+
+Every code lies at least two codes from either end of the range. ss_hot lands 0.09 dB above the
+reference's gain and ff_hot_rc_high two codes low, outside the window of one trim step below
+to zero that the three corners meet; both stay listed in signoff/pending.
+
+Design failures
+---------------
+
+calibration, ss_cold_rc_low, extracted core: the search ended at code 15 with 17.89 dB, 3.26 dB
+under the reference's gain. A scratch deck of the whole receiver at code 8 (outside the benches)
+read 16.86 dB on the extracted core against 22.13 dB on the schematic core at that corner, and
+21.01 dB on the extracted core at slow_cold. Swapping only the res or only the cap corner in
+copies of the slow_cold header showed that the res corner alone did it. The LO phases at the
+mixer had a duty cycle of 62% to 63% against 53% at slow_cold. The first stage of the buffer, an
+inverter of 2 um devices with its 20 kohm feedback resistor and the drawn load on its output,
+swung only 0.33 V to 1.05 V there, so the second stage's output stopped 0.35 V above ground and
+the third stage's skew turned into duty error. With 4 um devices in the first stage the same
+deck gave 49.5% at both corners, and the loop now ends at code 8 there. The schematic
+buffer had passed mixer_tran at that crossing (50.7%), because its output carries no drawn
+wiring.
+
+calibration, ss_hot, with 370 ohm IF loads (before the core was drawn): the loop ended at code 14
+of 15. See the IF stage notes.
