@@ -31,9 +31,9 @@ rref_p ref_p_src ref_p 100
 rref_n ref_n_src ref_n 100
 
 * common-mode step of a code change on both if sides, 62.5 ns before the last reset
-* 10 mV is twice the step that the four trim units of the bit-2 trial leave at the if output
-* (5 mV on the extracted core at typical), the common-mode keeper of the if stage having
-* taken the rest
+* 10 mV is about ten times the step that the four trim units of the bit-2 trial leave at the
+* if output on the extracted core (about 1 mV at typical), the common-mode keeper of the if
+* stage having taken the rest
 vstep_p if_step_p if_p_src pwl(0 0 2.4375u 0 2.4425u {cm_step})
 vstep_n if_step_n if_n_src pwl(0 0 2.4375u 0 2.4425u {cm_step})
 

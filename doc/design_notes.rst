@@ -56,3 +56,20 @@ calibration, typical, in a scratch copy of the project under a folder with a cap
 the deck named the logic for d_cosim by its full path, and ngspice lower-cases its netlist,
 sim_args too, so Icarus found no file and the search never raised done. The run failed, as it
 must. The logic is now named relative to the run folder, where ngspice starts.
+
+Closed loop on the extracted core
+---------------------------------
+
+calibration, typical, extracted core, in four steps on 2026-12-24, each named in the block
+notes. With 640 ohm IF loads and no common-mode keeper, a code change stepped the IF common
+mode by about 13 mV a unit, which reached only the IF rectifier; the keeper was added to the
+IF stage (IF stage notes). The search then ended 0.07 to 0.11 dB above the reference's gain at
+typical. The detector kept about an eighth of the previous bit at each decision, through a
+ripple filter slowed by the comparator's large input pair and a shallow reset (detector
+notes), and the gain itself followed a code change with 110 ns to 150 ns, through the mixer's
+bias replica (mixer notes). An 8 kohm LNA gate bias resistor was drawn on the way and taken
+back, because the LNA is not trimmed (LNA notes). At ss, 1.7 V, -40 C with res and cap low the
+search ran to code 15, because the LO buffer's first stage did not swing past the second
+stage's threshold with its drawn load (crossing notes). After these, the three corners land
+between one trim step below the reference's gain and that gain, and so do three of the four
+crossings; the fourth is listed in signoff/pending.

@@ -185,14 +185,20 @@ runs that the last column names, on 2026-12-24.
        the tone.
      - The IF stage keeps its load current constant: the trim units that
        the code leaves off are sunk from the two IF loads (the common-mode
-       keeper), so the IF common mode moves by under 1 mV from code 4 to
-       code 12 at typical, slow_cold and fast_hot, against 12 mV a unit
-       without it. sar_trim applies each trial code half a clock before
-       det_rst, and the bench starts the search at 350 ns, after the LO
-       buffers have started.
+       keeper), so over codes 4 to 12 the IF common mode stays within
+       1.0 mV at typical, 1.3 mV at slow_cold and 2.2 mV at fast_hot
+       (scratch deck of the receiver), against about 13 mV a unit without
+       it (by calculation, 640 ohm loads). sar_trim applies each trial code
+       half a clock before det_rst, and the bench starts the search at
+       350 ns, after the LO buffers have started. On the extracted core two
+       more slow paths appeared and were mended: the detector kept about an
+       eighth of the previous bit (32 uA reset, filter at half its
+       resistance), and the mixer's bias replica made the gain follow a
+       code with 110 to 150 ns (3 kohm and 0.8 pF on vb).
      - fixed
      - det_balance (a 10 mV common-mode step before the last reset, steady
-       tones, three mismatch samples at typical); calibration_mismatch
+       tones, the IF tone 1 dB off in the bits before the last code
+       change, three mismatch samples at typical); calibration_mismatch
        (three mismatch samples of the closed loop at typical, robustness
        configuration).
    * - 2
@@ -201,12 +207,15 @@ runs that the last column names, on 2026-12-24.
        where a true search ends between one trim step below that gain and
        that gain. det and det_ref were still recovering from det_rst at
        each strobe.
-     - The causes were the common-mode steps of case 1 and the start-up of
-       the LO buffers. Both paths now recover from one reset together, so
-       the recovery scales the reading and does not shift it.
-     - CAL_STATE
+     - The causes were the common-mode steps and slow paths of case 1 and
+       the start-up of the LO buffers, mended as there. The window is
+       held without mismatch at the three corners, and at ss, 1.7 V, 85 C
+       and ff, 1.9 V, 85 C with res and cap high.
+     - fixed at the three corners and at ss, 1.7 V, 85 C; listed at ff,
+       1.9 V, 85 C with res and cap high (-0.54 dB, one code low)
      - calibration_error at every corner, which replaces the former
-       calibration_offset entry.
+       calibration_offset entry; calibration_error_crossing (robustness
+       configuration).
    * - 3
      - Comparator kickback at ff, 1.9 V, 85 C with res and cap high: four
        wrong decisions, the latch inputs swinging the 80 kohm preamplifier
@@ -226,9 +235,9 @@ runs that the last column names, on 2026-12-24.
        and a larger comparator input pair. The detector and comparator are
        judged together by a threshold search over 30 samples.
      - fixed at typical; fast_hot listed
-     - threshold_mismatch (30 samples, 3 sigma, typical): THR_TYP. The
+     - threshold_mismatch (30 samples, 3 sigma, typical): -0.317 to +0.330 dB. The
        same 30 samples at fast_hot (`make threshold-fast-hot`, outside CI)
-       give THR_FH and stay in signoff/pending.
+       give 3 sigma of -0.43 to +0.47 dB and stay in signoff/pending.
    * - 5
      - sar_trim searched again every 2 us while start stayed high.
      - A search begins on a rising edge of start.
@@ -250,7 +259,9 @@ runs that the last column names, on 2026-12-24.
        codes on the extracted core.
      - fixed
      - trim_code_margin (codes 2 to 13) at every corner, and
-       trim_code_crossing at ss, 1.7 V, 85 C (robustness configuration).
+       trim_code_crossing at ss, 1.7 V, 85 C and at ss, 1.7 V, -40 C with
+       res and cap low, where the search ran to code 15 until the LO
+       buffer's first stage was widened (robustness configuration).
    * - 8
      - Magic writes one device a finger, so the extracted core would take
        about 23 minutes in the closed loop.

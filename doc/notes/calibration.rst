@@ -29,8 +29,8 @@ input coupling and not the reference rectifier. The IF stage's common-mode keepe
 trim units that the code leaves off from the two loads, so the load current no longer
 changes with the code (see the IF stage notes), and the trial code is applied half a clock
 before det_rst, so that the input coupling (50 ns) has settled by the end of the reset. The
-gain: the LNA's gate bias follows a code change with about 35 ns (8 kohm against the 5 pF of
-the input network). The detector: its 32 uA reset and a ripple filter of half its former resistance leave
+gain: the mixer's bias replica drives the bias devices' gates through 3 kohm into 0.8 pF, so
+the gain follows a code change with a time constant near 70 ns. The detector: its 32 uA reset and a ripple filter of half its former resistance leave
 about 3% of the previous bit's level at the strobe (det_balance's memory cases).
 
 Testbench
@@ -79,7 +79,32 @@ error budget gives the detector and comparator at 3 sigma, to -0.85 dB and +0.40
 Results
 -------
 
-RESULTS_TABLE
+From ``make test`` on 2026-12-24 at commit d2e8891, on the extracted core, with the IF stage,
+bias, detector and comparator as schematics:
+
+============== ====== ========= ============= ==========================================
+Corner         Code   Gain (dB) gain_error_db Configuration
+============== ====== ========= ============= ==========================================
+typical        5      20.847    -0.306        veesub
+slow_cold      6      20.762    -0.392        veesub
+fast_hot       6      20.828    -0.326        veesub
+ss_hot         10     21.133    -0.021        robustness
+ss_cold_rc_low 9                              robustness (trim_code_crossing)
+ff_hot_rc_high 4      20.616    -0.537        robustness (listed in signoff/pending)
+============== ====== ========= ============= ==========================================
+
+The ss_cold_rc_low gain and ff_hot_low come from ``signoff sim signoff/robustness.toml
+calibration`` the same day on the same design: 21.039 dB (-0.115 dB) at code 9, and 20.942 dB
+(-0.211 dB) at code 9. With test_en high the loop ends at the same code as with it low
+(calibration_test, typical). Under mismatch (calibration_mismatch, three samples at typical)
+gain_error_db lay between -0.488 dB and +0.005 dB, inside -0.85 dB to +0.40 dB. An earlier
+mismatch run of three samples on the same day, with the slower mixer bias, ended at codes 7 to
+14, so the code spreads over several units with mismatch of the bias and the gain path, which
+is what the trim is for.
+
+After a code step from 4 to 6 at typical the conversion gain is 0.014 dB short of its final
+value 250 ns after the step and 0.004 dB after 350 ns (scratch deck of the receiver, outside
+the benches), against 0.045 dB and 0.020 dB before the mixer's bias replica was made faster.
 
 Design notes
 ------------
@@ -118,3 +143,13 @@ start, and the bench holds start high to the end.
 calibration, slow_cold: calibration.log reported a d_cosim time reversal after done, and the
 bench ignored the message everywhere. The bench now reads the two times of each reversal,
 fails the run on one before the end of the receive window, and counts the later ones.
+
+calibration, typical, extracted core, after the IF common-mode keeper: the search landed 0.07 dB
+to 0.11 dB above the reference's gain. Reading det - det_ref at each strobe against the gains
+of the trial codes showed that each decision carried about a fifth of the previous trial: the
+code-4 reading after code 8 lay 1 mV above the line through the other codes. Two paths did
+it, each mended in its block: the detector's ripple filter and shallow reset (detector notes),
+and the mixer's bias replica (mixer notes). The equalizers of the loop's first fix had also
+cleared the detector's memory, but they raised the threshold's 3 sigma over 30 samples to
+0.48 dB (with 2.5 kohm coupling) and were removed; a single hold equalizer of 2 um gave 0.36 dB
+and was not kept either.

@@ -26,17 +26,15 @@ schematic blocks.
 Short benches
 -------------
 
-From `make crossings` on 2026-12-24 (commit 8ac1d59), except mixer_tran and lobuf_loop, which
-were run again with `signoff sim signoff/robustness.toml BENCH` after the LO buffer's first stage
-was widened (commit 25fdab3, same day).
+From `make crossings` on 2026-12-24 at commit d2e8891, the design as committed.
 
 ==============  ==========================  ========  ========  ==========  ==============  ==============
 Bench           Figure                      typical   ss_hot    ff_hot_low  ss_cold_rc_low  ff_hot_rc_high
 ==============  ==========================  ========  ========  ==========  ==============  ==============
-lna_ac          S11 high gain (dB)          -23.93    -23.42    -23.39      -23.65          -22.60
+lna_ac          S11 high gain (dB)          -23.93    -23.42    -23.47      -23.65          -22.59
 lna_ac          S11 low gain (dB)           -13.86    -13.00    -13.98      -13.87          -14.32
 lna_ac          noise figure (dB)           2.53      3.02      2.94        2.05            2.91
-mixer_tran      conversion gain (dB)        11.94     10.33     10.46       10.86           12.56
+mixer_tran      conversion gain (dB)        11.89     10.27     10.40       10.80           12.49
 mixer_tran      LO duty cycle (%)           50.00     49.63     49.27       50.56           50.21
 lobuf_loop      phase margin (deg)          85.3      81.1      91.5        88.1            93.6
 lobuf_loop      loop gain at DC (dB)        21.6      23.8      18.6        21.4            18.3
@@ -50,6 +48,7 @@ threshold       threshold error (dB)        -0.006    -0.006    -0.006      0.00
 cmp_decide      wrong decisions                                                             0
 ==============  ==========================  ========  ========  ==========  ==============  ==============
 
+lna_ac holds the extracted core; mixer_tran and lobuf_loop hold the schematic mixer and buffer.
 cmp_decide runs only where a row names it in this configuration; the comparator notes give it
 at every crossing from an earlier run, with the same comparator. The threshold bracket is
 0.0117 dB, so every threshold lies within half a bracket of zero.
@@ -58,20 +57,22 @@ Closed loop
 -----------
 
 `signoff sim signoff/robustness.toml calibration --corner CORNER --samples 0` on 2026-12-24, on
-the extracted core, after the LO buffer's first stage was widened:
+the extracted core, with the design as committed at d2e8891:
 
 ==============  =====  =========  ==========================
 Corner          Code   Gain (dB)  Gain less the reference's
 ==============  =====  =========  ==========================
-ss_hot          10     21.246     +0.093 dB
-ff_hot_low      8      20.772     -0.381 dB
-ss_cold_rc_low  8      20.903     -0.251 dB
-ff_hot_rc_high  3      20.202     -0.951 dB
+ss_hot          10     21.133     -0.021 dB
+ff_hot_low      9      20.942     -0.211 dB
+ss_cold_rc_low  9      21.039     -0.115 dB
+ff_hot_rc_high  4      20.616     -0.537 dB
 ==============  =====  =========  ==========================
 
-Every code lies at least two codes from either end of the range. ss_hot lands 0.09 dB above the
-reference's gain and ff_hot_rc_high two codes low, outside the window of one trim step below
-to zero that the three corners meet; both stay listed in signoff/pending.
+Every code lies at least two codes from either end of the range. ff_hot_rc_high ends one code
+low: code 5 lies about 0.05 dB under the reference's gain, and the decision there read it
+above. It stays listed in signoff/pending. Before the mixer's bias replica was made faster the
+same runs gave +0.093 dB at ss_hot and -0.951 dB at ff_hot_rc_high, and before the LO buffer's
+first stage was widened, code 15 and -3.26 dB at ss_cold_rc_low.
 
 Design failures
 ---------------

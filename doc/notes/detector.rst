@@ -68,22 +68,26 @@ Results
 -------
 
 The figures come from det_balance and det_test with 56 mV tones on both inputs, each side
-behind 100 ohm, a 10 uA ib and the comparator as the load. All are from the schematic, on
-2026-12-24.
+behind 100 ohm, a 10 uA ib and the comparator as the load, in ``make test`` on 2026-12-24 at
+commit d2e8891. All are from the schematic.
 
 =========== ==================================== ========= ========= =========
 Bench       Figure                               typical   slow_cold fast_hot
 =========== ==================================== ========= ========= =========
-det_balance det_balance_db                       0.00000   0.00000   0.00000
-det_balance det and det_ref (V)                  0.818     0.855     0.782
-det_balance slope of det - det_ref (mV/dB)       2.46      3.00      2.02
-det_balance reference in quadrature (dB)         0.063     0.057     0.074
-det_balance supply without ib (uA)               24.7      26.1      23.8
-det_test    det_test_shift_db                    -0.0018   0.0000    -0.0027
-det_test    atest (V)                            0.238     0.216     0.255
+det_balance det_balance_db (worst case)          0.124     0.148     0.093
+det_balance steady tones (dB)                    0.000     0.000     0.000
+det_balance 10 mV common-mode step, up (dB)      +0.124    +0.148    +0.093
+det_balance 10 mV common-mode step, down (dB)    -0.123    -0.147    -0.092
+det_balance previous bits 1 dB low (dB)          -0.035    -0.040    -0.031
+det_balance previous bits 1 dB high (dB)         +0.043    +0.049    +0.038
+det_balance reference in quadrature (dB)         -0.034    -0.044    -0.023
+det_balance slope of det - det_ref (mV/dB)       2.41      2.94      1.98
+det_test    det_test_shift_db                    0.026     0.004     0.037
 =========== ==================================== ========= ========= =========
 
-signoff's three typical mismatch samples of det_balance gave -0.038 dB to 0.020 dB.
+signoff's three typical mismatch samples of det_balance gave -0.163 dB to +0.155 dB. The
+common-mode step of 10 mV is about ten times what the IF stage's keeper leaves for the four
+units of the bit-2 trial (IF stage notes), so the step cases bound the error from above.
 
 The if phase is arbitrary in use, so the quadrature figure is an error that the calibration
 can meet on any bit. A common-mode step of 5 mV on both if inputs at the start of the bit moved

@@ -40,10 +40,10 @@ Block       Area (um2)    Row, left to right
 ==========  ============  ================================================
 lna         18951         dump-gate decap and driver, gate bias, xm1, xm3,
                           xm2, load resistors, tank capacitor
-mixer       34694         bias replica, loads and IF capacitors, coupling
+mixer       30776         bias replica, loads and IF capacitors, coupling
                           capacitors, common-centroid array, LO switches
 lobuf       18030         four chains, 0 and 180 forward, 90 and 270 mirrored
-core        83504         lna, mixer, lobuf
+core        82736         lna, mixer, lobuf
 ==========  ============  ================================================
 
 The pins are labelled on metal4 in the core, at the start of their block
@@ -85,6 +85,12 @@ mixer xcfp,  one 32 x 32 um      two 30 x 17 um      the generator draws at most
 xcfn                                                 30 um a side
 lobuf xrs    one 270 um bar      nine folded pieces  row height; the generator's
                                                      bends leave 270.03 um
+lobuf xn1,   2/0.15 um           4/0.15 um           the first stage did not swing
+xp1                                                  past the second stage's
+                                                     threshold with its drawn load
+                                                     at ss, -40 C, res low
+mixer xrb,   10 um, 30 x 30 um   2 um, 20 x 20 um    vb followed a trim step with
+xcb                                                  110 ns to 150 ns
 ===========  ==================  ==================  ==============================
 
 The estimated wire-load capacitors left lna, mixer, lobuf and the top level,
@@ -93,16 +99,17 @@ because the extraction carries the wiring now.
 Checks
 ------
 
-From ``signoff run signoff/core.toml`` on 2026-12-24 (SIGNOFF PASS, 63 s):
+From ``signoff run signoff/core.toml`` within ``make test`` on 2026-12-24 at commit d2e8891
+(SIGNOFF PASS, 63 s):
 
-==========  ===============  ===========================  =================
-Cell        DRC violations   LVS                          Wiring (fF)
-==========  ===============  ===========================  =================
-lna         0                12 devices, 7 ports match    605
-mixer       0                35 devices, 10 ports match   982
-lobuf       0                44 devices, 10 ports match   462
-core        0                91 devices, 14 ports match   2053
-==========  ===============  ===========================  =================
+==========  ===============  =====================  =================
+Cell        DRC violations   LVS                    Wiring (fF)
+==========  ===============  =====================  =================
+lna         0                match                  605
+mixer       0                match                  932
+lobuf       0                match                  469
+core        0                match                  2010
+==========  ===============  =====================  =================
 
 DRC is zero in the kit's KLayout deck on one thread and in Magic's full rules.
 The planted fault lo_phases_crossed (lo90 and lo180 crossed between the buffer
@@ -161,14 +168,17 @@ calibration, with the sizes of the drawn core. chain_step runs 650 ns against
 350 ns for the band-edge transients, so it passes 180 s on the schematic as
 well. The calibration took 867 s while the schematic chain ran beside it, and
 631 s of wall time on an earlier cut of the core, with less load on the
-machine.
+machine. In the final ``make test`` (commit d2e8891, all three configurations and
+``make crossings`` on 8 cores at once) each closed loop took 708 s to 736 s of
+ngspice and each chain transient 109 s to 195 s, and the run 758 s of wall time.
+Alone at typical, a closed loop took 294 s to 338 s the same day.
 
 Results on the extracted core
 -----------------------------
 
-All at 2026-12-24 on the merged netlist of the core as committed. The schematic
-column is the project's result table from before the core was drawn (120
-fingers in xm1).
+From the same ``make test``, on the merged netlist of the core as committed, with the IF stage,
+bias, detector and comparator as schematics. The first column is the project's result table
+from before the core was drawn (schematic, 120 fingers in xm1, 370 ohm IF loads).
 
 =================================  ===========  ==========  ==========  ==========
 Row                                Schematic    typical     slow_cold   fast_hot
@@ -177,26 +187,22 @@ s11_core (core_ac, core alone)                  -24.18 dB   -24.08 dB   -24.58 d
 s11_hg (lna_ac)                    -21.3 dB     -23.93 dB   -22.31 dB   -20.87 dB
 s11_lg (lna_ac)                    -14.3 dB     -13.86 dB   -14.20 dB   -14.02 dB
 lna_nf (lna_ac)                    2.32 dB      2.53 dB     2.24 dB     2.69 dB
-conv_gain_hg (chain, mid code)     21.29 dB     18.92 dB
-lg_step (chain)                    9.73 dB      9.68 dB
-power (chain)                      13.0 mW      13.45 mW
-calibration gain (code)            21.45 (8)    20.80 (15)
+conv_gain_hg (chain, mid code)     21.29 dB     21.79 dB    21.30 dB    21.36 dB
+lg_step (chain)                    9.73 dB      9.70 dB     9.72 dB     9.80 dB
+power (chain)                      13.0 mW      14.1 mW
+calibration gain (code)            21.45 (8)    20.85 (5)   20.76 (6)   20.83 (6)
 =================================  ===========  ==========  ==========  ==========
 
-The conversion gain lost 2.4 dB against the schematic. The schematic with the
-sizes of the drawn core gives 20.52 dB (chain, same day), so the wiring costs
-1.6 dB, and the resizing, which centres the match and the tank on the
-extracted core rather than on the schematic, 0.8 dB. Removing capacitors from
-copies of the extracted netlist raised chain_2412 from 19.07 dB to 19.96 dB
-without those of the mixer's inner nets and to 19.24 dB without those of the
-LO buffer's inner nets. Within the mixer, sa and sb alone gave back 0.61 dB
-and gi and gq alone 0.32 dB. The common-centroid array spreads the four halves
-on each of sa and sb over the whole array, so their source straps and track
-run about 100 um.
-
-The calibration search ends at code 15, the top of its range, at 20.80 dB,
-against the 21.18 dB that the reference tone stands for, so the loop has no
-range left above mid code on the extracted core.
+The drawn core first lost 2.4 dB of conversion gain against the schematic, on a cut with
+370 ohm IF loads: the schematic with the sizes of the drawn core gave 20.52 dB (chain, same
+day), so the wiring cost 1.6 dB, and the resizing, which centres the match and the tank on the
+extracted core rather than on the schematic, 0.8 dB. Removing capacitors from copies of the
+extracted netlist raised chain_2412 from 19.07 dB to 19.96 dB without those of the mixer's inner
+nets and to 19.24 dB without those of the LO buffer's inner nets. Within the mixer, sa and sb
+alone gave back 0.61 dB and gi and gq alone 0.32 dB. The common-centroid array spreads the four
+halves on each of sa and sb over the whole array, so their source straps and track run about
+100 um. The IF loads went to 640 ohm to make up the loss, with the common-mode keeper (see the
+IF stage notes), and the search now ends near mid code.
 
 Design failures
 ---------------

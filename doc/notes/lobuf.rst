@@ -37,7 +37,7 @@ Sizes
 =========  ===========  ===========  ================================================
 Stage      NMOS (um)    PMOS (um)    Reason
 =========  ===========  ===========  ================================================
-1          2/0.15       2/0.15       threshold fixed against ``vdd/2``
+1          4/0.15       4/0.15       threshold fixed against ``vdd/2``; swing with the drawn load
 2          2/0.15       4/0.15       fanout of 3
 3          3/0.15       12/0.15      skew that cancels the last stage over corners
 4          6/0.15       16/0.15      two 16 um switch gates and 10 fF of route
@@ -123,3 +123,14 @@ stage output spent 10% of the period high. The first two stages were doubled to
 Duty cycle readings over 10 ns and 20 ns windows jumped by up to 1.3% between
 windows, because the windows did not hold a whole number of LO periods. The
 testbench counts the time above ``vdd/2`` over exactly 243 periods.
+
+calibration, ss, 1.7 V, -40 C with res and cap low, extracted core: the closed loop ended at code
+15, 3.26 dB under the reference's gain, and the LO phases at the mixer had a duty cycle of 62%
+to 63% (scratch deck of the whole receiver, outside the benches). The res corner alone did it:
+the 20 kohm feedback resistor fell to about 16.6 kohm and loaded the first stage's output b,
+which with the drawn wiring swung only 0.33 V to 1.05 V, so the second stage's output stopped
+0.35 V above ground and the third stage's skew became duty error. The schematic buffer passed
+mixer_tran at that crossing (50.7%) because it carries no drawn wiring. The first stage is now
+4 um wide on both sides, which keeps its threshold and gives 49.5% there and at slow_cold in
+the same deck. lobuf_loop keeps 81 to 94 degrees of phase margin at every corner and crossing.
+The figures in Results above were taken with the 2 um first stage.

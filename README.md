@@ -16,19 +16,21 @@ veesub is the I-path receive front-end of a 2.4 GHz WLAN low-IF radio, at transi
 
 ## Results
 
-Every figure below is from one `signoff run signoff/veesub.toml` (through `make test`) on 2026-12-24 at commit d4adda8 (the .ci/run on a clean clone of commit 5305b52 gave the same figures, in 925 s of wall time), and every figure is from the schematic: no block is drawn yet, and the model is not built. The chain bench applied mid code 8; the calibration bench applied the code that sar_trim found in the same transient.
+Every figure below is from one `make test` (`signoff run` on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml, side by side) on 2026-12-24 at commit d2e8891, which took 758 s of wall time on 8 cores while `make crossings` ran beside it. Source says what was simulated. "Extracted core" means the drawn core (lna, mixer, lobuf and their wiring) from its merged-finger extraction, with the IF stage, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. The model is not built. The chain bench applied mid code 8; the calibration bench applied the code that sar_trim found in the same transient.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain, high gain, worse band edge (mid code) | at least 15 dB | 21.29 dB | 20.40 dB | 21.44 dB | schematic, chain |
-| Conversion gain after the on-chip trim search | at least 15 dB | 21.45 dB (code 8) | 21.84 dB (code 12) | 21.23 dB (code 7) | schematic, calibration |
-| Gain step, high to low gain | 10 dB +- 2 dB | 9.73 dB | 9.68 dB | 9.88 dB | schematic, chain |
-| LNA noise figure, worst over the band (estimate from .noise) | at most 5 dB | 2.32 dB | 2.01 dB | 2.52 dB | schematic, lna_ac |
-| S11, high gain, worst over the band | at most -8 dB | -21.3 dB | -24.8 dB | -18.6 dB | schematic, lna_ac |
-| S11, low gain, worst over the band | printed | -14.3 dB | -14.7 dB | -14.3 dB | schematic, lna_ac |
-| Supply power, high gain, receiving | at most 24 mW | 13.0 mW | | | schematic, chain |
+| Conversion gain, high gain, worse band edge (mid code) | at least 15 dB | 21.79 dB | 21.30 dB | 21.36 dB | extracted core, chain |
+| Conversion gain after the on-chip trim search | at least 15 dB | 20.85 dB (code 5) | 20.76 dB (code 6) | 20.83 dB (code 6) | extracted core, calibration |
+| Gain step, high to low gain | 10 dB +- 2 dB | 9.70 dB | 9.72 dB | 9.80 dB | extracted core, chain |
+| LNA noise figure, worst over the band (estimate from .noise) | at most 5 dB | 2.53 dB | 2.24 dB | 2.69 dB | extracted core, lna_ac |
+| S11, high gain, worst over the band | at most -8 dB | -23.9 dB | -22.3 dB | -20.9 dB | extracted core, lna_ac |
+| S11, low gain, worst over the band | printed | -13.9 dB | -14.2 dB | -14.0 dB | extracted core, lna_ac |
+| S11 of the core alone with bench coils | at most -8 dB | -24.2 dB | -24.1 dB | -24.6 dB | extracted core, core_ac |
+| Supply power, high gain, receiving | at most 24 mW | 14.1 mW | | | extracted core, chain |
 | Bias settling after the supply ramp | at most 10 us | 0.98 us | 1.21 us | 0.06 us | schematic, bias_startup |
 | Bias loop gain, peak | at most -2 dB | -4.37 dB | -4.74 dB | -3.97 dB | schematic, bias_loop |
+| DRC errors, LVS of the core | 0, match | 0, match | | | layout, signoff/core.toml |
 | Trimmed gain spread | +-1.5 dB | not built | | | model (pending) |
 | Model agreement | at most 1 dB | not built | | | model (pending) |
 | IIP3, high gain (stretch) | at least -16 dBm | not built | | | model (pending) |
@@ -36,22 +38,30 @@ Every figure below is from one `signoff run signoff/veesub.toml` (through `make 
 
 Project rows, from the same run:
 
-| Row | Limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Detector balance, 56 mV tones, 20 mV IF offset, 3 mismatch samples (typical in the run above; the other corners by `signoff sim det_balance`) | +-0.35 dB | -0.110 to +0.058 dB | -0.072 to +0.037 dB | -0.157 to +0.082 dB |
-| Detector balance, same, without mismatch (`signoff sim det_balance --samples 0`) | +-0.35 dB | 0.000 dB | 0.000 dB | 0.000 dB |
-| Detector shift with test_en = 1, 10 pF and 1 Mohm on atest | +-0.05 dB | -0.006 dB | 0.000 dB | -0.001 dB |
-| Smallest trim step of the branch current | at least 0.5% | 4.16% | 4.17% | 4.16% |
-| Largest trim step, current (printed) | | 0.53 dB | 0.53 dB | 0.53 dB |
-| Trim span, current (printed) | | 5.74 dB | 5.74 dB | 5.74 dB |
-| Final bias current after the 100 ns and 100 us ramps, of the conducting value | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 |
-| Wrong comparator decisions at +-1 mV | 0 | 0 | 0 | 0 |
+| Row | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Closed-loop gain less the reference's gain (21.15 dB) | -0.50 to +0.05 dB | -0.306 dB | -0.392 dB | -0.326 dB | extracted core, calibration |
+| Code found, distance from the ends | codes 2 to 13 | 5 | 6 | 6 | extracted core, calibration |
+| Code with test_en = 1 less code with test_en = 0 | 0 | 0 | | | extracted core, calibration_test |
+| Closed loop under mismatch, 3 samples at typical | -0.85 to +0.40 dB | -0.488 to +0.005 dB | | | extracted core, calibration (robustness) |
+| Detector balance, worst of steady, 10 mV common-mode steps and 1 dB previous bits, 3 mismatch samples | +-0.35 dB | -0.163 to +0.155 dB | | | schematic, det_balance |
+| Detector balance, same, without mismatch | +-0.35 dB | 0.124 dB | 0.148 dB | 0.093 dB | schematic, det_balance |
+| Detector and comparator threshold, 3 sigma of 30 mismatch samples | +-0.35 dB | -0.317 to +0.330 dB | | | schematic, threshold |
+| Detector shift with test_en = 1, 10 pF and 1 Mohm on atest | +-0.05 dB | 0.026 dB | 0.004 dB | 0.037 dB | schematic, det_test |
+| Wrong comparator decisions at +-1 mV | 0 | 0 | 0 | 0 | schematic, cmp_decide |
+| Smallest trim step of the branch current | at least 0.5% | 4.16% | 4.17% | 4.16% | schematic, trim_table |
+| Largest trim step, span (printed) | | 0.53 dB, 5.74 dB | 0.53 dB, 5.74 dB | 0.53 dB, 5.74 dB | schematic, trim_table |
+| LO duty cycle | 48 to 52% | 50.00% | 50.81% | 50.09% | schematic, mixer_tran |
+| LO buffer first stage, phase margin | at least 45 deg | 85.3 deg | 87.1 deg | 91.9 deg | schematic, lobuf_loop |
+| Final bias current after the 100 ns and 100 us ramps, of the conducting value | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | schematic, bias_startup |
 
-The closed-loop calibration took 788 s, 746 s and 808 s of ngspice at typical, slow_cold and fast_hot, and the whole `signoff run` 816 s of wall time on 8 cores.
+At the crossing corners (signoff/robustness.toml, same run): the search ends at code 10 at ss, 1.7 V, 85 C (-0.021 dB) and at code 9 at ss, 1.7 V, -40 C with res and cap low, and the comparator makes no wrong decision at ff, 1.9 V, 85 C with res and cap high. At that last corner the closed loop ends at code 4, -0.537 dB, one code low: this row is unmet and listed in signoff/pending. The other crossing figures are in doc/notes/crossings.rst.
+
+Each closed loop took 708 s to 736 s of ngspice, and each chain transient 109 s to 195 s, in that run. The veesub configuration took 757 s of wall time, robustness 752 s and core 63 s.
 
 Conversion gain is read against the EMF of the 50 ohm source, from a DFT of the differential IF over two IF periods (200 ns) after settling, with 5 kohm parallel 2 pF across if_p and if_n. The noise figure is an estimate from .noise of the LNA with its coils and the mixer inputs as load, with the source referred to 290 K. ngspice gives no mixer noise figure.
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN, and nothing here is signed off.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. signoff/core.toml ends in SIGNOFF PASS. While any row stands in signoff/pending the verdict of the other two is SIGNOFF OPEN, and they are not signed off.
 
 ## Status
 
@@ -59,7 +69,7 @@ The LNA, the mixer and the LO buffer are drawn as one Magic cell, core, which pa
 
 Not built yet: the real-number model, its trim search and the rows that rest on it (trimmed spread, model agreement, IIP3), the logic's own bench, reset test and OpenROAD flow, their planted faults, and the datasheet. Until the model lands, the chain bench applies mid code 8 at every corner and says so in its log.
 
-Open design items, each in signoff/pending with its reason: at ss, 1.7 V, -40 C with res and cap low the closed loop still ends at code 15 on the extracted core in the run named above (a wider first LO buffer stage was drawn afterwards; see below); at ff, 1.9 V, 85 C with res and cap high it ends one code low; the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples; and the core has no supply decoupling drawn for the LO buffer.
+Open design items, each in signoff/pending with its reason: at ff, 1.9 V, 85 C with res and cap high the closed loop ends one code low; the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI); and the core has no supply decoupling drawn for the LO buffer.
 
 The design review and its cases are in doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst and the block notes in doc/notes/ (doc/notes/layout.rst for the drawn core, doc/notes/crossings.rst for the crossing corners).
 
