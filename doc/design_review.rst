@@ -152,11 +152,12 @@ Second review
    * - 5
      - The core is never assembled in layout, so swapped LO wires between
        lobuf and mixer would pass DRC and LVS of the leaves.
-     - One drawn core cell is to hold lna, mixer and lobuf with their
-       wiring, pass DRC and LVS as a whole, and give the extracted netlist
-       that chain and lna_ac simulate.
-     - not built yet (listed)
-     - the drawn core, pending.
+     - One drawn core cell holds lna, mixer and lobuf with their wiring,
+       passes DRC and LVS as a whole, and gives the extracted netlist that
+       chain, lna_ac and calibration simulate.
+     - fixed
+     - signoff/core.toml: DRC, LVS, s11_core and the planted fault
+       lo_phases_crossed, which LVS catches.
 
 Third review: the first landing
 -------------------------------

@@ -37,17 +37,19 @@ brought out as two pins. The testbench bias_loop opens the loop there.
 Ports
 -----
 
-======== ========= =========================================
-Port     Direction Function
-======== ========= =========================================
-vdd, vss supply    1.7 V to 1.9 V
-trim0-3  input     trim code, full-swing logic
-ib_lna   output    20 uA, untrimmed
-ib_mix   output    (16 + code)/24 of 20 uA
-ib_if    output    (16 + code)/24 of 20 uA
-ib_det   output    10 uA, untrimmed
-ib_cmp   output    10 uA, untrimmed
-======== ========= =========================================
+=========== ========= =========================================
+Port        Direction Function
+=========== ========= =========================================
+vdd, vss    supply    1.7 V to 1.9 V
+trim0-3     input     trim code, full-swing logic
+ib_lna      output    20 uA, untrimmed
+ib_mix      output    (16 + code)/24 of 20 uA
+ib_if       output    (16 + code)/24 of 20 uA
+ib_if_comp  output    (15 - code)/24 of 20 uA: the IF units that the
+                      code leaves off, to the IF stage's keeper
+ib_det      output    10 uA, untrimmed
+ib_cmp      output    10 uA, untrimmed
+=========== ========= =========================================
 
 Every output source feeds an nmos diode and holds its current within 0.5% for an output
 voltage from 0.4 V to 0.9 V, at 1.7 V supply at every process and at 1.9 V for ff.
