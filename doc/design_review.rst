@@ -283,9 +283,11 @@ runs that the last column names, on 2026-12-24.
        was never shown.
      - A short AC bench opens the loop at the first inverter's gates.
      - fixed
-     - lobuf_stability (at least 45 degrees) at every corner, and at the
-       four crossings outside CI: 84 to 93 degrees. Its loop through a
-       supply without decoupling stays listed as lobuf_supply_decoupling.
+     - lobuf_stability (at least 45 degrees) at every corner with the
+       buffer fed through 10 ohm without decoupling, so that its loop
+       through the supply is read too, and lobuf_stability_crossing at ff,
+       1.7 V, 85 C, where the 2 um first stage had -33 degrees (robustness
+       configuration): 71.7 to 98.2 degrees at every corner and crossing.
 
 Two findings of the second review close with this landing: the drawn core
 holds lna, mixer and lobuf with their wiring, passes DRC and LVS as a whole,

@@ -175,6 +175,9 @@ proc two_pole_margin {gain low high} {
 check margin_two_poles {measure::phase_margin_deg [returned_rows 10 {1e6 1e8} 3 11]} [two_pole_margin 10 1e6 1e8] 0.2
 check margin_close_poles {measure::phase_margin_deg [returned_rows 100 {1e6 3e6} 3 11]} [two_pole_margin 100 1e6 3e6] 0.2
 check margin_three_poles {expr {[measure::phase_margin_deg [returned_rows 100 {1e6 2e6 4e6} 3 11]] < 0}} 1
+# a resonance that turns the phase by 200 degrees between two points: loop gain 10 at 0 degrees,
+# then 0.5 at -200 degrees, which atan2 gives as +160; the margin must come back negative
+check margin_resonance_wrapped {expr {[measure::phase_margin_deg [list {1e6 -10 0} [list 2e6 [expr {0.5 * cos(acos(-1) * 20 / 180.0)}] [expr {-0.5 * sin(acos(-1) * 20 / 180.0)}]]]] < 0}} 1
 check_error margin_low_gain {measure::phase_margin_deg [returned_rows 0.5 {1e6 1e8} 3 11]} "*not above one*"
 check_error margin_short_sweep {measure::phase_margin_deg [returned_rows 10 {1e6 1e8} 3 5]} "*never falls*"
 

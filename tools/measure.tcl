@@ -362,7 +362,16 @@ proc measure::phase_margin_deg {rows} {
             }
             if {$magnitude <= 1.0} {
                 set share [expr {log($last_magnitude) / (log($last_magnitude) - log($magnitude))}]
-                return [expr {180.0 + $last_phase + $share * ($phase - $last_phase)}]
+                set margin [expr {180.0 + $last_phase + $share * ($phase - $last_phase)}]
+                # a resonance that turns the phase by more than 180 degrees between two points
+                # unwraps the wrong way; no margin lies outside -180 to 180 degrees
+                while {$margin > 180.0} {
+                    set margin [expr {$margin - 360.0}]
+                }
+                while {$margin <= -180.0} {
+                    set margin [expr {$margin + 360.0}]
+                }
+                return $margin
             }
         }
         set previous [list $magnitude $phase]

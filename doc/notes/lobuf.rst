@@ -78,34 +78,28 @@ testbench ``lobuf_loop`` opens the loop at the two gates of the first inverter
 (``lobuf_chain_open`` brings them out as the pin ``gate``), closes it at DC
 through 1 MH and injects through 1 F. A replica of the first inverter, loaded by
 the gates of a second stage, keeps the gate load on the input node. The chain's
-LO input rests behind 50 ohm and its output carries 30 fF of route. The supply is
-ideal, so that only the first-stage loop is seen. The loop has a pole near 40 MHz
-from the feedback resistor and the input node, and the inverter's own pole near
-2 GHz.
+LO input rests behind 50 ohm and its output carries 30 fF of route. The whole
+buffer sits beside the open chain, idle, and the supply comes through 10 ohm
+with no decoupling. With the LO absent every stage rests near its own threshold,
+so the chain is a linear amplifier that draws crowbar current, and through the
+10 ohm it closes a second loop through its supply; the reading holds both. The
+first-stage loop has a pole near 40 MHz from the feedback resistor and the input
+node, and the inverter's own pole near 2 GHz.
 
 From ``signoff sim signoff/veesub.toml lobuf_loop`` and ``signoff sim
-signoff/robustness.toml lobuf_loop`` on 2026-12-24, schematic:
+signoff/robustness.toml lobuf_loop`` on 2026-12-24, schematic, 4 um first stage:
 
 ===================  ==================  =================
 Corner               Loop gain at DC     Phase margin
 ===================  ==================  =================
-typical              20.9 dB             85.1 deg
-slow_cold            19.8 dB             91.2 deg
-fast_hot             19.5 dB             87.5 deg
-ss 1.7 V 85 C        22.0 dB             84.1 deg
-ff 1.7 V 85 C        19.5 dB             88.1 deg
-ss, res/cap low      18.9 dB             93.0 deg
-ff, res/cap high     19.6 dB             89.5 deg
+typical              24.7 dB             71.7 deg
+slow_cold            22.0 dB             88.1 deg
+fast_hot             16.3 dB             96.9 deg
+ss 1.7 V 85 C        25.1 dB             79.0 deg
+ff 1.7 V 85 C        17.1 dB             95.4 deg
+ss, res/cap low      21.4 dB             89.7 deg
+ff, res/cap high     16.3 dB             98.2 deg
 ===================  ==================  =================
-
-With the LO absent every stage of the chain rests near its own threshold, so the
-whole chain is a linear amplifier with a gain of about 60 dB and draws crowbar
-current. Fed through 10 ohm with no decoupling, the supply closes a second loop
-around the chain. The first bench run with the idle buffer beside it on such a
-supply gave a resonance near 209 MHz and a phase margin of -28 degrees at ff,
-1.7 V, 85 C. 100 pF of decoupling on the supply node brought that to 66 degrees
-(83.7 degrees at typical). The core has no decoupling capacitor yet, so this
-case is kept open until one is drawn.
 
 Design notes
 ------------
@@ -134,3 +128,15 @@ mixer_tran at that crossing (50.7%) because it carries no drawn wiring. The firs
 4 um wide on both sides, which keeps its threshold and gives 49.5% there and at slow_cold in
 the same deck. lobuf_loop keeps 81 to 94 degrees of phase margin at every corner and crossing.
 The figures in Results above were taken with the 2 um first stage.
+
+lobuf_loop, ff, 1.7 V, 85 C, with the 2 um first stage: the bench then had an ideal supply
+(85 to 93 degrees at every corner). Fed through 10 ohm with no decoupling, the supply closed a
+second loop around the idle chain with a resonance near 209 MHz: -28 degrees in the first
+scratch run, and -33 degrees from the bench with a 10 ohm supply on that design. 100 pF of
+decoupling had brought it to 66 degrees. The post script first printed that margin as +327
+degrees, because the resonance turned the phase by more than 180 degrees between two points
+and the unwrapping went the wrong way; measure::phase_margin_deg now keeps every margin
+between -180 and 180 degrees, with a test. With the 4 um first stage, drawn for the duty cycle
+at ss, -40 C, res low, the same supply gives 71.7 to 98.2 degrees at every corner and crossing,
+so the bench now always feeds the buffer through 10 ohm, and lobuf_stability_crossing holds
+ff, 1.7 V, 85 C in the robustness configuration.

@@ -52,7 +52,7 @@ Project rows, from the same run:
 | Smallest trim step of the branch current | at least 0.5% | 4.16% | 4.17% | 4.16% | schematic, trim_table |
 | Largest trim step, span (printed) | | 0.53 dB, 5.74 dB | 0.53 dB, 5.74 dB | 0.53 dB, 5.74 dB | schematic, trim_table |
 | LO duty cycle | 48 to 52% | 50.00% | 50.81% | 50.09% | schematic, mixer_tran |
-| LO buffer first stage, phase margin | at least 45 deg | 85.3 deg | 87.1 deg | 91.9 deg | schematic, lobuf_loop |
+| LO buffer first stage, phase margin, supply through 10 ohm | at least 45 deg | LOBUFT | LOBUFS | LOBUFF | schematic, lobuf_loop |
 | Final bias current after the 100 ns and 100 us ramps, of the conducting value | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | schematic, bias_startup |
 
 At the crossing corners (signoff/robustness.toml, same run): the search ends at code 10 at ss, 1.7 V, 85 C (-0.021 dB) and at code 9 at ss, 1.7 V, -40 C with res and cap low, and the comparator makes no wrong decision at ff, 1.9 V, 85 C with res and cap high. At that last corner the closed loop ends at code 4, -0.537 dB, one code low: this row is unmet and listed in signoff/pending. The other crossing figures are in doc/notes/crossings.rst.
@@ -69,7 +69,7 @@ The LNA, the mixer and the LO buffer are drawn as one Magic cell, core, which pa
 
 Not built yet: the real-number model, its trim search and the rows that rest on it (trimmed spread, model agreement, IIP3), the logic's own bench, reset test and OpenROAD flow, their planted faults, and the datasheet. Until the model lands, the chain bench applies mid code 8 at every corner and says so in its log.
 
-Open design items, each in signoff/pending with its reason: at ff, 1.9 V, 85 C with res and cap high the closed loop ends one code low; the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI); and the core has no supply decoupling drawn for the LO buffer.
+Open design items, each in signoff/pending with its reason: at ff, 1.9 V, 85 C with res and cap high the closed loop ends one code low, and the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI).
 
 The design review and its cases are in doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst and the block notes in doc/notes/ (doc/notes/layout.rst for the drawn core, doc/notes/crossings.rst for the crossing corners).
 
