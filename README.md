@@ -16,7 +16,7 @@ veesub is the I-path receive front-end of a 2.4 GHz WLAN low-IF radio, at transi
 
 ## Results
 
-Every figure below is from one `make test` (`signoff run` on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml, side by side) on 2026-12-24 at commit d2e8891, which took 758 s of wall time on 8 cores while `make crossings` ran beside it. Source says what was simulated. "Extracted core" means the drawn core (lna, mixer, lobuf and their wiring) from its merged-finger extraction, with the IF stage, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. The model is not built. The chain bench applied mid code 8; the calibration bench applied the code that sar_trim found in the same transient.
+Every figure below is from one `make test` (`signoff run` on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml, side by side) on 2026-12-24 at commit 2795e80, which took 608 s of wall time on 8 cores. Source says what was simulated. "Extracted core" means the drawn core (lna, mixer, lobuf and their wiring) from its merged-finger extraction, with the IF stage, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. The model is not built. The chain bench applied mid code 8; the calibration bench applied the code that sar_trim found in the same transient.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -52,12 +52,12 @@ Project rows, from the same run:
 | Smallest trim step of the branch current | at least 0.5% | 4.16% | 4.17% | 4.16% | schematic, trim_table |
 | Largest trim step, span (printed) | | 0.53 dB, 5.74 dB | 0.53 dB, 5.74 dB | 0.53 dB, 5.74 dB | schematic, trim_table |
 | LO duty cycle | 48 to 52% | 50.00% | 50.81% | 50.09% | schematic, mixer_tran |
-| LO buffer first stage, phase margin, supply through 10 ohm | at least 45 deg | LOBUFT | LOBUFS | LOBUFF | schematic, lobuf_loop |
+| LO buffer first stage, phase margin, supply through 10 ohm | at least 45 deg | 71.7 deg | 88.1 deg | 96.9 deg | schematic, lobuf_loop |
 | Final bias current after the 100 ns and 100 us ramps, of the conducting value | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | schematic, bias_startup |
 
 At the crossing corners (signoff/robustness.toml, same run): the search ends at code 10 at ss, 1.7 V, 85 C (-0.021 dB) and at code 9 at ss, 1.7 V, -40 C with res and cap low, and the comparator makes no wrong decision at ff, 1.9 V, 85 C with res and cap high. At that last corner the closed loop ends at code 4, -0.537 dB, one code low: this row is unmet and listed in signoff/pending. The other crossing figures are in doc/notes/crossings.rst.
 
-Each closed loop took 708 s to 736 s of ngspice, and each chain transient 109 s to 195 s, in that run. The veesub configuration took 757 s of wall time, robustness 752 s and core 63 s.
+Each closed loop took 543 s to 588 s of ngspice, and each chain transient 76 s to 184 s, in that run, with the three configurations side by side. The veesub configuration took 607 s of wall time, robustness 605 s and core 34 s.
 
 Conversion gain is read against the EMF of the 50 ohm source, from a DFT of the differential IF over two IF periods (200 ns) after settling, with 5 kohm parallel 2 pF across if_p and if_n. The noise figure is an estimate from .noise of the LNA with its coils and the mixer inputs as load, with the source referred to 290 K. ngspice gives no mixer noise figure.
 
