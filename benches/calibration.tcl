@@ -29,8 +29,7 @@ proc cosim_lines {vvp} {
     lappend lines ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)"
     # the logic's outputs come 100 ps after its inputs, more than the 20 ps step limit. with
     # 10 ps, steps that ngspice rejected at clock edges went back a few ps behind icarus.
-    # ngspice lower-cases the netlist, sim_args too, so the logic is named relative to the run
-    # folder, where ngspice starts: a full path with capitals was not found
+    # ngspice lower-cases sim_args, so the logic is named relative to the run folder
     lappend lines ".model search d_cosim simulation=\"ivlng\" sim_args=\[\"./[file tail $vvp]\"\] delay=100p"
     lappend lines "ainputs \[clock reset_n start cmp\] \[clock_d reset_d start_d cmp_d\] to_logic"
     lappend lines "asearch \[clock_d reset_d start_d cmp_d\] \[trim3_d trim2_d trim1_d trim0_d det_rst_d strobe_d done_d\] search"

@@ -18,8 +18,7 @@ ccmp cmp 0 5f
 
 * tones, 10 MHz, each side behind 100 ohm
 * the if sides sit 20 mV apart, as a mixer and if stage offset would leave them
-* before the last code change (2.4375 us) the if tone is 'before' dB off its final level, as
-* the previous trial code left it
+* if tone 'before' dB off its final level until the last code change (2.4375 us)
 bif_p if_p_src 0 v = 1.21 + {if_amp} * (1 + ({before_gain} - 1) * (1 - u(time - 2.4375e-6))) * sin(6.283185307e7 * time)
 bif_n if_n_src 0 v = 1.19 - {if_amp} * (1 + ({before_gain} - 1) * (1 - u(time - 2.4375e-6))) * sin(6.283185307e7 * time)
 .param before_gain={pwr(10, before / 20)}
@@ -31,9 +30,8 @@ rref_p ref_p_src ref_p 100
 rref_n ref_n_src ref_n 100
 
 * common-mode step of a code change on both if sides, 62.5 ns before the last reset
-* 10 mV is about ten times the step that the four trim units of the bit-2 trial leave at the
-* if output on the extracted core (about 1 mV at typical), the common-mode keeper of the if
-* stage having taken the rest
+* 10 mV is about ten times what the if stage's keeper leaves for the four units of the bit-2
+* trial
 vstep_p if_step_p if_p_src pwl(0 0 2.4375u 0 2.4425u {cm_step})
 vstep_n if_step_n if_n_src pwl(0 0 2.4375u 0 2.4425u {cm_step})
 
@@ -73,8 +71,7 @@ reset
 tran 0.2n 2.9u
 wrdata det_step_down.txt v(det) v(det_ref)
 
-* the if tone 1 dB lower, then 1 dB higher, in the bits before the last code change, as a code
-* change of about two units leaves it: what the detector keeps of the previous bit
+* previous bits 1 dB low, then 1 dB high
 alterparam cm_step = 0
 alterparam before = -1
 reset

@@ -28,7 +28,7 @@ rif_n if_n_src if_n 100
 rref_p ref_p_src ref_p 100
 rref_n ref_n_src ref_n 100
 
-* 8 MHz logic, 500 ns a bit: det_rst for the first 125 ns, strobe from 437.5 ns
+* 8 MHz logic, 500 ns a bit: det_rst from 62.5 ns to 125 ns, strobe from 437.5 ns
 vrst rst_src 0 pulse(0 {vdd} 62.5n 100p 100p 62.5n 500n)
 vstrobe strobe_src 0 pulse(0 {vdd} 437.5n 100p 100p 125n 500n)
 vtest test_src 0 dc 0

@@ -46,16 +46,15 @@ cw_hold_ref hold_ref vss 5f $ as cw_hold
 
 * reset
 xrs hold rst rsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch only, the sink sets the current
-xrsink rsink ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=4 ad=14.5 as=21.75 pd=52.4 ps=78.6 $ 32 uA: a deep reset clears what the previous bit left in hold (8 uA left 0.12 dB of a 1 dB step), 1000 um2 because its mismatch is left in det at the decision
+xrsink rsink ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=4 ad=14.5 as=21.75 pd=52.4 ps=78.6 $ 32 uA, deep enough to clear what the previous bit left in hold, 1000 um2 because its mismatch is left in det at the decision
 xrsr hold_ref rst rsinkr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrs
 xrsinkr rsinkr ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=4 ad=14.5 as=21.75 pd=52.4 ps=78.6 $ as xrsink
 cw_rst rst vss 3f $ runs to both switches
 
 * ripple filters
-* the filter is split into two matched sections, because one pole leaves more of the 20 mhz
-* ripple when the if and reference ripples are in opposite phase at the decision. a slower
-* filter leaves less ripple but more of the previous bit's level (det_balance prints both).
-xrf1 hold mid vss sky130_fd_pr__res_high_po w=0.7 l=10 $ about 5 kohm; with the comparator pair on det, 10 kohm and 4.2 kohm made a lag near 150 ns, and with the 8 uA reset left 0.12 to 0.14 dB of a 1 dB change at the decision
+* two matched sections take more of the 20 mhz ripple than one pole of the same delay. a slower
+* filter would keep more of the previous bit's level.
+xrf1 hold mid vss sky130_fd_pr__res_high_po w=0.7 l=10 $ about 5 kohm, low because the comparator pair on det slows the filter
 xrf1r hold_ref mid_ref vss sky130_fd_pr__res_high_po w=0.7 l=10 $ as xrf1
 xcf1 mid vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 xcf1r mid_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ as xcf1

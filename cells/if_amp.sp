@@ -14,7 +14,7 @@ xm2 out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 
 * the dumped trim units are sunk from the two loads at half the tail ratio each, so the load
 * current is 31 units at every code and a code change no longer steps the output common mode
 xmc ib_comp ib_comp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as xmd
-xmcp out_p ib_comp vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=21 ad=12.18 as=13.34 pd=90.09 ps=98.67 $ 21 fingers: 25, half the tail ratio, overcorrected by 2 mV a unit, the sinks sitting 0.9 V higher than the tail
+xmcp out_p ib_comp vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=21 ad=12.18 as=13.34 pd=90.09 ps=98.67 $ 21 fingers, not 25, because the sinks sit 0.9 v above the tail and gain from channel-length modulation
 xmcn out_n ib_comp vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=21 ad=12.18 as=13.34 pd=90.09 ps=98.67 $ matches xmcp
 cw_comp ib_comp vss 2f $ local wiring
 

@@ -16,7 +16,7 @@ xopen vdd vss lo_in lo a a lobuf_chain_open
 xc lo_in a sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff, 15x the first gate
 xr b a vss sky130_fd_pr__res_high_po w=0.35 l=19 $ 20 kohm feedback, light load on b
 xrs a vss vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 270 kohm bleed holds a at 0.93 of mean(b), which is the threshold
-xn1 b gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal widths keep the threshold a fixed 65 mv below vdd/2; 4 um so that b swings past the second stage's threshold with the drawn load at ss, -40 c and res low
+xn1 b gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal widths keep the threshold a fixed 65 mv below vdd/2, 4 um so b swings past the next threshold with the drawn load
 xp1 b gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xn1
 xn2 c b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 3 from the first stage
 xp2 c b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout 3 from the first stage

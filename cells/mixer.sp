@@ -11,8 +11,8 @@ xmp2 rep pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.
 xmr rep rep nr1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.25 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one finger of the rf device, 30 fingers then carry 0.6 ma
 xsr1 nr1 vdd nr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copies a conducting switch path, l=0.24 sets 0.6 ma in the rf devices
 xsr2 nr2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xsr1
-xrb rep vb vss sky130_fd_pr__res_high_po w=0.35 l=2 $ about 3 kohm, with xcb keeps switching kicks off the replica; 11 kohm with 1.8 pf made the gain settle with 110 to 150 ns after a trim step
-xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf ac ground for the bias devices, small enough for vb to follow a trim step within a search bit
+xrb rep vb vss sky130_fd_pr__res_high_po w=0.35 l=2 $ about 3 kohm, with xcb keeps switching kicks off the replica and lets vb follow a trim step inside a search bit
+xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, ac ground for the bias devices
 
 * i mixer rf coupling
 xcci rf gi sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, 17x the two gates

@@ -312,7 +312,7 @@ proc block_end {name ports {edges {}} {matched {}}} {
 
     # tracks: vss and vdd, then the inner nets as low as their spans allow, so
     # that their takeoffs stay short, then the ports in the order given (- leaves
-    # a track empty). Inner nets are taken by their names without the trailing
+    # a track empty). inner nets are taken by their names without the trailing
     # digits in order of first use, so repeated cells (the four lo chains) get
     # the same tracks.
     set track(vss) 1.0

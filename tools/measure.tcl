@@ -78,6 +78,12 @@ proc measure::sample_at {times values t} {
 
 # samples inside a window, with interpolated end points
 proc measure::window_points {times values start stop} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: times and values differ in length or are too short"
+    }
+    if {$stop <= $start || $start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "measure: window $start to $stop lies outside the waveform"
+    }
     set points [list [list $start [sample_at $times $values $start]]]
     foreach t $times v $values {
         if {$t > $start && $t < $stop} {
@@ -86,6 +92,16 @@ proc measure::window_points {times values start stop} {
     }
     lappend points [list $stop [sample_at $times $values $stop]]
     return $points
+}
+
+# neighbouring window points as a flat list of t0 v0 t1 v1, one segment after another
+proc measure::window_segments {times values start stop} {
+    set points [window_points $times $values $start $stop]
+    set segments {}
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lappend segments {*}$a {*}$b
+    }
+    return $segments
 }
 
 # amplitude of one tone over a window of whole periods
@@ -124,20 +140,9 @@ proc measure::dft_amplitude {times values frequency start stop} {
 
 # time-weighted mean over a window
 proc measure::mean {times values start stop} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "measure: times and values differ in length or are too short"
-    }
-    if {$stop <= $start || $start < [lindex $times 0] || $stop > [lindex $times end]} {
-        error "measure: window $start to $stop lies outside the waveform"
-    }
-    set points [window_points $times $values $start $stop]
     set area 0.0
-    set previous [lindex $points 0]
-    foreach point [lrange $points 1 end] {
-        lassign $previous ta va
-        lassign $point tb vb
+    foreach {ta va tb vb} [window_segments $times $values $start $stop] {
         set area [expr {$area + 0.5 * ($tb - $ta) * ($va + $vb)}]
-        set previous $point
     }
     return [expr {$area / ($stop - $start)}]
 }
@@ -249,20 +254,10 @@ proc measure::logged {path name} {
 }
 
 # share of a window spent above a threshold, in percent
-# Crossings are placed by linear interpolation between samples.
+# crossings are placed by linear interpolation between samples
 proc measure::duty_pct {times values threshold start stop} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "measure: times and values differ in length or are too short"
-    }
-    if {$stop <= $start || $start < [lindex $times 0] || $stop > [lindex $times end]} {
-        error "measure: window $start to $stop lies outside the waveform"
-    }
-    set points [window_points $times $values $start $stop]
     set high 0.0
-    set previous [lindex $points 0]
-    foreach point [lrange $points 1 end] {
-        lassign $previous ta va
-        lassign $point tb vb
+    foreach {ta va tb vb} [window_segments $times $values $start $stop] {
         set above_a [expr {$va > $threshold}]
         set above_b [expr {$vb > $threshold}]
         if {$above_a && $above_b} {
@@ -271,13 +266,12 @@ proc measure::duty_pct {times values threshold start stop} {
             set crossing [expr {$ta + ($threshold - $va) * ($tb - $ta) / ($vb - $va)}]
             set high [expr {$high + ($above_a ? $crossing - $ta : $tb - $crossing)}]
         }
-        set previous $point
     }
     return [expr {100.0 * $high / ($stop - $start)}]
 }
 
 # time after a reference instant at which a ratio last lay outside 1 +- tolerance
-# A waveform that ends outside the band has not settled, and has no settling time.
+# a waveform that ends outside the band has not settled, and has no settling time
 proc measure::settling_time {times ratios tolerance from} {
     if {[llength $times] != [llength $ratios] || [llength $times] < 2} {
         error "measure: times and values differ in length or are too short"
@@ -339,7 +333,7 @@ proc measure::peak_db {rows} {
 }
 
 # phase margin of a loop opened at one point, from the signal returned per unit injected
-# The loop gain is minus the returned signal. It must exceed one at the first frequency
+# the loop gain is minus the returned signal. it must exceed one at the first frequency
 # and cross one in the sweep.
 proc measure::phase_margin_deg {rows} {
     set degrees [expr {180.0 / acos(-1)}]
@@ -363,8 +357,7 @@ proc measure::phase_margin_deg {rows} {
             if {$magnitude <= 1.0} {
                 set share [expr {log($last_magnitude) / (log($last_magnitude) - log($magnitude))}]
                 set margin [expr {180.0 + $last_phase + $share * ($phase - $last_phase)}]
-                # a resonance that turns the phase by more than 180 degrees between two points
-                # unwraps the wrong way; no margin lies outside -180 to 180 degrees
+                # a sharp resonance can unwrap the wrong way, so fold into -180 to 180
                 while {$margin > 180.0} {
                     set margin [expr {$margin - 360.0}]
                 }
@@ -408,8 +401,8 @@ proc measure::wrong_decisions {times values supply checks} {
 }
 
 # flipping level of a search, from steps of level, earlier decision and last decision
-# The level is the middle of the narrowest bracket between a step decided low and one decided
-# high. Steps whose two decisions differ are counted, and the last decision is used.
+# the level is the middle of the narrowest bracket between a step decided low and one decided
+# high. steps whose two decisions differ are counted, and the last decision is used.
 proc measure::flip_level {steps} {
     set below {}
     set above {}

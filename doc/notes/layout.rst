@@ -149,29 +149,27 @@ capacitance against Magic's 2053 fF, and signoff matches it against the
 schematic before each run. On an earlier cut of the core, lna_ac gave -24.01 dB
 of S11 on Magic's extraction and -24.13 dB on the merged one (typical).
 
-Times are ngspice wall time at typical on the shared machine, 2026-12-24, with
-the other sessions running:
+Times are ngspice time on the shared machine, 2026-12-24. The first three columns were taken
+at typical on an earlier cut of the core, with other sessions running. The last column is the
+final core at commit 2795e80: lna_ac alone at typical, the chain transients over the three
+corners of ``make test`` with all three configurations running side by side on 8 cores, and
+the calibration over its three corners from ``signoff sim`` with seven closed loops at once.
 
-=============  ==========  ==================  ==================  ===============
-Bench          Budget      Magic extraction    Merged fingers      Schematic
-=============  ==========  ==================  ==================  ===============
-lna_ac         20 s        14.9 s              12.0 s
-chain_2412     180 s       550 s               122 s               154 s
-chain_2484     180 s                           123 s               149 s
-chain_step     180 s                           233 s               276 s
-calibration    15 min                          867 s (631 s)
-=============  ==========  ==================  ==================  ===============
+=============  ==========  ==================  ==================  ===============  ===============
+Bench          Budget      Magic extraction    Merged fingers      Schematic        Final core
+=============  ==========  ==================  ==================  ===============  ===============
+lna_ac         20 s        14.9 s              12.0 s                               7.3 s
+chain_2412     180 s       550 s               122 s               154 s            79 to 84 s
+chain_2484     180 s                           123 s               149 s            76 to 82 s
+chain_step     180 s                           233 s               276 s            173 to 184 s
+calibration    15 min                          867 s (631 s)                        245 to 286 s
+=============  ==========  ==================  ==================  ===============  ===============
 
-The chain on Magic's extraction was stopped after its first transient, on an
-earlier cut of the core. The schematic column was run at the same time as the
-calibration, with the sizes of the drawn core. chain_step runs 650 ns against
-350 ns for the band-edge transients, so it passes 180 s on the schematic as
-well. The calibration took 867 s while the schematic chain ran beside it, and
-631 s of wall time on an earlier cut of the core, with less load on the
-machine. In the final ``make test`` (commit d2e8891, all three configurations and
-``make crossings`` on 8 cores at once) each closed loop took 708 s to 736 s of
-ngspice and each chain transient 109 s to 195 s, and the run 758 s of wall time.
-Alone at typical, a closed loop took 294 s to 338 s the same day.
+The chain on Magic's extraction was stopped after its first transient. chain_step runs 650 ns
+against 350 ns for the band-edge transients. It went up to 4 s over its 180 s budget in the
+fully loaded ``make test``, within chain's own 30 minute limit. In the same run each closed
+loop took 543 s to 588 s, and the whole run 608 s of wall time, inside the 30 minutes that CI
+allows.
 
 Results on the extracted core
 -----------------------------

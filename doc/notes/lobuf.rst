@@ -140,3 +140,11 @@ between -180 and 180 degrees, with a test. With the 4 um first stage, drawn for 
 at ss, -40 C, res low, the same supply gives 71.7 to 98.2 degrees at every corner and crossing,
 so the bench now always feeds the buffer through 10 ohm, and lobuf_stability_crossing holds
 ff, 1.7 V, 85 C in the robustness configuration.
+
+lobuf_loop, after the first stage was widened: the bench's replica of the first inverter, which
+keeps the gate load on the input node, was still 2 um wide. It now follows the cell at 4 um,
+which moved the margin by under 1 degree.
+
+With the 4 um first stage, ten mismatch samples of mixer_tran at typical (`signoff sim
+signoff/veesub.toml mixer_tran --corner typical --samples 10`, 2026-12-24) gave a duty cycle of
+49.47% to 50.83% over the four phases, with a sigma of 0.15% to 0.22%, inside 48% to 52%.

@@ -14,6 +14,8 @@ veesub is the I-path receive front-end of a 2.4 GHz WLAN low-IF radio, at transi
                           bias (beta multiplier, start-up, 4-bit trim) feeds lna, mixer, if_amp, detector, comparator
 ```
 
+lna, mixer and lobuf form the drawn core, one Magic cell with its wiring. The other blocks are schematics.
+
 ## Results
 
 Every figure below is from one `make test` (`signoff run` on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml, side by side) on 2026-12-24 at commit 2795e80, which took 608 s of wall time on 8 cores. Source says what was simulated. "Extracted core" means the drawn core (lna, mixer, lobuf and their wiring) from its merged-finger extraction, with the IF stage, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. The model is not built. The chain bench applied mid code 8; the calibration bench applied the code that sar_trim found in the same transient.
