@@ -3,6 +3,8 @@
 # with the argument test it runs the loop with test_en low and high at once
 # and prints the difference of the codes.
 source [file join [file dirname [file normalize [info script]]] testbench.tcl]
+source [file join $testbench::root model characterise.tcl]
+source [file join $testbench::root model model.tcl]
 
 set emf 0.01
 set rf 2.442e9
@@ -91,7 +93,7 @@ proc loop_result {name base} {
 }
 
 if {[catch {
-    testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
+    testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP}
     set vdd $env(SIGNOFF_VDD)
     set test_mode [expr {[lindex $argv 0] eq "test"}]
     if {[llength $argv] > 1 || ([llength $argv] == 1 && !$test_mode)} {
@@ -113,7 +115,13 @@ if {[catch {
             puts stderr [format "loop with test_en at %d: code %d, gain %.3f dB" $test_en $code($test_en) $gain($test_en)]
         }
     } else {
-        set base [testbench::run calibration [calibration_deck calibration $vvp 0] 1]
+        # the model's search at the same process, supply and temperature, beside the loop
+        set model_vvp [model::compile $env(SIGNOFF_DIR)]
+        set characterisation [characterise::start $env(SIGNOFF_TEMP)]
+        set loop [testbench::launch calibration [calibration_deck calibration $vvp 0]]
+        set parameters [characterise::finish $characterisation]
+        set model_code [dict get [model::run $model_vvp $parameters $parameters] search_code]
+        set base [testbench::finish $loop 1]
         lassign [loop_result calibration $base] code gain finished
     }
 } message]} {
@@ -129,5 +137,7 @@ if {$test_mode} {
     puts [format "gain_db = %.3f" $gain]
     puts [format "gain_error_db = %.3f" [expr {$gain - $reference_gain}]]
     puts "code = $code"
+    puts "model_code = $model_code"
+    puts "code_match_diff = [expr {$code - $model_code}]"
     puts [format "done_us = %.3f" [expr {$finished * 1e6}]]
 }

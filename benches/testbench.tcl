@@ -22,11 +22,32 @@ proc testbench::lo_frequency {rf} {
     return [expr {($rf - $if_frequency) / 2.0}]
 }
 
+# a copy of the run's header at another temperature, in the run folder
+proc testbench::header_at {temp} {
+    global env
+    require {SIGNOFF_HEADER SIGNOFF_DIR}
+    set handle [open $env(SIGNOFF_HEADER) r]
+    set text [read $handle]
+    close $handle
+    set count [regsub -all -line {^\.temp\s+\S+\s*$} $text ".temp $temp" text]
+    if {$count != 1} {
+        error "testbench: $env(SIGNOFF_HEADER) holds $count .temp lines, one wanted"
+    }
+    set path [file join $env(SIGNOFF_DIR) header_$temp.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 # models first: ngspice keeps the first definition of a subcircuit
-proc testbench::preamble {title} {
+proc testbench::preamble {title {header ""}} {
     global env
     variable root
     require {PDK_ROOT SIGNOFF_NETLIST SIGNOFF_HEADER}
+    if {$header eq ""} {
+        set header $env(SIGNOFF_HEADER)
+    }
     set stdcells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     if {![file exists $stdcells]} {
         error "testbench: $stdcells is missing, so PDK_ROOT does not hold sky130A"
@@ -34,7 +55,7 @@ proc testbench::preamble {title} {
     return [join [list \
         $title \
         ".include $env(SIGNOFF_NETLIST)" \
-        ".include $env(SIGNOFF_HEADER)" \
+        ".include $header" \
         ".include $stdcells" \
         ".include [file join $root cells veesub.sp]" \
         ""] \n]
@@ -109,9 +130,16 @@ proc testbench::launch {name deck} {
     set handle [open $path w]
     puts $handle $deck
     close $handle
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $init
+    # runs launched side by side share the file, so it is written once and renamed into
+    # place. a run that reads it half written loses ngbehavior=hsa and its gain moves by 1 dB.
+    set init [file join $folder .spiceinit]
+    if {![file exists $init]} {
+        set partial [file join $folder .spiceinit.[pid]]
+        set handle [open $partial w]
+        puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+        close $handle
+        file rename -force $partial $init
+    }
     set here [pwd]
     cd $folder
     set pipe [open "|ngspice -b $path >& [file join $folder $name.log]" w]

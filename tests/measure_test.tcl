@@ -388,6 +388,40 @@ check_error preamble_wrong_kit {testbench::preamble t} "*does not hold sky130A*"
 array unset env
 array set env $saved_env
 
+# model: error of both signs, known answers of the Icarus model, and files it must refuse
+check model_error_above {measure::model_error_db 21.75 21.25} 0.5
+check model_error_below {measure::model_error_db 21.25 21.75} 0.5
+check_error model_error_garbled {measure::model_error_db 21.2x 21.0} "*not a number*"
+
+source [file join $root model model.tcl]
+source [file join $root model characterise.tcl]
+set model_folder [file join [pwd] build model_test]
+file mkdir $model_folder
+set cases [file join $root tests cases model]
+if {[catch {model::compile $model_folder} vvp]} {
+    check model_compile {error $vvp} ok
+} else {
+    set flat [file join $cases flat.par]
+    set sloped [file join $cases sloped.par]
+    check model_flat_gain {dict get [model::run $vvp $flat $flat] gain_db} 21.5836 1e-3
+    check model_flat_code {dict get [model::run $vvp $flat $flat] search_code} 0
+    check model_flat_iip3 {dict get [model::run $vvp $flat $flat] iip3_dbm} -16.021 2e-3
+    check model_flat_band {dict get [model::run $vvp $flat $flat] gain_band_high_db} 21.3836 1e-3
+    check model_sloped_code {dict get [model::run $vvp $sloped $sloped] search_code} 7
+    check model_sloped_given_code {dict get [model::run $vvp $sloped $flat 7] gain_db} 21.5836 1e-3
+    check model_sloped_table {lindex [dict get [model::run $vvp $sloped $sloped] table] 12} [expr {20 * log10(16.0)}] 1e-3
+    check_error model_garbled {model::run $vvp [file join $cases garbled.par] $flat} "*not a name and a number*"
+    check_error model_incomplete {model::run $vvp $flat [file join $cases incomplete.par]} "*holds no comparator_offset*"
+    check_error model_missing {model::run $vvp [file join $cases none.par] $flat} "*cannot open*"
+}
+check_error model_parse_unparsed {model::parse "search_code = 6\nsomething else"} "*unparsed line*"
+check_error model_parse_short {model::parse "search_code = 6"} "*printed no gain_db*"
+
+# offset sweep crossing, rising and falling, and none
+check crossing_rising {characterise::crossing {{-1e-3 -2.0} {0 -1.0} {1e-3 1.0}}} 0.5e-3 1e-12
+check crossing_falling {characterise::crossing {{-1e-3 3.0} {0 1.0} {1e-3 -1.0}}} 0.5e-3 1e-12
+check_error crossing_none {characterise::crossing {{-1e-3 1.0} {1e-3 2.0}}} "*never crosses zero*"
+
 foreach miss $misses {
     puts "miss: $miss"
 }

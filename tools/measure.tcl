@@ -147,6 +147,16 @@ proc measure::mean {times values start stop} {
     return [expr {$area / ($stop - $start)}]
 }
 
+# magnitude of model less transistor gain, dB
+proc measure::model_error_db {model transistor} {
+    foreach value [list $model $transistor] {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    return [expr {abs($model - $transistor)}]
+}
+
 # worst of a list, by max or min
 proc measure::worst {sense values} {
     if {[llength $values] == 0} {

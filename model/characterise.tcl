@@ -1,0 +1,412 @@
+# block characterisation for the real-number model, at the run's process, supply and
+# mismatch sample and at a temperature of its own. every block is fed from the bias cell.
+# needs benches/testbench.tcl
+
+namespace eval characterise {
+    variable emf_low 0.01
+    variable emf_high 0.0316
+    variable rf 2.442e9
+    variable band {2.412e9 2.442e9 2.484e9}
+    variable low_code 4
+    variable high_code 12
+    # 56.1 mV a side at the 21 dB target, raised by half a mid-code trim step
+    variable reference 0.0571
+    variable step 20e-12
+    # windows of the gain transient: code 4 at the low tone, code 12 at the low tone, then
+    # code 12 at the high tone. the mixer bias replica settles within 70 ns of a code step.
+    variable code_time 160e-9
+    variable level_time 330e-9
+    variable windows {low 60e-9 mid 230e-9 high 350e-9}
+    variable stop 450e-9
+    variable bit 500e-9
+}
+
+proc characterise::code_sources {first second change} {
+    set text ""
+    foreach bit {0 1 2 3} {
+        set before [expr {($first >> $bit) & 1}]
+        set after [expr {($second >> $bit) & 1}]
+        if {$before == $after} {
+            set source [expr {$before ? "dc {vdd}" : "dc 0"}]
+        } else {
+            set from [expr {$before ? "{vdd}" : "0"}]
+            set to [expr {$after ? "{vdd}" : "0"}]
+            set source "pwl(0 $from $change $from [expr {$change + 100e-12}] $to)"
+        }
+        append text [testbench::logic_pin trim$bit $source]
+    }
+    return $text
+}
+
+# whole receiver at two codes and two tone levels, so that the mixer is switched by its own
+# buffers and loaded by the lna tank, and the if stage drives the detector
+proc characterise::gain_deck {name header} {
+    variable emf_low
+    variable emf_high
+    variable rf
+    variable reference
+    variable step
+    variable code_time
+    variable level_time
+    variable stop
+    variable low_code
+    variable high_code
+    set deck [testbench::preamble "characterisation $name" $header]
+    set receiver [testbench::receiver $rf $emf_low $reference]
+    set source "vrf rf_src 0 sin(0 $emf_low $rf)"
+    if {[string first $source $receiver] < 0} {
+        error "characterise: the receiver's rf source is not '$source'"
+    }
+    set omega [expr {2.0 * acos(-1) * $rf}]
+    set stepped "brf rf_src 0 v = ($emf_low + [expr {$emf_high - $emf_low}] * u(time - $level_time)) * sin($omega * time)"
+    append deck [string map [list $source $stepped] $receiver]
+    append deck [code_sources $low_code $high_code $code_time]
+    append deck [testbench::logic_pin hg "dc {vdd}"]
+    append deck [testbench::logic_pin det_rst "dc 0"]
+    append deck [testbench::logic_pin strobe "dc 0"]
+    append deck [testbench::logic_pin test_en "dc 0"]
+    append deck [testbench::transient "v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n)" {} $stop $step \
+        [list "$name.txt if_diff v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n) v(if_p) v(if_n)"]]
+    return $deck
+}
+
+# lna gain over the band from ac, lo held static, relative to the centre
+proc characterise::band_deck {name header} {
+    variable band
+    set deck [testbench::preamble "characterisation $name" $header]
+    set lines {}
+    lappend lines "vsupply vdd 0 {vdd}"
+    lappend lines "vsrc emf 0 dc 0 ac 1"
+    lappend lines "rsrc emf rf_in 50"
+    foreach phase {0 90 180 270} {
+        lappend lines "rlo$phase lo_in$phase 0 50"
+    }
+    lappend lines "rload if_p if_n 5k" "cload if_p if_n 2p"
+    lappend lines "rrefp cal_refp 0 50" "rrefn cal_refn 0 50"
+    lappend lines "ratest atest 0 1meg" "catest atest 0 10p"
+    lappend lines "xdut vdd 0 rf_in lo_in0 lo_in90 lo_in180 lo_in270 hg trim0 trim1 trim2 trim3"
+    lappend lines "+ det_rst strobe cal_refp cal_refn test_en if_p if_n cmp atest veesub"
+    append deck [join $lines \n]\n
+    append deck [testbench::code_pins 8]
+    foreach {net level} {hg "{vdd}" det_rst 0 strobe 0 test_en 0} {
+        append deck [testbench::logic_pin $net "dc $level"]
+    }
+    append deck [join [list ".control" "set num_threads=1" \
+        "save v(xdut.lna_out)" \
+        "ac lin 13 [lindex $band 0] [lindex $band end]" \
+        "let gain = mag(v(xdut.lna_out))" \
+        "wrdata $name.txt gain" ".endc" ".end"] \n]
+    return $deck
+}
+
+# trimmed branch currents of the bias cell at every code, into diode loads
+proc characterise::trim_deck {name header} {
+    set deck [testbench::preamble "characterisation $name" $header]
+    set lines {}
+    lappend lines ".param code0=0 code1=0 code2=0 code3=0"
+    lappend lines "vsupply vdd 0 {vdd}"
+    lappend lines "xbias vdd 0 t0 t1 t2 t3 lna mix if comp det cmp bias"
+    lappend lines ".nodeset v(xbias.vn)=0.75"
+    foreach bit {0 1 2 3} {
+        lappend lines "vt$bit t${bit}s 0 dc {code$bit*vdd}" "rt$bit t${bit}s t$bit 1k"
+    }
+    lappend lines "vamix mix mixd 0" "vaif if ifd 0"
+    foreach {net width} {mixd 10 ifd 10 lna 10 comp 10 det 5 cmp 5} {
+        set area [format %.3g [expr {0.29 * $width}]]
+        set perimeter [format %.3g [expr {2 * $width + 0.58}]]
+        lappend lines "xload_$net $net $net 0 0 sky130_fd_pr__nfet_01v8 w=$width l=2 nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
+    }
+    lappend lines ".control" "set num_threads=1" "setplot new" "set table = \$curplot" \
+        "let imix = vector(16) * 0" "let iif = vector(16) * 0" \
+        "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15" \
+        "  let bit0 = \$code % 2" "  let bit1 = floor(\$code / 2) % 2" \
+        "  let bit2 = floor(\$code / 4) % 2" "  let bit3 = floor(\$code / 8) % 2" \
+        "  alterparam code0 = \$&bit0" "  alterparam code1 = \$&bit1" \
+        "  alterparam code2 = \$&bit2" "  alterparam code3 = \$&bit3" \
+        "  reset" "  op" \
+        "  let mixer = i(vamix)" "  let stage = i(vaif)" \
+        "  set point = \$curplot" "  setplot \$table" \
+        "  let imix\[\$code\] = {\$point}.mixer" "  let iif\[\$code\] = {\$point}.stage" \
+        "  setplot \$point" "end" \
+        "setplot \$table" "let code = vector(16)" "setscale code" \
+        "wrdata $name.txt imix iif" ".endc" ".end"
+    append deck [join $lines \n]
+    return $deck
+}
+
+# detector and comparator from the bias cell, tones behind the if stage's 640 ohm and the
+# reference behind 50 ohm. bits of 500 ns as the search drives them, det - det_ref read
+# 1 ns before each strobe. levels (dB of the if tone over the reference): 0, 0, +1, +1, 0,
+# then 0 with a common-mode step of the if before the reset. a second comparator, off the
+# loop, gives the input offset from a dc sweep at the level of det_ref.
+proc characterise::detector_deck {name header common_mode} {
+    variable reference
+    variable bit
+    set deck [testbench::preamble "characterisation $name" $header]
+    set frequency $testbench::if_frequency
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set lines {}
+    lappend lines ".param level=0 offset_level=0.8"
+    lappend lines "vsupply vdd 0 {vdd}"
+    lappend lines "xbias vdd 0 0 0 0 vdd lna mix if comp ib_det ib_cmp bias"
+    lappend lines "xbias_offset vdd 0 0 0 0 vdd lna_o mix_o if_o comp_o det_o ib_offset bias"
+    lappend lines ".nodeset v(xbias.vn)=0.75 v(xbias_offset.vn)=0.75"
+    foreach {net width} {mix 10 if 10 lna 10 comp 10 mix_o 10 if_o 10 lna_o 10 comp_o 10 det_o 5} {
+        set area [format %.3g [expr {0.29 * $width}]]
+        set perimeter [format %.3g [expr {2 * $width + 0.58}]]
+        lappend lines "xload_$net $net $net 0 0 sky130_fd_pr__nfet_01v8 w=$width l=2 nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
+    }
+    lappend lines "xdet vdd 0 if_p if_n cal_refp cal_refn det_rst det det_ref test_en atest ib_det detector"
+    lappend lines "xcmp vdd 0 det det_ref strobe cmp ib_cmp comparator"
+    lappend lines "xoffset vdd 0 offset_det offset_ref 0 offset_out ib_offset comparator"
+    lappend lines "vlevel offset_ref 0 dc {offset_level}"
+    lappend lines "vdifference offset_det offset_ref dc 0"
+    lappend lines "ccmp cmp 0 5f" "coffset offset_out 0 5f"
+    lappend lines "ratest atest 0 1meg" "catest atest 0 10p"
+    lappend lines "rload if_p if_n 5k" "cload if_p if_n 2p"
+
+    # if tone level and common mode by bit, each bit starting at a code change
+    set first [expr {2 * $bit - $bit / 8.0}]
+    set one_db [expr {pow(10, 1 / 20.0) - 1}]
+    set gain_expression "1 + $one_db * u(time - [expr {$first + $bit}]) - $one_db * u(time - [expr {$first + 3 * $bit}])"
+    set cm_expression "0.01 * u(time - [expr {$first + 4 * $bit}])"
+    # the 640 ohm source into the if load and the detector input loses about 3 dB, so the
+    # tones are raised by that much and the node amplitude is measured
+    set amplitude [expr {1.41 * $reference}]
+    lappend lines "bif_p if_p_src 0 v = $common_mode + ($cm_expression) + $amplitude * ($gain_expression) * sin($omega * time)"
+    lappend lines "bif_n if_n_src 0 v = $common_mode + ($cm_expression) - $amplitude * ($gain_expression) * sin($omega * time)"
+    lappend lines "rif_p if_p_src if_p 640" "rif_n if_n_src if_n 640"
+    lappend lines "vrefp refp_src 0 sin(0 $reference $frequency)" "rrefp refp_src cal_refp 50"
+    lappend lines "vrefn refn_src 0 sin(0 $reference $frequency 0 0 180)" "rrefn refn_src cal_refn 50"
+
+    # logic as the search drives it
+    set reset_start [expr {$first + $bit / 8.0}]
+    set strobe_start [expr {$first + 7 * $bit / 8.0}]
+    lappend lines "vrst rst_src 0 pulse(0 {vdd} $reset_start 100p 100p [expr {$bit / 8.0}] $bit)"
+    lappend lines "vstrobe strobe_src 0 pulse(0 {vdd} $strobe_start 100p 100p [expr {$bit / 4.0}] $bit)"
+    lappend lines "rrst rst_src det_rst 100" "rstrobe strobe_src strobe 100"
+    lappend lines "vtest test_en 0 dc 0"
+    set stop [expr {$first + 5 * $bit}]
+    set settle [expr {$first + $bit / 2.0}]
+    lappend lines ".control" "set num_threads=1" "save v(det) v(det_ref) v(if_p) v(if_n) v(xoffset.amp_det) v(xoffset.amp_ref)"
+    lappend lines "tran 0.5n $stop"
+    lappend lines "let if_side = (v(if_p) - v(if_n)) / 2"
+    lappend lines "wrdata $name.txt v(det) v(det_ref) if_side"
+    lappend lines "meas tran det_level avg v(det_ref) from=$settle to=$stop"
+    lappend lines "alterparam offset_level = \$&det_level"
+    lappend lines "reset"
+    lappend lines "dc vdifference -5m 5m 0.05m"
+    lappend lines "let stage = v(xoffset.amp_det) - v(xoffset.amp_ref)"
+    lappend lines "wrdata ${name}_offset.txt stage"
+    lappend lines ".endc" ".end"
+    append deck [join $lines \n]
+    return $deck
+}
+
+# decision times of the detector deck's bits 1 to 5, 1 ns before each strobe
+proc characterise::decision_times {} {
+    variable bit
+    set first [expr {2 * $bit - $bit / 8.0}]
+    set times {}
+    for {set index 0} {$index < 5} {incr index} {
+        lappend times [expr {$first + ($index + 7 / 8.0) * $bit - 1e-9}]
+    }
+    return $times
+}
+
+# if tone at the detector input in bits 1 and 3, in dB over the reference, over three
+# periods after the reset
+proc characterise::detector_levels {times if_side} {
+    variable bit
+    variable reference
+    set first [expr {2 * $bit - $bit / 8.0}]
+    set levels {}
+    foreach index {0 2} {
+        set start [expr {$first + $index * $bit + 130e-9}]
+        set amplitude [measure::dft_amplitude $times $if_side $testbench::if_frequency $start [expr {$start + 300e-9}]]
+        lappend levels [measure::db20 [expr {$amplitude / $reference}]]
+    }
+    return $levels
+}
+
+# block gains over one window: lna (rf over emf), mixer (if over rf), if stage, and the
+# if common mode
+proc characterise::window_gains {times if_diff lna mix if_p if_n start emf} {
+    variable rf
+    set stop [expr {$start + 100e-9}]
+    set rf_stop [expr {$start + floor(100e-9 * $rf) / $rf}]
+    set lna_amplitude [measure::dft_amplitude $times $lna $rf $start $rf_stop]
+    set mix_amplitude [measure::dft_amplitude $times $mix $testbench::if_frequency $start $stop]
+    set if_amplitude [measure::dft_amplitude $times $if_diff $testbench::if_frequency $start $stop]
+    set common {}
+    foreach p $if_p n $if_n {
+        lappend common [expr {($p + $n) / 2.0}]
+    }
+    set common_mode [measure::mean $times $common $start $stop]
+    return [list \
+        lna [expr {$lna_amplitude / $emf}] \
+        mixer [expr {$mix_amplitude / $lna_amplitude}] \
+        if [expr {$if_amplitude / $mix_amplitude}] \
+        input $lna_amplitude mix $mix_amplitude \
+        common_mode $common_mode]
+}
+
+# zero crossing of a monotonic dc sweep
+proc characterise::crossing {rows} {
+    set previous ""
+    foreach row $rows {
+        lassign $row x y
+        if {$previous ne ""} {
+            lassign $previous x0 y0
+            if {($y0 <= 0 && $y > 0) || ($y0 >= 0 && $y < 0)} {
+                return [expr {$x0 - $y0 * ($x - $x0) / ($y - $y0)}]
+            }
+        }
+        set previous $row
+    }
+    error "characterise: the offset sweep never crosses zero"
+}
+
+# launches every deck at one temperature side by side and returns what finish needs
+proc characterise::start {temp} {
+    set runs {}
+    foreach {name deck} [decks $temp] {
+        lappend runs [testbench::launch $name $deck]
+    }
+    return [list $temp $runs]
+}
+
+# the same decks one after another, for benches that signoff runs many at a time
+proc characterise::run {temp} {
+    foreach {name deck} [decks $temp] {
+        testbench::run $name $deck
+    }
+    return [finish [list $temp {}]]
+}
+
+proc characterise::decks {temp} {
+    set tag [string map {- m} $temp]
+    set header [testbench::header_at $temp]
+
+    # the detector's inputs are ac coupled, so the common mode of its tones is nominal
+    set decks {}
+    foreach part {gain band trim detector} {
+        set name model_${part}_$tag
+        if {$part eq "detector"} {
+            lappend decks $name [detector_deck $name $header 1.4]
+        } else {
+            lappend decks $name [${part}_deck $name $header]
+        }
+    }
+    return $decks
+}
+
+# waits for the decks, reads them and writes the parameter file; returns its path
+proc characterise::finish {token} {
+    global env
+    variable band
+    variable emf_low
+    variable emf_high
+    variable windows
+    variable low_code
+    variable high_code
+    lassign $token temp runs
+    set tag [string map {- m} $temp]
+    foreach run $runs {
+        testbench::finish $run
+    }
+
+    # gain windows
+    lassign [testbench::waveforms [file join $env(SIGNOFF_DIR) model_gain_$tag.txt] 6] \
+        times if_diff lna mix_p mix_n if_p if_n
+    set mix {}
+    foreach p $mix_p n $mix_n {
+        lappend mix [expr {$p - $n}]
+    }
+    foreach {window at} $windows {
+        set emf [expr {$window eq "high" ? $emf_high : $emf_low}]
+        set result($window) [window_gains $times $if_diff $lna $mix $if_p $if_n $at $emf]
+    }
+
+    # band, relative to the centre
+    set rows [measure::read_columns [file join $env(SIGNOFF_DIR) model_band_$tag.txt] 2]
+    if {[llength $rows] != 13 || abs([lindex $rows 5 0] - [lindex $band 1]) > 1e3} {
+        error "characterise: model_band_$tag.txt does not hold the 13 band points"
+    }
+    set centre [lindex $rows 5 1]
+    set band_low [measure::db20 [expr {[lindex $rows 0 1] / $centre}]]
+    set band_high [measure::db20 [expr {[lindex $rows 12 1] / $centre}]]
+
+    # trimmed currents
+    set rows [measure::read_columns [file join $env(SIGNOFF_DIR) model_trim_$tag.txt] 4]
+    if {[llength $rows] != 16} {
+        error "characterise: model_trim_$tag.txt holds [llength $rows] codes, 16 wanted"
+    }
+    set mixer_currents {}
+    set if_currents {}
+    foreach row $rows {
+        lassign $row code mixer - stage
+        if {$mixer <= 0 || $stage <= 0} {
+            error "characterise: no trimmed current at code $code"
+        }
+        lappend mixer_currents $mixer
+        lappend if_currents $stage
+    }
+
+    # detector and comparator
+    set name model_detector_$tag
+    lassign [testbench::waveforms [file join $env(SIGNOFF_DIR) $name.txt] 3] times det det_ref if_side
+    set difference {}
+    foreach a $det b $det_ref {
+        lappend difference [expr {$a - $b}]
+    }
+    set readings {}
+    foreach t [decision_times] {
+        if {$t > [lindex $times end]} {
+            error "characterise: $name.txt ends before the decision at $t s"
+        }
+        lappend readings [measure::sample_at $times $difference $t]
+    }
+    lassign $readings d_equal d_up d_high d_down d_step
+    lassign [detector_levels $times $if_side] level_equal level_high
+    set step [expr {$level_high - $level_equal}]
+    if {abs($step - 1.0) > 0.05} {
+        error [format "characterise: the detector's if tone steps by %.3f dB, not 1 dB" $step]
+    }
+    set slope [expr {($d_high - $d_equal) / $step}]
+    if {$slope <= 0} {
+        error [format "characterise: the detector reads %.3g V for 1 dB more if, so it has no slope" $slope]
+    }
+    set balance [expr {$d_equal - $slope * $level_equal}]
+    set memory [expr {(($d_high - $d_up) + ($d_down - $d_equal)) / 2.0 / $step}]
+    set common_gain [expr {($d_step - $d_equal) / 0.01}]
+    set rows [measure::read_columns [file join $env(SIGNOFF_DIR) ${name}_offset.txt] 2]
+    set offset [expr {-[crossing $rows]}]
+
+    set path [file join $env(SIGNOFF_DIR) model_$tag.par]
+    set handle [open $path w]
+    puts $handle "# written by model/characterise.tcl"
+    puts $handle "temperature $temp"
+    puts $handle "low_code $low_code"
+    puts $handle "high_code $high_code"
+    puts $handle "emf_low $emf_low"
+    puts $handle "emf_high $emf_high"
+    foreach {key window} {low low mid mid high high} {
+        foreach quantity {lna mixer if input mix common_mode} {
+            puts $handle [format "%s_%s %.6g" $quantity $key [dict get $result($window) $quantity]]
+        }
+    }
+    puts $handle [format "band_low_db %.4f" $band_low]
+    puts $handle [format "band_high_db %.4f" $band_high]
+    foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} mixer $mixer_currents stage $if_currents {
+        puts $handle [format "mixer_current_%d %.6g" $code $mixer]
+        puts $handle [format "if_current_%d %.6g" $code $stage]
+    }
+    puts $handle [format "detector_slope %.6g" $slope]
+    puts $handle [format "detector_balance %.6g" $balance]
+    puts $handle [format "detector_memory %.6g" $memory]
+    puts $handle [format "detector_common_gain %.6g" $common_gain]
+    puts $handle [format "comparator_offset %.6g" $offset]
+    close $handle
+    return $path
+}
