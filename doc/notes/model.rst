@@ -1,0 +1,136 @@
+Model
+=====
+
+Design
+------
+
+The model in model/ is real-number SystemVerilog that runs in Icarus. It describes the
+receive chain at one characterisation, that is one process, supply, temperature and mismatch
+sample, and runs rtl/sar_trim.sv unchanged against it.
+
+Each stage of the gain path is y = g x (1 - a x^2), with x its input amplitude:
+
+=========== ============================== ==============================================
+Stage       Input                          g against the trim code
+=========== ============================== ==============================================
+lna         source EMF at 2.442 GHz        fixed, because the LNA is not trimmed
+mixer       lna_out at 2.442 GHz           g12 (I(code) / I(12))^n, mixer branch current
+if stage    mix_p - mix_n at 10 MHz        g12 (I(code) / I(12))^n, IF branch current
+=========== ============================== ==============================================
+
+I(code) is the trimmed branch current of the bias cell at every code, so a DAC fault or
+mismatch of the DAC units reaches the model's gain. The exponent n comes from the stage gains
+at codes 4 and 12, and a from the stage gains at 10 mV and 31.6 mV of EMF at code 12. The
+band edges are the LNA's AC gain at 2.412 and 2.484 GHz over its gain at 2.442 GHz. The IIP3
+is the EMF amplitude A with 1 / A^2 = a_lna + a_mixer g_lna^2 + a_if (g_lna g_mixer)^2, given
+in dBm of available power from 50 ohm (A^2 / 400 ohm).
+
+The detector reads, at the end of each det_rst,
+
+   det - det_ref = s L + b + m (L_previous - L) + k (v_cm - v_cm,previous)
+
+where L is the IF tone a side over the reference tone in dB, s the slope, b the balance, m
+what the hold and filter nodes keep of the previous bit, and k the response to a step of the
+IF common mode v_cm, which follows the code. The comparator decides det - det_ref + offset > 0
+on the rising strobe. The search runs on the 8 MHz clock, with the 10 mV calibration tone
+and the 57.1 mV reference a side.
+
+Characterisation
+----------------
+
+model/characterise.tcl writes one parameter file a temperature from four decks, all at the
+run's corner and mismatch sample and at the given temperature (a copy of signoff's header
+with its .temp line replaced). Every block takes its current from the bias cell.
+
+=========== =====================================================================================
+Deck        What it gives
+=========== =====================================================================================
+gain        whole receiver with the drawn core, transient at 20 ps: code 4 at 10 mV, code 12 at
+            10 mV, code 12 at 31.6 mV, one IF period each. Stage gains from DFTs of the source,
+            lna_out, mix_p - mix_n and if_p - if_n, and the IF common mode
+band        AC of the receiver with the LO static, lna_out over the source from 2.412 to
+            2.484 GHz
+trim        operating point of the bias cell at the 16 codes, mixer and IF branch currents
+detector    detector and comparator, the IF tones behind 640 ohm into the 5 kohm and 2 pF load
+            and the reference behind 50 ohm, five bits of 500 ns as the search drives them
+            (levels 0, +1, +1, 0 dB, then 0 dB after a 10 mV common-mode step). A second
+            comparator off the loop gives the offset from a DC sweep at the level of det_ref
+=========== =====================================================================================
+
+The mixer is switched by its own LO buffers and loaded by the LNA tank, because the gain deck
+is the whole receiver. The IF tone at the detector inputs is measured, so that the loss of the
+640 ohm source into the load does not enter the balance.
+
+The benches that use the model:
+
+=========== ================================================================================
+Bench       Use
+=========== ================================================================================
+chain       search at 27 C gives the code of the three transistor transients; the model at
+            the corner temperature with that code gives model_error_db and iip3_dbm
+spread      search at 27 C, gain at the run temperature with that code, against 21 dB
+calibration search at the corner's own temperature, against the closed loop's code
+model       search and gain table at typical, for the planted DAC fault
+=========== ================================================================================
+
+Parameter files are written into each run folder and read by no other run.
+
+Checks
+------
+
+tests/measure_test.tcl runs the model on the files in tests/cases/model (written by
+write_cases.tcl there). A flat gain of 4 x 1.5 x 2 must give 21.584 dB, code 0 and an IIP3 of
+-16.02 dBm (a cubic of 100 per V^2 in the LNA). A mixer gain that doubles from code 4 to 12
+must end the search at code 7, which a swapped comparator sign or a factor of 2 in the
+detector's level would move. A garbled value, a missing entry and a missing file must stop the
+run, and model_error_db is tested with errors of both signs.
+
+Agreement at mid code
+---------------------
+
+Before its search was used, the model with code 8 was set against the chain bench at code 8
+(signoff sim of the chain bench with mid code, and a scratch command bench running the
+characterisation and the model with code 8, 2026-12-24), at 2.442 GHz, high gain, 10 mV:
+
+============ ================= ================= ==========
+Corner       Transistors (dB)  Model (dB)        Difference
+============ ================= ================= ==========
+typical      21.90             21.72             -0.18
+slow_cold    21.50             21.25             -0.25
+fast_hot     21.44             21.32             -0.12
+============ ================= ================= ==========
+
+The transistor figures are on the extracted core and the model's come from the same netlist.
+The model reads 0.1 to 0.25 dB low, because its code 8 lies between the two characterised codes
+and its first window starts 60 ns after the start of the transient, where the gain is still
+about 0.03 dB below its final value.
+
+Time
+----
+
+The four decks of one temperature took 29 to 38 s of wall time side by side on a loaded
+machine (2026-12-24). The gain deck is most of it, 23 to 33 s for 450 ns. A spread run with two
+temperatures took about 110 s of CPU with the decks one after another, so the characterisation
+is near 55 s of CPU a temperature on a loaded machine, over the plan's 30 s.
+
+Failures
+--------
+
+Half-written .spiceinit
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first characterisation with four decks side by side gave an LNA gain of 4.354 where a
+single run gave 3.877 (+1 dB), and the search moved from code 6 to code 2. Each launch rewrote
+the run folder's .spiceinit, and a deck that started while another launch was writing it read
+it without ngbehavior=hsa. testbench::launch now writes the file once and renames it into
+place. The calibration bench's test mode, which launches two loops at once, had the same
+exposure.
+
+Detector tone behind 640 ohm
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first detector deck read a balance of -4.46 mV (about -3 dB) at equal tones, because the
+tone behind 640 ohm lost about 3 dB in the IF load and the detector's input network while the
+reference, behind 50 ohm, lost almost nothing. The tone is now raised by 1.41 and the level at
+the detector inputs is measured by a DFT in the first and third bits. The balance then read
+0.018 mV at typical.
