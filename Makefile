@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl layout picture measure-test signoff test receive calibrate threshold-fast-hot crossings pending clean
+.PHONY: all rtl layout picture flow measure-test signoff test receive calibrate threshold-fast-hot crossings pending clean
 
 all: rtl layout
 
@@ -31,6 +31,10 @@ picture: layout
 	cd $(BUILD)/layout && echo 'load core; gds write core.gds; quit -noprompt' | \
 	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > gds.log 2>&1
 	klayout -zz -r tools/core_png.py -rd gds=$(BUILD)/layout/core.gds -rd png=doc/core.png
+
+# sar_trim through the ORFS flow in build/flow, printing its slack and routing violations
+flow:
+	tclsh flow/run.tcl
 
 measure-test:
 	tclsh tests/measure_test.tcl

@@ -69,7 +69,9 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. signoff/core
 
 The LNA, the mixer and the LO buffer are drawn as one Magic cell, core, which passes DRC and LVS (signoff/core.toml) and is simulated from its extraction in every bench that holds it: chain, lna_ac and the closed-loop calibration. The IF stage, the bias cell, the detector and the comparator are schematics. Where a bench holds both, signoff's own tables call the row schematic, because some of its blocks are; the core in it is the extracted one (build/layout/core_merged.spice). The whole circuit, with the trim search acting in ngspice through d_cosim, calibrates and receives at every corner.
 
-Not built yet: the real-number model, its trim search and the rows that rest on it (trimmed spread, model agreement, IIP3), the logic's own bench, reset test and OpenROAD flow, their planted faults, and the datasheet. Until the model lands, the chain bench applies mid code 8 at every corner and says so in its log.
+Not built yet: the real-number model, its trim search and the rows that rest on it (trimmed spread, model agreement, IIP3), the logic's own bench and reset test, their planted faults, and the datasheet. Until the model lands, the chain bench applies mid code 8 at every corner and says so in its log.
+
+sar_trim is taken from its RTL to a routed and extracted sky130hd layout by the stock OpenROAD-flow-scripts flow, through flow/run.tcl (`make flow`, or the bench flow in signoff/veesub.toml). The script prints the worst setup and hold slack over the slow and fast Liberty corners with a 5% derate, and the detailed router's violation count. The flow's LVS target is not run, because it fails as installed. doc/notes/flow.rst gives the settings and figures.
 
 Open design items, each in signoff/pending with its reason: at ff, 1.9 V, 85 C with res and cap high the closed loop ends one code low, and the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI).
 
@@ -87,6 +89,7 @@ The project needs these tools on the PATH, as installed on the design machines:
 | tclsh 8.6 | bench scripts and measurement procedures |
 | Magic 8.3 | draws the core from layout/*.tcl and extracts it |
 | Netgen, KLayout | used by signoff for LVS and DRC; KLayout also draws doc/core.png |
+| OpenROAD-flow-scripts | sar_trim's synthesis, placement and routing, under `$FLOW_HOME` |
 | GNU make | the build |
 
 The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
@@ -96,6 +99,7 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 | `make test` | the measurement tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make receive` | the chain bench at the typical corner, printing the conversion gain |
 | `make calibrate` | the closed-loop calibration at the typical corner |
+| `make flow` | sar_trim through the OpenROAD flow in build/flow, printing its slack and routing violations |
 | `make layout` | draws the core in build/layout and writes its merged-finger extraction |
 | `make picture` | redraws doc/core.png from the built core |
 | `make crossings` | each block's short bench at typical and at the four crossing corners of signoff/robustness.toml, outside CI |
