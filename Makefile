@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl layout picture measure-test signoff test receive calibrate threshold-fast-hot crossings pending clean
+.PHONY: all rtl layout picture measure-test signoff test receive calibrate threshold-fast-hot crossings datasheet pending clean
 
 all: rtl layout
 
@@ -83,6 +83,24 @@ crossings:
 	    $(SIGNOFF) sim signoff/robustness.toml $$bench > $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
 	    grep -E "^$$bench [a-z_]+:" $(BUILD)/crossings/$$bench.log; \
 	done; exit $$status
+
+# the datasheet's plots in doc/plots, outside CI; one bench and corner at a time, because
+# signoff empties a bench's run folder at each call, so each is copied out before the next
+SHEET := $(BUILD)/datasheet
+SHEET_RUNS := lna_ac:typical lna_ac:slow_cold lna_ac:fast_hot band:typical band:slow_cold band:fast_hot \
+    trim:typical calibration:typical
+datasheet: layout
+	@rm -rf $(SHEET) && mkdir -p $(SHEET)
+	@start=$$(date +%s); for run in $(SHEET_RUNS); do \
+	    bench=$${run%%:*}; corner=$${run#*:}; \
+	    $(SIGNOFF) sim doc/plots/datasheet.toml $$bench --corner $$corner > $(SHEET)/$$bench.$$corner.log 2>&1 \
+	        || { cat $(SHEET)/$$bench.$$corner.log; exit 1; }; \
+	    grep -E "^$$bench $$corner:" $(SHEET)/$$bench.$$corner.log; \
+	    mkdir -p $(SHEET)/$$bench; \
+	    cp -r $(BUILD)/signoff/datasheet.sim.$$bench/spec/$$bench/$$corner $(SHEET)/$$bench/$$corner || exit 1; \
+	done; \
+	echo "simulation wall time: $$(( $$(date +%s) - start )) s"
+	tclsh doc/plots/plots.tcl $(SHEET) doc/plots
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,99 @@
+# datasheet sweeps of the whole receiver, measured as the chain bench measures
+# usage: tclsh doc/plots/sweep.tcl band|trim
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches testbench.tcl]
+
+set emf 0.01
+set settle 150e-9
+set window 200e-9
+# reference tone as in the chain bench
+set reference 0.0571
+
+# channels 1, 4, 7, 11 and 14
+set channels {2.412e9 2.427e9 2.442e9 2.462e9 2.484e9}
+set mid_code 8
+set trim_rf 2.442e9
+
+# two ngspice runs at a time, because the machine is shared
+set parallel 2
+
+proc sweep_deck {name rf code} {
+    global emf reference settle window
+    set deck [testbench::preamble "datasheet $name"]
+    append deck [testbench::receiver $rf $emf $reference]
+    append deck [testbench::code_pins $code]
+    append deck [testbench::logic_pin hg "dc {vdd}"]
+    foreach pin {det_rst strobe test_en} {
+        append deck [testbench::logic_pin $pin "dc 0"]
+    }
+    append deck [testbench::transient "" {} [expr {$settle + $window}] 10p [list "$name.txt if_diff"]]
+    return $deck
+}
+
+proc gain_db {base} {
+    global emf settle window
+    lassign [testbench::waveforms $base.txt 1] times if_diff
+    set amplitude [measure::dft_amplitude $times $if_diff $testbench::if_frequency $settle [expr {$settle + $window}]]
+    return [measure::db20 [expr {$amplitude / $emf}]]
+}
+
+# runs every case, at most $parallel at once, and returns the gains in case order
+proc run_cases {cases} {
+    global parallel running
+    set running {}
+    set gains {}
+    foreach case $cases {
+        lassign $case name rf code
+        if {[llength $running] == $parallel} {
+            set running [lassign $running oldest]
+            lappend gains [gain_db [testbench::finish $oldest]]
+        }
+        lappend running [testbench::launch $name [sweep_deck $name $rf $code]]
+    }
+    foreach run $running {
+        lappend gains [gain_db [testbench::finish $run]]
+    }
+    return $gains
+}
+
+if {[catch {
+    testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
+    set mode [lindex $argv 0]
+    if {[llength $argv] != 1 || $mode ni {band trim}} {
+        error "usage: tclsh doc/plots/sweep.tcl band|trim"
+    }
+
+    set cases {}
+    set names {}
+    if {$mode eq "band"} {
+        foreach rf $channels {
+            set megahertz [expr {round($rf / 1e6)}]
+            lappend cases [list band_$megahertz $rf $mid_code]
+            lappend names gain_${megahertz}_db
+        }
+    } else {
+        for {set code 0} {$code < 16} {incr code} {
+            lappend cases [list trim_$code $trim_rf $code]
+            lappend names gain_code${code}_db
+        }
+    }
+    set gains [run_cases $cases]
+} message]} {
+    # runs still going would outlive the bench, so they are stopped
+    if {[info exists running]} {
+        foreach run $running {
+            catch {exec kill {*}[pid [lindex $run 1]]}
+        }
+    }
+    puts stderr "sweep: $message"
+    exit 1
+}
+
+foreach name $names gain $gains {
+    puts [format "%s = %.3f" $name $gain]
+}
+if {$mode eq "band"} {
+    puts [format "gain_min_db = %.3f" [measure::worst min $gains]]
+    puts [format "gain_max_db = %.3f" [measure::worst max $gains]]
+} else {
+    puts [format "gain_span_db = %.3f" [expr {[lindex $gains end] - [lindex $gains 0]}]]
+}

@@ -69,7 +69,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. signoff/core
 
 The LNA, the mixer and the LO buffer are drawn as one Magic cell, core, which passes DRC and LVS (signoff/core.toml) and is simulated from its extraction in every bench that holds it: chain, lna_ac and the closed-loop calibration. The IF stage, the bias cell, the detector and the comparator are schematics. Where a bench holds both, signoff's own tables call the row schematic, because some of its blocks are; the core in it is the extracted one (build/layout/core_merged.spice). The whole circuit, with the trim search acting in ngspice through d_cosim, calibrates and receives at every corner.
 
-Not built yet: the real-number model, its trim search and the rows that rest on it (trimmed spread, model agreement, IIP3), the logic's own bench, reset test and OpenROAD flow, their planted faults, and the datasheet. Until the model lands, the chain bench applies mid code 8 at every corner and says so in its log.
+Not built yet: the real-number model, its trim search and the rows that rest on it (trimmed spread, model agreement, IIP3), the logic's own bench, reset test and OpenROAD flow, their planted faults, and the datasheet's text. Its plots are in doc/plots. Until the model lands, the chain bench applies mid code 8 at every corner and says so in its log.
 
 Open design items, each in signoff/pending with its reason: at ff, 1.9 V, 85 C with res and cap high the closed loop ends one code low, and the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI).
 
@@ -100,6 +100,7 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 | `make picture` | redraws doc/core.png from the built core |
 | `make crossings` | each block's short bench at typical and at the four crossing corners of signoff/robustness.toml, outside CI |
 | `make threshold-fast-hot` | the threshold bench over 30 mismatch samples at fast_hot, outside CI |
+| `make datasheet` | the datasheet's plots in doc/plots from transistor runs at the three corners (about 16 minutes on two cores), outside CI |
 | `signoff sim signoff/veesub.toml BENCH --corner typical` | one bench at one corner |
 
 .ci/run installs the Debian packages that it uses and calls `make test`.
@@ -131,4 +132,4 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 | tests/ | tests of the measurement procedures; their inputs are in tests/cases/ |
 | layout/ | Magic Tcl scripts: one a block (lna, mixer, lobuf), core.tcl that places and wires them, the extraction script |
 | signoff/ | sign-off configurations (veesub, core, robustness), the locked limits and the pending list |
-| doc/ | design review table, design notes, block notes, and core.png (the drawn core, written by `make picture`) |
+| doc/ | design review table, design notes, block notes, core.png (the drawn core, written by `make picture`), and the datasheet's plots in doc/plots with their benches and generator |
