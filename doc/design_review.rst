@@ -132,9 +132,12 @@ Second review
      - The comparator is checked alone at every corner, and the code of the
        calibration bench is to be compared with the model's search at the
        same process, supply and temperature, at every corner.
-     - still open (listed); the comparator bench is built
-     - cmp_decide row at every corner; the code comparison is pending with
-       the model.
+     - fixed
+     - cmp_decide row at every corner, and code_match at every corner: the
+       calibration bench runs the model's characterisation and search at its
+       own process, supply and temperature beside the closed loop, and the
+       two codes must lie within one code (at typical the loop found 5 and
+       the model 6, signoff sim of the calibration bench, 2026-12-24).
    * - 3
      - A bias cell that never starts reaches its final value (leakage) at
        once, and settle_us passes.
@@ -147,8 +150,10 @@ Second review
      - A signed model error passes a model that reads 3 dB low.
      - The model error is to be the magnitude of the difference, with tests
        of both signs.
-     - not built yet (listed)
-     - model_agreement, pending with the model.
+     - fixed
+     - model_agreement at every corner, from measure::model_error_db, whose
+       tests in tests/measure_test.tcl give 0.5 dB for errors of +0.5 and
+       -0.5 dB.
    * - 5
      - The core is never assembled in layout, so swapped LO wires between
        lobuf and mixer would pass DRC and LVS of the leaves.
@@ -244,7 +249,9 @@ runs that the last column names, on 2026-12-24.
      - A search begins on a rising edge of start.
      - fixed
      - the calibration bench holds start high to its end, past done and the
-       receive window; the logic's own reset bench is pending.
+       receive window; the sar bench holds start high for several
+       microseconds after done and checks that the code and done hold, and
+       that a new rising edge starts a new search.
    * - 6
      - A d_cosim time reversal was ignored everywhere.
      - The bench reads the times of each reversal, fails the run on one
@@ -288,6 +295,21 @@ runs that the last column names, on 2026-12-24.
        through the supply is read too, and lobuf_stability_crossing at ff,
        1.7 V, 85 C, where the 2 um first stage had -33 degrees (robustness
        configuration): 71.7 to 98.2 degrees at every corner and crossing.
+
+   * - 11
+     - The block benches ran at fixed 20 uA, while the bias cell gives about
+       14 uA at slow_cold and 30 uA at fast_hot at code 8, so a model summed
+       from them would be about 4 dB off at both.
+     - The model's characterisation takes every block's current from the
+       bias cell at the run's corner, temperature and code. Its gain deck is
+       the whole receiver, so the mixer is switched by its own buffers and
+       loaded by the LNA tank, and the trim deck reads the trimmed branch
+       currents at all 16 codes. The model with code 8 was set against the
+       chain bench at code 8 before its search was used: 0.18, 0.25 and
+       0.12 dB low at typical, slow_cold and fast_hot (doc/notes/model.rst).
+     - fixed
+     - model_agreement at every corner, with the model's own code in the
+       chain bench; the mid-code comparison in doc/notes/model.rst.
 
 Two findings of the second review close with this landing: the drawn core
 holds lna, mixer and lobuf with their wiring, passes DRC and LVS as a whole,
