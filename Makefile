@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl layout picture measure-test signoff test receive calibrate threshold-fast-hot crossings pending clean
+.PHONY: all rtl layout picture measure-test signoff test receive calibrate sar threshold-fast-hot crossings pending clean
 
 all: rtl layout
 
@@ -69,6 +69,9 @@ receive: rtl
 
 calibrate: rtl
 	$(SIGNOFF) sim signoff/veesub.toml calibration --corner typical
+
+sar:
+	$(SIGNOFF) sim signoff/veesub.toml sar --corner typical
 
 # the 30 mismatch samples of the threshold row at fast_hot, outside CI
 threshold-fast-hot:

@@ -36,7 +36,7 @@ Every figure below is from one `make test` (`signoff run` on signoff/veesub.toml
 | Trimmed gain spread | +-1.5 dB | not built | | | model (pending) |
 | Model agreement | at most 1 dB | not built | | | model (pending) |
 | IIP3, high gain (stretch) | at least -16 dBm | not built | | | model (pending) |
-| Trim search bench, reset test, flow slack and routing | | not built | | | logic (pending) |
+| Flow slack and routing | | not built | | | logic (pending) |
 
 Project rows, from the same run:
 
@@ -57,6 +57,8 @@ Project rows, from the same run:
 | LO buffer first stage, phase margin, supply through 10 ohm | at least 45 deg | 71.7 deg | 88.1 deg | 96.9 deg | schematic, lobuf_loop |
 | Final bias current after the 100 ns and 100 us ramps, of the conducting value | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | schematic, bias_startup |
 
+The trim search bench and the reset test (the sar bench) were added after that run. `signoff sim signoff/veesub.toml sar --corner typical` on 2026-12-24 gave failures = 0 over 1382 checks and unknown_outputs = 0 over 981 checks, from Icarus simulations of sar_trim with the model's detector and comparator (doc/notes/sar.rst). Its planted fault in sar_trim is caught by the sar_bench row.
+
 At the crossing corners (signoff/robustness.toml, same run): the search ends at code 10 at ss, 1.7 V, 85 C (-0.021 dB) and at code 9 at ss, 1.7 V, -40 C with res and cap low, and the comparator makes no wrong decision at ff, 1.9 V, 85 C with res and cap high. At that last corner the closed loop ends at code 4, -0.537 dB, one code low: this row is unmet and listed in signoff/pending. The other crossing figures are in doc/notes/crossings.rst.
 
 Each closed loop took 543 s to 588 s of ngspice, and each chain transient 76 s to 184 s, in that run, with the three configurations side by side. The veesub configuration took 607 s of wall time, robustness 605 s and core 34 s.
@@ -69,7 +71,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. signoff/core
 
 The LNA, the mixer and the LO buffer are drawn as one Magic cell, core, which passes DRC and LVS (signoff/core.toml) and is simulated from its extraction in every bench that holds it: chain, lna_ac and the closed-loop calibration. The IF stage, the bias cell, the detector and the comparator are schematics. Where a bench holds both, signoff's own tables call the row schematic, because some of its blocks are; the core in it is the extracted one (build/layout/core_merged.spice). The whole circuit, with the trim search acting in ngspice through d_cosim, calibrates and receives at every corner.
 
-Not built yet: the real-number model, its trim search and the rows that rest on it (trimmed spread, model agreement, IIP3), the logic's own bench, reset test and OpenROAD flow, their planted faults, and the datasheet. Until the model lands, the chain bench applies mid code 8 at every corner and says so in its log.
+Not built yet: the real-number model, its trim search and the rows that rest on it (trimmed spread, model agreement, IIP3), the logic's OpenROAD flow, the planted circuit fault of the model, and the datasheet. Until the model lands, the chain bench applies mid code 8 at every corner and says so in its log.
 
 Open design items, each in signoff/pending with its reason: at ff, 1.9 V, 85 C with res and cap high the closed loop ends one code low, and the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI).
 
@@ -83,7 +85,7 @@ The project needs these tools on the PATH, as installed on the design machines:
 |---|---|
 | signoff | the project's sign-off: runs every bench at every corner and holds each figure to its limit |
 | ngspice 45 with XSPICE d_cosim | every circuit bench |
-| Icarus Verilog 13 | sar_trim, run inside ngspice by d_cosim |
+| Icarus Verilog 13 | sar_trim, run inside ngspice by d_cosim, and its testbenches |
 | tclsh 8.6 | bench scripts and measurement procedures |
 | Magic 8.3 | draws the core from layout/*.tcl and extracts it |
 | Netgen, KLayout | used by signoff for LVS and DRC; KLayout also draws doc/core.png |
@@ -96,6 +98,7 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 | `make test` | the measurement tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make receive` | the chain bench at the typical corner, printing the conversion gain |
 | `make calibrate` | the closed-loop calibration at the typical corner |
+| `make sar` | the sar bench: the trim search testbench and the reset test in Icarus, printing failures and unknown_outputs |
 | `make layout` | draws the core in build/layout and writes its merged-finger extraction |
 | `make picture` | redraws doc/core.png from the built core |
 | `make crossings` | each block's short bench at typical and at the four crossing corners of signoff/robustness.toml, outside CI |
@@ -125,8 +128,8 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level cells/veesub.sp |
-| rtl/ | sar_trim.sv and the wrapper that d_cosim loads |
-| benches/ | ngspice decks and the Tcl command benches (chain, calibration) |
+| rtl/ | sar_trim.sv, the wrapper that d_cosim loads, and the Icarus testbenches of the sar bench in rtl/tb/ |
+| benches/ | ngspice decks and the Tcl command benches (chain, calibration, sar) |
 | tools/ | measurement procedures (DFT, worst-of picks, S11, noise figure), post scripts, and merge_fingers.tcl, which merges the fingers of the extracted core |
 | tests/ | tests of the measurement procedures; their inputs are in tests/cases/ |
 | layout/ | Magic Tcl scripts: one a block (lna, mixer, lobuf), core.tcl that places and wires them, the extraction script |
