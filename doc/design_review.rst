@@ -315,5 +315,6 @@ Two findings of the second review close with this landing: the drawn core
 holds lna, mixer and lobuf with their wiring, passes DRC and LVS as a whole,
 and its planted fault (lo90 and lo180 crossed between lobuf and mixer) fails
 LVS (signoff/core.toml). A circuit fault in a block that stays schematic
-(comparator_latch_uncrossed) fails the comparator_decides row. The code
-comparison against the model stays open with the model.
+(comparator_latch_uncrossed) fails the comparator_decides row. The planted
+circuit fault that moves a figure of the model (mixer_trim_unit_doubled, a
+DAC unit line copied from the next bit) fails model_trim_monotonic at typical.

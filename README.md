@@ -36,7 +36,7 @@ Every figure below is from one `make test` (`signoff run` on signoff/veesub.toml
 | Trimmed gain spread | +-1.5 dB | not built | | | model (pending) |
 | Model agreement | at most 1 dB | not built | | | model (pending) |
 | IIP3, high gain (stretch) | at least -16 dBm | not built | | | model (pending) |
-| Trim search bench, reset test, flow slack and routing | | not built | | | logic (pending) |
+| Flow slack and routing | | not built | | | logic (pending) |
 
 Project rows, from the same run:
 
@@ -56,6 +56,8 @@ Project rows, from the same run:
 | LO duty cycle | 48 to 52% | 50.00% | 50.81% | 50.09% | schematic, mixer_tran |
 | LO buffer first stage, phase margin, supply through 10 ohm | at least 45 deg | 71.7 deg | 88.1 deg | 96.9 deg | schematic, lobuf_loop |
 | Final bias current after the 100 ns and 100 us ramps, of the conducting value | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | schematic, bias_startup |
+
+The trim search bench and the reset test (the sar bench) were added after that run. `signoff sim signoff/veesub.toml sar --corner typical` on 2026-12-24 gave failures = 0 over 1382 checks and unknown_outputs = 0 over 981 checks, from Icarus simulations of sar_trim with the model's detector and comparator (doc/notes/sar.rst). Its planted fault in sar_trim is caught by the sar_bench row.
 
 At the crossing corners (signoff/robustness.toml, same run): the search ends at code 10 at ss, 1.7 V, 85 C (-0.021 dB) and at code 9 at ss, 1.7 V, -40 C with res and cap low, and the comparator makes no wrong decision at ff, 1.9 V, 85 C with res and cap high. At that last corner the closed loop ends at code 4, -0.537 dB, one code low: this row is unmet and listed in signoff/pending. The other crossing figures are in doc/notes/crossings.rst.
 
@@ -84,7 +86,7 @@ The project needs these tools on the PATH, as installed on the design machines:
 |---|---|
 | signoff | the project's sign-off: runs every bench at every corner and holds each figure to its limit |
 | ngspice 45 with XSPICE d_cosim | every circuit bench |
-| Icarus Verilog 13 | sar_trim, run inside ngspice by d_cosim |
+| Icarus Verilog 13 | sar_trim, run inside ngspice by d_cosim, and its testbenches |
 | tclsh 8.6 | bench scripts and measurement procedures |
 | Magic 8.3 | draws the core from layout/*.tcl and extracts it |
 | Netgen, KLayout | used by signoff for LVS and DRC; KLayout also draws doc/core.png |
@@ -99,6 +101,7 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 | `make receive` | the chain bench at the typical corner, printing the conversion gain |
 | `make calibrate` | the closed-loop calibration at the typical corner |
 | `make flow` | sar_trim through the OpenROAD flow in build/flow, printing its slack and routing violations |
+| `make sar` | the sar bench: the trim search testbench and the reset test in Icarus, printing failures and unknown_outputs |
 | `make layout` | draws the core in build/layout and writes its merged-finger extraction |
 | `make picture` | redraws doc/core.png from the built core |
 | `make crossings` | each block's short bench at typical and at the four crossing corners of signoff/robustness.toml, outside CI |
@@ -129,8 +132,8 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level cells/veesub.sp |
-| rtl/ | sar_trim.sv and the wrapper that d_cosim loads |
-| benches/ | ngspice decks and the Tcl command benches (chain, calibration) |
+| rtl/ | sar_trim.sv, the wrapper that d_cosim loads, and the Icarus testbenches of the sar bench in rtl/tb/ |
+| benches/ | ngspice decks and the Tcl command benches (chain, calibration, sar) |
 | tools/ | measurement procedures (DFT, worst-of picks, S11, noise figure), post scripts, and merge_fingers.tcl, which merges the fingers of the extracted core |
 | tests/ | tests of the measurement procedures; their inputs are in tests/cases/ |
 | layout/ | Magic Tcl scripts: one a block (lna, mixer, lobuf), core.tcl that places and wires them, the extraction script |
