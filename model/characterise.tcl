@@ -12,59 +12,46 @@ namespace eval characterise {
     # 56.1 mV a side at the 21 dB target, raised by half a mid-code trim step
     variable reference 0.0571
     variable step 20e-12
-    # windows of the gain transient: code 4 at the low tone, code 12 at the low tone, then
-    # code 12 at the high tone. the mixer bias replica settles within 70 ns of a code step.
-    variable code_time 160e-9
-    variable level_time 330e-9
-    variable windows {low 60e-9 mid 230e-9 high 350e-9}
-    variable stop 450e-9
+    # gain transients from the operating point at each code, so that no code step has to
+    # settle: code 4 at the low tone, and code 12 at the low tone and then the high tone
+    variable settle 80e-9
+    variable level_time 180e-9
+    variable stop_low 180e-9
+    variable stop_high 300e-9
+    variable windows {low 80e-9 mid 80e-9 high 200e-9}
     variable bit 500e-9
 }
 
-proc characterise::code_sources {first second change} {
-    set text ""
-    foreach bit {0 1 2 3} {
-        set before [expr {($first >> $bit) & 1}]
-        set after [expr {($second >> $bit) & 1}]
-        if {$before == $after} {
-            set source [expr {$before ? "dc {vdd}" : "dc 0"}]
-        } else {
-            set from [expr {$before ? "{vdd}" : "0"}]
-            set to [expr {$after ? "{vdd}" : "0"}]
-            set source "pwl(0 $from $change $from [expr {$change + 100e-12}] $to)"
-        }
-        append text [testbench::logic_pin trim$bit $source]
-    }
-    return $text
-}
-
-# whole receiver at two codes and two tone levels, so that the mixer is switched by its own
-# buffers and loaded by the lna tank, and the if stage drives the detector
-proc characterise::gain_deck {name header} {
+# whole receiver at one code, so that the mixer is switched by its own buffers and loaded by
+# the lna tank, and the if stage drives the detector; with stepped set the tone rises to the
+# high level at level_time
+proc characterise::gain_deck {name header code stepped} {
     variable emf_low
     variable emf_high
     variable rf
     variable reference
     variable step
-    variable code_time
     variable level_time
-    variable stop
-    variable low_code
-    variable high_code
+    variable stop_low
+    variable stop_high
     set deck [testbench::preamble "characterisation $name" $header]
     set receiver [testbench::receiver $rf $emf_low $reference]
     set source "vrf rf_src 0 sin(0 $emf_low $rf)"
     if {[string first $source $receiver] < 0} {
         error "characterise: the receiver's rf source is not '$source'"
     }
-    set omega [expr {2.0 * acos(-1) * $rf}]
-    set stepped "brf rf_src 0 v = ($emf_low + [expr {$emf_high - $emf_low}] * u(time - $level_time)) * sin($omega * time)"
-    append deck [string map [list $source $stepped] $receiver]
-    append deck [code_sources $low_code $high_code $code_time]
+    if {$stepped} {
+        set omega [expr {2.0 * acos(-1) * $rf}]
+        set level "brf rf_src 0 v = ($emf_low + [expr {$emf_high - $emf_low}] * u(time - $level_time)) * sin($omega * time)"
+        set receiver [string map [list $source $level] $receiver]
+    }
+    append deck $receiver
+    append deck [testbench::code_pins $code]
     append deck [testbench::logic_pin hg "dc {vdd}"]
     append deck [testbench::logic_pin det_rst "dc 0"]
     append deck [testbench::logic_pin strobe "dc 0"]
     append deck [testbench::logic_pin test_en "dc 0"]
+    set stop [expr {$stepped ? $stop_high : $stop_low}]
     append deck [testbench::transient "v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n)" {} $stop $step \
         [list "$name.txt if_diff v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n) v(if_p) v(if_n)"]]
     return $deck
@@ -285,17 +272,20 @@ proc characterise::run {temp} {
 }
 
 proc characterise::decks {temp} {
+    variable low_code
+    variable high_code
     set tag [string map {- m} $temp]
     set header [testbench::header_at $temp]
 
     # the detector's inputs are ac coupled, so the common mode of its tones is nominal
     set decks {}
-    foreach part {gain band trim detector} {
+    foreach part {gain_low gain_high band trim detector} {
         set name model_${part}_$tag
-        if {$part eq "detector"} {
-            lappend decks $name [detector_deck $name $header 1.4]
-        } else {
-            lappend decks $name [${part}_deck $name $header]
+        switch -- $part {
+            gain_low { lappend decks $name [gain_deck $name $header $low_code 0] }
+            gain_high { lappend decks $name [gain_deck $name $header $high_code 1] }
+            detector { lappend decks $name [detector_deck $name $header 1.4] }
+            default { lappend decks $name [${part}_deck $name $header] }
         }
     }
     return $decks
@@ -317,13 +307,16 @@ proc characterise::finish {token} {
     }
 
     # gain windows
-    lassign [testbench::waveforms [file join $env(SIGNOFF_DIR) model_gain_$tag.txt] 6] \
-        times if_diff lna mix_p mix_n if_p if_n
-    set mix {}
-    foreach p $mix_p n $mix_n {
-        lappend mix [expr {$p - $n}]
-    }
     foreach {window at} $windows {
+        set part [expr {$window eq "low" ? "gain_low" : "gain_high"}]
+        if {![info exists waves($part)]} {
+            set waves($part) [testbench::waveforms [file join $env(SIGNOFF_DIR) model_${part}_$tag.txt] 6]
+        }
+        lassign $waves($part) times if_diff lna mix_p mix_n if_p if_n
+        set mix {}
+        foreach p $mix_p n $mix_n {
+            lappend mix [expr {$p - $n}]
+        }
         set emf [expr {$window eq "high" ? $emf_high : $emf_low}]
         set result($window) [window_gains $times $if_diff $lna $mix $if_p $if_n $at $emf]
     }
