@@ -14,7 +14,6 @@ namespace eval characterise {
     variable step 20e-12
     # gain transients from the operating point at each code, so that no code step has to
     # settle: code 4 at the low tone, and code 12 at the low tone and then the high tone
-    variable settle 80e-9
     variable level_time 180e-9
     variable stop_low 180e-9
     variable stop_high 300e-9

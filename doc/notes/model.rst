@@ -45,9 +45,10 @@ with its .temp line replaced). Every block takes its current from the bias cell.
 =========== =====================================================================================
 Deck        What it gives
 =========== =====================================================================================
-gain        whole receiver with the drawn core, transient at 20 ps: code 4 at 10 mV, code 12 at
-            10 mV, code 12 at 31.6 mV, one IF period each. Stage gains from DFTs of the source,
-            lna_out, mix_p - mix_n and if_p - if_n, and the IF common mode
+gain        whole receiver with the drawn core, two transients at 20 ps from the operating point
+            at their code: code 4 at 10 mV, and code 12 at 10 mV then 31.6 mV, one IF period a
+            window after 80 ns. Stage gains from DFTs of the source, lna_out, mix_p - mix_n
+            and if_p - if_n, and the IF common mode
 band        AC of the receiver with the LO static, lna_out over the source from 2.412 to
             2.484 GHz
 trim        operating point of the bias cell at the 16 codes, mixer and IF branch currents
@@ -90,7 +91,8 @@ Agreement at mid code
 
 Before its search was used, the model with code 8 was set against the chain bench at code 8
 (signoff sim of the chain bench with mid code, and a scratch command bench running the
-characterisation and the model with code 8, 2026-12-24), at 2.442 GHz, high gain, 10 mV:
+characterisation and the model with code 8, 2026-12-24), at 2.442 GHz, high gain, 10 mV.
+That model took code 12 from a window 70 ns after a code step in the same transient:
 
 ============ ================= ================= ==========
 Corner       Transistors (dB)  Model (dB)        Difference
@@ -101,17 +103,35 @@ fast_hot     21.44             21.32             -0.12
 ============ ================= ================= ==========
 
 The transistor figures are on the extracted core and the model's come from the same netlist.
-The model reads 0.1 to 0.25 dB low, because its code 8 lies between the two characterised codes
-and its first window starts 60 ns after the start of the transient, where the gain is still
-about 0.03 dB below its final value.
+The code 12 window read low because the mixer's bias replica follows a code step with a time
+constant near 70 ns, so one time constant after the step the gain had not settled. Each code
+now has a transient of its own from its operating point. At typical the model then gives
+(signoff sim of the model bench, 2026-12-24) against the transistor sweep of make datasheet
+(extracted core, 150 ns of settling, the same day):
+
+====== ================= ================= ==========
+Code   Transistors (dB)  Model (dB)        Difference
+====== ================= ================= ==========
+0      18.59             18.77             +0.18
+4      20.48             20.46             -0.02
+8      21.90             21.83             -0.07
+12     23.02             22.99             -0.03
+15     23.71             23.76             +0.05
+====== ================= ================= ==========
+
+Below code 4 the power law is extrapolated, which leaves the largest difference at code 0.
 
 Time
 ----
 
-The four decks of one temperature took 29 to 38 s of wall time side by side on a loaded
-machine (2026-12-24). The gain deck is most of it, 23 to 33 s for 450 ns. A spread run with two
-temperatures took about 110 s of CPU with the decks one after another, so the characterisation
-is near 55 s of CPU a temperature on a loaded machine, over the plan's 30 s.
+One characterisation took 45 s of CPU at typical on an idle core (2026-12-24, each deck run
+alone with time): 27.6 s for the gain transients (then one of 450 ns, the two of today take
+480 ns together), 16.3 s for the detector, 0.6 s for the band and 0.9 s for the trim table.
+That is over the plan's 30 s a temperature. The step limit is not what sets the time (25 and
+30 ps took 26 and 28 s), and the whole receiver without the detector and comparator still
+took 22 s, so the drawn core sets most of it. chain and calibration run the characterisation
+beside their longer transients, so it adds no wall time there, and the spread bench (27 runs)
+carries most of the cost.
 
 Failures
 --------
@@ -134,3 +154,12 @@ tone behind 640 ohm lost about 3 dB in the IF load and the detector's input netw
 reference, behind 50 ohm, lost almost nothing. The tone is now raised by 1.41 and the level at
 the detector inputs is measured by a DFT in the first and third bits. The balance then read
 0.018 mV at typical.
+
+Code step inside the gain transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first gain deck stepped the code from 4 to 12 at 160 ns and read code 12 from 230 ns. The
+model then read 0.12 to 0.25 dB under the transistors at mid code and 0.22 dB under them at code
+12 itself, and the calibration bench's code lay one below the model's at all three corners of a
+make test run (code_match at its limit). The bias replica had not settled one time constant
+after the step. Code 4 and code 12 now each start from their own operating point.
