@@ -18,65 +18,69 @@ lna, mixer and lobuf form the drawn core, one Magic cell with its wiring. The ot
 
 ## Results
 
-Every figure below is from one `make test` (`signoff run` on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml, side by side) on 2026-12-24 at commit 2795e80, which took 608 s of wall time on 8 cores. Source says what was simulated. "Extracted core" means the drawn core (lna, mixer, lobuf and their wiring) from its merged-finger extraction, with the IF stage, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. The model is not built. The chain bench applied mid code 8; the calibration bench applied the code that sar_trim found in the same transient.
+Every figure below is from one `make test` (`signoff run` on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml, side by side) on 2026-12-24 at commit 1038840, which took 1245 s of wall time on 8 cores (veesub 1245 s, robustness 782 s, core 108 s). signoff/veesub.toml and signoff/core.toml ended in SIGNOFF PASS, signoff/robustness.toml in SIGNOFF OPEN with its one listed row. Source says what was simulated. "Extracted" means the drawn core (lna, mixer, lobuf and their wiring) from its merged-finger extraction, with the IF stage, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. "Model" is the real-number model (model/), characterised in the same run from transistor simulations of the same netlist at the row's corner, temperature and mismatch sample. The chain bench applies the code that the model's search finds at 27 C at the corner's process and supply (6, 7 and 3); the calibration bench applies the code that sar_trim finds in the same transient. doc/datasheet.rst holds every row.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain, high gain, worse band edge (mid code) | at least 15 dB | 21.79 dB | 21.30 dB | 21.36 dB | extracted core, chain |
-| Conversion gain after the on-chip trim search | at least 15 dB | 20.85 dB (code 5) | 20.76 dB (code 6) | 20.83 dB (code 6) | extracted core, calibration |
-| Gain step, high to low gain | 10 dB +- 2 dB | 9.70 dB | 9.72 dB | 9.80 dB | extracted core, chain |
-| LNA noise figure, worst over the band (estimate from .noise) | at most 5 dB | 2.53 dB | 2.24 dB | 2.69 dB | extracted core, lna_ac |
-| S11, high gain, worst over the band | at most -8 dB | -23.9 dB | -22.3 dB | -20.9 dB | extracted core, lna_ac |
-| S11, low gain, worst over the band | printed | -13.9 dB | -14.2 dB | -14.0 dB | extracted core, lna_ac |
-| S11 of the core alone with bench coils | at most -8 dB | -24.2 dB | -24.1 dB | -24.6 dB | extracted core, core_ac |
-| Supply power, high gain, receiving | at most 24 mW | 14.1 mW | | | extracted core, chain |
+| Conversion gain, high gain, worse band edge | at least 15 dB | 21.12 dB | 20.96 dB | 19.69 dB | extracted, chain |
+| Conversion gain after the on-chip trim search | at least 15 dB | 20.85 dB (code 5) | 20.76 dB (code 6) | 20.83 dB (code 6) | extracted, calibration |
+| Gain step, high to low gain | 10 dB +- 2 dB | 9.69 dB | 9.72 dB | 9.80 dB | extracted, chain |
+| LNA noise figure, worst over the band (estimate from .noise) | at most 5 dB | 2.53 dB | 2.24 dB | 2.69 dB | extracted, lna_ac |
+| S11, high gain, worst over the band | at most -8 dB | -23.9 dB | -22.3 dB | -20.9 dB | extracted, lna_ac |
+| S11, low gain, worst over the band | printed | -13.9 dB | -14.2 dB | -14.0 dB | extracted, lna_ac |
+| S11 of the core alone with bench coils | at most -8 dB | -24.2 dB | -24.1 dB | -24.6 dB | extracted, core_ac |
+| Supply power, high gain, receiving | at most 24 mW | 13.8 mW | | | extracted, chain |
+| Trimmed gain against 21 dB, -40, 27 and 85 C, 3 mismatch samples | +-1.5 dB | -0.45 to +0.15 dB | -0.26 to +0.25 dB | -1.30 to +0.26 dB | model, spread |
+| Untrimmed gain against 21 dB, same cases | printed | -0.07 to +1.31 dB | -0.77 to +0.58 dB | -0.06 to +2.41 dB | model, spread |
+| Model less transistor gain, magnitude | at most 1 dB | 0.06 dB | 0.10 dB | 0.06 dB | model and extracted, chain |
+| IIP3, high gain (stretch) | at least -16 dBm | -15.7 dBm | -17.9 dBm | -12.6 dBm | model, chain |
 | Bias settling after the supply ramp | at most 10 us | 0.98 us | 1.21 us | 0.06 us | schematic, bias_startup |
 | Bias loop gain, peak | at most -2 dB | -4.37 dB | -4.74 dB | -3.97 dB | schematic, bias_loop |
+| Trim search testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, sar |
+| Setup and hold slack, slow and fast corners, 5% derate; routing violations | at least 0 ns; 0 | 35.72 ns, 0.145 ns; 0 | | | layout, flow |
 | DRC errors, LVS of the core | 0, match | 0, match | | | layout, signoff/core.toml |
-| Trimmed gain spread | +-1.5 dB | not built | | | model (pending) |
-| Model agreement | at most 1 dB | not built | | | model (pending) |
-| IIP3, high gain (stretch) | at least -16 dBm | not built | | | model (pending) |
-| Flow slack and routing | | not built | | | logic (pending) |
 
 Project rows, from the same run:
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Closed-loop gain less the reference's gain (21.15 dB) | -0.50 to +0.05 dB | -0.306 dB | -0.392 dB | -0.326 dB | extracted core, calibration |
-| Code found, distance from the ends | codes 2 to 13 | 5 | 6 | 6 | extracted core, calibration |
-| Code with test_en = 1 less code with test_en = 0 | 0 | 0 | | | extracted core, calibration_test |
-| Closed loop under mismatch, 3 samples at typical | -0.85 to +0.40 dB | -0.488 to +0.005 dB | | | extracted core, calibration (robustness) |
+| Closed-loop gain less the reference's gain (21.15 dB) | -0.50 to +0.05 dB | -0.304 dB | -0.392 dB | -0.326 dB | extracted, calibration |
+| Closed-loop code less the model's code at the same corner | -1 to +1 | -1 | -1 | -1 | extracted and model, calibration |
+| Code found, distance from the ends | codes 2 to 13 | 5 | 6 | 6 | extracted, calibration |
+| Code with test_en = 1 less code with test_en = 0 | 0 | 0 | | | extracted, calibration_test |
+| Smallest model gain step between codes | at least 0.15 dB | 0.247 dB | | | model, model |
+| Closed loop under mismatch, 3 samples at typical | -0.85 to +0.40 dB | -0.487 to +0.005 dB | | | extracted, calibration (robustness) |
 | Detector balance, worst of steady, 10 mV common-mode steps and 1 dB previous bits, 3 mismatch samples | +-0.35 dB | -0.163 to +0.155 dB | | | schematic, det_balance |
 | Detector balance, same, without mismatch | +-0.35 dB | 0.124 dB | 0.148 dB | 0.093 dB | schematic, det_balance |
 | Detector and comparator threshold, 3 sigma of 30 mismatch samples | +-0.35 dB | -0.317 to +0.330 dB | | | schematic, threshold |
 | Detector shift with test_en = 1, 10 pF and 1 Mohm on atest | +-0.05 dB | 0.026 dB | 0.004 dB | 0.037 dB | schematic, det_test |
 | Wrong comparator decisions at +-1 mV | 0 | 0 | 0 | 0 | schematic, cmp_decide |
 | Smallest trim step of the branch current | at least 0.5% | 4.16% | 4.17% | 4.16% | schematic, trim_table |
-| Largest trim step, span (printed) | | 0.53 dB, 5.74 dB | 0.53 dB, 5.74 dB | 0.53 dB, 5.74 dB | schematic, trim_table |
 | LO duty cycle | 48 to 52% | 50.00% | 50.81% | 50.09% | schematic, mixer_tran |
 | LO buffer first stage, phase margin, supply through 10 ohm | at least 45 deg | 71.7 deg | 88.1 deg | 96.9 deg | schematic, lobuf_loop |
 | Final bias current after the 100 ns and 100 us ramps, of the conducting value | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | schematic, bias_startup |
 
-The trim search bench and the reset test (the sar bench) were added after that run. `signoff sim signoff/veesub.toml sar --corner typical` on 2026-12-24 gave failures = 0 over 1382 checks and unknown_outputs = 0 over 981 checks, from Icarus simulations of sar_trim with the model's detector and comparator (doc/notes/sar.rst). Its planted fault in sar_trim is caught by the sar_bench row.
+The planted faults were caught in the same run: mixer_trim_unit_doubled (a DAC unit line copied from the next bit) fails the model's smallest gain step, sar_trial_bit_on_keep (a bracket moved in sar_trim's decision) fails the sar bench, comparator_latch_uncrossed fails comparator_decides, and lo_phases_crossed (two LO phases crossed in the core's layout) fails LVS.
 
 At the crossing corners (signoff/robustness.toml, same run): the search ends at code 10 at ss, 1.7 V, 85 C (-0.021 dB) and at code 9 at ss, 1.7 V, -40 C with res and cap low, and the comparator makes no wrong decision at ff, 1.9 V, 85 C with res and cap high. At that last corner the closed loop ends at code 4, -0.537 dB, one code low: this row is unmet and listed in signoff/pending. The other crossing figures are in doc/notes/crossings.rst.
 
-Each closed loop took 543 s to 588 s of ngspice, and each chain transient 76 s to 184 s, in that run, with the three configurations side by side. The veesub configuration took 607 s of wall time, robustness 605 s and core 34 s.
+Each chain transient took 122 s to 230 s of ngspice in that run, with the three configurations side by side; chain_step passed its 180 s budget at every corner (218 to 230 s) while the 27 spread runs shared the machine. One characterisation for the model takes about 45 s of CPU a temperature (doc/notes/model.rst), over the plan's 30 s.
 
 Conversion gain is read against the EMF of the 50 ohm source, from a DFT of the differential IF over two IF periods (200 ns) after settling, with 5 kohm parallel 2 pF across if_p and if_n. The noise figure is an estimate from .noise of the LNA with its coils and the mixer inputs as load, with the source referred to 290 K. ngspice gives no mixer noise figure.
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. signoff/core.toml ends in SIGNOFF PASS. While any row stands in signoff/pending the verdict of the other two is SIGNOFF OPEN, and they are not signed off.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. In the run above signoff/veesub.toml and signoff/core.toml end in SIGNOFF PASS. signoff/robustness.toml ends in SIGNOFF OPEN while its crossing row stands in signoff/pending, and is not signed off.
 
 ## Status
 
-The LNA, the mixer and the LO buffer are drawn as one Magic cell, core, which passes DRC and LVS (signoff/core.toml) and is simulated from its extraction in every bench that holds it: chain, lna_ac and the closed-loop calibration. The IF stage, the bias cell, the detector and the comparator are schematics. Where a bench holds both, signoff's own tables call the row schematic, because some of its blocks are; the core in it is the extracted one (build/layout/core_merged.spice). The whole circuit, with the trim search acting in ngspice through d_cosim, calibrates and receives at every corner.
+The LNA, the mixer and the LO buffer are drawn as one Magic cell, core, which passes DRC and LVS (signoff/core.toml) and is simulated from its extraction in every bench that holds it: chain, lna_ac, the closed-loop calibration and the model's characterisation. The IF stage, the bias cell, the detector and the comparator are schematics. The whole circuit, with the trim search acting in ngspice through d_cosim, calibrates and receives at every corner.
 
+The real-number model (model/, doc/notes/model.rst) runs sar_trim unchanged against a receiver, detector and comparator characterised from transistor runs at each bench's own corner, temperature and mismatch sample. Its search at 27 C gives the chain bench its code, and it judges the trimmed spread.
 
-sar_trim is taken from its RTL to a routed and extracted sky130hd layout by the stock OpenROAD-flow-scripts flow, through flow/run.tcl (`make flow`, or the bench flow in signoff/veesub.toml). The script prints the worst setup and hold slack over the slow and fast Liberty corners with a 5% derate, and the detailed router's violation count. The flow's LVS target is not run, because it fails as installed. doc/notes/flow.rst gives the settings and figures.
+sar_trim has its own self-checking testbench and reset test in Icarus (rtl/tb/, `make sar`, doc/notes/sar.rst), and is taken from its RTL to a routed and extracted sky130hd layout by the stock OpenROAD-flow-scripts flow through flow/run.tcl (`make flow`, doc/notes/flow.rst). The script prints the worst setup and hold slack over the slow and fast Liberty corners with a 5% derate, and the detailed router's violation count. The flow's LVS target is not run, because it fails as installed.
 
-Open design items, each in signoff/pending with its reason: at ff, 1.9 V, 85 C with res and cap high the closed loop ends one code low, and the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI).
+Open items, each in signoff/pending with its reason: at ff, 1.9 V, 85 C with res and cap high the closed loop ends one code low, and the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI). The IIP3 stretch goal is missed at slow_cold (-17.9 dBm). doc/datasheet.rst lists the known limits.
 
-The design review and its cases are in doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst and the block notes in doc/notes/ (doc/notes/layout.rst for the drawn core, doc/notes/crossings.rst for the crossing corners).
+The design review and its cases are in doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst and the block notes in doc/notes/ (doc/notes/layout.rst for the drawn core, doc/notes/crossings.rst for the crossing corners, doc/notes/model.rst for the model).
 
 ## Using it
 
@@ -133,9 +137,11 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level cells/veesub.sp |
 | rtl/ | sar_trim.sv, the wrapper that d_cosim loads, and the Icarus testbenches of the sar bench in rtl/tb/ |
-| benches/ | ngspice decks and the Tcl command benches (chain, calibration, sar) |
+| benches/ | ngspice decks and the Tcl command benches (chain, calibration, spread, model, sar) |
+| model/ | the real-number SystemVerilog model (receiver, detector, comparator, and the top that runs sar_trim against them), its characterisation (characterise.tcl) and its runner (model.tcl) |
+| flow/ | the OpenROAD flow script of sar_trim, its configuration and constraints |
 | tools/ | measurement procedures (DFT, worst-of picks, S11, noise figure), post scripts, and merge_fingers.tcl, which merges the fingers of the extracted core |
-| tests/ | tests of the measurement procedures; their inputs are in tests/cases/ |
+| tests/ | tests of the measurement procedures and the model; their inputs are in tests/cases/ (the model's known-answer files are written by tests/cases/model/write_cases.tcl); planted faults in tests/faults/ |
 | layout/ | Magic Tcl scripts: one a block (lna, mixer, lobuf), core.tcl that places and wires them, the extraction script |
 | signoff/ | sign-off configurations (veesub, core, robustness), the locked limits and the pending list |
-| doc/ | design review table, design notes, block notes, core.png (the drawn core, written by `make picture`), and the datasheet's plots in doc/plots with their benches and generator |
+| doc/ | the datasheet (datasheet.rst), design review table, design notes, block notes, core.png (the drawn core, written by `make picture`), and the datasheet's plots in doc/plots with their benches and generator |
