@@ -13,44 +13,39 @@ namespace eval characterise {
     variable reference 0.0571
     variable step 20e-12
     # gain transients from the operating point at each code, so that no code step has to
-    # settle: code 4 at the low tone, and code 12 at the low tone and then the high tone
+    # settle: codes 4 and 12, each at the low tone and then the high tone
     variable level_time 180e-9
-    variable stop_low 180e-9
-    variable stop_high 300e-9
-    variable windows {low 80e-9 mid 80e-9 high 200e-9}
+    variable stop 300e-9
+    variable windows {low 80e-9 low_high 200e-9 mid 80e-9 high 200e-9}
     variable bit 500e-9
 }
 
 # whole receiver at one code, so that the mixer is switched by its own buffers and loaded by
-# the lna tank, and the if stage drives the detector; with stepped set the tone rises to the
-# high level at level_time
-proc characterise::gain_deck {name header code stepped} {
+# the lna tank, and the if stage drives the detector; the tone rises to the high level at
+# level_time
+proc characterise::gain_deck {name header code} {
     variable emf_low
     variable emf_high
     variable rf
     variable reference
     variable step
     variable level_time
-    variable stop_low
-    variable stop_high
+    variable stop
     set deck [testbench::preamble "characterisation $name" $header]
     set receiver [testbench::receiver $rf $emf_low $reference]
     set source "vrf rf_src 0 sin(0 $emf_low $rf)"
     if {[string first $source $receiver] < 0} {
         error "characterise: the receiver's rf source is not '$source'"
     }
-    if {$stepped} {
-        set omega [expr {2.0 * acos(-1) * $rf}]
-        set level "brf rf_src 0 v = ($emf_low + [expr {$emf_high - $emf_low}] * u(time - $level_time)) * sin($omega * time)"
-        set receiver [string map [list $source $level] $receiver]
-    }
+    set omega [expr {2.0 * acos(-1) * $rf}]
+    set level "brf rf_src 0 v = ($emf_low + [expr {$emf_high - $emf_low}] * u(time - $level_time)) * sin($omega * time)"
+    set receiver [string map [list $source $level] $receiver]
     append deck $receiver
     append deck [testbench::code_pins $code]
     append deck [testbench::logic_pin hg "dc {vdd}"]
     append deck [testbench::logic_pin det_rst "dc 0"]
     append deck [testbench::logic_pin strobe "dc 0"]
     append deck [testbench::logic_pin test_en "dc 0"]
-    set stop [expr {$stepped ? $stop_high : $stop_low}]
     append deck [testbench::transient "v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n)" {} $stop $step \
         [list "$name.txt if_diff v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n) v(if_p) v(if_n)"]]
     return $deck
@@ -120,7 +115,7 @@ proc characterise::trim_deck {name header} {
     return $deck
 }
 
-# detector and comparator from the bias cell, tones behind the if stage's 640 ohm and the
+# detector and comparator from the bias cell, tones behind the if stage's 1 kohm and the
 # reference behind 50 ohm. bits of 500 ns as the search drives them, det - det_ref read
 # 1 ns before each strobe. levels (dB of the if tone over the reference): 0, 0, +1, +1, 0,
 # then 0 with a common-mode step of the if before the reset. a second comparator, off the
@@ -156,12 +151,12 @@ proc characterise::detector_deck {name header common_mode} {
     set one_db [expr {pow(10, 1 / 20.0) - 1}]
     set gain_expression "1 + $one_db * u(time - [expr {$first + $bit}]) - $one_db * u(time - [expr {$first + 3 * $bit}])"
     set cm_expression "0.01 * u(time - [expr {$first + 4 * $bit}])"
-    # the 640 ohm source into the if load and the detector input loses about 3 dB, so the
+    # the 1 kohm source into the if load and the detector input loses about 4.3 dB, so the
     # tones are raised by that much and the node amplitude is measured
-    set amplitude [expr {1.41 * $reference}]
+    set amplitude [expr {1.63 * $reference}]
     lappend lines "bif_p if_p_src 0 v = $common_mode + ($cm_expression) + $amplitude * ($gain_expression) * sin($omega * time)"
     lappend lines "bif_n if_n_src 0 v = $common_mode + ($cm_expression) - $amplitude * ($gain_expression) * sin($omega * time)"
-    lappend lines "rif_p if_p_src if_p 640" "rif_n if_n_src if_n 640"
+    lappend lines "rif_p if_p_src if_p 1k" "rif_n if_n_src if_n 1k"
     lappend lines "vrefp refp_src 0 sin(0 $reference $frequency)" "rrefp refp_src cal_refp 50"
     lappend lines "vrefn refn_src 0 sin(0 $reference $frequency 0 0 180)" "rrefn refn_src cal_refn 50"
 
@@ -281,9 +276,9 @@ proc characterise::decks {temp} {
     foreach part {gain_low gain_high band trim detector} {
         set name model_${part}_$tag
         switch -- $part {
-            gain_low { lappend decks $name [gain_deck $name $header $low_code 0] }
-            gain_high { lappend decks $name [gain_deck $name $header $high_code 1] }
-            detector { lappend decks $name [detector_deck $name $header 1.4] }
+            gain_low { lappend decks $name [gain_deck $name $header $low_code] }
+            gain_high { lappend decks $name [gain_deck $name $header $high_code] }
+            detector { lappend decks $name [detector_deck $name $header 1.15] }
             default { lappend decks $name [${part}_deck $name $header] }
         }
     }
@@ -307,7 +302,7 @@ proc characterise::finish {token} {
 
     # gain windows
     foreach {window at} $windows {
-        set part [expr {$window eq "low" ? "gain_low" : "gain_high"}]
+        set part [expr {$window in {low low_high} ? "gain_low" : "gain_high"}]
         if {![info exists waves($part)]} {
             set waves($part) [testbench::waveforms [file join $env(SIGNOFF_DIR) model_${part}_$tag.txt] 6]
         }
@@ -316,7 +311,7 @@ proc characterise::finish {token} {
         foreach p $mix_p n $mix_n {
             lappend mix [expr {$p - $n}]
         }
-        set emf [expr {$window eq "high" ? $emf_high : $emf_low}]
+        set emf [expr {$window in {high low_high} ? $emf_high : $emf_low}]
         set result($window) [window_gains $times $if_diff $lna $mix $if_p $if_n $at $emf]
     }
 
@@ -383,7 +378,7 @@ proc characterise::finish {token} {
     puts $handle "high_code $high_code"
     puts $handle "emf_low $emf_low"
     puts $handle "emf_high $emf_high"
-    foreach {key window} {low low mid mid high high} {
+    foreach {key window} {low low low_high low_high mid mid high high} {
         foreach quantity {lna mixer if input mix common_mode} {
             puts $handle [format "%s_%s %.6g" $quantity $key [dict get $result($window) $quantity]]
         }

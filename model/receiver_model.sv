@@ -7,8 +7,8 @@ module receiver_model #(parameter string SOURCE = "search");
 
     real temperature;
     real lna_gain, lna_cubic;
-    real mixer_gain, mixer_cubic, mixer_exponent;
-    real if_gain, if_cubic, if_exponent;
+    real mixer_gain, mixer_exponent, mixer_cubic_low, mixer_cubic_high;
+    real if_gain, if_exponent, if_cubic_low, if_cubic_high;
     real common_mode_low, common_mode_high;
     real band_low_db, band_high_db;
     real mixer_current[0:15];
@@ -38,12 +38,28 @@ module receiver_model #(parameter string SOURCE = "search");
         return if_gain * ((if_current[code] / if_current[high_code]) ** if_exponent);
     endfunction
 
+    // cubics between the two characterised codes, linear in the log of the stage current
+    function automatic real between(input real at_low, input real at_high, input real current,
+                                    input real current_low, input real current_high);
+        return at_low + (at_high - at_low) * $ln(current / current_low) / $ln(current_high / current_low);
+    endfunction
+
+    function automatic real mixer_cubic(input integer code);
+        return between(mixer_cubic_low, mixer_cubic_high, mixer_current[code],
+                       mixer_current[low_code], mixer_current[high_code]);
+    endfunction
+
+    function automatic real if_cubic(input integer code);
+        return between(if_cubic_low, if_cubic_high, if_current[code],
+                       if_current[low_code], if_current[high_code]);
+    endfunction
+
     // differential if amplitude for a source emf amplitude at 2.442 GHz
     function automatic real if_amplitude(input integer code, input real emf);
         real at_mixer, at_if;
         at_mixer = stage(lna_small(code), lna_cubic, emf);
-        at_if = stage(mixer_small(code), mixer_cubic, at_mixer);
-        return stage(if_small(code), if_cubic, at_if);
+        at_if = stage(mixer_small(code), mixer_cubic(code), at_mixer);
+        return stage(if_small(code), if_cubic(code), at_if);
     endfunction
 
     function automatic real gain_db(input integer code, input real emf);
@@ -59,7 +75,7 @@ module receiver_model #(parameter string SOURCE = "search");
         real lna, mixer, sum;
         lna = lna_small(code);
         mixer = mixer_small(code);
-        sum = lna_cubic + mixer_cubic * lna * lna + if_cubic * lna * lna * mixer * mixer;
+        sum = lna_cubic + mixer_cubic(code) * lna * lna + if_cubic(code) * lna * lna * mixer * mixer;
         return 1.0 / $sqrt(sum < 0.0 ? -sum : sum);
     endfunction
 
@@ -116,13 +132,17 @@ module receiver_model #(parameter string SOURCE = "search");
 
         lna_cubic = cubic(need("emf_low"), need("lna_mid"), need("emf_high"), need("lna_high"));
         lna_gain = need("lna_mid") / (1.0 - lna_cubic * need("emf_low") ** 2);
-        mixer_cubic = cubic(need("input_mid"), need("mixer_mid"), need("input_high"), need("mixer_high"));
-        mixer_gain = need("mixer_mid") / (1.0 - mixer_cubic * need("input_mid") ** 2);
-        if_cubic = cubic(need("mix_mid"), need("if_mid"), need("mix_high"), need("if_high"));
-        if_gain = need("if_mid") / (1.0 - if_cubic * need("mix_mid") ** 2);
-        mixer_exponent = $ln(need("mixer_mid") / need("mixer_low"))
+        mixer_cubic_low = cubic(need("input_low"), need("mixer_low"), need("input_low_high"), need("mixer_low_high"));
+        mixer_cubic_high = cubic(need("input_mid"), need("mixer_mid"), need("input_high"), need("mixer_high"));
+        mixer_gain = need("mixer_mid") / (1.0 - mixer_cubic_high * need("input_mid") ** 2);
+        if_cubic_low = cubic(need("mix_low"), need("if_low"), need("mix_low_high"), need("if_low_high"));
+        if_cubic_high = cubic(need("mix_mid"), need("if_mid"), need("mix_high"), need("if_high"));
+        if_gain = need("if_mid") / (1.0 - if_cubic_high * need("mix_mid") ** 2);
+
+        // exponents from the small-signal gains at the two codes
+        mixer_exponent = $ln(mixer_gain / (need("mixer_low") / (1.0 - mixer_cubic_low * need("input_low") ** 2)))
                        / $ln(mixer_current[high_code] / mixer_current[low_code]);
-        if_exponent = $ln(need("if_mid") / need("if_low"))
+        if_exponent = $ln(if_gain / (need("if_low") / (1.0 - if_cubic_low * need("mix_low") ** 2)))
                     / $ln(if_current[high_code] / if_current[low_code]);
 
         common_mode_low = need("common_mode_low");

@@ -408,6 +408,10 @@ if {[catch {model::compile $model_folder} vvp]} {
     check model_flat_iip3 {dict get [model::run $vvp $flat $flat] iip3_dbm} -16.021 2e-3
     check model_flat_band {dict get [model::run $vvp $flat $flat] gain_band_high_db} 21.3836 1e-3
     check model_sloped_code {dict get [model::run $vvp $sloped $sloped] search_code} 7
+    set compressed [file join $cases compressed.par]
+    check model_compressed_iip3_low {dict get [model::run $vvp $flat $compressed 4] iip3_dbm} -17.604 2e-3
+    check model_compressed_iip3_high {dict get [model::run $vvp $flat $compressed 12] iip3_dbm} -11.584 2e-3
+    check model_compressed_iip3_between {dict get [model::run $vvp $flat $compressed 8] iip3_dbm} -15.339 2e-3
     check model_sloped_given_code {dict get [model::run $vvp $sloped $flat 7] gain_db} 21.5836 1e-3
     check model_sloped_table {lindex [dict get [model::run $vvp $sloped $sloped] table] 12} [expr {20 * log10(16.0)}] 1e-3
     check_error model_garbled {model::run $vvp [file join $cases garbled.par] $flat} "*not a name and a number*"

@@ -11,7 +11,8 @@ proc flat {} {
     set gain [expr {4.0 / (1 - 100 * $emf_low ** 2)}]
     set lna_high [expr {$gain * (1 - 100 * $emf_high ** 2)}]
     set values [dict create temperature 27 low_code 4 high_code 12 emf_low $emf_low emf_high $emf_high]
-    foreach {window emf lna} [list low $emf_low 4.0 mid $emf_low 4.0 high $emf_high $lna_high] {
+    foreach {window emf lna} [list low $emf_low 4.0 low_high $emf_high $lna_high \
+            mid $emf_low 4.0 high $emf_high $lna_high] {
         dict set values lna_$window $lna
         dict set values mixer_$window 1.5
         dict set values if_$window 2.0
@@ -51,12 +52,28 @@ write flat [flat] "12 times at every code, so the search clears every bit and en
 # the highest code below the 57.1 mV reference is 7
 set values [flat]
 dict set values mixer_low 1.0
+dict set values mixer_low_high 1.0
 dict set values mixer_mid 2.0
 dict set values mixer_high 2.0
 dict set values mix_low [expr {[dict get $values input_low] * 1.0}]
+dict set values mix_low_high [expr {[dict get $values input_low_high] * 1.0}]
 dict set values mix_mid [expr {[dict get $values input_mid] * 2.0}]
 dict set values mix_high [expr {[dict get $values input_high] * 2.0}]
 write sloped $values "the search ends at code 7"
+
+# lna of exactly 4, and an if stage of 2 whose cubic is 4 per V^2 at code 4 and 1 per V^2 at
+# code 12: the iip3 is 1 / 12 V of emf (-17.604 dBm) at code 4, 1 / 6 V (-11.584 dBm) at
+# code 12, and at code 8 the cubic is 4 - 3 ln(24 / 20) / ln(28 / 20), which gives -15.339 dBm
+set values [flat]
+foreach {window cubic} {low 4.0 low_high 4.0 mid 1.0 high 1.0} {
+    dict set values lna_$window 4.0
+    set emf [dict get $values [expr {$window in {high low_high} ? "emf_high" : "emf_low"}]]
+    dict set values input_$window [expr {$emf * 4.0}]
+    set mix [expr {$emf * 6.0}]
+    dict set values mix_$window $mix
+    dict set values if_$window [expr {2.0 * (1 - $cubic * $mix ** 2)}]
+}
+write compressed $values "if stage cubic of 4 at code 4 and 1 at code 12"
 
 set values [flat]
 dict set values detector_slope abc
