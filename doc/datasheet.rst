@@ -6,7 +6,7 @@ devices. It converts RF from 2.412 to 2.484 GHz to a differential IF at 10 MHz w
 21 dB of conversion gain in high-gain mode and a 10 dB lower gain in low-gain mode. An
 inductively degenerated cascode LNA drives a switched-Gm sub-harmonic mixer, whose source
 switches are driven at twice the LO rate by inverter-chain buffers from a quadrature LO at half
-the RF frequency. A resistive-load IF stage drives the IF pins. A beta-multiplier constant-gm
+the RF frequency. A resistive-load IF stage with a source-degenerated pair drives the IF pins. A beta-multiplier constant-gm
 cell biases every block. Its 4-bit current trim is set once, at 27 C, by the successive
 approximation logic sar_trim, which compares an envelope detector on the IF with a matched
 detector on a reference tone.
@@ -88,7 +88,7 @@ Characteristics
 
 Every figure in this table is from one ``make test`` (``signoff run`` on signoff/veesub.toml,
 signoff/robustness.toml and signoff/core.toml, side by side) on 2026-12-24 at commit
-1038840, which took 1245 s of wall time on 8 cores. Min, typical and max are over the three corners typical (tt, 1.8 V, 27 C), slow_cold
+768498c, which took 1919 s of wall time on 8 cores. Min, typical and max are over the three corners typical (tt, 1.8 V, 27 C), slow_cold
 (ss, 1.7 V, -40 C, res and cap high) and fast_hot (ff, 1.9 V, 85 C, res and cap low), and over
 the temperatures and mismatch samples that a row names. Conversion gain is read against the EMF
 of the 50 ohm source, from a DFT of the differential IF over two IF periods after settling.
@@ -103,18 +103,18 @@ Specification rows (units as in the Limit column):
 ============================================================ ================ ===== ============== ===== ================
 Row                                                          Limit            Min   Typical        Max   Source          
 ============================================================ ================ ===== ============== ===== ================
-Conversion gain, high gain, worse band edge, model's code    at least 15 dB   19.69 21.12          21.12 extracted
-Conversion gain after the on-chip trim search (2.442 GHz)    at least 15 dB   20.76 20.85          20.85 extracted
-Gain step, high to low gain                                  10 +- 2 dB       9.69  9.69           9.80  extracted
+Conversion gain, high gain, worse band edge, model's code    at least 15 dB   20.00 20.82          21.21 extracted
+Conversion gain after the on-chip trim search (2.442 GHz)    at least 15 dB   20.70 20.91          20.91 extracted
+Gain step, high to low gain                                  10 +- 2 dB       9.74  9.74           9.82  extracted
 LNA noise figure, worst over the band (estimate from .noise) at most 5 dB     2.24  2.53           2.69  extracted
 S11, high gain, worst over the band                          at most -8 dB    -23.9 -23.9          -20.9 extracted
 S11, low gain, worst over the band                           printed          -14.2 -13.9          -13.9 extracted
 S11 of the core alone, bench coils                           at most -8 dB    -24.6 -24.2          -24.1 extracted
-Supply power, high gain, receiving (typical only)            at most 24 mW    ..    13.8           ..    extracted
-Trimmed gain against 21 dB, -40/27/85 C, 3 mismatch samples  +-1.5 dB         -1.30 -0.45 to +0.15 +0.26 model
-Untrimmed gain (code 8) against 21 dB, same cases            printed          -0.77 -0.07 to +1.31 +2.41 model
-Model less transistor gain, 2.442 GHz, magnitude             at most 1 dB     0.06  0.06           0.10  model, extracted
-IIP3, high gain, model's code (stretch)                      at least -16 dBm -17.9 -15.7          -12.6 model
+Supply power, high gain, receiving (typical only)            at most 24 mW    ..    13.7           ..    extracted
+Trimmed gain against 21 dB, -40/27/85 C, 3 mismatch samples  +-1.5 dB         -1.06 -0.34 to +0.30 +0.71 model
+Untrimmed gain (code 8) against 21 dB, same cases            printed          -0.78 -0.15 to +1.14 +1.98 model
+Model less transistor gain, 2.442 GHz, magnitude             at most 1 dB     0.02  0.06           0.12  model, extracted
+IIP3, high gain, model's code (stretch)                      at least -16 dBm -14.9 -13.2          -11.3 model
 Bias settling after the supply ramp                          at most 10 us    0.06  0.98           1.21  schematic
 Bias loop gain, peak                                         at most -2 dB    -4.74 -4.37          -3.97 schematic
 Trim search testbench failures                               0                ..    0              ..    logic
@@ -130,12 +130,12 @@ Project rows, from the same run:
 ========================================================================= ================= ====== ================ ====== ================
 Row                                                                       Limit             Min    Typical          Max    Source          
 ========================================================================= ================= ====== ================ ====== ================
-Closed-loop gain less the reference's 21.15 dB                            -0.50 to +0.05 dB -0.392 -0.304           -0.304 extracted
-Closed-loop code less the model's code, same corner                       -1 to +1          -1     -1               -1     extracted, model
+Closed-loop gain less the reference's 21.15 dB                            -0.50 to +0.05 dB -0.450 -0.241           -0.241 extracted
+Closed-loop code less the model's code, same corner                       -1 to +1          -1     0                0      extracted, model
 Code found by the closed loop                                             2 to 13           5      5                6      extracted
 Code with test_en = 1 less code with test_en = 0                          0                 ..     0                ..     extracted
-Closed loop under mismatch, 3 samples, typical                            ..                -0.487 ..               +0.005 extracted
-Smallest model gain step between codes (typical)                          at least 0.15 dB  ..     0.247            ..     model
+Closed loop under mismatch, 3 samples, typical                            ..                -0.307 ..               -0.174 extracted
+Smallest model gain step between codes (typical)                          at least 0.15 dB  ..     0.205            ..     model
 Detector balance, 3 mismatch samples (typical)                            +-0.35 dB         -0.163 ..               +0.155 schematic
 Detector balance without mismatch                                         +-0.35 dB         0.093  0.124            0.148  schematic
 Detector and comparator threshold, 3 sigma of 30 samples (typical)        +-0.35 dB         -0.317 ..               +0.330 schematic
@@ -151,8 +151,9 @@ Final bias current after 100 ns and 100 us ramps, of the conducting value 0.9 to
 Where a row holds at one corner only, the typical column carries it, and ".." marks a column
 that the row does not have. For the spread rows the typical column gives the range at the typical
 corner. The closed-loop rows under mismatch and at the crossing corners are in the robustness
-configuration: at ss, 1.7 V, 85 C the loop ends at code 10 (-0.021 dB), at ss, 1.7 V, -40 C with
-res and cap low at code 9.
+configuration: at ss, 1.7 V, 85 C the loop ends at code 10 (-0.079 dB), at ss, 1.7 V, -40 C with
+res and cap low at code 6 (-0.240 dB), and at ff, 1.9 V, 85 C with res and cap high at code 6
+(-0.250 dB).
 
 The trim code of the chain rows is the one that the model's search at 27 C gives at the
 corner's process and supply. The trimmed spread is the model's gain at -40, 27 and 85 C with
@@ -162,16 +163,17 @@ Gain against trim code
 ----------------------
 
 The trim scales the mixer and IF stage currents by (16 + code) / 24 of their mid-code value.
-At typical, 2.442 GHz and high gain (make datasheet and the model bench, 2026-12-24):
+At typical, 2.442 GHz and high gain (make datasheet at 768498c, and the model bench of the
+make test run above):
 
 ====== ===================== ===============
 Code   Extracted (dB)        Model (dB)
 ====== ===================== ===============
-0      18.59                 18.77
-4      20.48                 20.46
-8      21.90                 21.83
-12     23.02                 22.99
-15     23.71                 23.76
+0      19.05                 19.18
+4      20.61                 20.57
+8      21.78                 21.71
+12     22.70                 22.67
+15     23.28                 23.31
 ====== ===================== ===============
 
 The plots in doc/plots, drawn by ``make datasheet`` from transistor runs with the extracted
@@ -220,24 +222,22 @@ Known limits
 ========================================= ===================================================================
 Limit                                     Reason
 ========================================= ===================================================================
-Closed loop one code low at ff, 1.9 V,    The loop ends at code 4, -0.537 dB under the reference's gain,
-85 C with res and cap high                against a window of -0.50 to +0.05 dB. The static reading at code 5
-                                          is right, so the decision carries what the previous trial left in
-                                          the detector. Six attempts are recorded in the calibration notes.
-                                          The gain there is still far above 15 dB.
 Detector and comparator threshold at      3 sigma of -0.43 to +0.47 dB over 30 samples (make
 fast_hot                                  threshold-fast-hot, outside CI) against a share of +-0.35 dB. Twice
                                           the follower and comparator area again would be needed.
-Drift of the trimmed gain at fast_hot     At ff, 1.9 V the gain with the code set at 27 C falls by 0.8 to
-                                          1.0 dB from 27 to 85 C in the model (three samples), about twice
+Drift of the trimmed gain at fast_hot     At ff, 1.9 V the gain with the code set at 27 C falls by 0.58 to
+                                          0.82 dB from 27 to 85 C in the model (three samples), more than
                                           the +-0.5 dB budgeted for drift, so the trimmed spread row holds
-                                          with 0.2 dB to spare there.
-IIP3 at slow_cold                         -17.9 dBm from the model against the stretch goal of -16 dBm; the
-                                          IF stage compresses first.
+                                          with 0.44 dB to spare there.
+Closed-loop gain at fast_hot              -0.450 dB under the reference's gain, 0.05 dB inside the window of
+                                          one trim step below it.
+IIP3                                      -14.9 dBm at slow_cold from the model, 1.1 dB above the stretch
+                                          goal. The IF stage's term is still about 2.5 times the mixer's.
 Noise figure                              An estimate of the LNA alone from .noise. ngspice gives no mixer
                                           noise figure and its devices are silent in transient.
-Model characterisation time               About 45 s of CPU a temperature, over the 30 s planned, because the
-                                          gain transients of the drawn core take most of it.
+Model characterisation time               About 90 s of CPU a temperature, three times the 30 s planned,
+                                          because the two gain transients and the detector deck take most
+                                          of it.
 Scope                                     The I path only, at 2.4 GHz. The Q path with 45 degree LO phases
                                           and a 5 GHz band are not part of this IP. The IF stage, bias,
                                           detector and comparator are not drawn.

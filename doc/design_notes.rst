@@ -73,3 +73,15 @@ search ran to code 15, because the LO buffer's first stage did not swing past th
 stage's threshold with its drawn load (crossing notes). After these, the three corners land
 between one trim step below the reference's gain and that gain, and so do three of the four
 crossings; the fourth is listed in signoff/pending.
+
+IIP3 under the stretch goal
+---------------------------
+
+chain, slow_cold, model: with the undegenerated IF stage the IIP3 was -17.9 dBm against
+-16 dBm (make test at 1038840), and the IF stage's term dominated. The IF pair is now
+degenerated at the same current and gain (IF stage notes). The model's compression was
+taken at code 12 only, while the search uses codes near 4 to 8, where the stages run on less
+current and compress more; it is now taken at codes 4 and 12 (model notes). With the
+parameters of the chain bench at slow_cold (signoff sim, 2026-12-24) and its code 8, the model
+gives -14.87 dBm, and -13.60 dBm with the compression of code 12 alone; the IF stage's term is
+still about 2.5 times the mixer's there.

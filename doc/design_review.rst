@@ -30,8 +30,8 @@ First review
        other, so the rectifier law cancels. The detector is characterised
        with tones, never with DC.
      - det_balance row at every corner, with mismatch samples at typical;
-       the calibration bench. The code comparison against the model is
-       pending with the model.
+       the calibration bench; code_match, the closed loop's code against
+       the model's search, at every corner.
    * - 2
      - The trim law (12 + code)/20 cannot give 3 dB of span each way with
        steps under 0.45 dB, and the search error is one-sided (0 to -1
@@ -51,22 +51,25 @@ First review
        each hold node. The strobe rises on the falling clock edge of the
        fourth clock, 312.5 ns after the detector reset ends, and the
        decision is taken on the next rising edge.
-     - calibration bench; the sar bench against the model is pending.
+     - calibration bench; the sar bench against the model's detector and
+       comparator.
    * - 4
      - Followers of 40 um2 cover the detector share of the spread only to
        about 1.35 sigma.
      - medium
      - Followers and comparator input pair of at least 160 um2, with the
        share budgeted at 3 sigma.
-     - det_balance with three mismatch samples; a 30-sample model run
-       outside CI is pending with the model.
+     - det_balance with three mismatch samples; 30 samples at fast_hot in
+       make threshold-fast-hot, outside CI, which miss the share and stay
+       in signoff/pending.
    * - 5
      - The calibration tone is compressed by about 0.35 dB, not 0.1 dB, and
        the mixer-gate swing needed for the IIP3 row was understated.
      - medium
      - The trimmed gain is judged at the calibration tone's own level, so
        only the change of compression counts. IIP3 stays a stretch row.
-     - trimmed_spread and iip3, both pending with the model.
+     - trimmed_spread (spread bench) and iip3 (chain bench), from the
+       model, whose compression is characterised at 10 mV and 31.6 mV.
    * - 6
      - In tester mode the atest pin (5 to 10 pF, a 1 Mohm meter) loaded the
        hold node, moving the code by 3 to 6 steps.
@@ -74,8 +77,8 @@ First review
      - A separate follower from det drives atest through a transmission
        gate.
      - det_test row at every corner (shift of det with 10 pF and 1 Mohm on
-       atest); the calibration code with test_en = 1 against test_en = 0
-       is pending.
+       atest); test_en_code, the calibration code with test_en = 1 against
+       test_en = 0 at typical.
    * - 7
      - Gain read against the incident wave is 6 dB above a reading against
        the source EMF, so 21 dB incident is only 15 dB from the EMF.
@@ -217,8 +220,9 @@ runs that the last column names, on 2026-12-24.
        the start-up of the LO buffers, mended as there. The window is
        held without mismatch at the three corners, and at ss, 1.7 V, 85 C
        and ff, 1.9 V, 85 C with res and cap high.
-     - fixed at the three corners and at ss, 1.7 V, 85 C; listed at ff,
-       1.9 V, 85 C with res and cap high (-0.54 dB, one code low)
+     - fixed at the three corners and at ss, 1.7 V, 85 C; at ff, 1.9 V,
+       85 C with res and cap high the loop ended one code low (-0.54 dB)
+       until the IF stage was degenerated, and now ends at -0.25 dB
      - calibration_error at every corner, which replaces the former
        calibration_offset entry; calibration_error_crossing (robustness
        configuration).

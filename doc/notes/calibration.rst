@@ -79,26 +79,35 @@ error budget gives the detector and comparator at 3 sigma, to -0.85 dB and +0.40
 Results
 -------
 
-From ``make test`` on 2026-12-24 at commit d2e8891, on the extracted core, with the IF stage,
+From ``make test`` on 2026-12-24 at commit 768498c, on the extracted core, with the IF stage,
 bias, detector and comparator as schematics:
 
 ============== ====== ========= ============= ==========================================
 Corner         Code   Gain (dB) gain_error_db Configuration
 ============== ====== ========= ============= ==========================================
-typical        5      20.847    -0.306        veesub
-slow_cold      6      20.762    -0.392        veesub
-fast_hot       6      20.828    -0.326        veesub
-ss_hot         10     21.133    -0.021        robustness
-ss_cold_rc_low 9                              robustness (trim_code_crossing)
-ff_hot_rc_high 4      20.616    -0.537        robustness (listed in signoff/pending)
+typical        5      20.913    -0.241        veesub
+slow_cold      6      20.825    -0.328        veesub
+fast_hot       6      20.704    -0.450        veesub
+ss_hot         10     21.075    -0.079        robustness
+ss_cold_rc_low 6      20.913    -0.240        robustness (trim_code_crossing)
+ff_hot_rc_high 6      20.903    -0.250        robustness
 ============== ====== ========= ============= ==========================================
 
-The ss_cold_rc_low gain and ff_hot_low come from ``signoff sim signoff/robustness.toml
-calibration`` the same day on the same design: 21.039 dB (-0.115 dB) at code 9, and 20.942 dB
-(-0.211 dB) at code 9. With test_en high the loop ends at the same code as with it low
-(calibration_test, typical). Under mismatch (calibration_mismatch, three samples at typical)
-gain_error_db lay between -0.488 dB and +0.005 dB, inside -0.85 dB to +0.40 dB. An earlier
-mismatch run of three samples on the same day, with the slower mixer bias, ended at codes 7 to
+With test_en high the loop ends at the same code as with it low (calibration_test, typical).
+Under mismatch (calibration_mismatch, three samples at typical) the loop ended at codes 5 to 7
+and gain_error_db lay between -0.307 dB and -0.174 dB, inside -0.85 dB to +0.40 dB.
+
+At commit d2e8891, with the undegenerated IF stage, the same run gave -0.306, -0.392 and
+-0.326 dB at the three corners, -0.021 dB at ss_hot and -0.537 dB at ff_hot_rc_high, where the
+loop ended at code 4 while code 5 lay about 0.05 dB under the reference's gain. Six attempts at
+that corner are recorded in these notes and in the detector and mixer notes. With the
+degenerated stage the loop there ends at code 6. The stage was changed for its linearity (IF
+stage notes), and no run here isolates why the crossing moved. Two things changed with it: its
+gain follows a code change less, so a trial steps the IF level by less, and its output common
+mode sits about 0.3 V lower. The gain at fast_hot landed 0.124 dB lower against the reference
+than before (-0.450 dB), nearer the one-step end of the window.
+
+An earlier mismatch run of three samples on the same day, with the slower mixer bias, ended at codes 7 to
 14, so the code spreads over several units with mismatch of the bias and the gain path, which
 is what the trim is for.
 

@@ -34,7 +34,7 @@ Bench           Figure                      typical   ss_hot    ff_hot_low  ss_c
 lna_ac          S11 high gain (dB)          -23.93    -23.42    -23.47      -23.65          -22.59
 lna_ac          S11 low gain (dB)           -13.86    -13.00    -13.98      -13.87          -14.32
 lna_ac          noise figure (dB)           2.53      3.02      2.94        2.05            2.91
-mixer_tran      conversion gain (dB)        11.89     10.27     10.40       10.80           12.49
+mixer_tran      conversion gain (dB)        11.93     10.62     10.35       11.72           11.70
 mixer_tran      LO duty cycle (%)           50.00     49.63     49.27       50.56           50.21
 lobuf_loop      phase margin (deg)          85.3      81.1      91.5        88.1            93.6
 lobuf_loop      loop gain at DC (dB)        21.6      23.8      18.6        21.4            18.3
@@ -48,7 +48,10 @@ threshold       threshold error (dB)        -0.006    -0.006    -0.006      0.00
 cmp_decide      wrong decisions                                                             0
 ==============  ==========================  ========  ========  ==========  ==============  ==============
 
-lna_ac holds the extracted core; mixer_tran and lobuf_loop hold the schematic mixer and buffer.
+The mixer_tran row is from `signoff sim signoff/robustness.toml mixer_tran` on 2026-12-24 at
+commit 768498c, with the degenerated IF stage; the same bench at d2e8891 gave 11.89, 10.27,
+10.40, 10.80 and 12.49 dB, and the LO duty cycles are unchanged. lna_ac holds the extracted
+core; mixer_tran and lobuf_loop hold the schematic mixer and buffer.
 cmp_decide runs only where a row names it in this configuration; the comparator notes give it
 at every crossing from an earlier run, with the same comparator. The threshold bracket is
 0.0117 dB, so every threshold lies within half a bracket of zero.
@@ -56,23 +59,27 @@ at every crossing from an earlier run, with the same comparator. The threshold b
 Closed loop
 -----------
 
-`signoff sim signoff/robustness.toml calibration --corner CORNER --samples 0` on 2026-12-24, on
-the extracted core, with the design as committed at d2e8891:
+From ``make test`` on 2026-12-24 at commit 768498c (signoff/robustness.toml), on the extracted
+core, with the degenerated IF stage:
 
 ==============  =====  =========  ==========================
 Corner          Code   Gain (dB)  Gain less the reference's
 ==============  =====  =========  ==========================
-ss_hot          10     21.133     -0.021 dB
-ff_hot_low      9      20.942     -0.211 dB
-ss_cold_rc_low  9      21.039     -0.115 dB
-ff_hot_rc_high  4      20.616     -0.537 dB
+ss_hot          10     21.075     -0.079 dB
+ss_cold_rc_low  6      20.913     -0.240 dB
+ff_hot_rc_high  6      20.903     -0.250 dB
 ==============  =====  =========  ==========================
 
-Every code lies at least two codes from either end of the range. ff_hot_rc_high ends one code
-low: code 5 lies about 0.05 dB under the reference's gain, and the decision there read it
-above. It stays listed in signoff/pending. Before the mixer's bias replica was made faster the
-same runs gave +0.093 dB at ss_hot and -0.951 dB at ff_hot_rc_high, and before the LO buffer's
-first stage was widened, code 15 and -3.26 dB at ss_cold_rc_low.
+Every code lies at least two codes from either end of the range, and every gain lies inside the
+window. ff_hot_low is not part of that run; `signoff sim signoff/robustness.toml calibration
+--corner ff_hot_low --samples 0` at 768498c ended at code 10, 20.804 dB (-0.350 dB), with the
+model's search at code 11. With the undegenerated IF stage (`signoff sim
+signoff/robustness.toml calibration --corner CORNER --samples 0` at d2e8891) the loop ended at
+code 10 (-0.021 dB) at ss_hot, code 9 (-0.211 dB) at ff_hot_low, code 9 (-0.115 dB) at
+ss_cold_rc_low and code 4 (-0.537 dB) at ff_hot_rc_high, one code low, where code 5 lay about
+0.05 dB under the reference's gain. Before the mixer's bias replica was made faster the same
+runs gave +0.093 dB at ss_hot and -0.951 dB at ff_hot_rc_high, and before the LO buffer's first
+stage was widened, code 15 and -3.26 dB at ss_cold_rc_low.
 
 Design failures
 ---------------

@@ -1,27 +1,35 @@
 IF stage
 ========
 
-The IF stage is an NMOS differential pair with 640 ohm poly loads and a
-common-mode keeper. It is
-DC-coupled from the mixer outputs, so its input common mode is the mixer load
-drop below ``vdd`` (1.17 V at slow_cold). The tail is a 50 : 1 mirror from
-``ib`` at a length of 0.5 um and carries 1 mA at mid code. The pair is wide
-enough to run in moderate inversion, which keeps its gate-source voltage low
-and leaves the tail in saturation at slow_cold. ``in_p`` drives ``out_n``, so
-``out_p - out_n`` has the sign of ``in_p - in_n``.
+The IF stage is an NMOS differential pair with source degeneration, 1.05 kohm
+poly loads and a common-mode keeper. It is DC-coupled from the mixer outputs,
+so its input common mode is the mixer load drop below ``vdd`` (about 1.29 V at
+typical, 1.36 V at slow_cold and 1.43 V at fast_hot in the whole receiver). The
+tail is split into two halves, each a 25 : 1 mirror from ``ib`` at a length of
+0.5 um, one under each side of the pair, and the two sources are joined by a
+270 ohm poly resistor. The resistor carries no DC current, so the degeneration
+costs no headroom. Together the halves carry 1 mA at mid code. ``in_p`` drives
+``out_n``, so ``out_p - out_n`` has the sign of ``in_p - in_n``.
+
+The degeneration sets the stage's linearity. The IF stage sees the largest
+signal of the chain (about 0.19 V of differential amplitude at 31.6 mV of
+source EMF), and the undegenerated pair dominated the receiver's third-order
+intercept. The pair is six times wider than that pair, so its gm/Id is high
+and the loop gain in each half is near 1. The loads were then raised from
+640 ohm to 1.05 kohm, which brings the gain back to that of the undegenerated
+stage at the codes that the search uses. A higher load resistance gives little
+more gain, because the 5 kohm output load already takes 2.5 kohm a side.
 
 The tail is trimmed with the rest of the bias, so a code change would move
-the load current and with it the output common mode, by about 13 mV a trim
-unit with 640 ohm loads. The keeper holds the load current constant: the bias
-cell's IF DAC sends the units that the code leaves off to ``ib_comp``, whose
-diode (xmc, one finger of the tail) drives a sink on each output. Each sink
-has 21 fingers; 25, half the tail's 50, over-corrected by about 2 mV a unit,
-because the sinks sit about 0.9 V above the tail and gain from channel-length
+the load current and with it the output common mode. The keeper holds the load
+current constant: the bias cell's IF DAC sends the units that the code leaves
+off to ``ib_comp``, whose diode (xmc, one finger of the tail) drives a sink on
+each output. Each sink has 23 fingers, not 25 (half the tail's 50), because
+the sinks sit about 0.6 V above the tail and gain from channel-length
 modulation.
 
 The output drives 5 kohm in parallel with 2 pF across ``out_p`` and ``out_n``,
-and the detector inputs, estimated at 1 pF from each output to ``vss``. The
-output pole is then near 100 MHz.
+and the detector inputs. The output pole is near 75 MHz, by calculation.
 
 Ports
 -----
@@ -41,47 +49,60 @@ ib_comp    in         the trim units left off, sunk by the keeper diode
 Sizes
 -----
 
-===========  ======================  ===========================================
-Device       Size                    Reason
-===========  ======================  ===========================================
-Pair         20/0.15 um, 4 fingers   gm 5.3 mS at 0.47 mA, tail in saturation
-Tail         200/0.5 um, 50 fingers  50 times the diode, 1 mA
-Diode        4/0.5 um                one finger of the tail, ``ib`` at 0.8 V
-Keeper       4/0.5 um diode, two     load current constant over the code
-             84/0.5 um sinks
-Loads        640 ohm poly            search lands near mid code on the
-                                     extracted core
-===========  ======================  ===========================================
+============  =======================  ===========================================
+Device        Size                     Reason
+============  =======================  ===========================================
+Pair          120/0.15 um, 24 fingers  high gm/Id, so the degeneration can be deep
+Degeneration  270 ohm poly             loop gain near 1, no DC drop
+Tail          two 100/0.5 um, 25       25 times the diode each, 1 mA together
+              fingers each
+Diode         4/0.5 um                 one finger of a tail, ``ib`` at 0.8 V
+Keeper        4/0.5 um diode, two      load current constant over the code
+              92/0.5 um sinks
+Loads         1.05 kohm poly           gain of the undegenerated stage at the
+                                       codes in use
+============  =======================  ===========================================
 
 Results
 -------
 
-The figures come from the schematic in ``mixer_tran``. The split into blocks
-was read from a copy of that testbench with one supply per block and further
-DFT bins, which is not part of the project.
+The figures come from a scratch deck of the IF stage with the bias cell and
+the detector, which is not part of the project. Ideal sources drive ``in_p``
+and ``in_n`` at the mixer common mode that the whole receiver shows at each
+corner, with 5 kohm and 2 pF across the outputs. The compression coefficient c
+is read from the 10 MHz gains at 62 mV and 194 mV of differential input, as the
+model reads it (the input intercept is 1 / sqrt(c)). Each corner is at the code
+that the model's search gave there with the undegenerated stage. The columns
+marked "before" are the undegenerated stage with 640 ohm loads.
 
-=======================================  =======  =========  ========
-Figure                                   typical  slow_cold  fast_hot
-=======================================  =======  =========  ========
-Gain, ``mix`` to ``out`` (dB)            3.40     4.73       1.84
-Supply current (mA)                      0.96     0.94       0.98
-``out_p``, ``out_n`` DC (V)              1.632    1.518      1.750
-Tail DC (V)                              0.468    0.285      0.672
-``ib`` DC (V)                            0.75     0.80       0.71
-=======================================  =======  =========  ========
+=================================  =============  =============  =============
+Figure                             typical, 6     slow_cold, 7   fast_hot, 3
+=================================  =============  =============  =============
+Gain at 62 mV (dB)                 6.09           6.05           4.82
+Gain at 62 mV, before (dB)         6.05           6.03           4.85
+Input intercept (V)                0.92           0.70           1.20
+Input intercept, before (V)        0.54           0.43           0.75
+``out_p``, ``out_n`` DC (V)        1.149          1.196          1.066
+Tail DC (V)                        0.50           0.51           0.68
+=================================  =============  =============  =============
 
-The tail saturation voltage at slow_cold is 0.10 V, from an operating point at
-the same input common mode. The gain follows the bias current with a
-sensitivity of 0.51 dB per dB at typical (0.45 at slow_cold, 0.54 at fast_hot),
-read from runs at 20 uA times 1.1 and divided by 1.1.
+So the stage's own intercept rose by 4.2 to 4.6 dB at the same gain. The gain
+from the lowest to the highest code of the search range moves less than
+before, because the degenerated stage follows its current less: 1.02 dB from
+code 4 to code 12 at typical against 1.53 dB. In the whole receiver
+(``mixer_tran``, typical) the conversion gain from ``rf`` to the IF output is
+11.93 dB.
 
 Limits
 ------
 
-At slow_cold and the highest trim code (23.9 uA on both ``ib`` pins) the mixer
-drop lowers the input common mode to 1.12 V and the tail to 0.21 V, which is
-still about 0.1 V above saturation. The gain keeps rising with the code (12.3 dB
-for the chain against 11.2 dB at mid code).
+The drain margin of the pair is least at fast_hot, where the outputs sit at
+1.07 V and the inputs at 1.43 V. In the same scratch deck at fast_hot and code 3
+the third harmonic at the output is -63.5 dBc at 62 mV of differential input,
+-42.8 dBc at 194 mV and -32.8 dBc at 300 mV (about 49 mV of source EMF). The
+last step rises a little faster than a cubic would give, so the pair starts
+to leave saturation on the peaks there. The undegenerated stage gave -24.6 dBc
+at 300 mV.
 
 Design notes
 ------------
@@ -97,8 +118,7 @@ to 0.80 V and leaves 0.17 V of margin.
 chain, typical: with the whole circuit at mid code the worse band edge gave
 19.72 dB against the 21 dB target, so the calibration search ended at code 15
 with no margin left. The loads were raised to 400 ohm, which gave 21.95 dB,
-more than the block gain sensitivity predicted, and then set to 370 ohm. The
-results table above is from the 350 ohm cut in mixer_tran.
+more than the block gain sensitivity predicted, and then set to 370 ohm.
 
 calibration, ss_hot (ss, 1.7 V, 85 C): with 370 ohm loads the closed loop ended at code
 14 of 15, and fixed-code transients at 2.442 GHz showed why. Above code 8 the gain at ss_hot
@@ -122,3 +142,17 @@ at 1.3935 V, 1.3969 V, 1.3989 V, 1.4011 V and 1.4109 V at codes 4, 6, 7, 8 and
 12 (typical): about 2 mV a unit the other way. With 21-finger sinks the same
 deck read 1.4178 V, 1.4169 V, 1.4168 V, 1.4169 V and 1.4178 V at typical, and
 stayed within 1.3 mV at slow_cold and 2.2 mV at fast_hot over codes 4 to 12.
+
+chain, IIP3 (stretch): with the undegenerated stage the model gave -15.7 dBm at typical and
+-17.9 dBm at slow_cold (make test at 1038840), against -16 dBm. At slow_cold the IF stage's
+third-order term, referred to the source, was about eight times the mixer's, and in the
+scratch deck of the results above the stage compressed by 1.6 dB at 194 mV of input. The
+output intercept of a resistively loaded pair is bounded by its tail current times its load, so
+a wider pair at the same current with degeneration was tried in that deck, over pairs of 20 to
+160 um, degeneration of 150 to 420 ohm and loads of 640 ohm to 1.4 kohm. Loads above about
+1.1 kohm gave little more gain, because of the 5 kohm output load, and put the outputs below
+1.0 V at typical. The cut above keeps the gain of the old stage at the codes in use. Its sinks
+needed 23 fingers to hold the output common mode, which then moves by less than 1 mV over
+codes 4 to 12 at typical in the same deck. With it the chain bench gave -13.21 dBm at typical
+and -14.87 dBm at slow_cold (signoff sim, 2026-12-24, with the model's cubics taken at codes 4
+and 12, see the model notes).

@@ -19,11 +19,14 @@ if stage    mix_p - mix_n at 10 MHz        g12 (I(code) / I(12))^n, IF branch cu
 =========== ============================== ==============================================
 
 I(code) is the trimmed branch current of the bias cell at every code, so a DAC fault or
-mismatch of the DAC units reaches the model's gain. The exponent n comes from the stage gains
-at codes 4 and 12, and a from the stage gains at 10 mV and 31.6 mV of EMF at code 12. The
-band edges are the LNA's AC gain at 2.412 and 2.484 GHz over its gain at 2.442 GHz. The IIP3
-is the EMF amplitude A with 1 / A^2 = a_lna + a_mixer g_lna^2 + a_if (g_lna g_mixer)^2, given
-in dBm of available power from 50 ohm (A^2 / 400 ohm).
+mismatch of the DAC units reaches the model's gain. The compression a of the mixer and of the
+IF stage comes from the stage gains at 10 mV and 31.6 mV of EMF, at code 4 and at code 12, and
+between and beyond those codes it is taken as linear in ln I(code); the LNA's a is read at code
+12. The exponent n comes from the small-signal gains (the 10 mV gains with that compression
+taken out) at codes 4 and 12. The band edges are the LNA's AC gain at 2.412 and 2.484 GHz over its gain at 2.442 GHz. The IIP3
+is the EMF amplitude A with 1 / A^2 = a_lna + a_mixer g_lna^2 + a_if (g_lna g_mixer)^2, with
+the gains and compressions at the code in question, given in dBm of available power from
+50 ohm (A^2 / 400 ohm).
 
 The detector reads, at the end of each det_rst,
 
@@ -46,13 +49,13 @@ with its .temp line replaced). Every block takes its current from the bias cell.
 Deck        What it gives
 =========== =====================================================================================
 gain        whole receiver with the drawn core, two transients at 20 ps from the operating point
-            at their code: code 4 at 10 mV, and code 12 at 10 mV then 31.6 mV, one IF period a
+            at their code: codes 4 and 12, each at 10 mV then 31.6 mV, one IF period a
             window after 80 ns. Stage gains from DFTs of the source, lna_out, mix_p - mix_n
             and if_p - if_n, and the IF common mode
 band        AC of the receiver with the LO static, lna_out over the source from 2.412 to
             2.484 GHz
 trim        operating point of the bias cell at the 16 codes, mixer and IF branch currents
-detector    detector and comparator, the IF tones behind 640 ohm into the 5 kohm and 2 pF load
+detector    detector and comparator, the IF tones behind 1 kohm into the 5 kohm and 2 pF load
             and the reference behind 50 ohm, five bits of 500 ns as the search drives them
             (levels 0, +1, +1, 0 dB, then 0 dB after a 10 mV common-mode step). A second
             comparator off the loop gives the offset from a DC sweep at the level of det_ref
@@ -60,7 +63,7 @@ detector    detector and comparator, the IF tones behind 640 ohm into the 5 kohm
 
 The mixer is switched by its own LO buffers and loaded by the LNA tank, because the gain deck
 is the whole receiver. The IF tone at the detector inputs is measured, so that the loss of the
-640 ohm source into the load does not enter the balance.
+1 kohm source (the IF stage's loads) into the load does not enter the balance.
 
 The benches that use the model:
 
@@ -83,11 +86,19 @@ tests/measure_test.tcl runs the model on the files in tests/cases/model (written
 write_cases.tcl there). A flat gain of 4 x 1.5 x 2 must give 21.584 dB, code 0 and an IIP3 of
 -16.02 dBm (a cubic of 100 per V^2 in the LNA). A mixer gain that doubles from code 4 to 12
 must end the search at code 7, which a swapped comparator sign or a factor of 2 in the
-detector's level would move. A garbled value, a missing entry and a missing file must stop the
-run, and model_error_db is tested with errors of both signs.
+detector's level would move. An IF stage whose cubic is 4 per V^2 at code 4 and 1 per V^2 at
+code 12 must give -17.604 dBm at code 4, -11.584 dBm at code 12 and -15.339 dBm at code 8, which
+catches swapped codes, a factor of 2 in either cubic and an interpolation that is not in
+ln I. A garbled value, a missing entry and a missing file must stop the run, and
+model_error_db is tested with errors of both signs.
 
 Agreement at mid code
 ---------------------
+
+The two tables of this section predate the degenerated IF stage and the second
+compression window at code 4 (IF stage notes). With both, the model at typical lies within
+-0.07 dB to +0.13 dB of the extracted transistors at codes 0, 4, 8, 12 and 15 (the datasheet's
+table of gain against trim code, make datasheet and make test at 768498c).
 
 Before its search was used, the model with code 8 was set against the chain bench at code 8
 (signoff sim of the chain bench with mid code, and a scratch command bench running the
@@ -124,14 +135,18 @@ Below code 4 the power law is extrapolated, which leaves the largest difference 
 Time
 ----
 
-One characterisation took 45 s of CPU at typical on an idle core (2026-12-24, each deck run
-alone with time): 27.6 s for the gain transients (then one of 450 ns, the two of today take
-480 ns together), 16.3 s for the detector, 0.6 s for the band and 0.9 s for the trim table.
-That is over the plan's 30 s a temperature. The step limit is not what sets the time (25 and
-30 ps took 26 and 28 s), and the whole receiver without the detector and comparator still
-took 22 s, so the drawn core sets most of it. chain and calibration run the characterisation
-beside their longer transients, so it adds no wall time there, and the spread bench (27 runs)
-carries most of the cost.
+One characterisation takes about 90 s of CPU a temperature at typical (2026-12-24, the decks
+of the chain bench at 768498c run one at a time with time on an otherwise idle machine): 29.3 s
+for the code 12 transient, 29.5 s for the code 4 transient, 28.3 s for the detector, 0.8 s for
+the band and 1.9 s for the trim table. That is three times the plan's 30 s a temperature. The
+decks of 1038840, run the same way, took 29.8 s, 15.9 s and 23.5 s for the first three: the
+code 4 transient now carries the high tone too, and the detector deck with its 1 kohm source
+takes 5 s more. An earlier measurement gave 45 s in all, for decks that have since changed. The
+step limit is not what sets the time (25 and 30 ps took 26 and 28 s for the gain transient
+then), and the whole receiver without the detector and comparator still took 22 s, so the drawn
+core sets most of it. chain and calibration run the characterisation beside their longer
+transients, so it adds little wall time there, and the spread bench (27 runs, 45
+characterisations) carries most of the cost.
 
 Failures
 --------
@@ -151,9 +166,10 @@ Detector tone behind 640 ohm
 
 The first detector deck read a balance of -4.46 mV (about -3 dB) at equal tones, because the
 tone behind 640 ohm lost about 3 dB in the IF load and the detector's input network while the
-reference, behind 50 ohm, lost almost nothing. The tone is now raised by 1.41 and the level at
+reference, behind 50 ohm, lost almost nothing. The tone was raised by 1.41 and the level at
 the detector inputs is measured by a DFT in the first and third bits. The balance then read
-0.018 mV at typical.
+0.018 mV at typical. Behind the 1 kohm of the degenerated IF stage the tone is raised by 1.63,
+by calculation of the same divider.
 
 Code step inside the gain transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,6 +1,6 @@
 # veesub
 
-veesub is the I-path receive front-end of a 2.4 GHz WLAN low-IF radio, at transistor level on the SKY130 1.8 V devices. It takes RF at 2.412 to 2.484 GHz to a 10 MHz differential IF. An inductively degenerated cascode LNA with a 10 dB gain step drives a switched-Gm sub-harmonic mixer, whose source switches are driven at twice the LO rate by inverter-chain buffers from a quadrature LO at half the RF frequency. A resistive-load IF stage drives the IF output. A beta-multiplier constant-gm cell biases every block, and its 4-bit trim is set once by a successive-approximation search (rtl/sar_trim.sv) that compares an envelope detector on the IF with a matched detector on a bench reference tone.
+veesub is the I-path receive front-end of a 2.4 GHz WLAN low-IF radio, at transistor level on the SKY130 1.8 V devices. It takes RF at 2.412 to 2.484 GHz to a 10 MHz differential IF. An inductively degenerated cascode LNA with a 10 dB gain step drives a switched-Gm sub-harmonic mixer, whose source switches are driven at twice the LO rate by inverter-chain buffers from a quadrature LO at half the RF frequency. A resistive-load IF stage with a source-degenerated pair drives the IF output. A beta-multiplier constant-gm cell biases every block, and its 4-bit trim is set once by a successive-approximation search (rtl/sar_trim.sv) that compares an envelope detector on the IF with a matched detector on a bench reference tone.
 
 ```
             Lg        +---------+  out   +-----------+ mix_p/n +--------+  if_p/n
@@ -18,22 +18,22 @@ lna, mixer and lobuf form the drawn core, one Magic cell with its wiring. The ot
 
 ## Results
 
-Every figure below is from one `make test` (`signoff run` on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml, side by side) on 2026-12-24 at commit 1038840, which took 1245 s of wall time on 8 cores (veesub 1245 s, robustness 782 s, core 108 s). signoff/veesub.toml and signoff/core.toml ended in SIGNOFF PASS, signoff/robustness.toml in SIGNOFF OPEN with its one listed row. Source says what was simulated. "Extracted" means the drawn core (lna, mixer, lobuf and their wiring) from its merged-finger extraction, with the IF stage, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. "Model" is the real-number model (model/), characterised in the same run from transistor simulations of the same netlist at the row's corner, temperature and mismatch sample. The chain bench applies the code that the model's search finds at 27 C at the corner's process and supply (6, 7 and 3); the calibration bench applies the code that sar_trim finds in the same transient. doc/datasheet.rst holds every row.
+Every figure below is from one `make test` (`signoff run` on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml, side by side) on 2026-12-24 at commit 768498c, which took 1919 s of wall time on 8 cores (veesub 1919 s, robustness 968 s, core 118 s), with a few short scratch simulations sharing the machine. The three configurations ended in SIGNOFF PASS for veesub and core; robustness ended in SIGNOFF FAIL only because its pending row for the ff, 1.9 V, 85 C crossing had nothing left to fail under it, and the row has since been removed. Source says what was simulated. "Extracted" means the drawn core (lna, mixer, lobuf and their wiring) from its merged-finger extraction, with the IF stage, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. "Model" is the real-number model (model/), characterised in the same run from transistor simulations of the same netlist at the row's corner, temperature and mismatch sample. The chain bench applies the code that the model's search finds at 27 C at the corner's process and supply (5, 8 and 4); the calibration bench applies the code that sar_trim finds in the same transient. doc/datasheet.rst holds every row.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain, high gain, worse band edge | at least 15 dB | 21.12 dB | 20.96 dB | 19.69 dB | extracted, chain |
-| Conversion gain after the on-chip trim search | at least 15 dB | 20.85 dB (code 5) | 20.76 dB (code 6) | 20.83 dB (code 6) | extracted, calibration |
-| Gain step, high to low gain | 10 dB +- 2 dB | 9.69 dB | 9.72 dB | 9.80 dB | extracted, chain |
+| Conversion gain, high gain, worse band edge | at least 15 dB | 20.82 dB | 21.21 dB | 20.00 dB | extracted, chain |
+| Conversion gain after the on-chip trim search | at least 15 dB | 20.91 dB (code 5) | 20.83 dB (code 6) | 20.70 dB (code 6) | extracted, calibration |
+| Gain step, high to low gain | 10 dB +- 2 dB | 9.74 dB | 9.82 dB | 9.82 dB | extracted, chain |
 | LNA noise figure, worst over the band (estimate from .noise) | at most 5 dB | 2.53 dB | 2.24 dB | 2.69 dB | extracted, lna_ac |
 | S11, high gain, worst over the band | at most -8 dB | -23.9 dB | -22.3 dB | -20.9 dB | extracted, lna_ac |
 | S11, low gain, worst over the band | printed | -13.9 dB | -14.2 dB | -14.0 dB | extracted, lna_ac |
 | S11 of the core alone with bench coils | at most -8 dB | -24.2 dB | -24.1 dB | -24.6 dB | extracted, core_ac |
-| Supply power, high gain, receiving | at most 24 mW | 13.8 mW | | | extracted, chain |
-| Trimmed gain against 21 dB, -40, 27 and 85 C, 3 mismatch samples | +-1.5 dB | -0.45 to +0.15 dB | -0.26 to +0.25 dB | -1.30 to +0.26 dB | model, spread |
-| Untrimmed gain against 21 dB, same cases | printed | -0.07 to +1.31 dB | -0.77 to +0.58 dB | -0.06 to +2.41 dB | model, spread |
-| Model less transistor gain, magnitude | at most 1 dB | 0.06 dB | 0.10 dB | 0.06 dB | model and extracted, chain |
-| IIP3, high gain (stretch) | at least -16 dBm | -15.7 dBm | -17.9 dBm | -12.6 dBm | model, chain |
+| Supply power, high gain, receiving | at most 24 mW | 13.7 mW | | | extracted, chain |
+| Trimmed gain against 21 dB, -40, 27 and 85 C, 3 mismatch samples | +-1.5 dB | -0.34 to +0.30 dB | -0.50 to +0.35 dB | -1.06 to +0.71 dB | model, spread |
+| Untrimmed gain against 21 dB, same cases | printed | -0.15 to +1.14 dB | -0.78 to +0.35 dB | -0.18 to +1.98 dB | model, spread |
+| Model less transistor gain, magnitude | at most 1 dB | 0.06 dB | 0.12 dB | 0.02 dB | model and extracted, chain |
+| IIP3, high gain (stretch) | at least -16 dBm | -13.2 dBm | -14.9 dBm | -11.3 dBm | model, chain |
 | Bias settling after the supply ramp | at most 10 us | 0.98 us | 1.21 us | 0.06 us | schematic, bias_startup |
 | Bias loop gain, peak | at most -2 dB | -4.37 dB | -4.74 dB | -3.97 dB | schematic, bias_loop |
 | Trim search testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, sar |
@@ -44,12 +44,12 @@ Project rows, from the same run:
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Closed-loop gain less the reference's gain (21.15 dB) | -0.50 to +0.05 dB | -0.304 dB | -0.392 dB | -0.326 dB | extracted, calibration |
-| Closed-loop code less the model's code at the same corner | -1 to +1 | -1 | -1 | -1 | extracted and model, calibration |
+| Closed-loop gain less the reference's gain (21.15 dB) | -0.50 to +0.05 dB | -0.241 dB | -0.328 dB | -0.450 dB | extracted, calibration |
+| Closed-loop code less the model's code at the same corner | -1 to +1 | 0 | -1 | -1 | extracted and model, calibration |
 | Code found, distance from the ends | codes 2 to 13 | 5 | 6 | 6 | extracted, calibration |
 | Code with test_en = 1 less code with test_en = 0 | 0 | 0 | | | extracted, calibration_test |
-| Smallest model gain step between codes | at least 0.15 dB | 0.247 dB | | | model, model |
-| Closed loop under mismatch, 3 samples at typical | -0.85 to +0.40 dB | -0.487 to +0.005 dB | | | extracted, calibration (robustness) |
+| Smallest model gain step between codes | at least 0.15 dB | 0.205 dB | | | model, model |
+| Closed loop under mismatch, 3 samples at typical | -0.85 to +0.40 dB | -0.307 to -0.174 dB | | | extracted, calibration (robustness) |
 | Detector balance, worst of steady, 10 mV common-mode steps and 1 dB previous bits, 3 mismatch samples | +-0.35 dB | -0.163 to +0.155 dB | | | schematic, det_balance |
 | Detector balance, same, without mismatch | +-0.35 dB | 0.124 dB | 0.148 dB | 0.093 dB | schematic, det_balance |
 | Detector and comparator threshold, 3 sigma of 30 mismatch samples | +-0.35 dB | -0.317 to +0.330 dB | | | schematic, threshold |
@@ -62,13 +62,13 @@ Project rows, from the same run:
 
 The planted faults were caught in the same run: mixer_trim_unit_doubled (a DAC unit line copied from the next bit) fails the model's smallest gain step, sar_trial_bit_on_keep (a bracket moved in sar_trim's decision) fails the sar bench, comparator_latch_uncrossed fails comparator_decides, and lo_phases_crossed (two LO phases crossed in the core's layout) fails LVS.
 
-At the crossing corners (signoff/robustness.toml, same run): the search ends at code 10 at ss, 1.7 V, 85 C (-0.021 dB) and at code 9 at ss, 1.7 V, -40 C with res and cap low, and the comparator makes no wrong decision at ff, 1.9 V, 85 C with res and cap high. At that last corner the closed loop ends at code 4, -0.537 dB, one code low: this row is unmet and listed in signoff/pending. The other crossing figures are in doc/notes/crossings.rst.
+At the crossing corners (signoff/robustness.toml, same run): the search ends at code 10 at ss, 1.7 V, 85 C (-0.079 dB), at code 6 at ss, 1.7 V, -40 C with res and cap low (-0.240 dB), and at code 6 at ff, 1.9 V, 85 C with res and cap high (-0.250 dB), where it ended one code low (-0.537 dB) before the IF stage was degenerated. The comparator makes no wrong decision at that last corner. The other crossing figures are in doc/notes/crossings.rst.
 
-Each chain transient took 122 s to 230 s of ngspice in that run, with the three configurations side by side; chain_step passed its 180 s budget at every corner (218 to 230 s) while the 27 spread runs shared the machine. One characterisation for the model takes about 45 s of CPU a temperature (doc/notes/model.rst), over the plan's 30 s.
+Each chain transient took 151 s to 269 s of ngspice in that run, with the three configurations side by side; chain_step went over its 180 s budget at every corner (261 to 269 s) while the 27 spread runs shared the machine. One characterisation for the model takes about 90 s of CPU a temperature (doc/notes/model.rst), three times the plan's 30 s.
 
 Conversion gain is read against the EMF of the 50 ohm source, from a DFT of the differential IF over two IF periods (200 ns) after settling, with 5 kohm parallel 2 pF across if_p and if_n. The noise figure is an estimate from .noise of the LNA with its coils and the mixer inputs as load, with the source referred to 290 K. ngspice gives no mixer noise figure.
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. In the run above signoff/veesub.toml and signoff/core.toml end in SIGNOFF PASS. signoff/robustness.toml ends in SIGNOFF OPEN while its crossing row stands in signoff/pending, and is not signed off.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. In the run above signoff/veesub.toml and signoff/core.toml end in SIGNOFF PASS. signoff/robustness.toml ended in SIGNOFF FAIL there, because its one pending row had been met; with that row removed every one of its checks passed in that run.
 
 ## Status
 
@@ -78,7 +78,7 @@ The real-number model (model/, doc/notes/model.rst) runs sar_trim unchanged agai
 
 sar_trim has its own self-checking testbench and reset test in Icarus (rtl/tb/, `make sar`, doc/notes/sar.rst), and is taken from its RTL to a routed and extracted sky130hd layout by the stock OpenROAD-flow-scripts flow through flow/run.tcl (`make flow`, doc/notes/flow.rst). The script prints the worst setup and hold slack over the slow and fast Liberty corners with a 5% derate, and the detailed router's violation count. The flow's LVS target is not run, because it fails as installed.
 
-Open items, each in signoff/pending with its reason: at ff, 1.9 V, 85 C with res and cap high the closed loop ends one code low, and the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI). The IIP3 stretch goal is missed at slow_cold (-17.9 dBm). doc/datasheet.rst lists the known limits.
+Open item, in signoff/pending with its reason: the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI). doc/datasheet.rst lists the known limits.
 
 The design review and its cases are in doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst and the block notes in doc/notes/ (doc/notes/layout.rst for the drawn core, doc/notes/crossings.rst for the crossing corners, doc/notes/model.rst for the model).
 
