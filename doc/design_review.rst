@@ -197,7 +197,9 @@ runs that the last column names, on 2026-12-24.
        keeper), so over codes 4 to 12 the IF common mode stays within
        1.0 mV at typical, 1.3 mV at slow_cold and 2.2 mV at fast_hot
        (scratch deck of the receiver), against about 13 mV a unit without
-       it (by calculation, 640 ohm loads). sar_trim applies each trial code
+       it (by calculation, 640 ohm loads). With the degenerated IF stage
+       and 23-finger sinks it stays within 1 mV over codes 4 to 12 at
+       typical (scratch deck of the IF stage). sar_trim applies each trial code
        half a clock before det_rst, and the bench starts the search at
        350 ns, after the LO buffers have started. On the extracted core two
        more slow paths appeared and were mended: the detector kept about an
@@ -268,7 +270,9 @@ runs that the last column names, on 2026-12-24.
      - A closed loop at ss, 1.7 V, 85 C ended at code 14 of 15, and the
        extracted core loses gain.
      - IF loads of 640 ohm with the keeper of case 1, which recentres the
-       codes on the extracted core.
+       codes on the extracted core. The loads are now 1.05 kohm on a
+       degenerated pair of the same gain at the codes in use (IF stage
+       notes), and the codes stay at 5 to 10.
      - fixed
      - trim_code_margin (codes 2 to 13) at every corner, and
        trim_code_crossing at ss, 1.7 V, 85 C and at ss, 1.7 V, -40 C with

@@ -110,7 +110,7 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 | `make picture` | redraws doc/core.png from the built core |
 | `make crossings` | each block's short bench at typical and at the four crossing corners of signoff/robustness.toml, outside CI |
 | `make threshold-fast-hot` | the threshold bench over 30 mismatch samples at fast_hot, outside CI |
-| `make datasheet` | the datasheet's plots in doc/plots from transistor runs at the three corners (about 16 minutes on two cores), outside CI |
+| `make datasheet` | the datasheet's plots in doc/plots from transistor runs at the three corners (about 25 minutes, at most two ngspice runs at once), outside CI |
 | `signoff sim signoff/veesub.toml BENCH --corner typical` | one bench at one corner |
 
 .ci/run installs the Debian packages that it uses and calls `make test`.
