@@ -85,3 +85,14 @@ current and compress more; it is now taken at codes 4 and 12 (model notes). With
 parameters of the chain bench at slow_cold (signoff sim, 2026-12-24) and its code 8, the model
 gives -14.87 dBm, and -13.60 dBm with the compression of code 12 alone; the IF stage's term is
 still about 2.5 times the mixer's there.
+
+Spread runs over their time budget
+----------------------------------
+
+.ci/run on a clean clone at 2ea2676: the three spread runs at typical and -40 C stopped at the
+bench's 10 minute budget, and trimmed_spread had no value for them. Each run away from 27 C
+characterises the model twice, one deck at a time, and with the code 4 transient carrying the
+high tone as well that is about 180 s of CPU. The first spread runs start beside the chain
+bench, whose three corners launch 13 decks each, so they got about a fifth of a core each: the
+code 4 transient at 27 C alone took 224 s. In make test at 768498c the same runs had taken 540
+to 567 s. The spread bench's budget was raised to 20 minutes.

@@ -146,7 +146,8 @@ step limit is not what sets the time (25 and 30 ps took 26 and 28 s for the gain
 then), and the whole receiver without the detector and comparator still took 22 s, so the drawn
 core sets most of it. chain and calibration run the characterisation beside their longer
 transients, so it adds little wall time there, and the spread bench (27 runs, 45
-characterisations) carries most of the cost.
+characterisations) carries most of the cost. Its runs at -40 and 85 C take up to 10 minutes of
+wall time in a whole run, so the bench has a 20 minute budget (design notes).
 
 Failures
 --------
