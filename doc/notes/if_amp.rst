@@ -91,7 +91,14 @@ from the lowest to the highest code of the search range moves less than
 before, because the degenerated stage follows its current less: 1.02 dB from
 code 4 to code 12 at typical against 1.53 dB. In the whole receiver
 (``mixer_tran``, typical) the conversion gain from ``rf`` to the IF output is
-11.93 dB.
+11.93 dB, and over three mismatch samples (``signoff sim signoff/veesub.toml mixer_tran
+--corner typical --samples 3``, 2026-12-24, 768498c design) it lies between 11.64 and 11.87 dB.
+
+With mismatch the output DC offset (``out_p - out_n`` with the inputs joined, 5 kohm across
+the outputs, code 8, typical) is 4.4 mV rms and at most 9.7 mV over 20 seeds, against 8.6 mV
+rms and at most 14.7 mV for the undegenerated stage over the same seeds (scratch operating-point
+deck with the bias cell, not part of the project). The detector is AC coupled, so the offset
+reaches only the IF pins.
 
 Limits
 ------
@@ -151,7 +158,10 @@ output intercept of a resistively loaded pair is bounded by its tail current tim
 a wider pair at the same current with degeneration was tried in that deck, over pairs of 20 to
 160 um, degeneration of 150 to 420 ohm and loads of 640 ohm to 1.4 kohm. Loads above about
 1.1 kohm gave little more gain, because of the 5 kohm output load, and put the outputs below
-1.0 V at typical. The cut above keeps the gain of the old stage at the codes in use. Its sinks
+1.0 V at typical. A first cut with 250 ohm of degeneration, matched to the old stage's
+gain at code 12, put the chain bench's search at code 4 at typical, two below the old stage's,
+because the degenerated stage keeps more of its gain at the low codes. With 270 ohm the cut
+above keeps the gain of the old stage at the codes in use (code 5 at typical). Its sinks
 needed 23 fingers to hold the output common mode, which then moves by less than 1 mV over
 codes 4 to 12 at typical in the same deck. With it the chain bench gave -13.21 dBm at typical
 and -14.87 dBm at slow_cold (signoff sim, 2026-12-24, with the model's cubics taken at codes 4
