@@ -11,7 +11,8 @@ set window 200e-9
 # 56.1 mV a side at the 21 dB target, raised by half a mid-code trim step (0.15 dB)
 set reference 0.0571
 
-proc chain_deck {name rf hg_source stop} {
+# the band-edge transients also write the mixer outputs and the eight lo nets inside the core
+proc chain_deck {name rf hg_source stop {inner 0}} {
     global emf code reference
     set deck [testbench::preamble "chain $name"]
     append deck [testbench::receiver $rf $emf $reference]
@@ -20,8 +21,61 @@ proc chain_deck {name rf hg_source stop} {
     append deck [testbench::logic_pin det_rst "dc 0"]
     append deck [testbench::logic_pin strobe "dc 0"]
     append deck [testbench::logic_pin test_en "dc 0"]
-    append deck [testbench::transient "i(vsupply)" {} $stop 10p [list "$name.txt if_diff i(vsupply)"]]
+    set outputs [list "$name.txt if_diff ifq_diff i(vsupply)"]
+    set saves "i(vsupply)"
+    if {$inner} {
+        set mixer "v(xdut.mix_ip) v(xdut.mix_in) v(xdut.mix_qp) v(xdut.mix_qn)"
+        set lo {}
+        foreach phase $testbench::phases {
+            lappend lo v(xdut.xcore.lo$phase)
+        }
+        append saves " $mixer $lo"
+        lappend outputs "${name}_mixer.txt $mixer" "${name}_lo.txt $lo"
+    }
+    append deck [testbench::transient $saves {} $stop 10p $outputs]
     return $deck
+}
+
+# i/q figures, the phase of each if stage and the lo duty of one band-edge transient
+proc band_edge {name base rf} {
+    global settle window vdd
+    set start $settle
+    set stop [expr {$settle + $window}]
+    lassign [testbench::waveforms $base.txt 3] times if_diff ifq_diff supply
+    set phasor_i [measure::dft_phasor $times $if_diff $testbench::if_frequency $start $stop]
+    set phasor_q [measure::dft_phasor $times $ifq_diff $testbench::if_frequency $start $stop]
+    set result [measure::iq_figures $phasor_i $phasor_q]
+    dict set result gain_i_db [measure::db20 [expr {[measure::dft_amplitude $times $if_diff $testbench::if_frequency $start $stop] / $::emf}]]
+    dict set result gain_q_db [measure::db20 [expr {[measure::dft_amplitude $times $ifq_diff $testbench::if_frequency $start $stop] / $::emf}]]
+
+    # phase of each if stage, output over the mixer output
+    lassign [testbench::waveforms ${base}_mixer.txt 4] times mix_ip mix_in mix_qp mix_qn
+    set mix_i {}
+    set mix_q {}
+    foreach ip $mix_ip in $mix_in qp $mix_qp qn $mix_qn {
+        lappend mix_i [expr {$ip - $in}]
+        lappend mix_q [expr {$qp - $qn}]
+    }
+    dict set result if_phase_i_deg [measure::phase_difference_deg $phasor_i \
+        [measure::dft_phasor $times $mix_i $testbench::if_frequency $start $stop]]
+    dict set result if_phase_q_deg [measure::phase_difference_deg $phasor_q \
+        [measure::dft_phasor $times $mix_q $testbench::if_frequency $start $stop]]
+
+    # duty at half the supply over whole lo periods in the same window
+    set columns [testbench::waveforms ${base}_lo.txt [llength $testbench::phases]]
+    set times [lindex $columns 0]
+    set lo [testbench::lo_frequency $rf]
+    set duty_stop [expr {$start + floor($window * $lo) / $lo}]
+    set duties {}
+    foreach values [lrange $columns 1 end] {
+        lappend duties [measure::duty_pct $times $values [expr {$vdd / 2.0}] $start $duty_stop]
+    }
+    dict set result duties $duties
+    puts stderr [format "%s: I %.2f dB, Q %.2f dB, gain error %.3f dB, phase error %.2f deg, IRR %.1f dB, if stage phase I %.2f deg, Q %.2f deg, duty %s %%" \
+        $name [dict get $result gain_i_db] [dict get $result gain_q_db] [dict get $result gain_error_db] \
+        [dict get $result phase_error_deg] [dict get $result irr_db] [dict get $result if_phase_i_deg] \
+        [dict get $result if_phase_q_deg] [join [lmap duty $duties {format %.2f $duty}] { }]]
+    return $result
 }
 
 proc gain_db {times values start} {
@@ -51,7 +105,7 @@ if {[catch {
     set runs {}
     foreach rf {2.412e9 2.484e9} {
         set name chain_[expr {round($rf / 1e6)}]
-        lappend runs [testbench::launch $name [chain_deck $name $rf "dc {vdd}" $edge_stop]]
+        lappend runs [testbench::launch $name [chain_deck $name $rf "dc {vdd}" $edge_stop 1]]
     }
     set hg_source "pwl(0 {vdd} $step_time {vdd} [expr {$step_time + 100e-12}] 0)"
     lappend runs [testbench::launch chain_step [chain_deck chain_step 2.442e9 $hg_source $step_stop]]
@@ -60,17 +114,18 @@ if {[catch {
     set evaluate [expr {$env(SIGNOFF_TEMP) == 27 ? $search : [characterise::finish $at_run]}]
     set model [model::run $vvp $search $evaluate $code]
 
-    set gains {}
-    foreach run [lrange $runs 0 1] {
-        set base [testbench::finish $run]
-        lassign [testbench::waveforms $base.txt 2] times if_diff supply
-        lappend gains [gain_db $times $if_diff $settle]
-        puts stderr "[lindex $run 0]: [format %.2f [lindex $gains end]] dB"
+    set edges {}
+    foreach run [lrange $runs 0 1] rf {2.412e9 2.484e9} {
+        lappend edges [band_edge [lindex $run 0] [testbench::finish $run] $rf]
     }
-    set conv_gain [measure::worst min $gains]
+    foreach name {gain_i_db gain_q_db gain_error_db phase_error_deg irr_db if_phase_i_deg if_phase_q_deg} {
+        set $name [lmap edge $edges {dict get $edge $name}]
+    }
+    set conv_gain [measure::worst min $gain_i_db]
+    set duties [concat {*}[lmap edge $edges {dict get $edge duties}]]
 
     set base [testbench::finish [lindex $runs 2]]
-    lassign [testbench::waveforms $base.txt 2] times if_diff supply
+    lassign [testbench::waveforms $base.txt 3] times if_diff ifq_diff supply
     set high [gain_db $times $if_diff $settle]
     set low [gain_db $times $if_diff [expr {$step_time + 100e-9}]]
     set power [expr {-1e3 * $vdd * [measure::mean $times $supply $settle [expr {$settle + $window}]]}]
@@ -89,3 +144,11 @@ puts [format "power_mw = %.3f" $power]
 puts [format "model_gain_db = %.3f" [dict get $model gain_db]]
 puts [format "model_error_db = %.3f" $model_error]
 puts [format "iip3_dbm = %.2f" [dict get $model iip3_dbm]]
+puts [format "conv_gain_q_db = %.3f" [measure::worst min $gain_q_db]]
+puts [format "iq_gain_error_db = %.3f" [measure::worst abs $gain_error_db]]
+puts [format "iq_phase_error_deg = %.3f" [measure::worst abs $phase_error_deg]]
+puts [format "irr_db = %.2f" [measure::worst min $irr_db]]
+puts [format "if_phase_i_deg = %.2f" [lindex $if_phase_i_deg 0]]
+puts [format "if_phase_q_deg = %.2f" [lindex $if_phase_q_deg 0]]
+puts [format "lo_duty_min_pct = %.3f" [measure::worst min $duties]]
+puts [format "lo_duty_max_pct = %.3f" [measure::worst max $duties]]

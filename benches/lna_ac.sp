@@ -6,11 +6,17 @@ rsrc emf rf_in 50
 
 * lo inputs held at their bias, if load, reference tone off
 rlo0 lo_in0 0 50
+rlo45 lo_in45 0 50
 rlo90 lo_in90 0 50
+rlo135 lo_in135 0 50
 rlo180 lo_in180 0 50
+rlo225 lo_in225 0 50
 rlo270 lo_in270 0 50
+rlo315 lo_in315 0 50
 rload if_p if_n 5k
 cload if_p if_n 2p
+rloadq ifq_p ifq_n 5k
+cloadq ifq_p ifq_n 2p
 rrefp cal_refp 0 50
 rrefn cal_refn 0 50
 ratest atest 0 1meg
@@ -27,8 +33,8 @@ vrst det_rst 0 0
 vstrobe strobe 0 0
 vtest test_en 0 0
 
-xdut vdd 0 rf_in lo_in0 lo_in90 lo_in180 lo_in270 hg trim0 trim1 trim2 trim3
-+ det_rst strobe cal_refp cal_refn test_en if_p if_n cmp atest veesub
+xdut vdd 0 rf_in lo_in0 lo_in45 lo_in90 lo_in135 lo_in180 lo_in225 lo_in270 lo_in315 hg
++ trim0 trim1 trim2 trim3 det_rst strobe cal_refp cal_refn test_en if_p if_n ifq_p ifq_n cmp atest veesub
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ rsup sup vdd 10
 
 * one chain at rest, its lo input behind the 50 ohm source. the whole buffer sits beside it,
 * idle, so that the open chain is read from the same cell file.
-x0 vdd 0 0 0 0 0 idle0 idle90 idle180 idle270 lobuf
+x0 vdd 0 0 0 0 0 0 0 0 0 idle0 idle45 idle90 idle135 idle180 idle225 idle270 idle315 lobuf
 x1 vdd 0 lo_in lo gate a lobuf_chain_open
 rlo lo_in 0 50
 cw_lo lo 0 30f

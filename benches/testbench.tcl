@@ -4,6 +4,7 @@ namespace eval testbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable if_frequency 10e6
     variable lo_emf 0.4
+    variable phases {0 45 90 135 180 225 270 315}
     variable reversals
     array set reversals {}
 }
@@ -63,6 +64,7 @@ proc testbench::preamble {title {header ""}} {
 
 # supplies, rf from 50 ohm, lo phases, if load, reference tone
 proc testbench::receiver {rf emf reference} {
+    variable phases
     variable lo_emf
     variable if_frequency
     set lo [lo_frequency $rf]
@@ -71,23 +73,34 @@ proc testbench::receiver {rf emf reference} {
     lappend lines "vlogic vlog 0 {vdd}"
     lappend lines "vrf rf_src 0 sin(0 $emf $rf)"
     lappend lines "rrf rf_src rf_in 50"
-    # each phase lags the one before it by 90 degrees
-    foreach phase {0 90 180 270} {
+    # each phase lags the one before it by 45 degrees
+    foreach phase $phases {
         set lead [expr {(360 - $phase) % 360}]
         lappend lines "vlo$phase lo${phase}_src 0 sin(0 $lo_emf $lo 0 0 $lead)"
         lappend lines "rlo$phase lo${phase}_src lo_in$phase 50"
     }
     lappend lines "rload if_p if_n 5k"
     lappend lines "cload if_p if_n 2p"
+    lappend lines "rloadq ifq_p ifq_n 5k"
+    lappend lines "cloadq ifq_p ifq_n 2p"
     lappend lines "vrefp refp_src 0 sin(0 $reference $if_frequency)"
     lappend lines "rrefp refp_src cal_refp 50"
     lappend lines "vrefn refn_src 0 sin(0 $reference $if_frequency 0 0 180)"
     lappend lines "rrefn refn_src cal_refn 50"
     lappend lines "ratest atest 0 1meg"
     lappend lines "catest atest 0 10p"
-    lappend lines "xdut vdd 0 rf_in lo_in0 lo_in90 lo_in180 lo_in270 hg trim0 trim1 trim2 trim3"
-    lappend lines "+ det_rst strobe cal_refp cal_refn test_en if_p if_n cmp atest veesub"
+    lappend lines [instance]
     return [join $lines \n]\n
+}
+
+# the receiver instance, lo inputs in phase order
+proc testbench::instance {} {
+    variable phases
+    set lo {}
+    foreach phase $phases {
+        lappend lo lo_in$phase
+    }
+    return "xdut vdd 0 rf_in $lo hg trim0 trim1 trim2 trim3\n+ det_rst strobe cal_refp cal_refn test_en if_p if_n ifq_p ifq_n cmp atest veesub"
 }
 
 # a static or slow logic pin from a source behind 1 kohm
@@ -109,11 +122,11 @@ proc testbench::code_pins {code} {
 
 # control block of a transient with the differential if, one thread
 proc testbench::transient {saves options stop step outputs} {
-    set lines [list ".control" "set num_threads=1" "save v(if_p) v(if_n) $saves"]
+    set lines [list ".control" "set num_threads=1" "save v(if_p) v(if_n) v(ifq_p) v(ifq_n) $saves"]
     foreach option $options {
         lappend lines "option $option"
     }
-    lappend lines "tran $step $stop 0 $step" "let if_diff = v(if_p) - v(if_n)"
+    lappend lines "tran $step $stop 0 $step" "let if_diff = v(if_p) - v(if_n)" "let ifq_diff = v(ifq_p) - v(ifq_n)"
     foreach output $outputs {
         lappend lines "wrdata $output"
     }

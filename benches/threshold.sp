@@ -6,7 +6,7 @@ vsup sup 0 dc {vdd}
 rsup sup vdd 10
 
 * detector and comparator as in the receiver
-x1 vdd 0 if_p if_n ref_p ref_n rst det det_ref test_en atest ib_det detector
+x1 vdd 0 if_p if_n ifq_p ifq_n ref_p ref_n rst det det_ref test_en atest ib_det detector
 x2 vdd_cmp 0 det det_ref strobe cmp ib_cmp comparator
 vsup_cmp sup_cmp 0 dc {vdd}
 rsup_cmp sup_cmp vdd_cmp 10
@@ -25,6 +25,11 @@ vref_p ref_p_src 0 dc 0.9 sin(0.9 {ref_amp} 10meg 0 0 0)
 vref_n ref_n_src 0 dc 0.9 sin(0.9 {ref_amp} 10meg 0 0 180)
 rif_p if_p_src if_p 100
 rif_n if_n_src if_n 100
+* the q output carries the same tone in quadrature
+vifq_p ifq_p_src 0 dc 1.2 sin(1.2 56m 10meg 0 0 90)
+vifq_n ifq_n_src 0 dc 1.2 sin(1.2 56m 10meg 0 0 270)
+rifq_p ifq_p_src ifq_p 100
+rifq_n ifq_n_src ifq_n 100
 rref_p ref_p_src ref_p 100
 rref_n ref_n_src ref_n 100
 

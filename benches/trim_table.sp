@@ -3,7 +3,7 @@ bias trim table of the mixer branch, codes 0 to 15
 .param code0=0 code1=0 code2=0 code3=0
 vsup sup 0 dc {vdd}
 rsup sup vdd 10
-x1 vdd 0 t0 t1 t2 t3 lna mix if comp det cmp bias
+x1 vdd 0 t0 t1 t2 t3 lna mix if comp ifq compq det cmp bias
 .nodeset v(x1.vn)=0.75
 
 * trim bits from logic outputs
@@ -22,6 +22,8 @@ xmix mixd mixd 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 
 xlna lna lna 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xif if if 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcomp comp comp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xifq ifq ifq 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcompq compq compq 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdet det det 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcmp cmp cmp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

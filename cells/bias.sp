@@ -1,4 +1,4 @@
-.subckt bias_open vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_if_comp ib_det ib_cmp gate_m2 vn
+.subckt bias_open vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_if_comp ib_ifq ib_ifq_comp ib_det ib_cmp gate_m2 vn
 
 * beta multiplier core
 xm1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ w/l 2 at 10 uA, strong enough for constant gm, weak enough for loop gain below -4 dB
@@ -34,10 +34,10 @@ xinv2n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 
 xinv2p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 0
 xinv3n trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as bit 0
 xinv3p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 0
-cw_trim0 trim0_b vss 2f $ runs to both dacs
-cw_trim1 trim1_b vss 2f $ runs to both dacs
-cw_trim2 trim2_b vss 2f $ runs to both dacs
-cw_trim3 trim3_b vss 2f $ runs to both dacs
+cw_trim0 trim0_b vss 2f $ runs to the three dacs
+cw_trim1 trim1_b vss 2f $ runs to the three dacs
+cw_trim2 trim2_b vss 2f $ runs to the three dacs
+cw_trim3 trim3_b vss 2f $ runs to the three dacs
 
 * every dac unit is steered either to its output or to vss, so the mirror units never leave
 * saturation and the code can change without disturbing vp. switch wells sit at vdd because a
@@ -80,9 +80,26 @@ xif3o ib_if trim3_b if3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 a
 xif3d ib_if_comp trim3 if3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ dump
 cw_if ib_if vss 3f $ joins the five switch drains
 
+* q if dac, a unit-for-unit copy of the i if dac with its own dumped units for the q keeper
+xqiff qiff vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=16 mult=16 $ as xiff
+xqiffs ib_ifq vss qiff vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ as xiffs
+xqif0 qif0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1 mult=1 $ as xif0
+xqif0o ib_ifq trim0_b qif0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as xif0o
+xqif0d ib_ifq_comp trim0 qif0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ as xif0d
+xqif1 qif1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ as xif1
+xqif1o ib_ifq trim1_b qif1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ as xif1o
+xqif1d ib_ifq_comp trim1 qif1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ as xif1d
+xqif2 qif2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ as xif2
+xqif2o ib_ifq trim2_b qif2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ as xif2o
+xqif2d ib_ifq_comp trim2 qif2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ as xif2d
+xqif3 qif3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8 $ as xif3
+xqif3o ib_ifq trim3_b qif3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ as xif3o
+xqif3d ib_ifq_comp trim3 qif3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ as xif3d
+cw_ifq ib_ifq vss 3f $ as cw_if
+
 .ends bias_open
 
 * bias_loop opens the link from vn to the gate of xm2, so the core brings it out as two pins
-.subckt bias vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_if_comp ib_det ib_cmp
-xcore vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_if_comp ib_det ib_cmp vn vn bias_open
+.subckt bias vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_if_comp ib_ifq ib_ifq_comp ib_det ib_cmp
+xcore vdd vss trim0 trim1 trim2 trim3 ib_lna ib_mix ib_if ib_if_comp ib_ifq ib_ifq_comp ib_det ib_cmp vn vn bias_open
 .ends bias

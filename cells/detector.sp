@@ -1,4 +1,4 @@
-.subckt detector vdd vss if_p if_n ref_p ref_n rst det det_ref test_en atest ib
+.subckt detector vdd vss if_p if_n ifq_p ifq_n ref_p ref_n rst det det_ref test_en atest ib
 
 * bias mirror, 2 uA a unit
 xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 $ 5 units take the 10 uA, ib sits near 0.7 V
@@ -12,7 +12,7 @@ cw_pgate pgate vss 2f $ local net
 xmu vb vb vmid vmid sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20 ad=29 as=29 pd=120 ps=120 $ follower replica at 4 times their current density
 xmd vmid vmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, sets det near 0.8 V with 0.2 V of overdrive
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF holds vb against the gate currents
-cw_vb vb vss 10f $ runs to four resistors
+cw_vb vb vss 10f $ runs to six resistors
 
 * input coupling, identical on both paths
 xcip if_p gip sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pF, four times the follower gate
@@ -43,6 +43,26 @@ xsinkr hold_ref ib sink_mid_ref vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.
 xsinklr sink_mid_ref ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=24 ps=24 m=2 mult=2 $ as xsinkl
 cw_hold hold vss 5f $ follower sources to the hold capacitor
 cw_hold_ref hold_ref vss 5f $ as cw_hold
+
+* q copy of the if rectifier
+* the q output must carry the same load as the i output. tied-off followers would sit in strong
+* inversion and show about twice the gate capacitance of working ones, so the copy works as the
+* i rectifier does, with reset held off and its hold node read by nothing.
+xciqp ifq_p giqp sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ as xcip
+xciqn ifq_n giqn sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ as xcip
+xriqp giqp vb vss sky130_fd_pr__res_high_po w=0.69 l=10 $ as xrip
+xriqn giqn vb vss sky130_fd_pr__res_high_po w=0.69 l=10 $ as xrip
+xfiqp vdd giqp hold_q hold_q sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=46.4 pd=384 ps=384 $ as xfip
+xfiqn vdd giqn hold_q hold_q sky130_fd_pr__nfet_01v8 w=320 l=2 nf=64 ad=46.4 as=46.4 pd=384 ps=384 $ as xfip
+xchq hold_q vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ as xch
+xsinkq hold_q ib sink_mid_q vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=24 ps=24 m=2 mult=2 $ as xsink
+xsinklq sink_mid_q ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=24 ps=24 m=2 mult=2 $ as xsinkl
+xrsq hold_q vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset switch held off, same junction on hold_q
+xrf1q hold_q mid_q vss sky130_fd_pr__res_high_po w=0.7 l=10 $ as xrf1
+xcf1q mid_q vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ as xcf1
+cw_giqp giqp vss 2f $ as cw_gip
+cw_giqn giqn vss 2f $ as cw_gin
+cw_hold_q hold_q vss 5f $ as cw_hold
 
 * reset
 xrs hold rst rsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch only, the sink sets the current

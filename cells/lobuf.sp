@@ -1,9 +1,14 @@
-* quadrature lo buffer, four identical inverter chains
-.subckt lobuf vdd vss lo_in0 lo_in90 lo_in180 lo_in270 lo0 lo90 lo180 lo270
+* eight-phase lo buffer, one identical inverter chain a phase
+.subckt lobuf vdd vss lo_in0 lo_in45 lo_in90 lo_in135 lo_in180 lo_in225 lo_in270 lo_in315
++ lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315
 xchain0 vdd vss lo_in0 lo0 lobuf_chain
+xchain45 vdd vss lo_in45 lo45 lobuf_chain
 xchain90 vdd vss lo_in90 lo90 lobuf_chain
+xchain135 vdd vss lo_in135 lo135 lobuf_chain
 xchain180 vdd vss lo_in180 lo180 lobuf_chain
+xchain225 vdd vss lo_in225 lo225 lobuf_chain
 xchain270 vdd vss lo_in270 lo270 lobuf_chain
+xchain315 vdd vss lo_in315 lo315 lobuf_chain
 .ends lobuf
 
 * one phase: self-biased input inverter, then three tapered inverters

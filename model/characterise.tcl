@@ -46,8 +46,8 @@ proc characterise::gain_deck {name header code} {
     append deck [testbench::logic_pin det_rst "dc 0"]
     append deck [testbench::logic_pin strobe "dc 0"]
     append deck [testbench::logic_pin test_en "dc 0"]
-    append deck [testbench::transient "v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n)" {} $stop $step \
-        [list "$name.txt if_diff v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n) v(if_p) v(if_n)"]]
+    append deck [testbench::transient "v(xdut.lna_out) v(xdut.mix_ip) v(xdut.mix_in)" {} $stop $step \
+        [list "$name.txt if_diff v(xdut.lna_out) v(xdut.mix_ip) v(xdut.mix_in) v(if_p) v(if_n)"]]
     return $deck
 }
 
@@ -59,14 +59,14 @@ proc characterise::band_deck {name header} {
     lappend lines "vsupply vdd 0 {vdd}"
     lappend lines "vsrc emf 0 dc 0 ac 1"
     lappend lines "rsrc emf rf_in 50"
-    foreach phase {0 90 180 270} {
+    foreach phase $testbench::phases {
         lappend lines "rlo$phase lo_in$phase 0 50"
     }
     lappend lines "rload if_p if_n 5k" "cload if_p if_n 2p"
+    lappend lines "rloadq ifq_p ifq_n 5k" "cloadq ifq_p ifq_n 2p"
     lappend lines "rrefp cal_refp 0 50" "rrefn cal_refn 0 50"
     lappend lines "ratest atest 0 1meg" "catest atest 0 10p"
-    lappend lines "xdut vdd 0 rf_in lo_in0 lo_in90 lo_in180 lo_in270 hg trim0 trim1 trim2 trim3"
-    lappend lines "+ det_rst strobe cal_refp cal_refn test_en if_p if_n cmp atest veesub"
+    lappend lines [testbench::instance]
     append deck [join $lines \n]\n
     append deck [testbench::code_pins 8]
     foreach {net level} {hg "{vdd}" det_rst 0 strobe 0 test_en 0} {
@@ -86,13 +86,13 @@ proc characterise::trim_deck {name header} {
     set lines {}
     lappend lines ".param code0=0 code1=0 code2=0 code3=0"
     lappend lines "vsupply vdd 0 {vdd}"
-    lappend lines "xbias vdd 0 t0 t1 t2 t3 lna mix if comp det cmp bias"
+    lappend lines "xbias vdd 0 t0 t1 t2 t3 lna mix if comp ifq compq det cmp bias"
     lappend lines ".nodeset v(xbias.vn)=0.75"
     foreach bit {0 1 2 3} {
         lappend lines "vt$bit t${bit}s 0 dc {code$bit*vdd}" "rt$bit t${bit}s t$bit 1k"
     }
     lappend lines "vamix mix mixd 0" "vaif if ifd 0"
-    foreach {net width} {mixd 10 ifd 10 lna 10 comp 10 det 5 cmp 5} {
+    foreach {net width} {mixd 10 ifd 10 lna 10 comp 10 ifq 10 compq 10 det 5 cmp 5} {
         set area [format %.3g [expr {0.29 * $width}]]
         set perimeter [format %.3g [expr {2 * $width + 0.58}]]
         lappend lines "xload_$net $net $net 0 0 sky130_fd_pr__nfet_01v8 w=$width l=2 nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
@@ -129,15 +129,15 @@ proc characterise::detector_deck {name header common_mode} {
     set lines {}
     lappend lines ".param level=0 offset_level=0.8"
     lappend lines "vsupply vdd 0 {vdd}"
-    lappend lines "xbias vdd 0 0 0 0 vdd lna mix if comp ib_det ib_cmp bias"
-    lappend lines "xbias_offset vdd 0 0 0 0 vdd lna_o mix_o if_o comp_o det_o ib_offset bias"
+    lappend lines "xbias vdd 0 0 0 0 vdd lna mix if comp ifq compq ib_det ib_cmp bias"
+    lappend lines "xbias_offset vdd 0 0 0 0 vdd lna_o mix_o if_o comp_o ifq_o compq_o det_o ib_offset bias"
     lappend lines ".nodeset v(xbias.vn)=0.75 v(xbias_offset.vn)=0.75"
-    foreach {net width} {mix 10 if 10 lna 10 comp 10 mix_o 10 if_o 10 lna_o 10 comp_o 10 det_o 5} {
+    foreach {net width} {mix 10 if 10 lna 10 comp 10 ifq 10 compq 10 mix_o 10 if_o 10 lna_o 10 comp_o 10 ifq_o 10 compq_o 10 det_o 5} {
         set area [format %.3g [expr {0.29 * $width}]]
         set perimeter [format %.3g [expr {2 * $width + 0.58}]]
         lappend lines "xload_$net $net $net 0 0 sky130_fd_pr__nfet_01v8 w=$width l=2 nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
     }
-    lappend lines "xdet vdd 0 if_p if_n cal_refp cal_refn det_rst det det_ref test_en atest ib_det detector"
+    lappend lines "xdet vdd 0 if_p if_n ifq_p ifq_n cal_refp cal_refn det_rst det det_ref test_en atest ib_det detector"
     lappend lines "xcmp vdd 0 det det_ref strobe cmp ib_cmp comparator"
     lappend lines "xoffset vdd 0 offset_det offset_ref 0 offset_out ib_offset comparator"
     lappend lines "vlevel offset_ref 0 dc {offset_level}"
@@ -157,6 +157,11 @@ proc characterise::detector_deck {name header common_mode} {
     lappend lines "bif_p if_p_src 0 v = $common_mode + ($cm_expression) + $amplitude * ($gain_expression) * sin($omega * time)"
     lappend lines "bif_n if_n_src 0 v = $common_mode + ($cm_expression) - $amplitude * ($gain_expression) * sin($omega * time)"
     lappend lines "rif_p if_p_src if_p 1k" "rif_n if_n_src if_n 1k"
+    # the q output's tone, 90 degrees ahead, into its own load and the q copy of the rectifier
+    lappend lines "bifq_p ifq_p_src 0 v = $common_mode + ($cm_expression) + $amplitude * ($gain_expression) * cos($omega * time)"
+    lappend lines "bifq_n ifq_n_src 0 v = $common_mode + ($cm_expression) - $amplitude * ($gain_expression) * cos($omega * time)"
+    lappend lines "rifq_p ifq_p_src ifq_p 1k" "rifq_n ifq_n_src ifq_n 1k"
+    lappend lines "rloadq ifq_p ifq_n 5k" "cloadq ifq_p ifq_n 2p"
     lappend lines "vrefp refp_src 0 sin(0 $reference $frequency)" "rrefp refp_src cal_refp 50"
     lappend lines "vrefn refn_src 0 sin(0 $reference $frequency 0 0 180)" "rrefn refn_src cal_refn 50"
 

@@ -104,10 +104,11 @@ proc measure::window_segments {times values start stop} {
     return $segments
 }
 
-# amplitude of one tone over a window of whole periods
+# phasor of one tone over a window of whole periods, as a list of real and imaginary parts:
+# a cos(wt + phi) gives a e^(j phi)
 # The samples need not be uniform: the product with cos and sin is integrated
 # by the trapezoid rule between the simulator's own time points.
-proc measure::dft_amplitude {times values frequency start stop} {
+proc measure::dft_phasor {times values frequency start stop} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "measure: times and values differ in length or are too short"
     }
@@ -135,7 +136,80 @@ proc measure::dft_amplitude {times values frequency start stop} {
         set previous $point
     }
     set span [expr {$stop - $start}]
-    return [expr {2.0 / $span * hypot($real, $imaginary)}]
+    return [list [expr {2.0 / $span * $real}] [expr {-2.0 / $span * $imaginary}]]
+}
+
+# amplitude of one tone over a window of whole periods
+proc measure::dft_amplitude {times values frequency start stop} {
+    lassign [dft_phasor $times $values $frequency $start $stop] real imaginary
+    return [expr {hypot($real, $imaginary)}]
+}
+
+# phase of a phasor in degrees, -180 to 180
+proc measure::phase_deg {phasor} {
+    if {[llength $phasor] != 2} {
+        error "measure: '$phasor' is not a real and an imaginary part"
+    }
+    lassign $phasor real imaginary
+    foreach value [list $real $imaginary] {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    if {$real == 0 && $imaginary == 0} {
+        error "measure: a zero phasor has no phase"
+    }
+    return [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
+}
+
+# phase of one phasor less another's in degrees, -180 to 180
+proc measure::phase_difference_deg {phasor reference} {
+    set difference [expr {[phase_deg $phasor] - [phase_deg $reference]}]
+    while {$difference > 180.0} {
+        set difference [expr {$difference - 360.0}]
+    }
+    while {$difference <= -180.0} {
+        set difference [expr {$difference + 360.0}]
+    }
+    return $difference
+}
+
+# i/q figures from the phasors of the two outputs, with a_q = j a_i g e^(j theta): gain
+# error 20 log g in dB, phase error theta in degrees, and the image rejection that an ideal
+# complex filter would reach with them. a q that lags i gives theta near 180 degrees and
+# a negative rejection.
+proc measure::iq_figures {phasor_i phasor_q} {
+    foreach phasor [list $phasor_i $phasor_q] {
+        if {[llength $phasor] != 2} {
+            error "measure: '$phasor' is not a real and an imaginary part"
+        }
+        foreach value $phasor {
+            if {![string is double -strict $value]} {
+                error "measure: '$value' is not a number"
+            }
+        }
+    }
+    lassign $phasor_i ir ii
+    lassign $phasor_q qr qi
+    set magnitude_i [expr {hypot($ir, $ii)}]
+    set magnitude_q [expr {hypot($qr, $qi)}]
+    if {$magnitude_i == 0 || $magnitude_q == 0} {
+        error "measure: an output without its tone has no i/q figures"
+    }
+    set g [expr {$magnitude_q / $magnitude_i}]
+    # a_q over j a_i
+    set theta [phase_difference_deg $phasor_q [list [expr {-$ii}] $ir]]
+    set c [expr {2.0 * $g * cos($theta * acos(-1) / 180.0)}]
+    set wanted [expr {1.0 + $c + $g * $g}]
+    set image [expr {1.0 - $c + $g * $g}]
+    if {$image <= 0} {
+        set irr Inf
+    } elseif {$wanted <= 0} {
+        set irr -Inf
+    } else {
+        set irr [expr {10.0 * log10($wanted / $image)}]
+    }
+    return [list gain_error_db [expr {20.0 * log10($g)}] phase_error_deg $theta irr_db $irr]
 }
 
 # time-weighted mean over a window

@@ -5,25 +5,32 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval post {}
 
 proc post::mixer_tran {folder} {
-    lassign [measure::waveforms [file join $folder mixer_tran.txt] 8] \
-        times if_diff rf lo0 lo90 lo180 lo270 vdd supply
+    lassign [measure::waveforms [file join $folder mixer_tran.txt] 13] \
+        times if_diff ifq_diff rf lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315 vdd supply
     set start [lindex $times 0]
 
     # 200 ns holds two if periods, 488 rf periods span 199.8 ns
-    set if_amplitude [measure::dft_amplitude $times $if_diff 10e6 $start [expr {$start + 200e-9}]]
+    set stop [expr {$start + 200e-9}]
+    set phasor_i [measure::dft_phasor $times $if_diff 10e6 $start $stop]
+    set phasor_q [measure::dft_phasor $times $ifq_diff 10e6 $start $stop]
     set rf_amplitude [measure::dft_amplitude $times $rf 2.442e9 $start [expr {$start + 488 / 2.442e9}]]
-    set conversion [measure::db20 [expr {$if_amplitude / $rf_amplitude}]]
+    lassign $phasor_i real imaginary
+    set conversion [measure::db20 [expr {hypot($real, $imaginary) / $rf_amplitude}]]
+    set iq [measure::iq_figures $phasor_i $phasor_q]
 
     # duty over 243 whole lo periods
     set stop [expr {$start + 243 / 1.216e9}]
     set half [expr {[measure::mean $times $vdd $start $stop] / 2.0}]
     set duties {}
-    foreach phase [list $lo0 $lo90 $lo180 $lo270] {
+    foreach phase [list $lo0 $lo45 $lo90 $lo135 $lo180 $lo225 $lo270 $lo315] {
         lappend duties [measure::duty_pct $times $phase $half $start $stop]
     }
     set supply_ma [expr {-1e3 * [measure::mean $times $supply $start [lindex $times end]]}]
     return [list \
         mix_conv_db $conversion \
+        mix_iq_gain_error_db [dict get $iq gain_error_db] \
+        mix_iq_phase_error_deg [dict get $iq phase_error_deg] \
+        mix_irr_db [dict get $iq irr_db] \
         lo_duty_min_pct [measure::worst min $duties] \
         lo_duty_max_pct [measure::worst max $duties] \
         mix_supply_ma $supply_ma]
