@@ -70,6 +70,63 @@ check_error dft_partial_period {measure::dft_amplitude $times $values 10e6 200e-
 check_error dft_outside {measure::dft_amplitude $times $values 10e6 300e-9 500e-9} "*outside*"
 check_error dft_lengths {measure::dft_amplitude $times [lrange $values 1 end] 10e6 200e-9 400e-9} "*differ*"
 
+# phasor of a cosine with a known phase, on the same uneven steps
+set shifted {}
+foreach t $times {
+    lappend shifted [expr {0.9 + 0.04 * cos(2 * acos(-1) * 10e6 * $t + 0.5) + 0.01 * cos(2 * acos(-1) * 20e6 * $t)}]
+}
+lassign [measure::dft_phasor $times $shifted 10e6 200e-9 400e-9] real imaginary
+check phasor_real {set real} [expr {0.04 * cos(0.5)}] 2e-5
+check phasor_imaginary {set imaginary} [expr {0.04 * sin(0.5)}] 2e-5
+check phase_of_phasor {measure::phase_deg [list $real $imaginary]} [expr {0.5 * 180 / acos(-1)}] 0.05
+check phase_wraps {measure::phase_difference_deg {-1 -0.01} {-1 0.01}} [expr {2 * atan(0.01) * 180 / acos(-1)}] 1e-9
+check_error phase_zero {measure::phase_deg {0 0}} "*zero phasor*"
+check_error phase_garbled {measure::phase_deg {1 abc}} "*not a number*"
+
+# i/q figures: q leading i by 90 degrees, 0.25 dB high and 1 degree late
+proc iq_case {gain_db theta_deg} {
+    set radians [expr {acos(-1) / 180.0}]
+    set g [expr {pow(10, $gain_db / 20.0)}]
+    set phase_i 0.7
+    set phase_q [expr {$phase_i + (90 + $theta_deg) * $radians}]
+    set phasor_i [list [expr {0.05 * cos($phase_i)}] [expr {0.05 * sin($phase_i)}]]
+    set phasor_q [list [expr {0.05 * $g * cos($phase_q)}] [expr {0.05 * $g * sin($phase_q)}]]
+    return [measure::iq_figures $phasor_i $phasor_q]
+}
+proc closed_irr {gain_db theta_deg} {
+    set g [expr {pow(10, $gain_db / 20.0)}]
+    set c [expr {2 * $g * cos($theta_deg * acos(-1) / 180.0)}]
+    return [expr {10 * log10((1 + $c + $g * $g) / (1 - $c + $g * $g))}]
+}
+set known [iq_case 0.25 1.0]
+check iq_gain_error {dict get $known gain_error_db} 0.25 1e-9
+check iq_phase_error {dict get $known phase_error_deg} 1.0 1e-9
+check iq_irr_closed_form {dict get $known irr_db} [closed_irr 0.25 1.0] 1e-9
+check iq_irr_value {format %.2f [dict get $known irr_db]} 35.48
+set early [iq_case -0.4 -2.5]
+check iq_gain_error_low {dict get $early gain_error_db} -0.4 1e-9
+check iq_phase_error_early {dict get $early phase_error_deg} -2.5 1e-9
+check iq_irr_early {dict get $early irr_db} [closed_irr -0.4 -2.5] 1e-9
+
+# q lagging i, as a mirrored lo order gives: the sign of the rejection is kept
+set lagging [iq_case 0.1 178.0]
+check iq_lag_phase {dict get $lagging phase_error_deg} 178.0 1e-9
+check iq_lag_irr {dict get $lagging irr_db} [expr {-[closed_irr 0.1 2.0]}] 1e-9
+check iq_lag_negative {expr {[dict get $lagging irr_db] < 0}} 1
+check iq_perfect {dict get [iq_case 0.0 0.0] irr_db} Inf
+check iq_mirror_perfect {dict get [iq_case 0.0 180.0] irr_db} -Inf
+check_error iq_no_tone {measure::iq_figures {0 0} {0.01 0.02}} "*without its tone*"
+check_error iq_garbled {measure::iq_figures {0.01 x} {0.01 0.02}} "*not a number*"
+check_error iq_short {measure::iq_figures {0.01} {0.01 0.02}} "*not a real and an imaginary*"
+
+# worst of the band edges, in both orders
+check irr_worst_ab {measure::worst min [list [dict get $known irr_db] [dict get $early irr_db]]} [dict get $early irr_db] 1e-9
+check irr_worst_ba {measure::worst min [list [dict get $early irr_db] [dict get $known irr_db]]} [dict get $early irr_db] 1e-9
+check phase_worst_ab {measure::worst abs {1.0 -2.5}} -2.5
+check phase_worst_ba {measure::worst abs {-2.5 1.0}} -2.5
+check gain_worst_ab {measure::worst abs {0.25 -0.4}} -0.4
+check gain_worst_ba {measure::worst abs {-0.4 0.25}} -0.4
+
 # mean of a supply current with a tone on it
 check mean_dc {measure::mean $times $values 200e-9 400e-9} 0.9 2e-5
 check_error mean_outside {measure::mean $times $values 100e-9 500e-9} "*outside*"
@@ -233,17 +290,20 @@ check worst_script_min {lindex $result 1} "settle_us = 2.0"
 set result [run_script [file join $cases worst] [file join $root tools worst.tcl] max settle_us settle_fast_us nothere_us]
 check worst_script_missing {lindex $result 0} 1
 
-# deck post script on synthetic waveforms: if at twice the rf, phases at 50, 40, 50 and 60 %
+# deck post script on synthetic waveforms: if at twice the rf, q 90 degrees ahead, 0.5 dB
+# high and 2 degrees late, eight phases of which the first four run at 50, 40, 50 and 60 %
 set mixer [file join $scratch mixer]
 file mkdir $mixer
 set handle [open [file join $mixer mixer_tran.txt] w]
 set pi [expr {acos(-1)}]
+set q_gain [expr {pow(10, 0.5 / 20)}]
 for {set index 0} {$index <= 20000} {incr index} {
     set t [expr {200e-9 + $index * 10e-12}]
     set row [list $t [expr {0.02 * sin(2 * $pi * 10e6 * $t)}]]
+    lappend row $t [expr {0.02 * $q_gain * sin(2 * $pi * 10e6 * $t + $pi / 2 + 2 * $pi / 180)}]
     lappend row $t [expr {1.8 + 0.01 * sin(2 * $pi * 2.442e9 * $t)}]
-    foreach offset {0.0 0.309017 0.0 -0.309017} quarter {0 1 2 3} {
-        lappend row $t [expr {0.9 + 0.9 * (sin(2 * $pi * 1.216e9 * $t - $quarter * $pi / 2) - $offset)}]
+    foreach offset {0.0 0.309017 0.0 -0.309017 0.0 0.0 0.0 0.0} eighth {0 1 2 3 4 5 6 7} {
+        lappend row $t [expr {0.9 + 0.9 * (sin(2 * $pi * 1.216e9 * $t - $eighth * $pi / 4) - $offset)}]
     }
     lappend row $t 1.8 $t -4e-3
     puts $handle $row
@@ -253,9 +313,17 @@ set result [run_script $mixer [file join $root tools post.tcl] mixer_tran]
 set output [lindex $result 1]
 check post_mixer_status {lindex $result 0} 0
 check post_mixer_conversion {lindex [regexp -inline {mix_conv_db = (\S+)} $output] 1} [expr {20 * log10(2.0)}] 2e-3
+check post_mixer_gain_error {lindex [regexp -inline {mix_iq_gain_error_db = (\S+)} $output] 1} 0.5 2e-3
+check post_mixer_phase_error {lindex [regexp -inline {mix_iq_phase_error_deg = (\S+)} $output] 1} 2.0 0.01
 check post_mixer_duty_min {lindex [regexp -inline {lo_duty_min_pct = (\S+)} $output] 1} 40.0 0.01
 check post_mixer_duty_max {lindex [regexp -inline {lo_duty_max_pct = (\S+)} $output] 1} 60.0 0.01
 check post_mixer_supply {lindex [regexp -inline {mix_supply_ma = (\S+)} $output] 1} 4.0 1e-4
+set short [file join $scratch mixer_short]
+file mkdir $short
+set handle [open [file join $short mixer_tran.txt] w]
+puts $handle [lrange [list 0 0.1 0 0.2 0 1.8 0 0.9 0 0.9 0 0.9 0 0.9 0 0.9 0 0.9 0 0.9 0 0.9 0 1.8 0 -4e-3] 2 end]
+close $handle
+check post_mixer_no_q {lindex [run_script $short [file join $root tools post.tcl] mixer_tran] 0} 1
 set result [run_script [file join $cases post] [file join $root tools post.tcl] trim_table]
 check post_trim {regexp -inline {trim_step_min_pct = \S+} [lindex $result 1]} [list [format "trim_step_min_pct = %.4f" [expr {100.0 / 24.0}]]]
 set result [run_script [file join $cases post] [file join $root tools post.tcl] bias_loop]
