@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all rtl layout picture flow measure-test signoff test receive calibrate sar threshold-fast-hot crossings datasheet pending clean
+.PHONY: all rtl layout picture flow measure-test signoff test test-steps receive calibrate sar threshold-fast-hot crossings datasheet pending clean
 
 all: rtl layout
 
@@ -66,7 +66,11 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: measure-test signoff pending
+# prints the run's CPU time against the 180 minute budget of a 2-core machine
+test:
+	@bash tools/cpu_time.sh $(MAKE) --no-print-directory test-steps
+
+test-steps: measure-test signoff pending
 
 receive: rtl
 	$(SIGNOFF) sim signoff/veesub.toml chain --corner typical

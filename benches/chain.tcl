@@ -95,7 +95,7 @@ if {[catch {
     set vvp [model::compile $env(SIGNOFF_DIR)]
     set at_27 [characterise::start 27]
     if {$env(SIGNOFF_TEMP) != 27} {
-        set at_run [characterise::start $env(SIGNOFF_TEMP)]
+        set at_run [characterise::start $env(SIGNOFF_TEMP) 0]
     }
     set search [characterise::finish $at_27]
     set code [dict get [model::run $vvp $search $search] search_code]

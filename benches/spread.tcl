@@ -13,7 +13,7 @@ if {[catch {
     if {$env(SIGNOFF_TEMP) == 27} {
         set evaluate $search
     } else {
-        set evaluate [characterise::run $env(SIGNOFF_TEMP)]
+        set evaluate [characterise::run $env(SIGNOFF_TEMP) 0]
     }
     set result [model::run $vvp $search $evaluate]
     puts stderr [format "code %d from the search at 27 C, %.3f dB at %s C" \

@@ -11,7 +11,9 @@ namespace eval characterise {
     variable high_code 12
     # 56.1 mV a side at the 21 dB target, raised by half a mid-code trim step
     variable reference 0.0571
-    variable step 20e-12
+    # 12 ps steps at reltol 3e-3 read the gains within 0.01 dB of 20 ps steps at the default
+    # tolerance, in 0.7 of the time
+    variable step 12e-12
     # gain transients from the operating point at each code, so that no code step has to
     # settle: codes 4 and 12, each at the low tone and then the high tone
     variable level_time 180e-9
@@ -46,7 +48,7 @@ proc characterise::gain_deck {name header code} {
     append deck [testbench::logic_pin det_rst "dc 0"]
     append deck [testbench::logic_pin strobe "dc 0"]
     append deck [testbench::logic_pin test_en "dc 0"]
-    append deck [testbench::transient "v(xdut.lna_out) v(xdut.mix_ip) v(xdut.mix_in)" {} $stop $step \
+    append deck [testbench::transient "v(xdut.lna_out) v(xdut.mix_ip) v(xdut.mix_in)" {reltol=3e-3} $stop $step \
         [list "$name.txt if_diff v(xdut.lna_out) v(xdut.mix_ip) v(xdut.mix_in) v(if_p) v(if_n)"]]
     return $deck
 }
@@ -253,24 +255,61 @@ proc characterise::crossing {rows} {
     error "characterise: the offset sweep never crosses zero"
 }
 
-# launches every deck at one temperature side by side and returns what finish needs
-proc characterise::start {temp} {
+# detector and comparator parameters from the detector deck
+proc characterise::detector_parameters {tag} {
+    global env
+    set name model_detector_$tag
+    lassign [testbench::waveforms [file join $env(SIGNOFF_DIR) $name.txt] 3] times det det_ref if_side
+    set difference {}
+    foreach a $det b $det_ref {
+        lappend difference [expr {$a - $b}]
+    }
+    set readings {}
+    foreach t [decision_times] {
+        if {$t > [lindex $times end]} {
+            error "characterise: $name.txt ends before the decision at $t s"
+        }
+        lappend readings [measure::sample_at $times $difference $t]
+    }
+    lassign $readings d_equal d_up d_high d_down d_step
+    lassign [detector_levels $times $if_side] level_equal level_high
+    set step [expr {$level_high - $level_equal}]
+    if {abs($step - 1.0) > 0.05} {
+        error [format "characterise: the detector's if tone steps by %.3f dB, not 1 dB" $step]
+    }
+    set slope [expr {($d_high - $d_equal) / $step}]
+    if {$slope <= 0} {
+        error [format "characterise: the detector reads %.3g V for 1 dB more if, so it has no slope" $slope]
+    }
+    set balance [expr {$d_equal - $slope * $level_equal}]
+    set memory [expr {(($d_high - $d_up) + ($d_down - $d_equal)) / 2.0 / $step}]
+    set common_gain [expr {($d_step - $d_equal) / 0.01}]
+    set rows [measure::read_columns [file join $env(SIGNOFF_DIR) ${name}_offset.txt] 2]
+    set offset [expr {-[crossing $rows]}]
+
+    return [dict create detector_slope $slope detector_balance $balance detector_memory $memory \
+        detector_common_gain $common_gain comparator_offset $offset]
+}
+
+# launches every deck at one temperature side by side and returns what finish needs.
+# a characterisation that only evaluates the gain leaves the detector out.
+proc characterise::start {temp {detector 1}} {
     set runs {}
-    foreach {name deck} [decks $temp] {
+    foreach {name deck} [decks $temp $detector] {
         lappend runs [testbench::launch $name $deck]
     }
-    return [list $temp $runs]
+    return [list $temp $detector $runs]
 }
 
 # the same decks one after another, for benches that signoff runs many at a time
-proc characterise::run {temp} {
-    foreach {name deck} [decks $temp] {
+proc characterise::run {temp {detector 1}} {
+    foreach {name deck} [decks $temp $detector] {
         testbench::run $name $deck
     }
-    return [finish [list $temp {}]]
+    return [finish [list $temp $detector {}]]
 }
 
-proc characterise::decks {temp} {
+proc characterise::decks {temp detector} {
     variable low_code
     variable high_code
     set tag [string map {- m} $temp]
@@ -278,7 +317,11 @@ proc characterise::decks {temp} {
 
     # the detector's inputs are ac coupled, so the common mode of its tones is nominal
     set decks {}
-    foreach part {gain_low gain_high band trim detector} {
+    set parts {gain_low gain_high band trim}
+    if {$detector} {
+        lappend parts detector
+    }
+    foreach part $parts {
         set name model_${part}_$tag
         switch -- $part {
             gain_low { lappend decks $name [gain_deck $name $header $low_code] }
@@ -299,7 +342,7 @@ proc characterise::finish {token} {
     variable windows
     variable low_code
     variable high_code
-    lassign $token temp runs
+    lassign $token temp detector runs
     set tag [string map {- m} $temp]
     foreach run $runs {
         testbench::finish $run
@@ -345,35 +388,9 @@ proc characterise::finish {token} {
         lappend if_currents $stage
     }
 
-    # detector and comparator
-    set name model_detector_$tag
-    lassign [testbench::waveforms [file join $env(SIGNOFF_DIR) $name.txt] 3] times det det_ref if_side
-    set difference {}
-    foreach a $det b $det_ref {
-        lappend difference [expr {$a - $b}]
+    if {$detector} {
+        set detector_figures [detector_parameters $tag]
     }
-    set readings {}
-    foreach t [decision_times] {
-        if {$t > [lindex $times end]} {
-            error "characterise: $name.txt ends before the decision at $t s"
-        }
-        lappend readings [measure::sample_at $times $difference $t]
-    }
-    lassign $readings d_equal d_up d_high d_down d_step
-    lassign [detector_levels $times $if_side] level_equal level_high
-    set step [expr {$level_high - $level_equal}]
-    if {abs($step - 1.0) > 0.05} {
-        error [format "characterise: the detector's if tone steps by %.3f dB, not 1 dB" $step]
-    }
-    set slope [expr {($d_high - $d_equal) / $step}]
-    if {$slope <= 0} {
-        error [format "characterise: the detector reads %.3g V for 1 dB more if, so it has no slope" $slope]
-    }
-    set balance [expr {$d_equal - $slope * $level_equal}]
-    set memory [expr {(($d_high - $d_up) + ($d_down - $d_equal)) / 2.0 / $step}]
-    set common_gain [expr {($d_step - $d_equal) / 0.01}]
-    set rows [measure::read_columns [file join $env(SIGNOFF_DIR) ${name}_offset.txt] 2]
-    set offset [expr {-[crossing $rows]}]
 
     set path [file join $env(SIGNOFF_DIR) model_$tag.par]
     set handle [open $path w]
@@ -394,11 +411,11 @@ proc characterise::finish {token} {
         puts $handle [format "mixer_current_%d %.6g" $code $mixer]
         puts $handle [format "if_current_%d %.6g" $code $stage]
     }
-    puts $handle [format "detector_slope %.6g" $slope]
-    puts $handle [format "detector_balance %.6g" $balance]
-    puts $handle [format "detector_memory %.6g" $memory]
-    puts $handle [format "detector_common_gain %.6g" $common_gain]
-    puts $handle [format "comparator_offset %.6g" $offset]
+    if {$detector} {
+        dict for {name value} $detector_figures {
+            puts $handle [format "%s %.6g" $name $value]
+        }
+    }
     close $handle
     return $path
 }

@@ -149,11 +149,15 @@ module receiver_model #(parameter string SOURCE = "search");
         common_mode_high = need("common_mode_mid");
         band_low_db = need("band_low_db");
         band_high_db = need("band_high_db");
-        detector_slope = need("detector_slope");
-        detector_balance = need("detector_balance");
-        detector_memory = need("detector_memory");
-        detector_common_gain = need("detector_common_gain");
-        comparator_offset = need("comparator_offset");
+
+        // an evaluation away from 27 C is characterised without the detector
+        if (SOURCE == "search") begin
+            detector_slope = need("detector_slope");
+            detector_balance = need("detector_balance");
+            detector_memory = need("detector_memory");
+            detector_common_gain = need("detector_common_gain");
+            comparator_offset = need("comparator_offset");
+        end
     end
 
 endmodule

@@ -483,7 +483,8 @@ if {[catch {model::compile $model_folder} vvp]} {
     check model_sloped_given_code {dict get [model::run $vvp $sloped $flat 7] gain_db} 21.5836 1e-3
     check model_sloped_table {lindex [dict get [model::run $vvp $sloped $sloped] table] 12} [expr {20 * log10(16.0)}] 1e-3
     check_error model_garbled {model::run $vvp [file join $cases garbled.par] $flat} "*not a name and a number*"
-    check_error model_incomplete {model::run $vvp $flat [file join $cases incomplete.par]} "*holds no comparator_offset*"
+    check_error model_incomplete {model::run $vvp [file join $cases incomplete.par] $flat} "*holds no comparator_offset*"
+    check model_evaluation_without_detector {dict get [model::run $vvp $flat [file join $cases incomplete.par]] gain_db} 21.5836 1e-3
     check_error model_missing {model::run $vvp [file join $cases none.par] $flat} "*cannot open*"
 }
 check_error model_parse_unparsed {model::parse "search_code = 6\nsomething else"} "*unparsed line*"

@@ -1,0 +1,13 @@
+#!/bin/bash
+# runs a command and prints the user and system time of every process that it waited for
+"$@"
+status=$?
+record=$(mktemp)
+times > "$record"
+tail -n 1 "$record" | awk '
+    function seconds(text,  parts) { split(text, parts, "m"); return parts[1] * 60 + parts[2] }
+    { user = seconds($1); system = seconds($2)
+      printf "make test CPU time: %.1f min (user %.1f, system %.1f), budget 180 min\n",
+          (user + system) / 60, user / 60, system / 60 }'
+rm -f "$record"
+exit $status
