@@ -6,8 +6,8 @@ record=$(mktemp)
 times > "$record"
 tail -n 1 "$record" | awk '
     function seconds(text,  parts) { split(text, parts, "m"); return parts[1] * 60 + parts[2] }
-    { user = seconds($1); system = seconds($2)
+    { used = seconds($1); kernel = seconds($2)
       printf "make test CPU time: %.1f min (user %.1f, system %.1f), budget 180 min\n",
-          (user + system) / 60, user / 60, system / 60 }'
+          (used + kernel) / 60, used / 60, kernel / 60 }'
 rm -f "$record"
 exit $status
