@@ -86,6 +86,17 @@ proc band_plot {work} {
     }
     write_table [file join $work band.dat] $rows
     draw gain_band.gp [file join $work band.dat] [file join $work gain_band.png]
+
+    set rows {}
+    foreach channel $channels {
+        set row [list [expr {$channel / 1e3}]]
+        foreach corner $corners {
+            lappend row [figure band $corner irr_${channel}_db]
+        }
+        lappend rows $row
+    }
+    write_table [file join $work irr.dat] $rows
+    draw irr_band.gp [file join $work irr.dat] [file join $work irr_band.png]
 }
 
 # s11 in both gain modes and noise figure over the band
@@ -171,7 +182,7 @@ if {[catch {
     calibration_plot $work
 
     # the plots replace the committed ones only once every plot is drawn
-    foreach name {gain_band s11 nf gain_trim calibration} {
+    foreach name {gain_band irr_band s11 nf gain_trim calibration} {
         file copy -force [file join $work $name.png] [file join $output $name.png]
     }
 } message]} {

@@ -25,18 +25,22 @@ proc sweep_deck {name rf code} {
     foreach pin {det_rst strobe test_en} {
         append deck [testbench::logic_pin $pin "dc 0"]
     }
-    append deck [testbench::transient "" {} [expr {$settle + $window}] 10p [list "$name.txt if_diff"]]
+    append deck [testbench::transient "" {} [expr {$settle + $window}] 10p [list "$name.txt if_diff ifq_diff"]]
     return $deck
 }
 
-proc gain_db {base} {
+# i gain and the image rejection of the i/q pair
+proc figures {base} {
     global emf settle window
-    lassign [testbench::waveforms $base.txt 1] times if_diff
-    set amplitude [measure::dft_amplitude $times $if_diff $testbench::if_frequency $settle [expr {$settle + $window}]]
-    return [measure::db20 [expr {$amplitude / $emf}]]
+    lassign [testbench::waveforms $base.txt 2] times if_diff ifq_diff
+    set stop [expr {$settle + $window}]
+    set phasor_i [measure::dft_phasor $times $if_diff $testbench::if_frequency $settle $stop]
+    set phasor_q [measure::dft_phasor $times $ifq_diff $testbench::if_frequency $settle $stop]
+    set gain [measure::db20 [expr {hypot([lindex $phasor_i 0], [lindex $phasor_i 1]) / $emf}]]
+    return [list $gain [dict get [measure::iq_figures $phasor_i $phasor_q] irr_db]]
 }
 
-# runs every case, at most $parallel at once, and returns the gains in case order
+# runs every case, at most $parallel at once, and returns the gains and rejections in case order
 proc run_cases {cases} {
     global parallel running
     set running {}
@@ -45,12 +49,12 @@ proc run_cases {cases} {
         lassign $case name rf code
         if {[llength $running] == $parallel} {
             set running [lassign $running oldest]
-            lappend gains [gain_db [testbench::finish $oldest]]
+            lappend gains [figures [testbench::finish $oldest]]
         }
         lappend running [testbench::launch $name [sweep_deck $name $rf $code]]
     }
     foreach run $running {
-        lappend gains [gain_db [testbench::finish $run]]
+        lappend gains [figures [testbench::finish $run]]
     }
     return $gains
 }
@@ -76,7 +80,9 @@ if {[catch {
             lappend names gain_code${code}_db
         }
     }
-    set gains [run_cases $cases]
+    set results [run_cases $cases]
+    set gains [lmap result $results {lindex $result 0}]
+    set rejections [lmap result $results {lindex $result 1}]
 } message]} {
     # runs still going would outlive the bench, so they are stopped
     if {[info exists running]} {
@@ -92,7 +98,11 @@ foreach name $names gain $gains {
     puts [format "%s = %.3f" $name $gain]
 }
 if {$mode eq "band"} {
+    foreach name $names rejection $rejections {
+        puts [format "%s = %.2f" [string map {gain_ irr_} $name] $rejection]
+    }
     puts [format "gain_min_db = %.3f" [measure::worst min $gains]]
+    puts [format "irr_min_db = %.2f" [measure::worst min $rejections]]
     puts [format "gain_max_db = %.3f" [measure::worst max $gains]]
 } else {
     puts [format "gain_span_db = %.3f" [expr {[lindex $gains end] - [lindex $gains 0]}]]
