@@ -47,9 +47,16 @@ ib_mix      output    (16 + code)/24 of 20 uA
 ib_if       output    (16 + code)/24 of 20 uA
 ib_if_comp  output    (15 - code)/24 of 20 uA: the IF units that the
                       code leaves off, to the IF stage's keeper
+ib_ifq      output    (16 + code)/24 of 20 uA, to the Q IF stage
+ib_ifq_comp output    (15 - code)/24 of 20 uA, to the Q IF stage's keeper
 ib_det      output    10 uA, untrimmed
 ib_cmp      output    10 uA, untrimmed
 =========== ========= =========================================
+
+The IF DAC is repeated unit for unit for the Q stage (``xqiff``, ``xqif0`` to
+``xqif3`` with their output and dump switches), so each IF stage has its own
+copy and its keeper its own dumped units. Both copies take the trim bits and the
+mirror gate ``vp`` of the I copy.
 
 Every output source feeds an nmos diode and holds its current within 0.5% for an output
 voltage from 0.4 V to 0.9 V, at 1.7 V supply at every process and at 1.9 V for ff.

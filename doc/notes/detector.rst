@@ -37,6 +37,13 @@ The filter sets a balance between two errors. A slower filter leaves less of the
 (the reference in quadrature in det_balance) and more of the previous bit's level (det_balance's
 cases with the if tone 1 dB off in the bits before the last code change).
 
+The Q output carries a working copy of the IF rectifier as its load, because the I output's
+load must be matched for the I/Q phase. Tied-off followers would sit in strong inversion and
+show about 5.3 pF instead of the 2.5 pF that the working followers bootstrap to, which would
+make Q lag by about 3.6 degrees. The copy has the coupling capacitors, the bias resistors, the
+followers with their drains at vdd, a hold node with its 4 pF and its sink, its reset device
+held off and the first filter section. Its output is left open. It costs 3.2 uA.
+
 A low-threshold nmos follower of 4 um by 0.5 um on det drives atest through a transmission
 gate when test_en is high, and an idle copy sits on det_ref so that both filters carry the same
 load. The atest level is det less one threshold, 0.22 V to 0.26 V.
@@ -49,6 +56,7 @@ Port             Direction Function
 ================ ========= ===================================================
 vdd, vss         supply    1.7 V to 1.9 V
 if_p, if_n       input     if output, ac coupled
+ifq_p, ifq_n     input     Q if output, into the Q copy of the rectifier, ac coupled
 ref_p, ref_n     input     reference tone, ac coupled
 rst              input     1 resets both hold nodes
 det, det_ref     output    filtered hold levels, to the comparator

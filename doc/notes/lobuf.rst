@@ -1,10 +1,11 @@
 LO buffer
 =========
 
-The LO buffer contains four identical chains, one for each phase. A 200 fF MIM
+The LO buffer contains eight identical chains, one for each of the phases 0 to
+315 degrees in steps of 45. A 200 fF MIM
 couples ``lo_inX`` into a first inverter that is biased at its own threshold by
 a 20 kohm poly resistor from its output. Three tapered inverters follow and
-drive the two mixer switch gates of that phase. The chain has four inversions,
+drive the two mixer switch gates of that phase, both in the same mixer half. The chain has four inversions,
 so ``loX`` is high while ``lo_inX`` is in its positive half, one chain delay
 (about 230 ps at typical) later.
 
@@ -20,6 +21,10 @@ own rise and fall skews. The wide PMOS of the third stage makes its skew track
 that of the last stage, whose load is the nonlinear gate capacitance of the
 switches, so the two cancel over corners.
 
+The chains of the I-path design were measured as a set of four. The eight
+chains of the I/Q design are the same circuit, so the per-chain figures below
+hold, and the supply current of the buffer doubles.
+
 Ports
 -----
 
@@ -27,8 +32,8 @@ Ports
 Port              Direction  Function
 ================  =========  ================================================
 vdd, vss          supply     1.7 to 1.9 V
-lo_in0..lo_in270  in         bench LO sines, no DC, 0.4 V EMF behind 50 ohm
-lo0..lo270        out        full-swing phases to the mixer switches
+lo_in0..lo_in315  in         bench LO sines, no DC, 0.4 V EMF behind 50 ohm
+lo0..lo315        out        full-swing phases to the mixer switches
 ================  =========  ================================================
 
 Sizes

@@ -1,8 +1,9 @@
 Mixer
 =====
 
-The mixer is a switched-Gm sub-harmonic mixer. Two source-coupled pairs share
-the RF gate node ``gi``. In pair A the RF device ``xmai`` drives ``mix_n`` and
+The mixer is a switched-Gm sub-harmonic mixer with an I half and a Q half on one
+bias replica. In the I half two source-coupled pairs share the RF gate node
+``gi``. In pair A the RF device ``xmai`` drives ``mix_n`` and
 the bias device ``xmab`` drives ``mix_p``. Pair B is the mirror image. The
 common source of pair A reaches ``vss`` through the series switches
 (``lo0``, ``lo90``) or (``lo180``, ``lo270``), and that of pair B through
@@ -11,6 +12,15 @@ LO quarter, so the RF current changes sign at twice the LO rate while each load
 carries the same DC current throughout. The conducting pair turns the gate
 voltage into a differential current of gm v whatever the switch resistance, and
 the IF output is (2/pi) gm (RL || ro) v.
+
+The Q half repeats the I half with every LO phase 45 degrees later: pair A
+through (``lo45``, ``lo135``) or (``lo225``, ``lo315``) and pair B through
+(``lo135``, ``lo225``) or (``lo315``, ``lo45``). A 45 degree delay of the LO is
+a 90 degree delay of its second harmonic, so the Q output carries the RF tone
+90 degrees from I, ahead of it for the wanted channel above twice the LO and
+behind it for the image below. The Q half has its own coupling capacitor, gate
+resistor, loads and filter capacitors, and takes ``vb`` from the shared replica,
+so the trim moves both halves together.
 
 The RF gates are coupled by a 1 pF MIM from ``rf``, which sits at ``vdd``
 through the LNA load coil. They are biased through 21 kohm from ``vb``, the gate
@@ -23,30 +33,30 @@ from ``vdd``. The bias devices take ``vb`` directly, which is held to ``vss`` by
 0.8 pF behind 3 kohm from the replica. The bias is trimmed, so ``vb`` must follow
 a trim step well inside one 500 ns bit of the trim search.
 
-Each LO phase drives one upper and one lower switch, so every phase loads its
-buffer with the same two gates.
+Each LO phase drives one upper and one lower switch in its own half, so every
+phase loads its buffer with the same two gates.
 
-The dummy Q-mixer input repeats both RF devices on their own 1 pF coupling cap
-and bias resistor. Their drains go to ``vdd`` and their common source to ``vss``
-through one always-on switch path, which is the state of a conducting I pair.
-The dummy switches are 15 um, 1 um narrower than the I switches, to offset the
-extra drain voltage of the dummy, so the dummy devices carry the current of the
-I devices when they conduct. The LNA therefore sees the input of a second
-mixer, and the dummy draws 1.2 mA, as the I mixer does on average.
+The Q half takes the place of the dummy Q-mixer input of the I-path design,
+whose RF devices had the same size, so the LNA sees the same load. The dummy's
+switches were 15 um to offset its drains at ``vdd``. The Q half's drains sit on
+their own loads, so its switches are 16 um, as in the I half, and the two halves
+draw the same current.
 
 Ports
 -----
 
-==========  =========  ==========================================================
-Port        Direction  Function
-==========  =========  ==========================================================
-vdd, vss    supply     1.7 to 1.9 V
-rf          in         LNA output, DC at ``vdd``, AC-coupled inside
-lo0..lo270  in         full-swing LO phases from ``lobuf``
-mix_p       out        IF output, differential with ``mix_n``
-mix_n       out        IF output
-ib          in         20 uA at mid code, sunk by a diode at 0.71 to 0.80 V
-==========  =========  ==========================================================
+============  =========  ==========================================================
+Port          Direction  Function
+============  =========  ==========================================================
+vdd, vss      supply     1.7 to 1.9 V
+rf            in         LNA output, DC at ``vdd``, AC-coupled inside to both halves
+lo0..lo315    in         eight full-swing LO phases from ``lobuf``, in phase order
+mix_ip        out        I output, differential with ``mix_in``
+mix_in        out        I output
+mix_qp        out        Q output, differential with ``mix_qn``
+mix_qn        out        Q output
+ib            in         20 uA at mid code, sunk by a diode at 0.71 to 0.80 V
+============  =========  ==========================================================
 
 Sizes
 -----
@@ -59,17 +69,17 @@ Replica                0.7/0.25 um, one finger      1/30 of an RF device
 Bias input             4/0.5 um NMOS, 8/0.5 um      ``ib`` below 0.9 V
                        PMOS
 LO switches            16/0.15 um                   50 ohm, 60 mV at 1.2 mA
-Dummy switches         15/0.15 um                   same current as the I devices
 Loads                  800 ohm poly                 5 dB with ro
 Filter caps            2 pF MIM a side              IF pole near 100 MHz
-Coupling caps          1 pF MIM (I and dummy)       17 times the two gates
+Coupling caps          1 pF MIM (I and Q)           17 times the two gates
 =====================  ===========================  ================================
 
 Results
 -------
 
-The figures come from the schematic in ``mixer_tran`` (lobuf, mixer and if_amp,
-30 mV at 2.442 GHz behind 150 ohm on ``rf``, 20 uA on each ``ib``). The split
+The figures in this table come from the schematic in the I-path version of
+``mixer_tran`` (lobuf, mixer with its dummy Q input and if_amp, 30 mV at
+2.442 GHz behind 150 ohm on ``rf``, 20 uA on each ``ib``). The split
 into blocks was read from a copy of that testbench with one supply per block and
 further DFT bins, which is not part of the project.
 
@@ -86,6 +96,17 @@ Supply current of the cell (mA)               2.38     2.36       2.39
 ``rf`` input parallel resistance (kohm)       -11.2    -10.6      -12.1
 LO kickback on ``rf`` at 2.432 GHz (mV)       2.3      2.1        2.4
 ============================================  =======  =========  ========
+
+The present ``mixer_tran`` feeds the mixer and both IF stages from the bias cell
+at code 8, drives the eight LO phases through the buffer with 10 fF on each LO
+net, and loads each IF stage with 5 kohm parallel 2 pF and a 2.5 pF estimate of
+the detector input. At typical (``signoff sim`` of the mixer bench on the
+schematic core, this issue's first Q run) it gives 11.65 dB from ``rf`` to the
+I output, a Q over I gain error of 0.0014 dB, a phase error of 0.0035 degrees
+(IRR 81 dB), a duty of 49.995% on every phase and 7.61 mA of supply. The
+schematic halves are identical, so these figures only show that the Q half is
+wired to its phases; the I/Q errors of the product come from the extracted core
+in the chain bench.
 
 An AC analysis with the LO held static (pair A on) gives 108 fF in parallel
 with +11 kohm at typical (107 fF and 109 fF at slow_cold and fast_hot). The
