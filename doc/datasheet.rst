@@ -1,56 +1,61 @@
 veesub datasheet
 ================
 
-veesub is the I-path receive front-end of a 2.4 GHz WLAN low-IF radio on the SKY130 1.8 V
-devices. It converts RF from 2.412 to 2.484 GHz to a differential IF at 10 MHz with about
-21 dB of conversion gain in high-gain mode and a 10 dB lower gain in low-gain mode. An
-inductively degenerated cascode LNA drives a switched-Gm sub-harmonic mixer, whose source
-switches are driven at twice the LO rate by inverter-chain buffers from a quadrature LO at half
-the RF frequency. A resistive-load IF stage with a source-degenerated pair drives the IF pins. A beta-multiplier constant-gm
-cell biases every block. Its 4-bit current trim is set once, at 27 C, by the successive
-approximation logic sar_trim, which compares an envelope detector on the IF with a matched
-detector on a reference tone.
+veesub is the I/Q receive front-end of a 2.4 GHz WLAN low-IF radio on the SKY130 1.8 V
+devices. It converts RF from 2.412 to 2.484 GHz to two differential IF outputs at 10 MHz, I
+and Q in quadrature, with about 21 dB of conversion gain in high-gain mode and a 10 dB lower
+gain in low-gain mode. A following complex filter rejects the image 20 MHz below the wanted
+channel with the two outputs. An inductively degenerated cascode LNA drives a switched-Gm
+sub-harmonic mixer with an I half and a Q half. Inverter-chain buffers drive the source
+switches at twice the LO rate from an eight-phase LO at half the RF frequency, the I half by
+the phases 0, 90, 180 and 270 degrees and the Q half by 45, 135, 225 and 315 degrees. Two
+identical resistive-load IF stages with source-degenerated pairs drive the IF pins. A
+beta-multiplier constant-gm cell biases every block. Its 4-bit current trim is set once, at
+27 C, by the successive approximation logic sar_trim, which compares an envelope detector on
+the I output with a matched detector on a reference tone, and moves the I and Q paths
+together.
 
 Block diagram
 -------------
 
 ::
 
-               Lg        +-------+ lna_out +-----------+ mix_p/n +--------+  if_p/n
-    rf_in --||--^^^--+---|  lna  |----+----| mixer (I) |---------| if_amp |----+---- load
-         (MIM)  Ls   |   +-------+    |    +-----------+         +--------+    |
-                 ^^^-+      | Ld ^^^ vdd   | dummy Q   |  lo0..lo270           +--> detector --> comparator --> cmp
-                      hg ---+              +-----------+      ^                    | test_en        ^  det_ref <- cal_refp/n
-                                                          +--------+               +--> atest       |  strobe
-    lo_in0..lo_in270 -------------------------------------| lobuf  |                                |
-                                                          +--------+       trim[3:0] <-- sar_trim <-+
-                  bias: beta multiplier, start-up, 4-bit trim; feeds lna, mixer, if_amp, detector, comparator
+               Lg        +-------+ lna_out +---------------+ mix_ip/in +--------+  if_p/n
+    rf_in --||--^^^--+---|  lna  |----+----| mixer, I half |-----------| if_amp |----+---- load
+         (MIM)  Ls   |   +-------+    |    |        Q half |--+        +--------+    +--> detector --> comparator --> cmp
+                 ^^^-+      | Ld ^^^ vdd   +---------------+  | mix_qp/qn            | test_en        ^  det_ref <- cal_refp/n
+                      hg ---+                ^ lo0..lo315     |  +--------+ ifq_p/n  +--> atest       |  strobe
+                                             |                +--| if_amp |----+---- load             |
+    lo_in0..lo_in315 (8 phases) -------| lobuf |                 +--------+    +--> Q copy of rectifier
+                                                                        trim[3:0] <-- sar_trim <-+
+                  bias: beta multiplier, start-up, 4-bit trim; feeds lna, mixer, both if_amp, detector, comparator
 
 The LNA, the mixer and the LO buffers form the drawn core, one Magic cell (doc/core.png). The
 gate, source and load coils (Lg = 12.4 nH, Ls = 0.37 nH, Ld = 2.8 nH, Q = 10 at 2.44 GHz) and
-the 5 pF RF DC block lie outside the core. The IF stage, the bias cell, the detector and the
-comparator are schematics.
+the 5 pF RF DC block lie outside the core. The two IF stages, the bias cell, the detector and
+the comparator are schematics.
 
 Pins
 ----
 
-==================================== ========= =====================================================
-Pin                                  Direction Function
-==================================== ========= =====================================================
-vdd, vss                             supply    1.7 to 1.9 V
-rf_in                                in        50 ohm RF input, AC coupled on chip
-lo_in0, lo_in90, lo_in180, lo_in270  in        quadrature LO at (f_RF - 10 MHz) / 2, each phase
-                                               lagging the one before by 90 degrees, AC coupled
-hg                                   in        1 for high gain, 0 for low gain
-trim0 to trim3                       in        bias trim code, trim3 the MSB (from sar_trim)
-det_rst                              in        detector reset (from sar_trim)
-strobe                               in        comparator strobe, rising edge decides (from sar_trim)
-cal_refp, cal_refn                   in        10 MHz differential reference tone, AC coupled
-test_en                              in        1 connects the detector's test buffer to atest
-if_p, if_n                           out       differential IF at 10 MHz
-cmp                                  out       1 when the IF reads above the reference
-atest                                out       analog test pin, the detector output through a buffer
-==================================== ========= =====================================================
+====================================== ========= =====================================================
+Pin                                    Direction Function
+====================================== ========= =====================================================
+vdd, vss                               supply    1.7 to 1.9 V
+rf_in                                  in        50 ohm RF input, AC coupled on chip
+lo_in0, lo_in45, lo_in90, lo_in135,    in        eight-phase LO at (f_RF - 10 MHz) / 2, each phase
+lo_in180, lo_in225, lo_in270, lo_in315           lagging the one before by 45 degrees, AC coupled
+hg                                     in        1 for high gain, 0 for low gain
+trim0 to trim3                         in        bias trim code, trim3 the MSB (from sar_trim)
+det_rst                                in        detector reset (from sar_trim)
+strobe                                 in        comparator strobe, rising edge decides (from sar_trim)
+cal_refp, cal_refn                     in        10 MHz differential reference tone, AC coupled
+test_en                                in        1 connects the detector's test buffer to atest
+if_p, if_n                             out       I output, differential IF at 10 MHz
+ifq_p, ifq_n                           out       Q output, 90 degrees ahead of I for the wanted channel
+cmp                                    out       1 when the I output reads above the reference
+atest                                  out       analog test pin, the detector output through a buffer
+====================================== ========= =====================================================
 
 sar_trim (rtl/sar_trim.sv) runs on the bench clock:
 
@@ -77,7 +82,8 @@ Supply                          1.7 to 1.9 V
 Temperature                     -40 to 85 C
 RF                              2.412 to 2.484 GHz, 50 ohm source
 LO                              1.201 to 1.237 GHz, 0.4 V EMF a phase behind 50 ohm
-IF load                         5 kohm parallel 2 pF between if_p and if_n
+IF load                         5 kohm parallel 2 pF between if_p and if_n, and the same
+                                between ifq_p and ifq_n
 Calibration tone                -36 dBm at 2.442 GHz (10 mV EMF), high gain
 Reference tone                  10 MHz, 57.1 mV a side behind 50 ohm
 Logic clock                     8 MHz
