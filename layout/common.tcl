@@ -252,9 +252,12 @@ proc compare_start {spans first second} {
 }
 
 # place the row under the channel, tops aligned so that the takeoffs stay short,
-# then draw tracks, rails and takeoffs; edges names the nets that must reach the
-# left, right or both (full) edges of the block, and the nets in matched share one span
-proc block_end {name ports {edges {}} {matched {}}} {
+# then draw tracks, rails and takeoffs. edges names the nets that must reach the
+# left, right or both (full) edges of the block. a ports entry of several nets
+# puts them on one track, and an entry = is a vss shield. matched is a list of
+# groups whose nets share one span, widened to the devices named as @name, and
+# a group holding = gets shields of its own. finish runs before the cell is saved
+proc block_end {name ports {edges {}} {matched {}} {finish {}}} {
     global devices ups downs track_pitch track_height device_gap block_tracks
     set ups {}
     set downs {}
@@ -269,6 +272,7 @@ proc block_end {name ports {edges {}} {matched {}}} {
         lassign [device_size $device] left right below above
         set cx [expr {$x + $left}]
         draw_[lindex $device 0] $device $cx [expr {-1.0 - $above}]
+        set placed([lindex $device 1]) [list [expr {$cx - $left}] [expr {$cx + $right}]]
         set x [expr {$cx + $right + $device_gap}]
     }
     set width [expr {$x + 1.0}]
@@ -299,31 +303,78 @@ proc block_end {name ports {edges {}} {matched {}}} {
         }
         set span($net) [list $a $b]
     }
-    if {[llength $matched] > 0} {
-        set a [lindex $span([lindex $matched 0]) 0]
-        set b [lindex $span([lindex $matched 0]) 1]
-        foreach net $matched {
-            lassign $span($net) first last
+    foreach group $matched {
+        set a $width
+        set b 0
+        foreach member $group {
+            if {$member eq "="} continue
+            if {[string index $member 0] eq "@"} {
+                lassign $placed([string range $member 1 end]) first last
+            } else {
+                lassign $span($member) first last
+            }
             if {$first < $a} {set a $first}
             if {$last > $b} {set b $last}
         }
-        foreach net $matched {set span($net) [list $a $b]}
+        foreach member $group {
+            if {[string index $member 0] ni {@ =}} {set span($member) [list $a $b]}
+        }
     }
 
     # tracks: vss and vdd, then the inner nets as low as their spans allow, so
     # that their takeoffs stay short, then the ports in the order given (- leaves
     # a track empty). inner nets are taken by their names without the trailing
-    # digits in order of first use, so repeated cells (the four lo chains) get
+    # digits in order of first use, so repeated cells (the lo chains) get
     # the same tracks.
     set track(vss) 1.0
     set track(vdd) [expr {1.0 + $track_pitch}]
+
+    # a matched group that holds = is stacked first, with a vss shield below,
+    # between and above its nets
+    set shields {}
+    set stacked {}
+    foreach group $matched {
+        if {"=" ni $group} continue
+        set members [lsearch -all -inline -not -regexp $group {^[=@]}]
+        lassign $span([lindex $members 0]) a b
+        set count [expr {2 * [llength $members] + 1}]
+        set index 2
+        while {1} {
+            set free 1
+            for {set level $index} {$level < $index + $count} {incr level} {
+                foreach other [expr {[info exists used($level)] ? $used($level) : {}}] {
+                    lassign $other c d
+                    if {$a < $d + 0.6 && $c < $b + 0.6} {set free 0}
+                }
+            }
+            if {$free} break
+            incr index
+        }
+        for {set level 0} {$level < $count} {incr level} {
+            set y [expr {1.0 + ($index + $level) * $track_pitch}]
+            if {$level % 2 == 0} {
+                set shield [lindex $members 0]_shield$level
+                lappend shields $shield
+                set track($shield) $y
+                set span($shield) [list $a $b]
+            } else {
+                set track([lindex $members [expr {$level / 2}]]) $y
+            }
+            lappend used([expr {$index + $level}]) [list $a $b]
+        }
+        lappend stacked {*}$members
+    }
+
     set families {}
     foreach net $nets {
-        if {$net in {vss vdd} || $net in $ports} continue
+        if {$net in {vss vdd} || $net in $ports || $net in $stacked} continue
         set family [regsub {_?[0-9]+$} $net ""]
         dict lappend families $family $net
     }
     set top 1
+    foreach level [array names used] {
+        if {$level > $top} {set top $level}
+    }
     dict for {family members} $families {
         foreach net [lsort -command [list compare_start [array get span]] $members] {
             lassign $span($net) a b
@@ -343,26 +394,82 @@ proc block_end {name ports {edges {}} {matched {}}} {
         }
     }
     set index [expr {$top + 1}]
-    foreach net $ports {
-        if {$net ne "-" && ![info exists track($net)]} {
-            set track($net) [expr {1.0 + $index * $track_pitch}]
+    set position 0
+    foreach entry $ports {
+        if {$entry eq "="} {
+            set shield shield[llength [lsearch -all $shields shield*]]
+            lappend shields $shield
+            set track($shield) [expr {1.0 + $index * $track_pitch}]
+            set span($shield) {}
+            foreach neighbour [lrange $ports [expr {$position - 1}] [expr {$position + 1}]] {
+                if {[llength $neighbour] == 1 && [info exists span($neighbour)]} {
+                    lappend span($shield) {*}$span($neighbour)
+                }
+            }
+            set span($shield) [list [tcl::mathfunc::min {*}$span($shield)] \
+                [tcl::mathfunc::max {*}$span($shield)]]
+        }
+        foreach net $entry {
+            if {$net ni {- =} && ![info exists track($net)]} {
+                set track($net) [expr {1.0 + $index * $track_pitch}]
+            }
         }
         incr index
+        incr position
     }
-    set ports [lsearch -all -inline -not -exact $ports -]
+    set ports [lsearch -all -inline -not -exact [lsearch -all -inline -not -exact [concat {*}$ports] -] =]
     foreach net $ports {
         if {$net ni $nets} {lappend nets $net; set span($net) [list 0 $width]}
     }
 
+    # takeoffs of a matched group all run up to the group's highest track, so that
+    # each crosses the same tracks and has the same length whatever its own track
+    foreach group $matched {
+        set reach 0
+        foreach member $group {
+            if {[info exists track($member)] && $track($member) > $reach} {set reach $track($member)}
+        }
+        foreach member $group {set summit($member) $reach}
+    }
     foreach item $ups {
         lassign $item net x y
         set ty $track($net)
-        rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$ty + $track_height}]
+        set end $ty
+        if {[info exists summit($net)]} {set end $summit($net)}
+        rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$end + $track_height}]
         via34 $x [expr {$ty + $track_height / 2.0}]
     }
     foreach net $nets {
         lassign $span($net) a b
         rect metal4 $a $track($net) $b [expr {$track($net) + $track_height}]
+    }
+
+    # shields are tied down to the vss track next to the left edge, or in the
+    # last gap between devices before their span, where no takeoff runs
+    set gaps {}
+    set edges_x [lsort -real -index 0 [lmap device [array names placed] {set placed($device)}]]
+    foreach left [lrange $edges_x 0 end-1] right [lrange $edges_x 1 end] {
+        lappend gaps [expr {([lindex $left 1] + [lindex $right 0]) / 2.0}]
+    }
+    set ties {}
+    foreach shield $shields {
+        lassign $span($shield) a b
+        if {$a < 0.01} {
+            set x 2.6
+        } else {
+            set x [tcl::mathfunc::max {*}[lmap gap $gaps {expr {$gap < $a - 0.2 ? $gap : 0}}]]
+            set a [expr {$x - 0.5}]
+            set span($shield) [list $a $b]
+        }
+        rect metal4 $a $track($shield) $b [expr {$track($shield) + $track_height}]
+        via34 $x [expr {$track($shield) + $track_height / 2.0}]
+        if {![dict exists $ties $x] || [dict get $ties $x] < $track($shield)} {
+            dict set ties $x $track($shield)
+        }
+    }
+    dict for {x summit_y} $ties {
+        rect metal3 [expr {$x - 0.2}] $track(vss) [expr {$x + 0.2}] [expr {$summit_y + $track_height}]
+        via34 $x [expr {$track(vss) + $track_height / 2.0}]
     }
 
     # rails below the row, joined to their tracks at the left edge
@@ -392,11 +499,25 @@ proc block_end {name ports {edges {}} {matched {}}} {
         port make
     }
 
+    # inner nets keep their names in the extraction
     foreach net $nets {
+        if {$net in [concat vss vdd $ports]} continue
+        set x [lindex $span($net) 0]
+        set y [expr {$track($net) + $track_height / 2.0}]
+        box values [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y - 0.2}]]um \
+            [on_grid [expr {$x + 0.5}]]um [on_grid [expr {$y + 0.2}]]um
+        label $net c metal4
+    }
+
+    foreach net [concat $nets $shields] {
         set block_tracks($name,$net) $track($net)
         set block_tracks($name,$net,span) $span($net)
     }
+    foreach device [array names placed] {
+        set block_tracks($name,@$device) $placed($device)
+    }
     set block_tracks($name,width) $width
+    uplevel #0 $finish
 
     box values 0 0 0 0
     save $name

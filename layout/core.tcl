@@ -3,7 +3,7 @@ foreach block {lna mixer lobuf} {source [file join $here $block.tcl]}
 
 load core
 set gap(lna) 4.0
-set gap(mixer) 6.0
+set gap(mixer) 24.0
 set x 0.0
 foreach block {lna mixer lobuf} {
     set origin($block) $x
@@ -43,14 +43,18 @@ proc jog {from from_net to to_net x} {
     }
 }
 
-jog lna out mixer rf [expr {$right(lna) + 2.0}]
+jog lna out mixer rf_feed [expr {$right(lna) + 2.0}]
 
-# the lo phases cross the gap at 1 um steps, each with the same metal3 rise and
-# the same total metal4 length
+# the lo phases cross the gap at 1.5 um steps, each with the same metal3 drop and
+# the same total metal4 length; the buffer's tracks lie lower, so the lowest phase
+# turns first and no jog crosses another
 set step 0
-foreach {mixer_net buffer_net} {lo270 lo270 lo180 lo180 lo90 lo90 lo0 lo0} {
-    jog mixer $mixer_net lobuf $buffer_net [expr {$right(mixer) + 1.5 + $step}]
+foreach {mixer_net buffer_net} {lo0 lo0 lo45 lo45 lo90 lo90 lo135 lo135 lo180 lo180 lo225 lo225 lo270 lo270 lo315 lo315} {
+    jog mixer $mixer_net lobuf $buffer_net [expr {$right(mixer) + 3.0 + 2.4 * $step}]
     incr step
+}
+for {set shield 0} {$shield <= 8} {incr shield} {
+    jog mixer shield$shield lobuf shield$shield [expr {$right(mixer) + 1.8 + 2.4 * $shield}]
 }
 
 # pins on metal4 at the start of the block tracks
@@ -73,9 +77,8 @@ pin lna_out lna out
 pin hg lna hg
 pin ib_lna lna ib
 pin ib_mix mixer ib
-foreach phase {0 90 180 270} {pin lo_in$phase lobuf lo_in$phase}
-pin mix_p mixer mix_p
-pin mix_n mixer mix_n
+foreach phase {0 45 90 135 180 225 270 315} {pin lo_in$phase lobuf lo_in$phase}
+foreach net {mix_ip mix_in mix_qp mix_qn} {pin $net mixer $net}
 
 box values 0 0 0 0
 save core

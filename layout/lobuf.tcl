@@ -2,9 +2,12 @@ source [file join [file dirname [info script]] common.tcl]
 
 block_begin lobuf
 
-# the 270 um bleed is folded into nine pieces, whose bends leave 270 um of body
-# chains 90 and 270 are mirror images of 0 and 180, so every phase has the same neighbours
-foreach phase {0 90 180 270} {
+set phases {0 45 90 135 180 225 270 315}
+
+# the 270 um bleed is folded into nine pieces, whose bends leave 270 um of body.
+# every second chain is a mirror image of the one before, so each output stands
+# next to one other output and each input next to one other input
+foreach phase $phases {
     set chain {}
     lappend chain [list cap xc$phase 10 10 lo_in$phase a$phase]
     lappend chain [list res xrs$phase 0.35 30.35 a$phase vss 9]
@@ -17,9 +20,14 @@ foreach phase {0 90 180 270} {
     lappend chain [list mos xp3_$phase p 0.15 4 3 d$phase c$phase vdd]
     lappend chain [list mos xn4_$phase n 0.15 3 2 lo$phase d$phase vss]
     lappend chain [list mos xp4_$phase p 0.15 4 4 lo$phase d$phase vdd]
-    if {$phase in {90 270}} {set chain [lreverse $chain]}
+    if {[lsearch $phases $phase] % 2 == 1} {set chain [lreverse $chain]}
     foreach device $chain {{*}$device}
 }
 
-block_end lobuf {lo_in0 lo_in90 lo_in180 lo_in270 - lo0 - lo90 - lo180 - lo270 -} \
-    {lo0 left lo90 left lo180 left lo270 left} {lo0 lo90 lo180 lo270}
+# the inputs share one track, the outputs have a shield on each side
+set lo [lmap phase $phases {set phase lo$phase}]
+set ports [list [lmap phase $phases {set phase lo_in$phase}] - =]
+foreach net $lo {lappend ports $net =}
+set edges {}
+foreach net $lo {dict set edges $net left}
+block_end lobuf $ports $edges [list $lo]

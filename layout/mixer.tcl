@@ -13,45 +13,82 @@ mos xsr2 n 0.24 0.42 1 nr2 vdd vss
 res xrb 0.35 2 rep vb
 cap xcb 20 20 vb vss
 
-# loads and if filter
-res xrlp 2.85 5.75 vdd mix_p
-res xrln 2.85 5.75 vdd mix_n
-cap xcfp1 30 17 mix_p vss
-cap xcfn1 30 17 mix_n vss
-cap xcfp2 30 17 mix_p vss
-cap xcfn2 30 17 mix_n vss
+# loads and if filters of both halves
+res xrlip 2.85 5.75 vdd mix_ip
+res xrlin 2.85 5.75 vdd mix_in
+res xrlqp 2.85 5.75 vdd mix_qp
+res xrlqn 2.85 5.75 vdd mix_qn
+foreach part {1 2} {
+    cap xcfip$part 30 17 mix_ip vss
+    cap xcfin$part 30 17 mix_in vss
+    cap xcfqp$part 30 17 mix_qp vss
+    cap xcfqn$part 30 17 mix_qn vss
+}
 
-# rf coupling next to the array, i then dummy q
+# rf coupling, mirrored about the point where rf is fed in
+res xrgi 0.35 20 vb gi
 cap xcci 22 22 rf gi
 cap xccq 22 22 rf gq
-res xrgi 0.35 20 vb gi
 res xrgq 0.35 20 vb gq
-mos xsq1 n 0.15 3.75 4 sq vdd nq
-mos xsq2 n 0.15 3.75 4 nq vdd vss
 
-# common-centroid array: each rf and bias device in two halves about the centre,
-# the dummy q devices at the ends, the switches right beside it to keep sa and sb short
-mos xmqa n 0.25 0.7 30 vdd gq sq
-mos xmai_1 n 0.25 0.7 15 mix_n gi sa
-mos xmbi_1 n 0.25 0.7 15 mix_p gi sb
-mos xmab_1 n 0.25 0.7 15 mix_p vb sa
-mos xmbb_1 n 0.25 0.7 15 mix_n vb sb
-mos xmbb_2 n 0.25 0.7 15 mix_n vb sb
-mos xmab_2 n 0.25 0.7 15 mix_p vb sa
-mos xmbi_2 n 0.25 0.7 15 mix_p gi sb
-mos xmai_2 n 0.25 0.7 15 mix_n gi sa
-mos xmqb n 0.25 0.7 30 vdd gq sq
+# common-centroid array of the rf and bias devices, each in two halves of 15
+# fingers, i and q interleaved so that both halves share the centre
+set array {
+    xmai mix_in gi sai
+    xmaq mix_qn gq saq
+    xmbi mix_ip gi sbi
+    xmbq mix_qp gq sbq
+    xmab mix_ip vb sai
+    xmabq mix_qp vb saq
+    xmbb mix_in vb sbi
+    xmbbq mix_qn vb sbq
+}
+set halves {}
+foreach {name drain gate source} $array {
+    mos ${name}_1 n 0.25 0.7 15 $drain $gate $source
+    set halves [linsert $halves 0 [list mos ${name}_2 n 0.25 0.7 15 $drain $gate $source]]
+}
+foreach device $halves {{*}$device}
 
-# lo switches at the edge towards the buffer, each phase with one upper and one lower switch
-mos xsa1 n 0.15 4 4 sa lo0 na1
-mos xsa2 n 0.15 4 4 na1 lo90 vss
-mos xsb1 n 0.15 4 4 sb lo90 nb1
-mos xsb2 n 0.15 4 4 nb1 lo180 vss
-mos xsa3 n 0.15 4 4 sa lo180 na2
-mos xsa4 n 0.15 4 4 na2 lo270 vss
-mos xsb3 n 0.15 4 4 sb lo270 nb2
-mos xsb4 n 0.15 4 4 nb2 lo0 vss
+# lo switches towards the buffer, i and q stacks interleaved; every phase drives
+# one upper and one lower switch
+mos xsa1 n 0.15 4 4 sai lo0 nai1
+mos xsa2 n 0.15 4 4 nai1 lo90 vss
+mos xsqa1 n 0.15 4 4 saq lo45 naq1
+mos xsqa2 n 0.15 4 4 naq1 lo135 vss
+mos xsb1 n 0.15 4 4 sbi lo90 nbi1
+mos xsb2 n 0.15 4 4 nbi1 lo180 vss
+mos xsqb1 n 0.15 4 4 sbq lo135 nbq1
+mos xsqb2 n 0.15 4 4 nbq1 lo225 vss
+mos xsa3 n 0.15 4 4 sai lo180 nai2
+mos xsa4 n 0.15 4 4 nai2 lo270 vss
+mos xsqa3 n 0.15 4 4 saq lo225 naq2
+mos xsqa4 n 0.15 4 4 naq2 lo315 vss
+mos xsb3 n 0.15 4 4 sbi lo270 nbi2
+mos xsb4 n 0.15 4 4 nbi2 lo0 vss
+mos xsqb3 n 0.15 4 4 sbq lo315 nbq2
+mos xsqb4 n 0.15 4 4 nbq2 lo45 vss
 
-# an empty track on each side of every lo phase gives the four the same surroundings
-block_end mixer {rf - lo0 - lo90 - lo180 - lo270 - mix_p mix_n ib} \
-    {rf left lo0 right lo90 right lo180 right lo270 right} {lo0 lo90 lo180 lo270}
+set phases {0 45 90 135 180 225 270 315}
+set lo [lmap phase $phases {set phase lo$phase}]
+set ports [list - rf - mix_ip mix_in mix_qp mix_qn ib - =]
+foreach net $lo {lappend ports $net =}
+set edges {}
+foreach net $lo {dict set edges $net right}
+
+# rf feed on the empty track under rf, up to rf halfway between the two top plates
+set draw_feed {
+    set rf $block_tracks(mixer,rf)
+    set feed [expr {$rf - $track_pitch}]
+    lassign $block_tracks(mixer,rf,span) first last
+    set middle [on_grid [expr {($first + $last) / 2.0}]]
+    rect metal4 0 $feed [expr {$middle + 0.2}] [expr {$feed + $track_height}]
+    via34 $middle [expr {$feed + $track_height / 2.0}]
+    via34 $middle [expr {$rf + $track_height / 2.0}]
+    rect metal3 [expr {$middle - 0.2}] $feed [expr {$middle + 0.2}] [expr {$rf + $track_height}]
+    set block_tracks(mixer,rf_feed) $feed
+}
+
+set ends {@xmai_1 @xmai_2}
+block_end mixer $ports $edges [list [concat = gi gq $ends] [concat vb $ends] \
+    [concat = sai sbi saq sbq $ends] $lo] $draw_feed
