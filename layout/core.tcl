@@ -45,16 +45,16 @@ proc jog {from from_net to to_net x} {
 
 jog lna out mixer rf_feed [expr {$right(lna) + 2.0}]
 
-# the lo phases cross the gap at 1.5 um steps, each with the same metal3 drop and
-# the same total metal4 length; the buffer's tracks lie lower, so the lowest phase
-# turns first and no jog crosses another
+# the lo phases cross the gap at 2.4 um steps with a shield jog between each two,
+# all with the same metal3 drop and the same total metal4 length; the buffer's
+# tracks lie lower, so the lowest track turns first and no jog crosses another
+for {set shield 0} {$shield <= 8} {incr shield} {
+    jog mixer shield$shield lobuf shield$shield [expr {$right(mixer) + 1.8 + 2.4 * $shield}]
+}
 set step 0
 foreach {mixer_net buffer_net} {lo0 lo0 lo45 lo45 lo90 lo90 lo135 lo135 lo180 lo180 lo225 lo225 lo270 lo270 lo315 lo315} {
     jog mixer $mixer_net lobuf $buffer_net [expr {$right(mixer) + 3.0 + 2.4 * $step}]
     incr step
-}
-for {set shield 0} {$shield <= 8} {incr shield} {
-    jog mixer shield$shield lobuf shield$shield [expr {$right(mixer) + 1.8 + 2.4 * $shield}]
 }
 
 # pins on metal4 at the start of the block tracks
