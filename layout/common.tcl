@@ -3,6 +3,7 @@
 set track_pitch 1.6
 set track_height 0.4
 set device_gap 2.0
+set well_gap 2.0
 
 proc on_grid {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -40,10 +41,11 @@ proc block_begin {name} {
 }
 
 # record a device; drawing waits for block_end, which knows the row height.
-# w is the width of one finger, as the generator takes it
-proc mos {name type l w nf drain gate source} {
+# w is the width of one finger, as the generator takes it. a mirrored device has
+# its drain and source columns and takeoffs swapped left for right
+proc mos {name type l w nf drain gate source {mirror 0}} {
     global devices
-    lappend devices [list mos $name $type $l $w $nf $drain $gate $source]
+    lappend devices [list mos $name $type $l $w $nf $drain $gate $source $mirror]
 }
 
 # segments > 1 folds the resistor into that many series pieces of l each
@@ -102,7 +104,7 @@ proc down {net x y} {
 }
 
 proc draw_mos {device cx cy} {
-    lassign $device - name type l w nf drain gate source
+    lassign $device - name type l w nf drain gate source mirror
     set pitch [finger_pitch $l $nf]
     set hw [expr {$w / 2.0}]
     if {$type eq "n"} {
@@ -152,12 +154,13 @@ proc draw_mos {device cx cy} {
         [expr {$last + $reach}] [expr {$lower + 0.03}]
 
     # drain columns strapped on metal2 at the top, source columns at the bottom
-    set xd [expr {$cx - 1.0}]
-    set xs [expr {$cx + 1.0}]
+    set side [expr {$mirror ? -1.0 : 1.0}]
+    set xd [expr {$cx - $side}]
+    set xs [expr {$cx + $side}]
     set dmin $xd; set dmax $xd; set smin $xs; set smax $xs
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$cx + ($i - $nf / 2.0) * $pitch}]
-        if {$i % 2 == 0} {
+        if {($mirror ? $nf - $i : $i) % 2 == 0} {
             rect metal1 [expr {$x - 0.16}] [expr {$top - 0.26}] [expr {$x + 0.16}] $top
             rect via1 [expr {$x - 0.13}] [expr {$top - 0.26}] [expr {$x + 0.13}] $top
             if {$x < $dmin} {set dmin $x}
@@ -258,7 +261,7 @@ proc compare_start {spans first second} {
 # groups whose nets share one span, widened to the devices named as @name, and
 # a group holding = gets shields of its own. finish runs before the cell is saved
 proc block_end {name ports {edges {}} {matched {}} {finish {}}} {
-    global devices ups downs track_pitch track_height device_gap block_tracks
+    global devices ups downs track_pitch track_height device_gap well_gap block_tracks
     set ups {}
     set downs {}
 
@@ -268,8 +271,15 @@ proc block_end {name ports {edges {}} {matched {}} {finish {}}} {
         if {$below + $above > $bottom} {set bottom [expr {$below + $above}]}
     }
     set x 3.0
+    set previous {}
     foreach device $devices {
         lassign [device_size $device] left right below above
+        # two wells side by side need their own spacing
+        if {[lrange $previous 0 0] eq "mos" && [lindex $previous 2] eq "p" \
+                && [lindex $device 0] eq "mos" && [lindex $device 2] eq "p"} {
+            set x [expr {$x - $device_gap + $well_gap}]
+        }
+        set previous $device
         set cx [expr {$x + $left}]
         draw_[lindex $device 0] $device $cx [expr {-1.0 - $above}]
         set placed([lindex $device 1]) [list [expr {$cx - $left}] [expr {$cx + $right}]]
@@ -315,6 +325,12 @@ proc block_end {name ports {edges {}} {matched {}} {finish {}}} {
             }
             if {$first < $a} {set a $first}
             if {$last > $b} {set b $last}
+        }
+        # a span set by takeoffs alone runs on past the outer ones, so that they
+        # see the same tracks around them as the inner ones
+        if {[lsearch -glob $group @*] < 0} {
+            set a [expr {max($a - 1.0, 0)}]
+            set b [expr {min($b + 1.0, $width)}]
         }
         foreach member $group {
             if {[string index $member 0] ni {@ =}} {set span($member) [list $a $b]}
@@ -400,10 +416,14 @@ proc block_end {name ports {edges {}} {matched {}} {finish {}}} {
             set shield shield[llength [lsearch -all $shields shield*]]
             lappend shields $shield
             set track($shield) [expr {1.0 + $index * $track_pitch}]
+            # the span of the nets up to the next shield on either side
             set span($shield) {}
-            foreach neighbour [lrange $ports [expr {$position - 1}] [expr {$position + 1}]] {
-                if {[llength $neighbour] == 1 && [info exists span($neighbour)]} {
-                    lappend span($shield) {*}$span($neighbour)
+            set marks [lsearch -all -exact $ports =]
+            set here [lsearch -exact $marks $position]
+            foreach other [list [lindex $marks [expr {$here - 1}]] [lindex $marks [expr {$here + 1}]]] {
+                if {$other eq ""} continue
+                foreach net [lrange $ports [expr {min($other, $position) + 1}] [expr {max($other, $position) - 1}]] {
+                    if {[llength $net] == 1 && [info exists span($net)]} {lappend span($shield) {*}$span($net)}
                 }
             }
             set span($shield) [list [tcl::mathfunc::min {*}$span($shield)] \
@@ -422,14 +442,14 @@ proc block_end {name ports {edges {}} {matched {}} {finish {}}} {
         if {$net ni $nets} {lappend nets $net; set span($net) [list 0 $width]}
     }
 
-    # takeoffs of a matched group all run up to the group's highest track, so that
-    # each crosses the same tracks and has the same length whatever its own track
+    # takeoffs of a matched group all run up past the group's highest track, so
+    # that each crosses the same tracks and has the same length whatever its own track
     foreach group $matched {
         set reach 0
         foreach member $group {
             if {[info exists track($member)] && $track($member) > $reach} {set reach $track($member)}
         }
-        foreach member $group {set summit($member) $reach}
+        foreach member $group {set summit($member) [expr {$reach + 0.6}]}
     }
     foreach item $ups {
         lassign $item net x y

@@ -2,6 +2,9 @@ source [file join [file dirname [info script]] common.tcl]
 
 block_begin lobuf
 
+# closer devices keep the lo tracks short
+set device_gap 1.2
+
 set phases {0 45 90 135 180 225 270 315}
 
 # the 270 um bleed is folded into nine pieces, whose bends leave 270 um of body.
@@ -20,14 +23,18 @@ foreach phase $phases {
     lappend chain [list mos xp3_$phase p 0.15 4 3 d$phase c$phase vdd]
     lappend chain [list mos xn4_$phase n 0.15 3 2 lo$phase d$phase vss]
     lappend chain [list mos xp4_$phase p 0.15 4 4 lo$phase d$phase vdd]
-    if {[lsearch $phases $phase] % 2 == 1} {set chain [lreverse $chain]}
+    if {[lsearch $phases $phase] % 2 == 1} {
+        set chain [lreverse [lmap device $chain {
+            expr {[lindex $device 0] eq "mos" ? [concat $device 1] : $device}
+        }]]
+    }
     foreach device $chain {{*}$device}
 }
 
 # the inputs share one track, the outputs have a shield on each side
 set lo [lmap phase $phases {set phase lo$phase}]
 set ports [list [lmap phase $phases {set phase lo_in$phase}] - =]
-foreach net $lo {lappend ports $net =}
+foreach net $lo {lappend ports - $net - =}
 set edges {}
 foreach net $lo {dict set edges $net left}
 block_end lobuf $ports $edges [list $lo]
