@@ -57,6 +57,14 @@ foreach {mixer_net buffer_net} {lo0 lo0 lo45 lo45 lo90 lo90 lo135 lo135 lo180 lo
     incr step
 }
 
+# the lo phases keep their names in the extraction, where the chain bench probes them
+foreach phase {0 45 90 135 180 225 270 315} {
+    set x [expr {$right(mixer) + 0.5}]
+    set y [track mixer lo$phase]
+    box values [on_grid $x]um [on_grid $y]um [on_grid [expr {$x + 0.4}]]um [on_grid [expr {$y + $track_height}]]um
+    label lo$phase c metal4
+}
+
 # pins on metal4 at the start of the block tracks
 proc pin {name block net} {
     global origin block_tracks track_height

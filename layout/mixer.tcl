@@ -71,8 +71,9 @@ mos xsqb4 n 0.15 4 4 nbq2 lo45 vss
 
 set phases {0 45 90 135 180 225 270 315}
 set lo [lmap phase $phases {set phase lo$phase}]
-set ports [list - rf - mix_ip mix_in mix_qp mix_qn ib - =]
+set ports {=}
 foreach net $lo {lappend ports - $net - =}
+lappend ports - - rf - mix_ip mix_in mix_qp mix_qn ib
 set edges {}
 foreach net $lo {dict set edges $net right}
 
