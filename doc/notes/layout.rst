@@ -1,13 +1,13 @@
 Drawn core
 ==========
 
-The core cell holds the LNA, the mixer and the LO buffer as three subcells,
-with the wiring between them and the core pins. Each block is drawn by a Tcl
-script for Magic from the kit's device generators (layout/lna.tcl,
-layout/mixer.tcl, layout/lobuf.tcl), and layout/core.tcl places the three and
-draws the connections. ``make layout`` builds the cells in build/layout, with
-the flat extraction and its merged-finger netlist next to them. ``make
-picture`` redraws doc/core.png from the built core.
+The core cell holds the LNA, the I/Q mixer and the eight-phase LO buffer as
+three subcells, with the wiring between them and the core pins. Each block is
+drawn by a Tcl script for Magic from the kit's device generators
+(layout/lna.tcl, layout/mixer.tcl, layout/lobuf.tcl), and layout/core.tcl
+places the three and draws the connections. ``make layout`` builds the cells
+in build/layout, with the flat extraction and its merged-finger netlist next to
+them. ``make picture`` redraws doc/core.png from the built core.
 
 .. image:: ../core.png
 
@@ -18,57 +18,110 @@ Every block is one row of generator devices under a wiring channel. Each
 device keeps the substrate or well ring that the generator draws. Its gate,
 drain and source are strapped inside the device (metal1 gate bar, metal2 drain
 and source straps) and brought up on metal3, 1 um apart, to a metal4 track in
-the channel above the row. Wide devices have a takeoff every 8 um.
-The rings are brought down on metal2 to a vss and a vdd rail (metal3) below
-the row, and both rails are joined to their tracks at the left edge of the
-block. Device tops are aligned.
+the channel above the row. Wide devices have a takeoff every 8 um. The rings
+are brought down on metal2 to a vss and a vdd rail (metal3) below the row, and
+both rails are joined to their tracks at the left edge of the block. Device
+tops are aligned. Devices stand 2 um apart, 1.2 um in the LO buffer, and two
+PMOS devices side by side always 2 um apart for the well spacing.
 
 The tracks are 0.4 um wide at a 1.6 um pitch. vss and vdd take the two lowest
-tracks of every block. The inner nets come next, each on the lowest track that
-its span leaves free, so that their takeoffs stay short. Nets of one family
-(a0, a90, a180 and a270 in the LO buffer) are placed together, so the four
-chains get the same tracks. The ports follow, one track each, in a fixed order.
+tracks of every block. Matched groups with shields come next (see Matching),
+then the other inner nets, each on the lowest track that its span leaves free,
+so that their takeoffs stay short. Nets of one family (a0 to a315 in the LO
+buffer) are placed together, so the eight chains get the same tracks. The
+ports follow in a fixed order. Shield tracks are tied to vss by a metal3 drop
+in the device gap just before their span, or next to the left edge of the
+block. Inner nets are labelled on their tracks, so the extraction keeps their
+names.
 
 The blocks sit side by side, LNA, mixer, LO buffer, with their channels at the
 same height, so vss and vdd run straight across the gaps. The LNA output
-reaches the mixer's RF track through one metal3 jog in the 4 um gap, and the
-four LO phases cross the 6 um gap between the mixer and the buffer in the same
-way.
+crosses the 4 um gap to the mixer through one metal3 jog. The eight LO phases
+and their nine shields cross the 24 um gap between the mixer and the buffer as
+nested jogs.
 
 ==========  ============  ================================================
 Block       Area (um2)    Row, left to right
 ==========  ============  ================================================
 lna         18951         dump-gate decap and driver, gate bias, xm1, xm3,
                           xm2, load resistors, tank capacitor
-mixer       30776         bias replica, loads and IF capacitors, coupling
-                          capacitors, common-centroid array, LO switches
-lobuf       18030         four chains, 0 and 180 forward, 90 and 270 mirrored
-core        82736         lna, mixer, lobuf
+mixer       88448         bias replica, IF loads and filter capacitors of
+                          both halves, xrgi, xcci, xccq, xrgq,
+                          common-centroid array, LO switches
+lobuf       49250         eight chains in the order 0, 45, 135, 90,
+                          180, 225, 315, 270, every second one mirrored
+core        211114        lna, mixer, lobuf
 ==========  ============  ================================================
 
 The pins are labelled on metal4 in the core, at the start of their block
-tracks: vdd, vss, in_g, deg, lna_out, hg, ib_lna, ib_mix, lo_in0 to lo_in270,
-mix_p and mix_n. Each block also labels its own ports, so that it can be
-checked alone.
+tracks, in the order of the schematic's ports: vdd, vss, in_g, deg, lna_out,
+hg, ib_lna, ib_mix, lo_in0 to lo_in315, mix_ip, mix_in, mix_qp and mix_qn.
+Each block also labels its own ports, so that it can be checked alone. The
+core labels lo0 to lo315 on their jogs, so the extraction names the LO nets as
+the schematic does and the chain bench can probe them.
 
 Matching
 --------
 
-The mixer's RF and bias devices (xmai, xmab, xmbi, xmbb) are drawn as two
-halves of 15 fingers each, placed about the centre of the array in the order
-ai bi ab bb bb ab bi ai, so that every device has its centroid at the centre.
-The dummy Q devices (xmqa, xmqb) close the array at both ends. The LO switches
-stand right beside the array, so that the common source nodes sa and sb stay
-short.
+The mixer's RF and bias devices of both halves are drawn as halves of 15
+fingers each, in one array of 16 in the order ai aq bi bq ab abq bb bbq,
+then mirrored (xmai, xmaq, xmbi, xmbq, xmab, xmabq, xmbb, xmbbq). Every
+device, I or Q, has its centroid at the centre of the array.
 
-The LO phases have the same wiring. The four LO tracks in each block have the
-same span, every LO track has an empty track on each side, and every phase
-rises by the same three tracks in the gap, so each phase sees the same length
-and neighbours up to its two switches. The buffer chains for 90 and 270 degrees
-are mirror images of those for 0 and 180 degrees.
+The gate tracks gi and gq share one span, from xrgi to the far end of the
+array, and sit in a stack with a vss shield below, between and above them.
+The four common-source tracks sai, sbi, saq and sbq share the span from the
+array's first device to the last switch, in a stack of their own with shields
+in the same way. vb spans the whole array. Every takeoff of a matched group
+runs up 0.6 um past the group's highest track, so each has the same length
+and crosses the same tracks whatever its own track. The coupling capacitors
+stand mirrored about the point where the RF feed reaches the rf track
+(xrgi and xcci on one side, xccq and xrgq on the other). The feed runs on its own track from the mixer's left
+edge to that point, so the LNA output has the same wiring to both top plates.
+
+The switches of the two halves are interleaved by stacks: I pair A, Q pair A,
+I pair B, Q pair B for the first and then the second switch stack of each
+pair. Every phase drives one upper and one lower switch. The eight LO tracks
+in each block have the same span, reaching 1 um past the outer takeoffs, and
+each lies between two vss shields with an empty track on either side. Every
+second chain of the buffer is a mirror image of the one before, device order
+and drain and source columns both, so each output stands next to one other
+output. The chains are placed in the order 0, 45, 135, 90, 180, 225, 315 and
+270 degrees, which gives each half of the mixer two forward and two mirrored
+chains on alternate phases. What little a mirrored chain differs by then
+shifts I and Q alike. In the gap every phase
+has the same metal3 drop and the same metal4 length, and a shield jog on each
+side.
 
 The LNA input device (xm1) is one array of 100 fingers inside its own
 substrate ring, between the bias resistor and the cascodes.
+
+Capacitance of the matched nets, from Magic's extraction of the layout built
+by ``make layout`` at commit 6e44ed0 (build/layout/core_flat.spice, the same
+capacitors as the merged netlist). Ground is vss.
+
+================  ==========  ===========  ==========================
+Net               Total (fF)  Ground (fF)  Spread
+================  ==========  ===========  ==========================
+gi                123.7       57.7         0.4 fF (limit 5 fF)
+gq                124.2       58.5
+sai               85.6        45.7         0.2 fF (limit 5 fF)
+sbi               85.5        45.1
+saq               85.5        45.1
+sbq               85.4        45.1
+lo0               89.4        68.9         0.9 fF, 1.06 % (limit 2 %)
+lo45              88.5        69.0
+lo90              89.1        68.1
+lo135             89.3        68.0
+lo180             89.3        68.0
+lo225             89.1        68.1
+lo270             89.0        68.1
+lo315             88.5        67.8
+================  ==========  ===========  ==========================
+
+The LO nets are taken at the switches, and hold the buffer's output stage, the
+tracks in both blocks and the jogs. lo45 and lo315 are the lowest. Their switches
+stand at the right end of the switch row, next to the edge of the mixer.
 
 Sizes changed by the layout
 ---------------------------
@@ -81,8 +134,8 @@ lna xm1      120 fingers         100 fingers         drawn gate and source wirin
                                                      gate and lowered the match
 lna xcout    25 x 25 um          23 x 23 um          0.2 pF of drawn wiring on out
                                                      lowered the tank to 2.38 GHz
-mixer xcfp,  one 32 x 32 um      two 30 x 17 um      the generator draws at most
-xcfn                                                 30 um a side
+mixer xcf*   one 32 x 32 um      two 30 x 17 um      the generator draws at most
+                                                     30 um a side
 lobuf xrs    one 270 um bar      nine folded pieces  row height; the generator's
                                                      bends leave 270.03 um
 lobuf xn1,   2/0.15 um           4/0.15 um           the first stage did not swing
@@ -99,37 +152,35 @@ because the extraction carries the wiring now.
 Checks
 ------
 
-From ``signoff run signoff/core.toml`` within ``make test`` on 2026-12-24 at commit d2e8891
-(SIGNOFF PASS, 63 s):
+From ``signoff run signoff/core.toml`` at commit 6e44ed0 (SIGNOFF PASS, 89 s
+on 2 cores):
 
-==========  ===============  =====================  =================
-Cell        DRC violations   LVS                    Wiring (fF)
-==========  ===============  =====================  =================
-lna         0                match                  605
-mixer       0                match                  932
-lobuf       0                match                  469
-core        0                match                  2010
-==========  ===============  =====================  =================
+==========  ===============  =============================  =================
+Cell        DRC violations   LVS                            Wiring (fF)
+==========  ===============  =============================  =================
+lna         0                12 devices, 7 ports match      605
+mixer       0                49 devices, 16 ports match     1989
+lobuf       0                88 devices, 18 ports match     1138
+core        0                149 devices, 20 ports match    3775
+==========  ===============  =============================  =================
 
 DRC is zero in the kit's KLayout deck on one thread and in Magic's full rules.
-The planted fault lo_phases_crossed (lo90 and lo180 crossed between the buffer
-and the mixer) is caught by LVS on the core.
+s11_core (core_ac, the drawn core alone with its coils) is -24.29 dB at
+typical, -24.32 dB at slow_cold and -24.70 dB at fast_hot. The planted fault
+lo_phases_crossed (lo90 and lo180 crossed between the buffer and the mixer) is
+caught by LVS on the core.
 
-Capacitance on the nets that matter most, from the merged netlist of the core
-(build/layout/core_merged.spice, same capacitors as Magic's flat extraction):
+Other nets of the same extraction:
 
 ============================  =========  ================================
 Net                           Total fF   Largest parts
 ============================  =========  ================================
 in_g                          57         vss 27, deg 14, cascode 14
-deg                           60         cascode 38, in_g 14
+deg                           59         cascode 38, in_g 14
 cascode                       151        vdd 48, deg 38, dump gate 20
-lna_out                       205        vss 93, gi 44, gq 43
-gi, gq (RF gates)             107, 103   lna_out 44, vss 30
-sa, sb (common sources)       53, 52     vss 11 to 14
-lo0, lo90, lo180, lo270       41, 42,    neighbouring tracks, vss
-                              43, 43
-a in the four LO chains       26 to 27   vss 10 to 11, lo_in 10
+lna_out                       234        vss 115, gi 44, gq 43
+vb                            194        vss 134
+a in the eight LO chains      26 to 27   vss 10 to 12, lo_in 10
 ============================  =========  ================================
 
 The 44 fF between lna_out and each RF gate is extracted at the edges of the
@@ -138,69 +189,23 @@ coupling capacitors, in parallel with them.
 Extraction and run time
 -----------------------
 
-Magic extracts one device a finger, 618 transistors where the schematic has
-64 instances. The benches that simulate the core (lna_ac, chain, calibration)
-read the project's own netlist, build/layout/core_merged.spice, written by
-tools/merge_fingers.tcl from Magic's flat extraction. It merges the fingers of
-each transistor (same model, nets, finger width and length) into one device
-with nf, w, ad, as, pd and ps summed, 61 transistors in all, and keeps every
-capacitor, resistor and MIM as extracted. It holds 2050 fF of wiring
-capacitance against Magic's 2053 fF, and signoff matches it against the
-schematic before each run. On an earlier cut of the core, lna_ac gave -24.01 dB
-of S11 on Magic's extraction and -24.13 dB on the merged one (typical).
-
-Times are ngspice time on the shared machine, 2026-12-24. The first three columns were taken
-at typical on an earlier cut of the core, with other sessions running. The last column is the
-final core at commit 2795e80: lna_ac alone at typical, the chain transients over the three
-corners of ``make test`` with all three configurations running side by side on 8 cores, and
-the calibration over its three corners from ``signoff sim`` with seven closed loops at once.
-
-=============  ==========  ==================  ==================  ===============  ===============
-Bench          Budget      Magic extraction    Merged fingers      Schematic        Final core
-=============  ==========  ==================  ==================  ===============  ===============
-lna_ac         20 s        14.9 s              12.0 s                               7.3 s
-chain_2412     180 s       550 s               122 s               154 s            79 to 84 s
-chain_2484     180 s                           123 s               149 s            76 to 82 s
-chain_step     180 s                           233 s               276 s            173 to 184 s
-calibration    15 min                          867 s (631 s)                        245 to 286 s
-=============  ==========  ==================  ==================  ===============  ===============
-
-The chain on Magic's extraction was stopped after its first transient. chain_step runs 650 ns
-against 350 ns for the band-edge transients. It went up to 4 s over its 180 s budget in the
-fully loaded ``make test``, within chain's own 30 minute limit. In the same run each closed
-loop took 543 s to 588 s, and the whole run 608 s of wall time, inside the 30 minutes that CI
-allows.
+Magic extracts one device a finger, 758 transistors where the schematic has
+102 (149 instances with the resistors and MIMs). The benches that simulate the
+core (lna_ac, chain, calibration) read the project's own netlist,
+build/layout/core_merged.spice, written by tools/merge_fingers.tcl from Magic's
+flat extraction. It merges the fingers of each transistor (same model, nets,
+finger width and length) into one device with nf, w, ad, as, pd and ps summed,
+102 transistors in all, and keeps every capacitor, resistor and MIM as
+extracted. It holds 3772 fF of wiring capacitance, the same as Magic's flat
+extraction, and signoff matches it against the schematic before each run. Its
+subcircuit has the core's ports in the schematic's order.
 
 Results on the extracted core
 -----------------------------
 
-From the same ``make test``, on the merged netlist of the core as committed, with the IF stage,
-bias, detector and comparator as schematics. The first column is the project's result table
-from before the core was drawn (schematic, 120 fingers in xm1, 370 ohm IF loads).
-
-=================================  ===========  ==========  ==========  ==========
-Row                                Schematic    typical     slow_cold   fast_hot
-=================================  ===========  ==========  ==========  ==========
-s11_core (core_ac, core alone)                  -24.18 dB   -24.08 dB   -24.58 dB
-s11_hg (lna_ac)                    -21.3 dB     -23.93 dB   -22.31 dB   -20.87 dB
-s11_lg (lna_ac)                    -14.3 dB     -13.86 dB   -14.20 dB   -14.02 dB
-lna_nf (lna_ac)                    2.32 dB      2.53 dB     2.24 dB     2.69 dB
-conv_gain_hg (chain, mid code)     21.29 dB     21.79 dB    21.30 dB    21.36 dB
-lg_step (chain)                    9.73 dB      9.70 dB     9.72 dB     9.80 dB
-power (chain)                      13.0 mW      14.1 mW
-calibration gain (code)            21.45 (8)    20.85 (5)   20.76 (6)   20.83 (6)
-=================================  ===========  ==========  ==========  ==========
-
-The drawn core first lost 2.4 dB of conversion gain against the schematic, on a cut with
-370 ohm IF loads: the schematic with the sizes of the drawn core gave 20.52 dB (chain, same
-day), so the wiring cost 1.6 dB, and the resizing, which centres the match and the tank on the
-extracted core rather than on the schematic, 0.8 dB. Removing capacitors from copies of the
-extracted netlist raised chain_2412 from 19.07 dB to 19.96 dB without those of the mixer's inner
-nets and to 19.24 dB without those of the LO buffer's inner nets. Within the mixer, sa and sb
-alone gave back 0.61 dB and gi and gq alone 0.32 dB. The common-centroid array spreads the four
-halves on each of sa and sb over the whole array, so their source straps and track run about
-100 um. The IF loads went to 640 ohm to make up the loss, with the common-mode keeper (see the
-IF stage notes), and the search now ends near mid code.
+From ``signoff sim signoff/veesub.toml lna_ac --corner typical`` on the merged
+netlist at commit 49c508e, with the IF stage, bias, detector and comparator as
+schematics: s11_hg_db = S11HG, s11_lg_db = S11LG and nf_db = NFDB.
 
 Design failures
 ---------------
@@ -234,16 +239,16 @@ are now flattened in Magic before they are extracted, as signoff does, which
 gives the same capacitances as signoff's extraction. Magic writes some areas
 with a scale suffix (1.05792k), which the merge script first read as text.
 
-chain, typical: the extracted core gave a conversion gain of 16.92 dB at mid
-code, and the calibration search ended at code 15 (18.07 dB). Removing the
-capacitors of the LO buffer's inner nets from a copy of the netlist gave back
-2.0 dB at 2.412 GHz. The inner nets had their tracks above the ports, so the
-gate and drain takeoffs of each inverter ran 0.4 um apart for about 30 um, and
-12.5 fF between the first inverter's input a and its output b was multiplied
-by the inverter's gain. The inner nets
-now take the lowest tracks, the takeoffs of a device are 1 um apart (1.2 um at
-the resistors), and families of nets share tracks, which brought a-b to 2.8 fF
-and the gain to 18.92 dB.
+chain, typical, first I-path core: the extracted core gave a conversion gain
+of 16.92 dB at mid code. The LO buffer's inner nets had their tracks above the
+ports, so the gate and drain takeoffs of each inverter ran 0.4 um apart for
+about 30 um, and 12.5 fF between the first inverter's input a and its output b
+was multiplied by the inverter's gain. The inner nets now take the lowest
+tracks, the takeoffs of a device are 1 um apart (1.2 um at the resistors), and
+families of nets share tracks, which brought a-b to 2.8 fF. Of the remaining
+loss, the common sources gave back 0.61 dB and the RF gates 0.32 dB when their
+capacitors were removed from a copy of the netlist, and the IF loads went to
+640 ohm to make up for it (see the IF stage notes).
 
 Turning the coupling capacitors over (bottom plate on rf and lo_in) did not
 take capacitance off the gates or a, and it cost 0.7 dB through the extra load
@@ -251,3 +256,31 @@ on lna_out, so it was undone.
 
 lna_ac and a sweep of core_ac, typical: the output tank peaked at 2.38 GHz with
 0.2 pF of drawn wiring on lna_out. xcout went from 24 to 23 um a side.
+
+I/Q core, first cut: with an empty track between phases the LO nets ran 78 to
+81 fF (3.5 % apart). The LO tracks run about 500 um over the buffer and coupled
+18.6 fF to each neighbouring phase, which lo0 and lo315 at the ends of the bank
+lack. The common sources spread over 6.2 fF for the same reason, sai and sbq
+having one neighbour each on the stack. Every LO phase and every common source
+now lies between vss shields, and the RF gates as well. With shields on the
+next track the LO nets ran 112 to 114 fF, and 105 to 107 fF with the buffer's
+devices 1.2 um apart. An empty track between each phase and its shields
+brought them to 92 to 94 fF, and the LO bank right above the source stack of
+the mixer to 88 to 89 fF.
+
+I/Q core, first shields: lo0 to lo180 came out shorted to vss in the core, not
+in the mixer alone. The shields of the gate and source stacks were numbered
+with those of the LO bank, so the core's shield jogs landed on the mixer's
+stack shields and crossed the LO tracks with their vias. The stack shields now
+take their group's name.
+
+Magic and KLayout DRC, LO buffer at 1.2 um device spacing: the wells of the
+two output PMOS devices of neighbouring chains stood under 1.27 um apart
+(nwell.2a). Two PMOS devices side by side keep 2 um.
+
+Remaining spread of the LO nets, first shielded cut: the mirrored chains had
+0.3 fF less on their outputs than the forward ones, most of it between lo and
+d. Swapping the drain and source columns of every transistor in a mirrored
+chain as well brought this to 0.2 fF. The top LO track, which the takeoffs
+ended on, had 0.4 fF less than the others. All matched takeoffs now run
+0.6 um past their top track.
