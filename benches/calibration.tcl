@@ -1,5 +1,5 @@
 # calibration bench: the trim search in d_cosim against the transistors,
-# then a receive window with the code it found.
+# then a receive window on both if outputs with the code it found.
 # with the argument test it runs the loop with test_en low and high at once
 # and prints the difference of the codes.
 source [file join [file dirname [file normalize [info script]]] testbench.tcl]
@@ -51,15 +51,15 @@ proc calibration_deck {name vvp test_en} {
     append deck [testbench::logic_pin test_en [expr {$test_en ? "dc {vdd}" : "dc 0"}]]
     set saves "v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(xdut.det) v(xdut.det_ref) v(cmp)"
     append deck [testbench::transient $saves {reltol=3e-3} $stop 20p [list \
-        "$name.txt if_diff v(done) v(trim0) v(trim1) v(trim2) v(trim3)" \
+        "$name.txt if_diff ifq_diff v(done) v(trim0) v(trim1) v(trim2) v(trim3)" \
         "${name}_detector.txt v(xdut.det) v(xdut.det_ref) v(cmp)"]]
     return $deck
 }
 
-# code, gain and done time of a finished closed loop
+# code, gain, done time and i/q figures of a finished closed loop
 proc loop_result {name base} {
     global vdd settle window emf
-    lassign [testbench::waveforms $base.txt 6] times if_diff done trim0 trim1 trim2 trim3
+    lassign [testbench::waveforms $base.txt 7] times if_diff ifq_diff done trim0 trim1 trim2 trim3
 
     set finished ""
     foreach t $times level $done {
@@ -87,9 +87,11 @@ proc loop_result {name base} {
             incr code [expr {1 << $bit}]
         }
     }
+    set phasor_i [measure::dft_phasor $times $if_diff $testbench::if_frequency $start $end]
+    set phasor_q [measure::dft_phasor $times $ifq_diff $testbench::if_frequency $start $end]
     set amplitude [measure::dft_amplitude $times $if_diff $testbench::if_frequency $start $end]
     set gain [measure::db20 [expr {$amplitude / $emf}]]
-    return [list $code $gain $finished]
+    return [list $code $gain $finished [measure::iq_figures $phasor_i $phasor_q]]
 }
 
 if {[catch {
@@ -122,7 +124,7 @@ if {[catch {
         set parameters [characterise::finish $characterisation]
         set model_code [dict get [model::run $model_vvp $parameters $parameters] search_code]
         set base [testbench::finish $loop 1]
-        lassign [loop_result calibration $base] code gain finished
+        lassign [loop_result calibration $base] code gain finished iq
     }
 } message]} {
     puts stderr "calibration: $message"
@@ -140,4 +142,7 @@ if {$test_mode} {
     puts "model_code = $model_code"
     puts "code_match_diff = [expr {$code - $model_code}]"
     puts [format "done_us = %.3f" [expr {$finished * 1e6}]]
+    puts [format "iq_gain_error_db = %.3f" [dict get $iq gain_error_db]]
+    puts [format "iq_phase_error_deg = %.3f" [dict get $iq phase_error_deg]]
+    puts [format "irr_db = %.2f" [dict get $iq irr_db]]
 }

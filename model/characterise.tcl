@@ -20,6 +20,9 @@ namespace eval characterise {
     variable stop 300e-9
     variable windows {low 80e-9 low_high 200e-9 mid 80e-9 high 200e-9}
     variable bit 500e-9
+    # detector deck: the receiver's code, and the common-mode current step into each if output
+    variable detector_code 8
+    variable common_current 10e-6
 }
 
 # whole receiver at one code, so that the mixer is switched by its own buffers and loaded by
@@ -117,74 +120,88 @@ proc characterise::trim_deck {name header} {
     return $deck
 }
 
-# detector and comparator from the bias cell, tones behind the if stage's 1 kohm and the
-# reference behind 50 ohm. bits of 500 ns as the search drives them, det - det_ref read
-# 1 ns before each strobe. levels (dB of the if tone over the reference): 0, 0, +1, +1, 0,
-# then 0 with a common-mode step of the if before the reset. a second comparator, off the
-# loop, gives the input offset from a dc sweep at the level of det_ref.
-proc characterise::detector_deck {name header common_mode} {
+# detector and comparator inside the whole receiver, held at rest (no rf, lo inputs on their
+# 50 ohm), with the if tones as currents into the if outputs and the reference behind 50 ohm.
+# bits of 500 ns as the search drives them, det - det_ref read 1 ns before each strobe.
+# levels (dB of the if tone over the reference): 0, +1, +1, 0, then 0 after a common-mode
+# step of the if before the reset. the loop's own comparator then gives its input offset from
+# a dc sweep, with det and det_ref forced at the level of det_ref.
+#
+# ngspice draws a device's mismatch in the order the netlist expands, so a deck of the detector
+# and comparator alone would hold other devices than the closed loop's. here the receiver is
+# the first instance, as in the loop and the gain decks, so every device has its loop draw.
+proc characterise::detector_deck {name header} {
     variable reference
     variable bit
+    variable detector_code
+    variable common_current
     set deck [testbench::preamble "characterisation $name" $header]
     set frequency $testbench::if_frequency
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set lines {}
-    lappend lines ".param level=0 offset_level=0.8"
+    lappend lines ".param tone=0 force=1e12 offset_level=0.8"
     lappend lines "vsupply vdd 0 {vdd}"
-    lappend lines "xbias vdd 0 0 0 0 vdd lna mix if comp ifq compq ib_det ib_cmp bias"
-    lappend lines "xbias_offset vdd 0 0 0 0 vdd lna_o mix_o if_o comp_o ifq_o compq_o det_o ib_offset bias"
-    lappend lines ".nodeset v(xbias.vn)=0.75 v(xbias_offset.vn)=0.75"
-    foreach {net width} {mix 10 if 10 lna 10 comp 10 ifq 10 compq 10 mix_o 10 if_o 10 lna_o 10 comp_o 10 ifq_o 10 compq_o 10 det_o 5} {
-        set area [format %.3g [expr {0.29 * $width}]]
-        set perimeter [format %.3g [expr {2 * $width + 0.58}]]
-        lappend lines "xload_$net $net $net 0 0 sky130_fd_pr__nfet_01v8 w=$width l=2 nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
+    lappend lines "rrf rf_in 0 50"
+    foreach phase $testbench::phases {
+        lappend lines "rlo$phase lo_in$phase 0 50"
     }
-    lappend lines "xdet vdd 0 if_p if_n ifq_p ifq_n cal_refp cal_refn det_rst det det_ref test_en atest ib_det detector"
-    lappend lines "xcmp vdd 0 det det_ref strobe cmp ib_cmp comparator"
-    lappend lines "xoffset vdd 0 offset_det offset_ref 0 offset_out ib_offset comparator"
-    lappend lines "vlevel offset_ref 0 dc {offset_level}"
-    lappend lines "vdifference offset_det offset_ref dc 0"
-    lappend lines "ccmp cmp 0 5f" "coffset offset_out 0 5f"
-    lappend lines "ratest atest 0 1meg" "catest atest 0 10p"
     lappend lines "rload if_p if_n 5k" "cload if_p if_n 2p"
+    lappend lines "rloadq ifq_p ifq_n 5k" "cloadq ifq_p ifq_n 2p"
+    lappend lines "vrefp refp_src 0 sin(0 $reference $frequency)" "rrefp refp_src cal_refp 50"
+    lappend lines "vrefn refn_src 0 sin(0 $reference $frequency 0 0 180)" "rrefn refn_src cal_refn 50"
+    lappend lines "ratest atest 0 1meg" "catest atest 0 10p"
+    lappend lines "ccmp cmp 0 5f"
+    lappend lines [testbench::instance]
 
     # if tone level and common mode by bit, each bit starting at a code change
     set first [expr {2 * $bit - $bit / 8.0}]
     set one_db [expr {pow(10, 1 / 20.0) - 1}]
     set gain_expression "1 + $one_db * u(time - [expr {$first + $bit}]) - $one_db * u(time - [expr {$first + 3 * $bit}])"
-    set cm_expression "0.01 * u(time - [expr {$first + 4 * $bit}])"
-    # the 1 kohm source into the if load and the detector input loses about 4.3 dB, so the
-    # tones are raised by that much and the node amplitude is measured
-    set amplitude [expr {1.63 * $reference}]
-    lappend lines "bif_p if_p_src 0 v = $common_mode + ($cm_expression) + $amplitude * ($gain_expression) * sin($omega * time)"
-    lappend lines "bif_n if_n_src 0 v = $common_mode + ($cm_expression) - $amplitude * ($gain_expression) * sin($omega * time)"
-    lappend lines "rif_p if_p_src if_p 1k" "rif_n if_n_src if_n 1k"
-    # the q output's tone, 90 degrees ahead, into its own load and the q copy of the rectifier
-    lappend lines "bifq_p ifq_p_src 0 v = $common_mode + ($cm_expression) + $amplitude * ($gain_expression) * cos($omega * time)"
-    lappend lines "bifq_n ifq_n_src 0 v = $common_mode + ($cm_expression) - $amplitude * ($gain_expression) * cos($omega * time)"
-    lappend lines "rifq_p ifq_p_src ifq_p 1k" "rifq_n ifq_n_src ifq_n 1k"
-    lappend lines "rloadq ifq_p ifq_n 5k" "cloadq ifq_p ifq_n 2p"
-    lappend lines "vrefp refp_src 0 sin(0 $reference $frequency)" "rrefp refp_src cal_refp 50"
-    lappend lines "vrefn refn_src 0 sin(0 $reference $frequency 0 0 180)" "rrefn refn_src cal_refn 50"
+    set cm_expression "$common_current * u(time - [expr {$first + 4 * $bit}])"
+
+    # currents leave the if stages at their own operating point and output impedance. the ac
+    # run gives the tone current for the reference level a side, and the q outputs carry the
+    # same tone 90 degrees ahead, into their own load and the q copy of the rectifier
+    lappend lines "iac_p 0 if_p dc 0 ac 1" "iac_n 0 if_n dc 0 ac 1 180"
+    lappend lines "bif_p 0 if_p i = $cm_expression + {tone} * ($gain_expression) * sin($omega * time)"
+    lappend lines "bif_n 0 if_n i = $cm_expression - {tone} * ($gain_expression) * sin($omega * time)"
+    lappend lines "bifq_p 0 ifq_p i = $cm_expression + {tone} * ($gain_expression) * cos($omega * time)"
+    lappend lines "bifq_n 0 ifq_n i = $cm_expression - {tone} * ($gain_expression) * cos($omega * time)"
+
+    # comparator inputs, held only for the offset sweep
+    lappend lines "rforce_det xdut.det force_det {force}" "rforce_ref xdut.det_ref force_ref {force}"
+    lappend lines "vlevel force_ref 0 dc {offset_level}" "vdifference force_det force_ref dc 0"
 
     # logic as the search drives it
+    append deck [join $lines \n]\n
+    append deck [testbench::code_pins $detector_code]
+    append deck [testbench::logic_pin hg "dc {vdd}"]
+    append deck [testbench::logic_pin test_en "dc 0"]
+    set lines {}
     set reset_start [expr {$first + $bit / 8.0}]
     set strobe_start [expr {$first + 7 * $bit / 8.0}]
     lappend lines "vrst rst_src 0 pulse(0 {vdd} $reset_start 100p 100p [expr {$bit / 8.0}] $bit)"
     lappend lines "vstrobe strobe_src 0 pulse(0 {vdd} $strobe_start 100p 100p [expr {$bit / 4.0}] $bit)"
     lappend lines "rrst rst_src det_rst 100" "rstrobe strobe_src strobe 100"
-    lappend lines "vtest test_en 0 dc 0"
     set stop [expr {$first + 5 * $bit}]
     set settle [expr {$first + $bit / 2.0}]
-    lappend lines ".control" "set num_threads=1" "save v(det) v(det_ref) v(if_p) v(if_n) v(xoffset.amp_det) v(xoffset.amp_ref)"
+    lappend lines ".control" "set num_threads=1"
+    lappend lines "save v(xdut.det) v(xdut.det_ref) v(if_p) v(if_n) v(xdut.xcmp.amp_det) v(xdut.xcmp.amp_ref)"
+    lappend lines "ac lin 1 $frequency $frequency"
+    lappend lines "let side = mag(v(if_p) - v(if_n)) / 2"
+    lappend lines "let drive = $reference / side"
+    lappend lines "alterparam tone = \$&drive"
+    lappend lines "reset"
     lappend lines "tran 0.5n $stop"
     lappend lines "let if_side = (v(if_p) - v(if_n)) / 2"
-    lappend lines "wrdata $name.txt v(det) v(det_ref) if_side"
-    lappend lines "meas tran det_level avg v(det_ref) from=$settle to=$stop"
+    lappend lines "let if_common = (v(if_p) + v(if_n)) / 2"
+    lappend lines "wrdata $name.txt v(xdut.det) v(xdut.det_ref) if_side if_common"
+    lappend lines "meas tran det_level avg v(xdut.det_ref) from=$settle to=$stop"
     lappend lines "alterparam offset_level = \$&det_level"
+    lappend lines "alterparam force = 1"
     lappend lines "reset"
-    lappend lines "dc vdifference -5m 5m 0.05m"
-    lappend lines "let stage = v(xoffset.amp_det) - v(xoffset.amp_ref)"
+    lappend lines "dc vdifference -2m 2m 0.1m"
+    lappend lines "let stage = v(xdut.xcmp.amp_det) - v(xdut.xcmp.amp_ref)"
     lappend lines "wrdata ${name}_offset.txt stage"
     lappend lines ".endc" ".end"
     append deck [join $lines \n]
@@ -215,6 +232,18 @@ proc characterise::detector_levels {times if_side} {
         lappend levels [measure::db20 [expr {$amplitude / $reference}]]
     }
     return $levels
+}
+
+# step of the if common mode into bit 4, from the same windows of bits 3 and 4
+proc characterise::detector_common_step {times if_common} {
+    variable bit
+    set first [expr {2 * $bit - $bit / 8.0}]
+    set means {}
+    foreach index {3 4} {
+        set start [expr {$first + $index * $bit + 130e-9}]
+        lappend means [measure::mean $times $if_common $start [expr {$start + 300e-9}]]
+    }
+    return [expr {[lindex $means 1] - [lindex $means 0]}]
 }
 
 # block gains over one window: lna (rf over emf), mixer (if over rf), if stage, and the
@@ -255,11 +284,11 @@ proc characterise::crossing {rows} {
     error "characterise: the offset sweep never crosses zero"
 }
 
-# detector and comparator parameters from the detector deck
+# detector and comparator parameters from the detector deck's two files
 proc characterise::detector_parameters {tag} {
     global env
-    set name model_detector_$tag
-    lassign [testbench::waveforms [file join $env(SIGNOFF_DIR) $name.txt] 3] times det det_ref if_side
+    set base [file join $env(SIGNOFF_DIR) model_detector_$tag]
+    lassign [testbench::waveforms $base.txt 4] times det det_ref if_side if_common
     set difference {}
     foreach a $det b $det_ref {
         lappend difference [expr {$a - $b}]
@@ -267,12 +296,15 @@ proc characterise::detector_parameters {tag} {
     set readings {}
     foreach t [decision_times] {
         if {$t > [lindex $times end]} {
-            error "characterise: $name.txt ends before the decision at $t s"
+            error "characterise: [file tail $base].txt ends before the decision at $t s"
         }
         lappend readings [measure::sample_at $times $difference $t]
     }
     lassign $readings d_equal d_up d_high d_down d_step
     lassign [detector_levels $times $if_side] level_equal level_high
+    if {abs($level_equal) > 0.5} {
+        error [format "characterise: the detector's if tone lies %.3f dB from the reference" $level_equal]
+    }
     set step [expr {$level_high - $level_equal}]
     if {abs($step - 1.0) > 0.05} {
         error [format "characterise: the detector's if tone steps by %.3f dB, not 1 dB" $step]
@@ -283,8 +315,12 @@ proc characterise::detector_parameters {tag} {
     }
     set balance [expr {$d_equal - $slope * $level_equal}]
     set memory [expr {(($d_high - $d_up) + ($d_down - $d_equal)) / 2.0 / $step}]
-    set common_gain [expr {($d_step - $d_equal) / 0.01}]
-    set rows [measure::read_columns [file join $env(SIGNOFF_DIR) ${name}_offset.txt] 2]
+    set common_step [detector_common_step $times $if_common]
+    if {abs($common_step) < 2e-3} {
+        error [format "characterise: the if common mode steps by %.3g V, too little for the detector's response" $common_step]
+    }
+    set common_gain [expr {($d_step - $d_equal) / $common_step}]
+    set rows [measure::read_columns ${base}_offset.txt 2]
     set offset [expr {-[crossing $rows]}]
 
     return [dict create detector_slope $slope detector_balance $balance detector_memory $memory \
@@ -315,7 +351,6 @@ proc characterise::decks {temp detector} {
     set tag [string map {- m} $temp]
     set header [testbench::header_at $temp]
 
-    # the detector's inputs are ac coupled, so the common mode of its tones is nominal
     set decks {}
     set parts {gain_low gain_high band trim}
     if {$detector} {
@@ -326,7 +361,7 @@ proc characterise::decks {temp detector} {
         switch -- $part {
             gain_low { lappend decks $name [gain_deck $name $header $low_code] }
             gain_high { lappend decks $name [gain_deck $name $header $high_code] }
-            detector { lappend decks $name [detector_deck $name $header 1.15] }
+            detector { lappend decks $name [detector_deck $name $header] }
             default { lappend decks $name [${part}_deck $name $header] }
         }
     }
