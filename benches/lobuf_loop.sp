@@ -5,12 +5,13 @@ lo buffer first stage loop gain, opened at the inverter gates
 vsup sup 0 dc {vdd}
 rsup sup vdd 10
 
-* one chain at rest, its lo input behind the 50 ohm source. the whole buffer sits beside it,
-* idle, so that the open chain is read from the same cell file.
+* one chain at rest, its lo input behind the 50 ohm source, its output loaded by the total
+* capacitance of an lo net in the extraction of the drawn core (89 fF, layout notes). the
+* whole buffer sits beside it, idle, so that the open chain is read from the same cell file.
 x0 vdd 0 0 0 0 0 0 0 0 0 idle0 idle45 idle90 idle135 idle180 idle225 idle270 idle315 lobuf
 x1 vdd 0 lo_in lo gate a lobuf_chain_open
 rlo lo_in 0 50
-cw_lo lo 0 30f
+cw_lo lo 0 89f
 
 * break at the gates, closed at dc
 lbreak a gate 1e6

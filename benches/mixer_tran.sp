@@ -37,15 +37,16 @@ x2 vdd 0 rf lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315 mix_ip mix_in mix_qp mix
 x3 vdd 0 mix_ip mix_in out_p out_n ib_if ib_if_comp if_amp
 x4 vdd 0 mix_qp mix_qn outq_p outq_n ib_ifq ib_ifq_comp if_amp
 
-* lo routes from the buffer to the switches
-cw_lo0 lo0 0 10f
-cw_lo45 lo45 0 10f
-cw_lo90 lo90 0 10f
-cw_lo135 lo135 0 10f
-cw_lo180 lo180 0 10f
-cw_lo225 lo225 0 10f
-cw_lo270 lo270 0 10f
-cw_lo315 lo315 0 10f
+* lo routes from the buffer to the switches: the total capacitance of each lo net in the
+* extraction of the drawn core (88.5 to 89.4 fF, layout notes), most of it to the vss shields
+cw_lo0 lo0 0 89f
+cw_lo45 lo45 0 89f
+cw_lo90 lo90 0 89f
+cw_lo135 lo135 0 89f
+cw_lo180 lo180 0 89f
+cw_lo225 lo225 0 89f
+cw_lo270 lo270 0 89f
+cw_lo315 lo315 0 89f
 
 * if loads, with the detector inputs estimated at 2.5 pf a side on each output
 rload out_p out_n 5k
