@@ -1,7 +1,9 @@
 # calibration bench: the trim search in d_cosim against the transistors,
 # then a receive window on both if outputs with the code it found.
 # with the argument test it runs the loop with test_en low and high at once
-# and prints the difference of the codes.
+# and prints the difference of the codes. with the argument loop it runs the closed loop
+# alone, without the model's characterisation and search, for rows that need only the code
+# and the gain.
 source [file join [file dirname [file normalize [info script]]] testbench.tcl]
 source [file join $testbench::root model characterise.tcl]
 source [file join $testbench::root model model.tcl]
@@ -98,8 +100,9 @@ if {[catch {
     testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP}
     set vdd $env(SIGNOFF_VDD)
     set test_mode [expr {[lindex $argv 0] eq "test"}]
-    if {[llength $argv] > 1 || ([llength $argv] == 1 && !$test_mode)} {
-        error "usage: tclsh benches/calibration.tcl ?test?"
+    set loop_mode [expr {[lindex $argv 0] eq "loop"}]
+    if {[llength $argv] > 1 || ([llength $argv] == 1 && !$test_mode && !$loop_mode)} {
+        error "usage: tclsh benches/calibration.tcl ?test|loop?"
     }
     set rtl [file join $testbench::root rtl]
     set vvp [file join $env(SIGNOFF_DIR) sar_trim_cosim.vvp]
@@ -116,6 +119,10 @@ if {[catch {
             lassign [loop_result [lindex $run 0] [testbench::finish $run 1]] code($test_en) gain($test_en)
             puts stderr [format "loop with test_en at %d: code %d, gain %.3f dB" $test_en $code($test_en) $gain($test_en)]
         }
+    } elseif {$loop_mode} {
+        set loop [testbench::launch calibration [calibration_deck calibration $vvp 0]]
+        set base [testbench::finish $loop 1]
+        lassign [loop_result calibration $base] code gain finished iq
     } else {
         # the model's search at the same process, supply and temperature, beside the loop
         set model_vvp [model::compile $env(SIGNOFF_DIR)]
@@ -139,8 +146,10 @@ if {$test_mode} {
     puts [format "gain_db = %.3f" $gain]
     puts [format "gain_error_db = %.3f" [expr {$gain - $reference_gain}]]
     puts "code = $code"
-    puts "model_code = $model_code"
-    puts "code_match_diff = [expr {$code - $model_code}]"
+    if {!$loop_mode} {
+        puts "model_code = $model_code"
+        puts "code_match_diff = [expr {$code - $model_code}]"
+    }
     puts [format "done_us = %.3f" [expr {$finished * 1e6}]]
     puts [format "iq_gain_error_db = %.3f" [dict get $iq gain_error_db]]
     puts [format "iq_phase_error_deg = %.3f" [dict get $iq phase_error_deg]]
