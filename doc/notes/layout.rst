@@ -204,8 +204,21 @@ Results on the extracted core
 -----------------------------
 
 From ``signoff sim signoff/veesub.toml lna_ac --corner typical`` on the merged
-netlist at commit 49c508e, with the IF stage, bias, detector and comparator as
-schematics: s11_hg_db = S11HG, s11_lg_db = S11LG and nf_db = NFDB.
+netlist of the I/Q core (layout as merged at commit 6e44ed0, run 2026-12-24), with
+the IF stages, bias, detector and comparator as schematics: S11 in high gain
+-24.03 dB, in low gain -13.87 dB, and a noise figure of 2.52 dB (estimate from
+.noise). The first I-path core gave -23.93 dB, -13.86 dB and 2.53 dB.
+
+From ``signoff sim signoff/veesub.toml chain --corner typical`` on the same
+netlist (trim code 7 from the model's search): conversion gain 20.94 dB on I and
+20.92 dB on Q at the worse band edge (2.484 GHz), I/Q gain error -0.019 dB,
+phase error -0.22 degrees, IRR 53.2 dB, gain step 9.70 dB and 21.2 mW. The LO
+duty read on the eight extracted LO nets lies between 50.12 % and 50.20 %. The
+extraction has no wire resistance, so each LO net is one node from the buffer's
+output to its two switches. The schematic core gave 20.47 dB, 71.3 dB of IRR and
+16.1 mW in the same bench. Of the 5.2 mW more, the eight LO nets with their shields
+take about 2.8 mW by calculation (8 x 89 fF x (1.8 V)^2 x 1.216 GHz); the rest,
+the wiring of the buffer's inner nets among it, was not broken down.
 
 Design failures
 ---------------

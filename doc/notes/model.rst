@@ -48,22 +48,34 @@ with its .temp line replaced). Every block takes its current from the bias cell.
 =========== =====================================================================================
 Deck        What it gives
 =========== =====================================================================================
-gain        whole receiver with the drawn core, two transients at 20 ps from the operating point
-            at their code: codes 4 and 12, each at 10 mV then 31.6 mV, one IF period a
-            window after 80 ns. Stage gains from DFTs of the source, lna_out, mix_p - mix_n
-            and if_p - if_n, and the IF common mode
+gain        whole receiver with the drawn core, two transients at 12 ps with reltol 3e-3 from
+            the operating point at their code: codes 4 and 12, each at 10 mV then 31.6 mV,
+            one IF period a window after 80 ns. Stage gains from DFTs of the source,
+            lna_out, mix_ip - mix_in and if_p - if_n, and the IF common mode
 band        AC of the receiver with the LO static, lna_out over the source from 2.412 to
             2.484 GHz
 trim        operating point of the bias cell at the 16 codes, mixer and IF branch currents
-detector    detector and comparator, the IF tones behind 1 kohm into the 5 kohm and 2 pF load
-            and the reference behind 50 ohm, five bits of 500 ns as the search drives them
-            (levels 0, +1, +1, 0 dB, then 0 dB after a 10 mV common-mode step). A second
-            comparator off the loop gives the offset from a DC sweep at the level of det_ref
+detector    the whole receiver at rest (no RF, LO inputs on their 50 ohm, code 8), with the
+            IF tones as currents into both IF outputs (Q 90 degrees ahead, into the Q copy of
+            the rectifier) and the reference behind 50 ohm; five bits of 500 ns as the search
+            drives them (levels 0, +1, +1, 0 dB, then 0 dB after a 10 uA common-mode current
+            step into each IF output). The loop's own comparator then gives its offset from a
+            DC sweep, with det and det_ref forced at the level of det_ref
 =========== =====================================================================================
 
 The mixer is switched by its own LO buffers and loaded by the LNA tank, because the gain deck
-is the whole receiver. The IF tone at the detector inputs is measured, so that the loss of the
-1 kohm source (the IF stage's loads) into the load does not enter the balance.
+is the whole receiver. In the detector deck an AC run first finds the tone current that gives
+the reference's level at the IF outputs, through the IF stages' own output impedance, and the
+IF tone at the detector inputs is then measured, so that no divider enters the balance. The
+common-mode response is taken per volt of the measured common-mode step.
+
+The gain and detector decks hold the receiver as the first instance, as the closed loop does,
+because ngspice draws each device's mismatch in the order in which the netlist expands (see
+Failures). The trim deck is still the bias cell alone, so under mismatch its DAC units carry
+other draws than the loop's. It sets only the ratio I(code) / I(12) between and beyond the two
+characterised codes, where the DAC units' mismatch is small against the trim step; the gains
+at codes 4 and 12 carry the loop's own draws. A chain or spread characterisation away from
+27 C leaves out the detector deck, because only the gain is evaluated there.
 
 The benches that use the model:
 
