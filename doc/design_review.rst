@@ -326,3 +326,110 @@ LVS (signoff/core.toml). A circuit fault in a block that stays schematic
 (comparator_latch_uncrossed) fails the comparator_decides row. The planted
 circuit fault that moves a figure of the model (mixer_trim_unit_doubled, a
 DAC unit line copied from the next bit) fails model_trim_monotonic at typical.
+
+Fourth review: the built specification and the Q path
+-----------------------------------------------------
+
+The built specification and the plan for the Q path were reviewed against runs of
+the landed design and by hand calculation. Each case below is mended at its
+cause, or stays open in signoff/pending with its reason. The figures are from the
+runs that the last column names, on 2026-12-24; "extracted" marks a figure of
+the drawn core's merged-finger extraction, "schematic" one of the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 14 24
+
+   * - No.
+     - Failing case
+     - Fix
+     - State
+     - Covered by
+   * - 21
+     - A dummy detector input on Q cannot match the working detector's
+       load on I: tied-off followers sit in strong inversion and would make
+       Q lag by about 3.6 degrees (by calculation).
+     - The Q output carries a working copy of the IF rectifier (followers,
+       hold node with its capacitor and sink, reset low, output open), so
+       both outputs see the same load. The chain bench at typical on the
+       extracted core reads the IF stages' phase at 10 MHz as -13.58
+       degrees (I) and -13.56 degrees (Q).
+     - fixed
+     - iq_phase_error (within 1.5 degrees) at every corner in the chain
+       bench, which prints both stages' phase; chain at typical: -0.219
+       degrees, extracted.
+   * - 22
+     - Drawn leaves with one device a finger would multiply the CPU.
+     - Not drawn in this issue: the IF stages, the bias cell, the detector
+       and the comparator stay schematics. When they are drawn, each is
+       simulated from its merged-finger netlist (the extracted key), with
+       the threshold bench and one closed loop timed before its layout
+       key lands.
+     - open
+     - signoff/pending row drawn_leaves.
+   * - 23
+     - The eight-phase core breaks the CPU targets.
+     - The gain decks of the characterisation run at 12 ps steps with
+       reltol 3e-3, which read the gains within 0.01 dB of 20 ps steps at
+       the default tolerance; no detector deck is run away from 27 C; the
+       I/Q figures under mismatch are read in the closed loop's receive
+       window, so no bench runs a loop of its own for them; the crossing
+       rows read a calibration bench that runs the closed loop alone,
+       without the model's characterisation. One characterisation still
+       takes more than the plan's 45 s (model notes, Time).
+     - partly fixed
+     - CPU time printed at the end of make test; characterisation time in
+       the model notes.
+   * - 24
+     - Circuit faults in the bias cell and the comparator stop moving their
+       rows once those blocks are drawn.
+     - Those blocks are not drawn in this issue, so mixer_trim_unit_doubled
+       (cells/bias.sp), comparator_latch_uncrossed (cells/comparator.sp)
+       and the Q path's fault q_stage_dac_short (cells/bias.sp) still
+       patch the schematics that the benches simulate. They move to what
+       stays schematic when the blocks are drawn (open with case 22).
+     - open with 22
+     - faults check of signoff/veesub.toml: model_trim_monotonic,
+       comparator_decides and mixer_iq_gain fail under the three patches.
+   * - 25
+     - I at the ends of a one-row array would take longer nets than Q.
+     - The halves and switch groups are interleaved and mirrored, and every
+       gate and common-source track runs over the whole array. Extracted:
+       gi 123.7 fF and gq 124.2 fF, the four common sources 85.4 to
+       85.6 fF, the eight LO nets 88.5 to 89.4 fF (1.06 % apart).
+     - fixed
+     - iq_gain_error, iq_phase_error and image_rejection at every corner on
+       the extracted core (chain at typical: -0.019 dB, -0.219 degrees,
+       53.23 dB); capacitances in the layout notes; signoff/core.toml
+       ends in SIGNOFF PASS with its LVS fault caught.
+   * - 26
+     - The model's search ended above the transistor loop under mismatch,
+       0 to 2 codes higher in ten samples, never lower.
+     - ngspice draws each device's mismatch in the order in which the
+       netlist expands, and the detector deck held the detector and
+       comparator alone, so under mismatch they carried other devices'
+       draws than in the closed loop. The detector deck is now the whole
+       receiver at rest, the receiver first as in the loop, and the
+       comparator's offset is read from the loop's own comparator (model
+       notes, Failures).
+     - fixed
+     - code_match_mismatch (within one code) over the three mismatch samples
+       of the closed loop at typical (robustness configuration), with
+       SEED100_SUMMARY
+   * - 27
+     - The LO duty and LO buffer stability rows were judged on schematics
+       with estimated loads (10 and 30 fF against about 89 fF extracted).
+     - The chain bench reads the duty of all eight phases at the switches
+       inside the extracted core (50.12 to 50.20 % at typical); the LO
+       buffer's loop bench and the mixer bench carry 89 fF on each LO net,
+       the extracted figure (lobuf_loop at typical: 57.87 degrees,
+       schematic).
+     - fixed
+     - lo_duty_min and lo_duty_max (48 to 52 %) at every corner in the
+       chain bench, lobuf_stability at every corner.
+   * - 28
+     - CI did not fit a 2-core machine.
+     - See case 23. make test prints the user and system time of the whole
+       run at its end.
+     - CPU_STATE
+     - CPU_SUMMARY

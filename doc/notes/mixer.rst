@@ -101,12 +101,31 @@ The present ``mixer_tran`` feeds the mixer and both IF stages from the bias cell
 at code 8, drives the eight LO phases through the buffer with 10 fF on each LO
 net, and loads each IF stage with 5 kohm parallel 2 pF and a 2.5 pF estimate of
 the detector input. At typical (``signoff sim`` of the mixer bench on the
-schematic core, this issue's first Q run) it gives 11.65 dB from ``rf`` to the
+schematic core, this issue's first Q run) it gave 11.65 dB from ``rf`` to the
 I output, a Q over I gain error of 0.0014 dB, a phase error of 0.0035 degrees
-(IRR 81 dB), a duty of 49.995% on every phase and 7.61 mA of supply. The
+(IRR 81 dB), a duty of 49.995% on every phase and 7.61 mA of supply. With
+89 fF on each LO net, the extracted LO net capacitance of the drawn core (layout
+notes), the same bench at typical gave 11.673 dB, 0.0013 dB, -0.0053 degrees
+(IRR 81.4 dB), a lowest duty of 49.876% and 8.891 mA (2026-12-24, schematic). The
 schematic halves are identical, so these figures only show that the Q half is
 wired to its phases; the I/Q errors of the product come from the extracted core
 in the chain bench.
+
+Image tone
+~~~~~~~~~~
+
+The image bench of the robustness configuration (``signoff sim
+signoff/robustness.toml image --corner typical``, 2026-12-24, extracted core,
+code 8, 10 mV EMF) runs the wanted tone at 2.442 GHz and a tone at its image,
+2 f_LO - 10 MHz, with the same LO. The I/Q gain and phase errors of the wanted
+tone predict an IRR of 53.38 dB. An ideal complex filter on the two tones' I and
+Q outputs passes the wanted tone and rejects the image tone by 56.33 dB, and
+the image tone alone, read as if it were wanted, gives -56.37 dB: it arrives
+with Q behind I, as it should. The two figures rest on I/Q errors at two RF
+frequencies 20 MHz apart; at this level a change of the phase error of about
+0.08 degree moves the IRR by 3 dB (by calculation), and the difference was not
+split further. Both lie far above the 32 dB of the image rejection row.
+An earlier run on the schematic core gave 71.61 and 68.58 dB.
 
 An AC analysis with the LO held static (pair A on) gives 108 fF in parallel
 with +11 kohm at typical (107 fF and 109 fF at slow_cold and fast_hot). The

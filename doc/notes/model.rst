@@ -147,19 +147,27 @@ Below code 4 the power law is extrapolated, which leaves the largest difference 
 Time
 ----
 
-One characterisation takes about 90 s of CPU a temperature at typical (2026-12-24, the decks
-of the chain bench at 768498c run one at a time with time on an otherwise idle machine): 29.3 s
-for the code 12 transient, 29.5 s for the code 4 transient, 28.3 s for the detector, 0.8 s for
-the band and 1.9 s for the trim table. That is three times the plan's 30 s a temperature. The
-decks of 1038840, run the same way, took 29.8 s, 15.9 s and 23.5 s for the first three: the
-code 4 transient now carries the high tone too, and the detector deck with its 1 kohm source
-takes 5 s more. An earlier measurement gave 45 s in all, for decks that have since changed. The
-step limit is not what sets the time (25 and 30 ps took 26 and 28 s for the gain transient
-then), and the whole receiver without the detector and comparator still took 22 s, so the drawn
-core sets most of it. chain and calibration run the characterisation beside their longer
-transients, so it adds little wall time there, and the spread bench (27 runs, 45
-characterisations) carries most of the cost. Its runs at -40 and 85 C take up to 10 minutes of
-wall time in a whole run, so the bench has a 20 minute budget (design notes).
+One characterisation of the eight-phase core takes about 140 s of CPU at 27 C (2026-12-24,
+the decks of the calibration bench's run at typical without mismatch, copied and run one at a
+time under /usr/bin/time while other runs shared the machine): 48.5 s for the code 4
+transient, 74.4 s for the code 12 transient, 15.8 s for the detector deck, 0.6 s for the band
+and 1.0 s for the trim table. The two gain decks are the same length, so the difference
+between them is most likely the load of the machine, which ran four other ngspice runs then;
+a run on an idle machine was not made. Away from 27 C there is no detector deck, about 124 s.
+That is about three times the plan's 45 s a temperature, and is listed in signoff/pending.
+
+The four-phase core took about 90 s (29.3 s and 29.5 s for the gain transients at 20 ps and
+the default tolerance, 28.3 s for the detector deck, at 768498c). The eight-phase core doubles
+the LO edge rate and holds about 100 devices; the gain decks now run at 12 ps with reltol 3e-3,
+which reads the gains within 0.01 dB of 20 ps at the default tolerance in 0.7 of the time, and
+the detector deck, now the whole receiver at rest, takes less time than the detector alone did
+with its tone source. The closed loop itself took 719 to 728 s of ngspice wall time in the
+same runs, with other runs on the machine, against the plan's 6 minutes.
+
+chain and calibration run the characterisation beside their longer transients, so it adds
+little wall time there. The spread bench (27 runs, 45 characterisations) carries most of the
+cost, and the crossing rows read a calibration bench that runs the closed loop alone, without
+the characterisation that they do not use.
 
 Failures
 --------
@@ -192,3 +200,17 @@ model then read 0.12 to 0.25 dB under the transistors at mid code and 0.22 dB un
 12 itself, and the calibration bench's code lay one below the model's at all three corners of a
 make test run (code_match at its limit). The bias replica had not settled one time constant
 after the step. Code 4 and code 12 now each start from their own operating point.
+
+Detector characterised on other devices' draws
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Ten closed loops of the calibration bench with five mismatch samples and seed 100, at typical
+and fast_hot, ended at codes 3 to 9, and the model's search on the same samples ended 0 to 2
+codes higher in every sample, never lower (typical: loop 3, 8, 3, 5, 3 against model 5, 9, 4,
+6, 3). ngspice draws each device's mismatch in the order in which the netlist expands, and the
+detector deck held the detector and comparator alone, so under mismatch its devices took the
+draws that the LNA, mixer and LO buffers take in the closed loop: the model's balance and
+offset belonged to another detector than the loop's. The detector deck is now the whole
+receiver at rest with the receiver as its first instance, as in the closed loop, the IF tones
+are injected as currents into the IF outputs, and the comparator's offset is read from the
+loop's own comparator. The same experiment after the fix: SEED100_AFTER

@@ -1,20 +1,20 @@
 # veesub
 
-veesub is the I-path receive front-end of a 2.4 GHz WLAN low-IF radio, at transistor level on the SKY130 1.8 V devices. It takes RF at 2.412 to 2.484 GHz to a 10 MHz differential IF. An inductively degenerated cascode LNA with a 10 dB gain step drives a switched-Gm sub-harmonic mixer, whose source switches are driven at twice the LO rate by inverter-chain buffers from a quadrature LO at half the RF frequency. A resistive-load IF stage with a source-degenerated pair drives the IF output. A beta-multiplier constant-gm cell biases every block, and its 4-bit trim is set once by a successive-approximation search (rtl/sar_trim.sv) that compares an envelope detector on the IF with a matched detector on a bench reference tone.
+veesub is the I/Q receive front-end of a 2.4 GHz WLAN low-IF radio, at transistor level on the SKY130 1.8 V devices. It takes RF at 2.412 to 2.484 GHz to two differential IF outputs at 10 MHz, I and Q in quadrature, so that a following complex filter can reject the image 20 MHz below the wanted channel. An inductively degenerated cascode LNA with a 10 dB gain step drives a switched-Gm sub-harmonic mixer with an I half and a Q half on one bias replica. Eight inverter-chain buffers drive its source switches at twice the LO rate from an eight-phase LO at half the RF frequency: the I half from the phases 0, 90, 180 and 270 degrees, the Q half from 45, 135, 225 and 315 degrees. Two identical resistive-load IF stages with source-degenerated pairs drive the IF outputs. A beta-multiplier constant-gm cell biases every block, and its 4-bit trim is set once by a successive-approximation search (rtl/sar_trim.sv) that compares an envelope detector on the I output with a matched detector on a bench reference tone; the Q output carries a working copy of the detector's rectifier, so that both outputs see the same load, and the trim moves both paths together.
 
 ```
-            Lg        +---------+  out   +-----------+ mix_p/n +--------+  if_p/n
- rf_in --||--^^^--+---| lna     |---+----| mixer (I) |---------| if_amp |----+---- 5k || 2p
-      (MIM)  Ls   |   +---------+   |    +-----------+         +--------+    |
-              ^^^-+     |  Ld ^^^ vdd    | dummy Q   |  lo0..lo270           +--> detector --> comparator --> cmp
-                   hg --+               +-----------+      ^                    | test_en          ^ det_ref <- cal_refp/n
-                                                    +--------+                  +--> atest         | strobe
- lo_in0..lo_in270 ------------------------------------| lobuf  |                                   |
-                                                    +--------+      trim[3:0] <-- sar_trim (RTL) <-+
-                          bias (beta multiplier, start-up, 4-bit trim) feeds lna, mixer, if_amp, detector, comparator
+            Lg        +-------+ lna_out +---------------+ mix_ip/in +--------+  if_p/n
+ rf_in --||--^^^--+---|  lna  |----+----| mixer, I half |-----------| if_amp |----+---- 5k || 2p
+      (MIM)  Ls   |   +-------+    |    |        Q half |--+        +--------+    +--> detector --> comparator --> cmp
+              ^^^-+      | Ld ^^^ vdd   +---------------+  | mix_qp/qn            | test_en        ^  det_ref <- cal_refp/n
+                   hg ---+                ^ lo0..lo315     |  +--------+ ifq_p/n  +--> atest       |  strobe
+                                          |                +--| if_amp |----+---- 5k || 2p          |
+ lo_in0..lo_in315 (8 phases) -------| lobuf |                 +--------+    +--> Q copy of rectifier
+                                                                     trim[3:0] <-- sar_trim (RTL) <-+
+               bias: beta multiplier, start-up, 4-bit trim; feeds lna, mixer, both if_amp, detector, comparator
 ```
 
-lna, mixer and lobuf form the drawn core, one Magic cell with its wiring. The other blocks are schematics.
+lna, mixer and lobuf form the drawn core, one Magic cell with its wiring (doc/core.png). The two IF stages, the bias cell, the detector and the comparator are schematics.
 
 ## Results
 
@@ -121,14 +121,15 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | rf_in | in | 50 ohm RF input |
-| lo_in0, lo_in90, lo_in180, lo_in270 | in | quadrature LO at (f_RF - 10 MHz)/2, each phase lagging the one before by 90 degrees |
+| lo_in0, lo_in45, lo_in90, lo_in135, lo_in180, lo_in225, lo_in270, lo_in315 | in | eight-phase LO at (f_RF - 10 MHz)/2, each phase lagging the one before by 45 degrees |
 | hg | in | 1 for high gain, 0 for the 10 dB lower gain |
 | trim0 to trim3 | in | bias trim code from sar_trim, trim3 the MSB |
 | det_rst, strobe | in | detector reset and comparator strobe from sar_trim |
 | cal_refp, cal_refn | in | 10 MHz differential reference tone for calibration |
 | test_en | in | 1 connects the detector's test follower to atest |
-| if_p, if_n | out | differential IF at 10 MHz |
-| cmp | out | comparator decision to sar_trim, 1 when the IF is above the reference |
+| if_p, if_n | out | I output, differential IF at 10 MHz |
+| ifq_p, ifq_n | out | Q output, 90 degrees ahead of I for the wanted channel |
+| cmp | out | comparator decision to sar_trim, 1 when the I output is above the reference |
 | atest | out | analog test pin |
 
 ## Files
