@@ -15,10 +15,13 @@ namespace eval characterise {
     # tolerance, in 0.7 of the time
     variable step 12e-12
     # gain transients from the operating point at each code, so that no code step has to
-    # settle: codes 4 and 12, each at the low tone and then the high tone
-    variable level_time 180e-9
-    variable stop 300e-9
-    variable windows {low 80e-9 low_high 200e-9 mid 80e-9 high 200e-9}
+    # settle: codes 4 and 12, each at the low tone and then the high tone. the mixer output
+    # common mode settles over about 300 ns from the operating point, and a low-tone window
+    # from 80 ns read the gain 0.11 dB under its settled value (model notes, failures); from
+    # 180 ns it reads 0.03 dB under it
+    variable level_time 280e-9
+    variable stop 400e-9
+    variable windows {low 180e-9 low_high 300e-9 mid 180e-9 high 300e-9}
     variable bit 500e-9
     # detector deck: the receiver's code, and the common-mode current step into each if output
     variable detector_code 8

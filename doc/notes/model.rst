@@ -49,8 +49,9 @@ with its .temp line replaced). Every block takes its current from the bias cell.
 Deck        What it gives
 =========== =====================================================================================
 gain        whole receiver with the drawn core, two transients at 12 ps with reltol 3e-3 from
-            the operating point at their code: codes 4 and 12, each at 10 mV then 31.6 mV,
-            one IF period a window after 80 ns. Stage gains from DFTs of the source,
+            the operating point at their code, 400 ns each: codes 4 and 12, each at 10 mV
+            then 31.6 mV from 280 ns, one IF period a window from 180 and 300 ns. Stage
+            gains from DFTs of the source,
             lna_out, mix_ip - mix_in and if_p - if_n, and the IF common mode
 band        AC of the receiver with the LO static, lna_out over the source from 2.412 to
             2.484 GHz
@@ -214,3 +215,19 @@ offset belonged to another detector than the loop's. The detector deck is now th
 receiver at rest with the receiver as its first instance, as in the closed loop, the IF tones
 are injected as currents into the IF outputs, and the comparator's offset is read from the
 loop's own comparator. The same experiment after the fix: SEED100_AFTER
+
+Gain windows before the mixer had settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the detector fix the same experiment with seed 100 ended with the model's search one code
+above the loop in six of eight runs and never below it, and one above it at typical without
+mismatch (loop 6, model 7). At typical the model's table read 20.74 dB at code 6 where the loop
+received 20.85 dB after its search, and 21.01 dB at code 7, 0.14 dB under the 21.15 dB of the
+reference, where the transistor receiver reads about 21.12 dB (trim sweep of the datasheet run).
+The gain deck at code 4, held at the low tone for 500 ns (a copy of the characterisation deck,
+2026-12-24), read 20.129 dB in the window from 80 ns, 20.208 dB from 180 ns and 20.236 dB from
+340 ns on, while the mixer output common mode fell from 1.427 V to 1.418 V: the receiver had
+not settled from its operating point when the low tone was read, and the closed loop, which
+decides after microseconds of the tone, sees the settled gain. The gain decks now hold the low
+tone to 280 ns and read it from 180 ns, and the high tone from 300 ns, which takes each gain
+transient from 300 to 400 ns. SEED100_WINDOWS

@@ -150,7 +150,7 @@ proc trim_plot {work} {
 proc calibration_plot {work} {
     set path [folder calibration typical]
     set vdd [setting [file join $path header.spice] {^\.param\s+vdd\s*=\s*(\S+)}]
-    lassign [measure::waveforms [file join $path calibration.txt] 6] times if_diff done trim0 trim1 trim2 trim3
+    lassign [measure::waveforms [file join $path calibration.txt] 7] times if_diff ifq_diff done trim0 trim1 trim2 trim3
     lassign [measure::waveforms [file join $path calibration_detector.txt] 3] detector_times det det_ref cmp
     if {$detector_times ne $times} {
         error "calibration.txt and calibration_detector.txt have different time points"
