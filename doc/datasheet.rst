@@ -92,9 +92,10 @@ Logic clock                     8 MHz
 Characteristics
 ---------------
 
-Every figure in this table is from one ``make test`` (``signoff run`` on signoff/veesub.toml,
-signoff/robustness.toml and signoff/core.toml, side by side) on 2026-12-24 at commit
-768498c, which took 1919 s of wall time on 8 cores. Min, typical and max are over the three corners typical (tt, 1.8 V, 27 C), slow_cold
+Every figure in this table is from one clean-clone ``.ci/run`` (``make test``: ``signoff run``
+on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml, side by side) on
+2026-12-24 at commit 298050e, which took 3024 s of wall time on 8 cores and 358.5 CPU minutes,
+and ended in SIGNOFF PASS for all three configurations. Min, typical and max are over the three corners typical (tt, 1.8 V, 27 C), slow_cold
 (ss, 1.7 V, -40 C, res and cap high) and fast_hot (ff, 1.9 V, 85 C, res and cap low), and over
 the temperatures and mismatch samples that a row names. Conversion gain is read against the EMF
 of the 50 ohm source, from a DFT of the differential IF over two IF periods after settling.
@@ -106,86 +107,105 @@ schematic, because some blocks in them are.
 
 Specification rows (units as in the Limit column):
 
-============================================================ ================ ===== ============== ===== ================
-Row                                                          Limit            Min   Typical        Max   Source          
-============================================================ ================ ===== ============== ===== ================
-Conversion gain, high gain, worse band edge, model's code    at least 15 dB   20.00 20.82          21.21 extracted
-Conversion gain after the on-chip trim search (2.442 GHz)    at least 15 dB   20.70 20.91          20.91 extracted
-Gain step, high to low gain                                  10 +- 2 dB       9.74  9.74           9.82  extracted
-LNA noise figure, worst over the band (estimate from .noise) at most 5 dB     2.24  2.53           2.69  extracted
-S11, high gain, worst over the band                          at most -8 dB    -23.9 -23.9          -20.9 extracted
-S11, low gain, worst over the band                           printed          -14.2 -13.9          -13.9 extracted
-S11 of the core alone, bench coils                           at most -8 dB    -24.6 -24.2          -24.1 extracted
-Supply power, high gain, receiving (typical only)            at most 24 mW    ..    13.7           ..    extracted
-Trimmed gain against 21 dB, -40/27/85 C, 3 mismatch samples  +-1.5 dB         -1.06 -0.34 to +0.30 +0.71 model
-Untrimmed gain (code 8) against 21 dB, same cases            printed          -0.78 -0.15 to +1.14 +1.98 model
-Model less transistor gain, 2.442 GHz, magnitude             at most 1 dB     0.02  0.06           0.12  model, extracted
-IIP3, high gain, model's code (stretch)                      at least -16 dBm -14.9 -13.2          -11.3 model
-Bias settling after the supply ramp                          at most 10 us    0.06  0.98           1.21  schematic
-Bias loop gain, peak                                         at most -2 dB    -4.74 -4.37          -3.97 schematic
-Trim search testbench failures                               0                ..    0              ..    logic
-Unknown outputs after reset                                  0                ..    0              ..    logic
-Setup slack, slow and fast corners, 5% derate                at least 0 ns    ..    35.72          ..    layout
-Hold slack, slow and fast corners, 5% derate                 at least 0 ns    ..    0.145          ..    layout
-Routing violations                                           0                ..    0              ..    layout
-DRC errors, LVS of the core                                  0, match         ..    0, match       ..    layout
-============================================================ ================ ===== ============== ===== ================
+============================================================= ================ ===== ============== ===== ================
+Row                                                           Limit            Min   Typical        Max   Source
+============================================================= ================ ===== ============== ===== ================
+Conversion gain (I), high gain, worse band edge, model's code at least 15 dB   19.91 20.94          21.25 extracted
+Conversion gain after the on-chip trim search (2.442 GHz)     at least 15 dB   20.83 20.85          20.90 extracted
+Gain step, high to low gain                                   10 +- 2 dB       9.70  9.70           9.79  extracted
+LNA noise figure, worst over the band (estimate from .noise)  at most 5 dB     2.24  2.52           2.69  extracted
+S11, high gain, worst over the band                           at most -8 dB    -24.0 -24.0          -20.8 extracted
+S11, low gain, worst over the band                            printed          -14.2 -13.9          -13.9 extracted
+S11 of the core alone, bench coils                            at most -8 dB    -24.7 -24.3          -24.3 extracted
+Supply power, high gain, receiving, I and Q (typical only)    at most 24 mW    ..    21.2           ..    extracted
+Trimmed gain against 21 dB, -40/27/85 C, 3 mismatch samples   +-1.5 dB         -0.99 -0.51 to +0.69 +1.32 model
+Untrimmed gain (code 8) against 21 dB, same cases             printed          -1.40 -0.33 to +2.69 +3.39 model
+Model less transistor gain, 2.442 GHz, magnitude              at most 1 dB     0.02  0.04           0.04  model, extracted
+IIP3, high gain, model's code (stretch)                       at least -16 dBm -14.1 -12.9          -10.6 model
+Bias settling after the supply ramp                           at most 10 us    0.76  0.90           1.40  schematic
+Bias loop gain, peak                                          at most -2 dB    -4.74 -4.37          -3.97 schematic
+Trim search testbench failures                                0                ..    0              ..    logic
+Unknown outputs after reset                                   0                ..    0              ..    logic
+Setup slack, slow and fast corners, 5% derate                 at least 0 ns    ..    35.72          ..    layout
+Hold slack, slow and fast corners, 5% derate                  at least 0 ns    ..    0.145          ..    layout
+Routing violations                                            0                ..    0              ..    layout
+DRC errors, LVS of the core                                   0, match         ..    0, match       ..    layout
+============================================================= ================ ===== ============== ===== ================
 
-Project rows, from the same run:
+Project rows, from the same run, the Q path first:
 
-========================================================================= ================= ====== ================ ====== ================
-Row                                                                       Limit             Min    Typical          Max    Source          
-========================================================================= ================= ====== ================ ====== ================
-Closed-loop gain less the reference's 21.15 dB                            -0.50 to +0.05 dB -0.450 -0.241           -0.241 extracted
-Closed-loop code less the model's code, same corner                       -1 to +1          -1     0                0      extracted, model
-Code found by the closed loop                                             2 to 13           5      5                6      extracted
-Code with test_en = 1 less code with test_en = 0                          0                 ..     0                ..     extracted
-Closed loop under mismatch, 3 samples, typical                            ..                -0.307 ..               -0.174 extracted
-Smallest model gain step between codes (typical)                          at least 0.15 dB  ..     0.205            ..     model
-Detector balance, 3 mismatch samples (typical)                            +-0.35 dB         -0.163 ..               +0.155 schematic
-Detector balance without mismatch                                         +-0.35 dB         0.093  0.124            0.148  schematic
-Detector and comparator threshold, 3 sigma of 30 samples (typical)        +-0.35 dB         -0.317 ..               +0.330 schematic
-Detector shift with test_en = 1, 10 pF and 1 Mohm on atest                +-0.05 dB         0.004  0.026            0.037  schematic
-Wrong comparator decisions at +-1 mV                                      0                 0      0                0      schematic
-Smallest trim step of the branch current                                  at least 0.5%     4.16%  4.16%            4.17%  schematic
-Largest trim step, span of the branch current                             printed           ..     0.53 dB, 5.74 dB ..     schematic
-LO duty cycle at the switches                                             48 to 52%         49.99% 49.99%           50.81% schematic
-LO buffer first stage phase margin, supply through 10 ohm                 at least 45 deg   71.7   71.7             96.9   schematic
-Final bias current after 100 ns and 100 us ramps, of the conducting value 0.9 to 1.1        1.00   1.00             1.00   schematic
-========================================================================= ================= ====== ================ ====== ================
+========================================================================= ================= ======= ================ ======= ================
+Row                                                                       Limit             Min     Typical          Max     Source
+========================================================================= ================= ======= ================ ======= ================
+Q conversion gain, high gain, worse band edge                             at least 15 dB    19.90   20.92            21.23   extracted
+Q over I gain error, worse band edge                                      +-0.25 dB         -0.024  -0.019           -0.012  extracted
+Q phase less 90 degrees ahead of I, worse band edge (deg)                 +-1.5 deg         -0.293  -0.219           -0.219  extracted
+Image rejection, ideal complex filter, sign kept, worse band edge         at least 32 dB    50.77   53.23            53.23   extracted
+Image rejection in the receive window, 3 mismatch samples (typical)       at least 28 dB    32.11   ..               39.80   extracted
+LO duty of all eight phases inside the extracted core                     48 to 52%         49.39%  50.12 to 50.20%  50.20%  extracted
+IF stage phase at 10 MHz, I then Q (deg)                                  printed           -15.16  -13.58, -13.56   -10.96  extracted
+Q over I gain error of the mixer bench (89 fF LO loads)                   +-0.25 dB         -0.0022 0.0013           0.0013  schematic
+Q phase error of the mixer bench (deg)                                    +-1.5 deg         -0.0053 -0.0053          0.0039  schematic
+Closed-loop gain less the reference's 21.15 dB                            -0.50 to +0.05 dB -0.323  -0.304           -0.253  extracted
+Closed-loop code less the model's code, same corner                       -1 to +1          -1      -1               0       extracted, model
+The same, 3 mismatch samples (typical)                                    -1 to +1          -1      ..               0       extracted, model
+Code found by the closed loop                                             2 to 13           6       6                8       extracted
+Code with test_en = 1 less code with test_en = 0                          0                 ..      0                ..      extracted
+Closed loop under mismatch, 3 samples, typical                            -0.85 to +0.40 dB -0.384  ..               +0.035  extracted
+Smallest model gain step between codes (typical)                          at least 0.15 dB  ..      0.204            ..      model
+Detector balance, 3 mismatch samples (typical)                            +-0.35 dB         -0.168  ..               +0.141  schematic
+Detector balance without mismatch                                         +-0.35 dB         0.095   0.126            0.149   schematic
+Detector and comparator threshold, 3 sigma of 30 samples (typical)        +-0.35 dB         -0.283  ..               +0.324  schematic
+Detector shift with test_en = 1, 10 pF and 1 Mohm on atest                +-0.05 dB         0.008   0.013            0.013   schematic
+Wrong comparator decisions at +-1 mV                                      0                 0       0                0       schematic
+Smallest trim step of the branch current                                  at least 0.5%     4.16%   4.16%            4.17%   schematic
+Largest trim step, span of the branch current                             printed           ..      0.53 dB, 5.74 dB ..      schematic
+LO buffer first stage phase margin, supply through 10 ohm, 89 fF          at least 45 deg   57.9    57.9             96.0    schematic
+Final bias current after 100 ns and 100 us ramps, of the conducting value 0.9 to 1.1        1.00    1.00             1.00    schematic
+========================================================================= ================= ======= ================ ======= ================
 
 Where a row holds at one corner only, the typical column carries it, and ".." marks a column
-that the row does not have. For the spread rows the typical column gives the range at the typical
-corner. The closed-loop rows under mismatch and at the crossing corners are in the robustness
-configuration: at ss, 1.7 V, 85 C the loop ends at code 10 (-0.079 dB), at ss, 1.7 V, -40 C with
-res and cap low at code 6 (-0.240 dB), and at ff, 1.9 V, 85 C with res and cap high at code 6
-(-0.250 dB).
+that the row does not have. Min and max are over the three corners, typical the typical corner;
+for the spread and mismatch rows the typical column gives the range at the typical corner. The
+supply power is judged at typical; the same run printed 15.6 mW at slow_cold and 29.6 mW at
+fast_hot. The closed-loop rows under mismatch and at the crossing corners are in the robustness
+configuration: the loop alone ends at code 11 at ss, 1.7 V, 85 C (-0.463 dB), at code 8 at ss,
+1.7 V, -40 C with res and cap low (-0.128 dB), and at code 8 at ff, 1.9 V, 85 C with res and
+cap high (-0.214 dB). One of the three mismatch samples at typical ends at code 1, with its gain
+0.353 dB under the reference's. The image tone itself gave 56.33 dB of rejection at typical
+against 53.38 dB from the wanted tone's errors (image bench, outside CI, mixer notes).
 
 The trim code of the chain rows is the one that the model's search at 27 C gives at the
-corner's process and supply. The trimmed spread is the model's gain at -40, 27 and 85 C with
+corner's process and supply (7, 11 and 5 in the run above). The trimmed spread is the model's gain at -40, 27 and 85 C with
 that code, against the 21 dB target, over three mismatch samples at each corner.
 
 Gain against trim code
 ----------------------
 
 The trim scales the mixer and IF stage currents by (16 + code) / 24 of their mid-code value.
-At typical, 2.442 GHz and high gain (make datasheet at 768498c, and the model bench of the
-make test run above):
+At typical, 2.442 GHz and high gain (extracted: the trim sweep of ``make datasheet`` with the
+sources of ca69662; model: the model bench of the clean-clone CI run at 298050e):
 
 ====== ===================== ===============
 Code   Extracted (dB)        Model (dB)
 ====== ===================== ===============
-0      19.05                 19.18
-4      20.61                 20.57
-8      21.78                 21.71
-12     22.70                 22.67
-15     23.28                 23.31
+0      18.65                 18.83
+4      20.21                 20.21
+8      21.39                 21.35
+12     22.31                 22.31
+15     22.89                 22.94
 ====== ===================== ===============
 
+Below code 4 and above code 12 the model extrapolates its power law in the branch current,
+which leaves its largest difference at code 0.
+
 The plots in doc/plots, drawn by ``make datasheet`` from transistor runs with the extracted
-core, show the conversion gain over the band (gain_band.png), S11 (s11.png), the noise figure
-(nf.png), the gain against trim code with the code found by the closed loop (gain_trim.png)
-and a closed-loop calibration (calibration.png). doc/core.png shows the drawn core.
+core (2026-12-24, doc/plots/README.rst names the run), show the conversion gain over the band
+(gain_band.png), the image rejection that the I and Q outputs give an ideal complex filter over
+the band (irr_band.png: 53.25 to 53.48 dB at typical, 50.72 to 51.28 dB at slow_cold and 50.17
+to 50.43 dB at fast_hot, code 8), S11 (s11.png), the noise figure (nf.png), the gain against
+trim code with the code found by the closed loop (gain_trim.png) and a closed-loop calibration
+(calibration.png). doc/core.png shows the drawn core.
 
 Trim and calibration
 --------------------
@@ -231,22 +251,30 @@ Limit                                     Reason
 Detector and comparator threshold at      3 sigma of -0.43 to +0.47 dB over 30 samples (make
 fast_hot                                  threshold-fast-hot, outside CI) against a share of +-0.35 dB. Twice
                                           the follower and comparator area again would be needed.
-Drift of the trimmed gain at fast_hot     At ff, 1.9 V the gain with the code set at 27 C falls by 0.58 to
-                                          0.82 dB from 27 to 85 C in the model (three samples), more than
+Drift of the trimmed gain at fast_hot     At ff, 1.9 V the gain with the code set at 27 C falls by 0.86 to
+                                          1.04 dB from 27 to 85 C and rises by 0.74 to 1.14 dB from 27 to
+                                          -40 C in the model (three samples, CI run at 298050e), more than
                                           the +-0.5 dB budgeted for drift, so the trimmed spread row holds
-                                          with 0.44 dB to spare there.
-Closed-loop gain at fast_hot              -0.450 dB under the reference's gain, 0.05 dB inside the window of
-                                          one trim step below it.
-IIP3                                      -14.9 dBm at slow_cold from the model, 1.1 dB above the stretch
-                                          goal. The IF stage's term is still about 2.5 times the mixer's.
+                                          with 0.18 dB to spare there (+1.32 dB at -40 C).
+Supply power away from typical            29.6 mW at fast_hot (15.6 mW at slow_cold) with both paths
+                                          running, printed; the 24 mW row is judged at typical (21.2 mW).
+IIP3                                      -14.1 dBm at slow_cold from the model, 1.9 dB above the stretch
+                                          goal.
 Noise figure                              An estimate of the LNA alone from .noise. ngspice gives no mixer
                                           noise figure and its devices are silent in transient.
-Model characterisation time               About 90 s of CPU a temperature, three times the 30 s planned,
-                                          because the two gain transients and the detector deck take most
-                                          of it.
-Scope                                     The I path only, at 2.4 GHz. The Q path with 45 degree LO phases
-                                          and a 5 GHz band are not part of this IP. The IF stage, bias,
-                                          detector and comparator are not drawn.
+Model characterisation time               120 s of CPU at 27 C and 108 s away from it for the eight-phase
+                                          core, against the 45 s planned (model notes, Time).
+Model's search against the closed loop    The model's search ends one code above the loop in six of ten
+                                          mismatch samples with seed 100 and never below it: with the LO
+                                          running the detector reads about 0.4 mV (0.16 dB) more at the
+                                          same IF level than the model's detector deck at rest (model
+                                          notes, Failures).
+Scope                                     2.4 GHz only; a 5 GHz band is not part of this IP. The two IF
+                                          stages, the bias cell, the detector and the comparator are
+                                          schematics; only lna, mixer and lobuf are drawn.
+CPU time of make test                     358.5 CPU minutes in the clean-clone CI run at 298050e, against the
+                                          plan's 180; on a 2-core machine about three hours, beyond CI's 120
+                                          minutes.
 ========================================= ===================================================================
 
 Each of these is listed in signoff/pending or in the notes in doc/notes, with the runs behind it.

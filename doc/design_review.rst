@@ -376,8 +376,8 @@ the drawn core's merged-finger extraction, "schematic" one of the schematics.
        window, so no bench runs a loop of its own for them; the crossing
        rows read a calibration bench that runs the closed loop alone,
        without the model's characterisation. One characterisation still
-       takes more than the plan's 45 s (model notes, Time).
-     - partly fixed
+       takes 120 CPU s at 27 C against the plan's 45 s (model notes, Time).
+     - open
      - CPU time printed at the end of make test; characterisation time in
        the model notes.
    * - 24
@@ -412,10 +412,18 @@ the drawn core's merged-finger extraction, "schematic" one of the schematics.
        receiver at rest, the receiver first as in the loop, and the
        comparator's offset is read from the loop's own comparator (model
        notes, Failures).
-     - fixed
+       The gain decks now read the low tone after the receiver has settled
+       from its operating point (0.11 dB low before). In the seed-100
+       experiment repeated on the eight-phase design the model is never
+       more than one code above the loop, but still above it in six of ten
+       samples: the loop's det - det_ref stands 0.09 to 0.70 mV above the
+       model's at every strobe, with and without mismatch, a level shift
+       of the detector with the LO running that the deck at rest does not
+       see (model notes, Failures).
+     - partly fixed
      - code_match_mismatch (within one code) over the three mismatch samples
-       of the closed loop at typical (robustness configuration), with
-       SEED100_SUMMARY
+       of the closed loop at typical (robustness configuration); the
+       one-sided part in signoff/pending (model_detector_level).
    * - 27
      - The LO duty and LO buffer stability rows were judged on schematics
        with estimated loads (10 and 30 fF against about 89 fF extracted).
@@ -430,6 +438,11 @@ the drawn core's merged-finger extraction, "schematic" one of the schematics.
    * - 28
      - CI did not fit a 2-core machine.
      - See case 23. make test prints the user and system time of the whole
-       run at its end.
-     - CPU_STATE
-     - CPU_SUMMARY
+       run at its end. The clean-clone CI run at 298050e took 358.5 CPU
+       minutes (3024 s on 8 cores), twice the 180 minutes: 56 model
+       characterisations of 110 to 120 CPU s and eleven closed loops of
+       2.7 us carry most of it. On a 2-core machine that is about three
+       hours, beyond CI's 120 minutes.
+     - open
+     - the CPU line of make test; signoff/pending rows cpu_budget and
+       characterisation_time.

@@ -98,8 +98,8 @@ LO kickback on ``rf`` at 2.432 GHz (mV)       2.3      2.1        2.4
 ============================================  =======  =========  ========
 
 The present ``mixer_tran`` feeds the mixer and both IF stages from the bias cell
-at code 8, drives the eight LO phases through the buffer with 10 fF on each LO
-net, and loads each IF stage with 5 kohm parallel 2 pF and a 2.5 pF estimate of
+at code 8, drives the eight LO phases through the buffer (first with 10 fF on
+each LO net, now with 89 fF), and loads each IF stage with 5 kohm parallel 2 pF and a 2.5 pF estimate of
 the detector input. At typical (``signoff sim`` of the mixer bench on the
 schematic core, this issue's first Q run) it gave 11.65 dB from ``rf`` to the
 I output, a Q over I gain error of 0.0014 dB, a phase error of 0.0035 degrees

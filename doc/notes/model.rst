@@ -148,27 +148,31 @@ Below code 4 the power law is extrapolated, which leaves the largest difference 
 Time
 ----
 
-One characterisation of the eight-phase core takes about 140 s of CPU at 27 C (2026-12-24,
-the decks of the calibration bench's run at typical without mismatch, copied and run one at a
-time under /usr/bin/time while other runs shared the machine): 48.5 s for the code 4
-transient, 74.4 s for the code 12 transient, 15.8 s for the detector deck, 0.6 s for the band
-and 1.0 s for the trim table. The two gain decks are the same length, so the difference
-between them is most likely the load of the machine, which ran four other ngspice runs then;
-a run on an idle machine was not made. Away from 27 C there is no detector deck, about 124 s.
-That is about three times the plan's 45 s a temperature, and is listed in signoff/pending.
+One characterisation of the eight-phase core takes 120 s of CPU at 27 C (2026-12-24, the decks
+of the seed-100 calibration run at typical without mismatch, at commit 298050e, copied and run
+one at a time under /usr/bin/time on a machine otherwise idle): 56.1 s for the code 4
+transient, 51.0 s for the code 12 transient, 10.7 s for the detector deck, 0.4 s for the band
+and 0.9 s for the trim table. Away from 27 C there is no detector deck, 108 s. That is well
+over twice the plan's 45 s a temperature, and is listed in signoff/pending. The gain
+transients are 400 ns long since the low tone is read after the receiver has settled
+(Failures); the same decks at 300 ns, timed while four other ngspice runs shared the machine,
+took 48.5 s and 74.4 s, and the detector deck 15.8 s, so load alone moved those figures by up
+to half.
 
 The four-phase core took about 90 s (29.3 s and 29.5 s for the gain transients at 20 ps and
 the default tolerance, 28.3 s for the detector deck, at 768498c). The eight-phase core doubles
 the LO edge rate and holds about 100 devices; the gain decks now run at 12 ps with reltol 3e-3,
 which reads the gains within 0.01 dB of 20 ps at the default tolerance in 0.7 of the time, and
 the detector deck, now the whole receiver at rest, takes less time than the detector alone did
-with its tone source. The closed loop itself took 719 to 728 s of ngspice wall time in the
-same runs, with other runs on the machine, against the plan's 6 minutes.
+with its tone source. The closed loop itself took 719 to 793 s of ngspice wall time in the
+seed-100 runs and in the CI run, with other runs on the machine, against the plan's 6 minutes.
 
 chain and calibration run the characterisation beside their longer transients, so it adds
-little wall time there. The spread bench (27 runs, 45 characterisations) carries most of the
-cost, and the crossing rows read a calibration bench that runs the closed loop alone, without
-the characterisation that they do not use.
+little wall time there. A whole make test holds 56 characterisations (45 of them in the spread
+bench) and eleven closed loops, and took 358.5 CPU minutes in the clean-clone CI run at
+298050e, against the plan's 180 (signoff/pending, cpu_budget). The crossing rows read a
+calibration bench that runs the closed loop alone, without the characterisation that they do
+not use.
 
 Failures
 --------
@@ -214,7 +218,14 @@ draws that the LNA, mixer and LO buffers take in the closed loop: the model's ba
 offset belonged to another detector than the loop's. The detector deck is now the whole
 receiver at rest with the receiver as its first instance, as in the closed loop, the IF tones
 are injected as currents into the IF outputs, and the comparator's offset is read from the
-loop's own comparator. The same experiment after the fix: SEED100_AFTER
+loop's own comparator. The same experiment on the eight-phase design after the fix
+(``signoff sim signoff/veesub.toml calibration --corner typical|fast_hot --samples 5 --seed
+100 -j 2``, 2026-12-24, extracted core; the samples are not the draws of the issue's runs,
+because the netlist has changed) ended at codes 4, 11, 7, 10, 8 at typical against the model's
+5, 11, 8, 10, 9, and at 6, 11, 8, 11, 10 at fast_hot against 7, 12, 9, 11, 11: the model is
+never more than one code above the loop, but still above it in seven of ten samples, and
+without mismatch at typical (6 against 7); fast_hot without mismatch gives 8 and 8. The rest of
+the difference is taken up in the next two entries.
 
 Gain windows before the mixer had settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -230,4 +241,33 @@ The gain deck at code 4, held at the low tone for 500 ns (a copy of the characte
 not settled from its operating point when the low tone was read, and the closed loop, which
 decides after microseconds of the tone, sees the settled gain. The gain decks now hold the low
 tone to 280 ns and read it from 180 ns, and the high tone from 300 ns, which takes each gain
-transient from 300 to 400 ns. SEED100_WINDOWS
+transient from 300 to 400 ns. The code 4 table entry at typical then read 20.214 dB (20.135 dB
+before), and code 6 20.806 dB against the loop's 20.849 dB. The seed-100 experiment repeated
+with this change (same command, -j 3) moved one sample, the first at typical, from one code
+above the loop to the loop's code: 4, 11, 7, 10, 8 at typical against 4, 11, 8, 10, 9, and
+fast_hot as before, with typical without mismatch still 6 against 7.
+
+Detector level with the LO running
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In every one of those twelve closed loops, with and without mismatch, det - det_ref at the
+four strobes stood 0.09 to 0.70 mV above what the model gives for the same code from its own
+table and parameters (0.48 mV on average at typical and 0.38 mV at fast_hot, both about
+0.19 dB of IF level; the loops' waveforms set against the model's equations in a scratch
+script, 2026-12-24). The comparator's offset, read from the loop's own comparator, agrees with
+the loop: in the first sample at fast_hot the loop cleared code 7 with det - det_ref at
+-0.058 mV and an offset of +0.082 mV. About 0.1 mV of the gap is the 0.03 to 0.04 dB by which
+the gain table still lies under the settled gain. The rest appears at every strobe and without
+mismatch, so it is not a mismatch draw. The detector deck holds the receiver at rest with the
+LO inputs on their 50 ohm, while in the loop the LO switches the mixer. A copy of the detector
+deck of the typical run without mismatch with the eight LO phases driven (20 ps steps at
+reltol 3e-3, the first three bits; a scratch run, 2026-12-24, 347 s of CPU beside the CI run)
+read det - det_ref 2.07, 2.53 and 2.55 mV above the deck at rest at the three strobes. Most of
+that is the tone: the same injected current gave 0.84 dB more IF amplitude with the LO running,
+and the IF common mode rose from 1.124 to 1.145 V. Taken out at the slope of 2.53 mV/dB,
+-0.03, +0.40 and +0.42 mV remain, the size of the gap to the closed loop: the detector reads
+higher at the same IF level when the LO runs, and the model's balance, read at rest, lacks
+that part. It is not mended: a detector deck with the LO running needs the 20 ps steps of the
+closed loop over its 2.5 us, about the CPU of a closed loop for every characterisation. The
+code match row holds within one code in every run, and the one-sided difference is listed in
+signoff/pending (model_detector_level).

@@ -18,69 +18,90 @@ lna, mixer and lobuf form the drawn core, one Magic cell with its wiring (doc/co
 
 ## Results
 
-Every figure below is from one `make test` (`signoff run` on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml, side by side) on 2026-12-24 at commit 768498c, which took 1919 s of wall time on 8 cores (veesub 1919 s, robustness 968 s, core 118 s), with a few short scratch simulations sharing the machine. The three configurations ended in SIGNOFF PASS for veesub and core; robustness ended in SIGNOFF FAIL only because its pending row for the ff, 1.9 V, 85 C crossing had nothing left to fail under it, and the row has since been removed. Source says what was simulated. "Extracted" means the drawn core (lna, mixer, lobuf and their wiring) from its merged-finger extraction, with the IF stage, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. "Model" is the real-number model (model/), characterised in the same run from transistor simulations of the same netlist at the row's corner, temperature and mismatch sample. The chain bench applies the code that the model's search finds at 27 C at the corner's process and supply (5, 8 and 4); the calibration bench applies the code that sar_trim finds in the same transient. doc/datasheet.rst holds every row.
+Every figure below is from one clean-clone `.ci/run` (`make test`: the measurement tests, then `signoff run` on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml side by side) on 2026-12-24 at commit 298050e. It took 3024 s of wall time on 8 cores (veesub 3015 s, robustness 1795 s, core 122 s), with one scratch simulation sharing the machine for part of it, and 358.5 CPU minutes (user 353.9, system 4.6), twice the 180 minutes of the plan's CPU budget (see Status). All three configurations ended in SIGNOFF PASS. Source says what was simulated. "Extracted" means the drawn core (lna, mixer, lobuf and their wiring, with both mixer halves and all eight LO buffer chains) from its merged-finger extraction, with the two IF stages, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. "Model" is the real-number model (model/), characterised in the same run from transistor simulations of the same netlist at the row's corner, temperature and mismatch sample. The chain bench applies the code that the model's search finds at 27 C at the corner's process and supply (7, 11 and 5); the calibration bench applies the code that sar_trim finds in the same transient. doc/datasheet.rst holds every row.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain, high gain, worse band edge | at least 15 dB | 20.82 dB | 21.21 dB | 20.00 dB | extracted, chain |
-| Conversion gain after the on-chip trim search | at least 15 dB | 20.91 dB (code 5) | 20.83 dB (code 6) | 20.70 dB (code 6) | extracted, calibration |
-| Gain step, high to low gain | 10 dB +- 2 dB | 9.74 dB | 9.82 dB | 9.82 dB | extracted, chain |
-| LNA noise figure, worst over the band (estimate from .noise) | at most 5 dB | 2.53 dB | 2.24 dB | 2.69 dB | extracted, lna_ac |
-| S11, high gain, worst over the band | at most -8 dB | -23.9 dB | -22.3 dB | -20.9 dB | extracted, lna_ac |
+| Conversion gain (I), high gain, worse band edge | at least 15 dB | 20.94 dB | 21.25 dB | 19.91 dB | extracted, chain |
+| Conversion gain after the on-chip trim search | at least 15 dB | 20.85 dB (code 6) | 20.83 dB (code 8) | 20.90 dB (code 8) | extracted, calibration |
+| Gain step, high to low gain | 10 dB +- 2 dB | 9.70 dB | 9.79 dB | 9.79 dB | extracted, chain |
+| LNA noise figure, worst over the band (estimate from .noise) | at most 5 dB | 2.52 dB | 2.24 dB | 2.69 dB | extracted, lna_ac |
+| S11, high gain, worst over the band | at most -8 dB | -24.0 dB | -22.3 dB | -20.8 dB | extracted, lna_ac |
 | S11, low gain, worst over the band | printed | -13.9 dB | -14.2 dB | -14.0 dB | extracted, lna_ac |
-| S11 of the core alone with bench coils | at most -8 dB | -24.2 dB | -24.1 dB | -24.6 dB | extracted, core_ac |
-| Supply power, high gain, receiving | at most 24 mW | 13.7 mW | | | extracted, chain |
-| Trimmed gain against 21 dB, -40, 27 and 85 C, 3 mismatch samples | +-1.5 dB | -0.34 to +0.30 dB | -0.50 to +0.35 dB | -1.06 to +0.71 dB | model, spread |
-| Untrimmed gain against 21 dB, same cases | printed | -0.15 to +1.14 dB | -0.78 to +0.35 dB | -0.18 to +1.98 dB | model, spread |
-| Model less transistor gain, magnitude | at most 1 dB | 0.06 dB | 0.12 dB | 0.02 dB | model and extracted, chain |
-| IIP3, high gain (stretch) | at least -16 dBm | -13.2 dBm | -14.9 dBm | -11.3 dBm | model, chain |
-| Bias settling after the supply ramp | at most 10 us | 0.98 us | 1.21 us | 0.06 us | schematic, bias_startup |
+| S11 of the core alone with bench coils | at most -8 dB | -24.3 dB | -24.3 dB | -24.7 dB | extracted, core_ac |
+| Supply power, high gain, receiving, I and Q paths | at most 24 mW | 21.2 mW | (15.6 mW, printed) | (29.6 mW, printed) | extracted, chain |
+| Trimmed gain against 21 dB, -40, 27 and 85 C, 3 mismatch samples | +-1.5 dB | -0.51 to +0.69 dB | -0.66 to +0.74 dB | -0.99 to +1.32 dB | model, spread |
+| Untrimmed gain against 21 dB, same cases | printed | -0.33 to +2.69 dB | -1.40 to +1.76 dB | -0.47 to +3.39 dB | model, spread |
+| Model less transistor gain, magnitude | at most 1 dB | 0.04 dB | 0.02 dB | 0.02 dB | model and extracted, chain |
+| IIP3, high gain (stretch) | at least -16 dBm | -12.9 dBm | -14.1 dBm | -10.6 dBm | model, chain |
+| Bias settling after the supply ramp | at most 10 us | 0.90 us | 1.40 us | 0.76 us | schematic, bias_startup |
 | Bias loop gain, peak | at most -2 dB | -4.37 dB | -4.74 dB | -3.97 dB | schematic, bias_loop |
 | Trim search testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, sar |
 | Setup and hold slack, slow and fast corners, 5% derate; routing violations | at least 0 ns; 0 | 35.72 ns, 0.145 ns; 0 | | | layout, flow |
-| DRC errors, LVS of the core | 0, match | 0, match | | | layout, signoff/core.toml |
+| DRC errors, LVS of the core | 0, match | 0, match (149 devices) | | | layout, signoff/core.toml |
 
-Project rows, from the same run:
+The Q path, project rows from the same run (the locked rows above stay on the I path):
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Closed-loop gain less the reference's gain (21.15 dB) | -0.50 to +0.05 dB | -0.241 dB | -0.328 dB | -0.450 dB | extracted, calibration |
-| Closed-loop code less the model's code at the same corner | -1 to +1 | 0 | -1 | -1 | extracted and model, calibration |
-| Code found, distance from the ends | codes 2 to 13 | 5 | 6 | 6 | extracted, calibration |
+| Q conversion gain, high gain, worse band edge | at least 15 dB | 20.92 dB | 21.23 dB | 19.90 dB | extracted, chain |
+| Q over I gain error, worse band edge | +-0.25 dB | -0.019 dB | -0.024 dB | -0.012 dB | extracted, chain |
+| Q phase less 90 degrees ahead of I, worse band edge | +-1.5 deg | -0.22 deg | -0.29 deg | -0.29 deg | extracted, chain |
+| Image rejection with an ideal complex filter, sign kept, worse band edge | at least 32 dB | 53.2 dB | 50.8 dB | 51.6 dB | extracted, chain |
+| Image rejection in the closed loop's receive window, 3 mismatch samples at typical | at least 28 dB | 32.1 to 39.8 dB | | | extracted, calibration (robustness) |
+| LO duty of all eight phases at the switches inside the core, worse band edge | 48 to 52% | 50.12 to 50.20% | 49.39 to 49.55% | 49.98 to 50.03% | extracted, chain |
+| IF stage phase at 10 MHz, I and Q (Q loaded by the copy of the rectifier) | printed | -13.58, -13.56 deg | -15.16, -15.16 deg | -10.96, -11.10 deg | extracted, chain |
+| Q over I gain and phase error of the mixer bench (schematics, 89 fF on each LO net) | +-0.25 dB, +-1.5 deg | 0.0013 dB, -0.005 deg | -0.0022 dB, 0.004 deg | -0.0005 dB, -0.005 deg | schematic, mixer_tran |
+
+The image tone itself (2 f_LO - 10 MHz, `signoff sim signoff/robustness.toml image --corner typical`, outside CI, 2026-12-24, extracted core, code 8) gave 56.33 dB of rejection with an ideal complex filter, against 53.38 dB computed from the wanted tone's I/Q errors (doc/notes/mixer.rst).
+
+Other project rows, from the same run:
+
+| Row | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Closed-loop gain less the reference's gain (21.15 dB) | -0.50 to +0.05 dB | -0.304 dB | -0.323 dB | -0.253 dB | extracted, calibration |
+| Closed-loop code less the model's code at the same corner | -1 to +1 | -1 | -1 | 0 | extracted and model, calibration |
+| The same under mismatch, 3 samples at typical | -1 to +1 | -1, 0, 0 | | | extracted and model, calibration (robustness) |
+| Code found, distance from the ends | codes 2 to 13 | 6 | 8 | 8 | extracted, calibration |
 | Code with test_en = 1 less code with test_en = 0 | 0 | 0 | | | extracted, calibration_test |
-| Smallest model gain step between codes | at least 0.15 dB | 0.205 dB | | | model, model |
-| Closed loop under mismatch, 3 samples at typical | -0.85 to +0.40 dB | -0.307 to -0.174 dB | | | extracted, calibration (robustness) |
-| Detector balance, worst of steady, 10 mV common-mode steps and 1 dB previous bits, 3 mismatch samples | +-0.35 dB | -0.163 to +0.155 dB | | | schematic, det_balance |
-| Detector balance, same, without mismatch | +-0.35 dB | 0.124 dB | 0.148 dB | 0.093 dB | schematic, det_balance |
-| Detector and comparator threshold, 3 sigma of 30 mismatch samples | +-0.35 dB | -0.317 to +0.330 dB | | | schematic, threshold |
-| Detector shift with test_en = 1, 10 pF and 1 Mohm on atest | +-0.05 dB | 0.026 dB | 0.004 dB | 0.037 dB | schematic, det_test |
+| Smallest model gain step between codes | at least 0.15 dB | 0.204 dB | | | model, model |
+| Closed loop under mismatch, 3 samples at typical | -0.85 to +0.40 dB | -0.384 to +0.035 dB (codes 7, 1, 8) | | | extracted, calibration (robustness) |
+| Detector balance, worst of steady, 10 mV common-mode steps and 1 dB previous bits, 3 mismatch samples | +-0.35 dB | -0.168 to +0.141 dB | | | schematic, det_balance |
+| Detector balance, same, without mismatch | +-0.35 dB | 0.126 dB | 0.149 dB | 0.095 dB | schematic, det_balance |
+| Detector and comparator threshold, 3 sigma of 30 mismatch samples | +-0.35 dB | -0.283 to +0.324 dB | | | schematic, threshold |
+| Detector shift with test_en = 1, 10 pF and 1 Mohm on atest | +-0.05 dB | 0.013 dB | 0.008 dB | 0.013 dB | schematic, det_test |
 | Wrong comparator decisions at +-1 mV | 0 | 0 | 0 | 0 | schematic, cmp_decide |
 | Smallest trim step of the branch current | at least 0.5% | 4.16% | 4.17% | 4.16% | schematic, trim_table |
-| LO duty cycle | 48 to 52% | 50.00% | 50.81% | 50.09% | schematic, mixer_tran |
-| LO buffer first stage, phase margin, supply through 10 ohm | at least 45 deg | 71.7 deg | 88.1 deg | 96.9 deg | schematic, lobuf_loop |
+| LO buffer first stage, phase margin, supply through 10 ohm, 89 fF on each LO net | at least 45 deg | 57.9 deg | 88.1 deg | 96.0 deg | schematic, lobuf_loop |
 | Final bias current after the 100 ns and 100 us ramps, of the conducting value | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | schematic, bias_startup |
 
-The planted faults were caught in the same run: mixer_trim_unit_doubled (a DAC unit line copied from the next bit) fails the model's smallest gain step, sar_trial_bit_on_keep (a bracket moved in sar_trim's decision) fails the sar bench, comparator_latch_uncrossed fails comparator_decides, and lo_phases_crossed (two LO phases crossed in the core's layout) fails LVS.
+The planted faults were caught in the same run: mixer_trim_unit_doubled (a DAC unit line copied from the next bit) fails the model's smallest gain step, sar_trial_bit_on_keep (a bracket moved in sar_trim's decision) fails the sar bench, comparator_latch_uncrossed fails comparator_decides, q_stage_dac_short (the fixed part of the Q stage's IF DAC cut from 16 to 12 units) fails the mixer bench's I/Q gain row (-0.53 dB at slow_cold), and lo_phases_crossed (two LO phases crossed in the core's layout) fails LVS.
 
-At the crossing corners (signoff/robustness.toml, same run): the search ends at code 10 at ss, 1.7 V, 85 C (-0.079 dB), at code 6 at ss, 1.7 V, -40 C with res and cap low (-0.240 dB), and at code 6 at ff, 1.9 V, 85 C with res and cap high (-0.250 dB), where it ended one code low (-0.537 dB) before the IF stage was degenerated. The comparator makes no wrong decision at that last corner. The other crossing figures are in doc/notes/crossings.rst.
+At the crossing corners (signoff/robustness.toml, same run) the closed loop alone ends at code 11 at ss, 1.7 V, 85 C (-0.463 dB), at code 8 at ss, 1.7 V, -40 C with res and cap low (-0.128 dB), and at code 8 at ff, 1.9 V, 85 C with res and cap high (-0.214 dB); the comparator makes no wrong decision at that last corner, and the LO buffer keeps 94.6 degrees at ff, 1.7 V, 85 C. The other crossing figures are in doc/notes/crossings.rst.
 
-Each chain transient took 151 s to 269 s of ngspice in that run, with the three configurations side by side; chain_step went over its 180 s budget at every corner (261 to 269 s) while the 27 spread runs shared the machine. One characterisation for the model takes about 90 s of CPU a temperature (doc/notes/model.rst), three times the plan's 30 s.
+Conversion gain is read against the EMF of the 50 ohm source, from a DFT of the differential IF over two IF periods (200 ns) after settling, with 5 kohm parallel 2 pF across each IF output. The noise figure is an estimate from .noise of the LNA with its coils and the mixer inputs as load, with the source referred to 290 K. ngspice gives no mixer noise figure.
 
-Conversion gain is read against the EMF of the 50 ohm source, from a DFT of the differential IF over two IF periods (200 ns) after settling, with 5 kohm parallel 2 pF across if_p and if_n. The noise figure is an estimate from .noise of the LNA with its coils and the mixer inputs as load, with the source referred to 290 K. ngspice gives no mixer noise figure.
-
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. In the run above signoff/veesub.toml and signoff/core.toml end in SIGNOFF PASS. signoff/robustness.toml ended in SIGNOFF FAIL there, because its one pending row had been met; with that row removed every one of its checks passed in that run.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. In the run above all three configurations end in SIGNOFF PASS.
 
 ## Status
 
-The LNA, the mixer and the LO buffer are drawn as one Magic cell, core, which passes DRC and LVS (signoff/core.toml) and is simulated from its extraction in every bench that holds it: chain, lna_ac, the closed-loop calibration and the model's characterisation. The IF stage, the bias cell, the detector and the comparator are schematics. The whole circuit, with the trim search acting in ngspice through d_cosim, calibrates and receives at every corner.
+The LNA, the I/Q mixer and the eight LO buffer chains are drawn as one Magic cell, core, with the mixer's I and Q halves interleaved in one common-centroid array (doc/core.png, doc/notes/layout.rst: gi 123.7 fF and gq 124.2 fF, the four common sources 85.4 to 85.6 fF, the eight LO nets 88.5 to 89.4 fF). It passes DRC and LVS (signoff/core.toml) and is simulated from its extraction in every bench that holds it: chain, lna_ac, the closed-loop calibration, the image bench and the model's characterisation. The two IF stages, the bias cell, the detector and the comparator are schematics. The whole circuit, with the trim search acting in ngspice through d_cosim, calibrates and receives on both outputs at every corner.
 
 The real-number model (model/, doc/notes/model.rst) runs sar_trim unchanged against a receiver, detector and comparator characterised from transistor runs at each bench's own corner, temperature and mismatch sample. Its search at 27 C gives the chain bench its code, and it judges the trimmed spread.
 
 sar_trim has its own self-checking testbench and reset test in Icarus (rtl/tb/, `make sar`, doc/notes/sar.rst), and is taken from its RTL to a routed and extracted sky130hd layout by the stock OpenROAD-flow-scripts flow through flow/run.tcl (`make flow`, doc/notes/flow.rst). The script prints the worst setup and hold slack over the slow and fast Liberty corners with a 5% derate, and the detailed router's violation count. The flow's LVS target is not run, because it fails as installed.
 
-Open item, in signoff/pending with its reason: the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI). doc/datasheet.rst lists the known limits.
+Open items, in signoff/pending with their reasons:
 
-The design review and its cases are in doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst and the block notes in doc/notes/ (doc/notes/layout.rst for the drawn core, doc/notes/crossings.rst for the crossing corners, doc/notes/model.rst for the model).
+- cpu_budget: make test took 358.5 CPU minutes in the run above against the plan's 180, so on a 2-core machine it would take about three hours, beyond CI's 120 minutes. Most of it is eleven closed-loop transients and 56 model characterisations of 110 to 120 CPU s each.
+- characterisation_time: one characterisation of the eight-phase core takes 120 CPU s at 27 C and 108 s away from it, against the plan's 45 s.
+- model_detector_level: the model's search ends one code above the closed loop in six of ten mismatch samples with seed 100, never below it; with the LO running the detector reads about 0.4 mV more at the same IF level than the model's deck at rest. code_match and code_match_mismatch (within one code) are met.
+- drawn_leaves: the IF stages, bias, detector and comparator are not drawn yet.
+- threshold_fast_hot: the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI).
+
+Under mismatch one sample at typical ends at code 1 (robustness run above), with its gain 0.35 dB under the reference and inside its row; the code margin row (2 to 13) is judged without mismatch. doc/datasheet.rst lists the known limits.
+
+The design review and its cases are in doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst and the block notes in doc/notes/ (doc/notes/layout.rst for the drawn core, doc/notes/crossings.rst for the crossing corners, doc/notes/model.rst for the model, doc/notes/mixer.rst for the image tone).
 
 ## Using it
 
@@ -110,7 +131,8 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 | `make picture` | redraws doc/core.png from the built core |
 | `make crossings` | each block's short bench at typical and at the four crossing corners of signoff/robustness.toml, outside CI |
 | `make threshold-fast-hot` | the threshold bench over 30 mismatch samples at fast_hot, outside CI |
-| `make datasheet` | the datasheet's plots in doc/plots from transistor runs at the three corners (about 25 minutes, at most two ngspice runs at once), outside CI |
+| `make datasheet` | the datasheet's plots in doc/plots from transistor runs at the three corners (about 35 minutes, at most two ngspice runs at once), outside CI |
+| `signoff sim signoff/robustness.toml image --corner typical` | the image tone against the rejection that the wanted tone's I/Q errors predict, outside CI |
 | `signoff sim signoff/veesub.toml BENCH --corner typical` | one bench at one corner |
 
 .ci/run installs the Debian packages that it uses and calls `make test`.
@@ -138,10 +160,10 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level cells/veesub.sp |
 | rtl/ | sar_trim.sv, the wrapper that d_cosim loads, and the Icarus testbenches of the sar bench in rtl/tb/ |
-| benches/ | ngspice decks and the Tcl command benches (chain, calibration, spread, model, sar) |
+| benches/ | ngspice decks and the Tcl command benches (chain, calibration, spread, model, sar, and image, the image tone outside CI) |
 | model/ | the real-number SystemVerilog model (receiver, detector, comparator, and the top that runs sar_trim against them), its characterisation (characterise.tcl) and its runner (model.tcl) |
 | flow/ | the OpenROAD flow script of sar_trim, its configuration and constraints |
-| tools/ | measurement procedures (DFT, worst-of picks, S11, noise figure), post scripts, and merge_fingers.tcl, which merges the fingers of the extracted core |
+| tools/ | measurement procedures (DFT amplitude and phasor, I/Q gain and phase error and IRR, worst-of picks, S11, noise figure), post scripts, and merge_fingers.tcl, which merges the fingers of the extracted core |
 | tests/ | tests of the measurement procedures and the model; their inputs are in tests/cases/ (the model's known-answer files are written by tests/cases/model/write_cases.tcl); planted faults in tests/faults/ |
 | layout/ | Magic Tcl scripts: one a block (lna, mixer, lobuf), core.tcl that places and wires them, the extraction script |
 | signoff/ | sign-off configurations (veesub, core, robustness), the locked limits and the pending list |
