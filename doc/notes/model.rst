@@ -231,8 +231,8 @@ Gain windows before the mixer had settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 After the detector fix the same experiment with seed 100 ended with the model's search one code
-above the loop in six of eight runs and never below it, and one above it at typical without
-mismatch (loop 6, model 7). At typical the model's table read 20.74 dB at code 6 where the loop
+above the loop in seven of ten mismatch samples and never below it, and one above it at typical
+without mismatch (loop 6, model 7). At typical the model's table read 20.74 dB at code 6 where the loop
 received 20.85 dB after its search, and 21.01 dB at code 7, 0.14 dB under the 21.15 dB of the
 reference, where the transistor receiver reads about 21.12 dB (trim sweep of the datasheet run).
 The gain deck at code 4, held at the low tone for 500 ns (a copy of the characterisation deck,
