@@ -1,9 +1,5 @@
-# calibration bench: the trim search in d_cosim against the transistors,
-# then a receive window on both if outputs with the code it found.
-# with the argument test it runs the loop with test_en low and high at once
-# and prints the difference of the codes. with the argument loop it runs the closed loop
-# alone, without the model's characterisation and search, for rows that need only the code
-# and the gain.
+# "test" runs the loop with test_en low and high at once. "loop" leaves out the model,
+# for rows that read only the code and the gain
 source [file join [file dirname [file normalize [info script]]] testbench.tcl]
 source [file join $testbench::root model characterise.tcl]
 source [file join $testbench::root model model.tcl]

@@ -1,6 +1,3 @@
-# image bench: the wanted tone at 2.442 GHz and a tone at its image, 2 f_lo - 10 MHz, with
-# the same lo and code. prints the rejection that the wanted tone's i/q errors predict and
-# the one that an ideal complex filter reaches on the two tones.
 source [file join [file dirname [file normalize [info script]]] testbench.tcl]
 
 set emf 0.01

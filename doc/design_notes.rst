@@ -96,3 +96,13 @@ high tone as well that is about 180 s of CPU. The first spread runs start beside
 bench, whose three corners launch 13 decks each, so they got about a fifth of a core each: the
 code 4 transient at 27 C alone took 224 s. In make test at 768498c the same runs had taken 540
 to 567 s. The spread bench's budget was raised to 20 minutes.
+
+Closed loops near their time budget
+-----------------------------------
+
+The clean-clone .ci/run at 585435f passed, but the closed loops of the robustness configuration
+took 1633 to 1761 s of wall time against their benches' 30 minute budget. The six loops start
+while the spread bench and the other configurations fill the 8 cores, and each loop runs at
+about half the speed that it has alone (753 to 803 s in the sign-off configuration). The budget
+of both closed-loop benches of the robustness configuration was raised to 45 minutes. The CPU
+time of the whole run stays the open item (signoff/pending, cpu_budget).

@@ -14,11 +14,8 @@ namespace eval characterise {
     # 12 ps steps at reltol 3e-3 read the gains within 0.01 dB of 20 ps steps at the default
     # tolerance, in 0.7 of the time
     variable step 12e-12
-    # gain transients from the operating point at each code, so that no code step has to
-    # settle: codes 4 and 12, each at the low tone and then the high tone. the mixer output
-    # common mode settles over about 300 ns from the operating point, and a low-tone window
-    # from 80 ns read the gain 0.11 dB under its settled value (model notes, failures); from
-    # 180 ns it reads 0.03 dB under it
+    # each code starts from its own operating point, so no code step has to settle. the mixer
+    # output common mode still settles for about 300 ns, so the low tone is read from 180 ns
     variable level_time 280e-9
     variable stop 400e-9
     variable windows {low 180e-9 low_high 300e-9 mid 180e-9 high 300e-9}
@@ -123,16 +120,8 @@ proc characterise::trim_deck {name header} {
     return $deck
 }
 
-# detector and comparator inside the whole receiver, held at rest (no rf, lo inputs on their
-# 50 ohm), with the if tones as currents into the if outputs and the reference behind 50 ohm.
-# bits of 500 ns as the search drives them, det - det_ref read 1 ns before each strobe.
-# levels (dB of the if tone over the reference): 0, +1, +1, 0, then 0 after a common-mode
-# step of the if before the reset. the loop's own comparator then gives its input offset from
-# a dc sweep, with det and det_ref forced at the level of det_ref.
-#
-# ngspice draws a device's mismatch in the order the netlist expands, so a deck of the detector
-# and comparator alone would hold other devices than the closed loop's. here the receiver is
-# the first instance, as in the loop and the gain decks, so every device has its loop draw.
+# ngspice draws mismatch in the order the netlist expands, so the detector is read inside the
+# whole receiver, first instance as in the closed loop, to carry the loop's own draws
 proc characterise::detector_deck {name header} {
     variable reference
     variable bit

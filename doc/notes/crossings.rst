@@ -26,52 +26,62 @@ schematic blocks.
 Short benches
 -------------
 
-From `make crossings` on 2026-12-24 at commit d2e8891, the design as committed.
+From `make crossings` on 2026-12-25 at commit a101c71, with the eight-phase core, and
+`signoff sim signoff/robustness.toml lobuf_loop --corner CORNER` for the LO buffer's loop at
+the corners where no row names it. lna_ac holds the extracted core; mixer_tran and lobuf_loop
+hold the schematic mixer and buffer with 89 fF on each LO net, the extracted LO net
+capacitance.
 
 ==============  ==========================  ========  ========  ==========  ==============  ==============
 Bench           Figure                      typical   ss_hot    ff_hot_low  ss_cold_rc_low  ff_hot_rc_high
 ==============  ==========================  ========  ========  ==========  ==============  ==============
-lna_ac          S11 high gain (dB)          -23.93    -23.42    -23.47      -23.65          -22.59
-lna_ac          S11 low gain (dB)           -13.86    -13.00    -13.98      -13.87          -14.32
-lna_ac          noise figure (dB)           2.53      3.02      2.94        2.05            2.91
-mixer_tran      conversion gain (dB)        11.93     10.62     10.35       11.72           11.70
-mixer_tran      LO duty cycle (%)           50.00     49.63     49.27       50.56           50.21
-lobuf_loop      phase margin (deg)          85.3      81.1      91.5        88.1            93.6
-lobuf_loop      loop gain at DC (dB)        21.6      23.8      18.6        21.4            18.3
-bias_startup    settling (us)               0.98      0.71      0.08        0.71            1.19
+lna_ac          S11 high gain (dB)          -24.03    -23.41    -23.83      -23.73          -23.11
+lna_ac          S11 low gain (dB)           -13.87    -13.01    -14.00      -13.87          -14.33
+lna_ac          noise figure (dB)           2.52      3.02      2.94        2.05            2.90
+mixer_tran      conversion gain, I (dB)     11.67     10.83     10.27       11.72           10.98
+mixer_tran      Q over I gain (dB)          0.0013    -0.0005   -0.0017     -0.0006         -0.0017
+mixer_tran      Q phase error (deg)         -0.0053   -0.0045   0.0014      0.0005          -0.0112
+mixer_tran      LO duty cycle (%)           49.88     49.66     49.44       49.39           50.46
+lobuf_loop      phase margin (deg)          57.9      78.8      94.6        89.7            97.5
+lobuf_loop      loop gain at DC (dB)        24.4      25.0      17.3        21.4            16.4
+bias_startup    settling (us)               0.90      1.26      0.66        0.62            1.22
 bias_startup    final current ratio         1.00      1.00      1.00        1.00            1.00
 bias_loop       peak loop gain (dB)         -4.37     -4.15     -4.34       -4.26           -4.66
 trim_table      smallest step (%)           4.16      4.16      4.16        4.16            4.16
 trim_table      span (dB)                   5.74      5.74      5.74        5.74            5.74
-det_test        shift with test_en (dB)     0.026     0.020     0.028       0.011           0.021
-threshold       threshold error (dB)        -0.006    -0.006    -0.006      0.006           -0.006
+det_test        shift with test_en (dB)     0.013     0.008     0.004       0.013           0.002
+threshold       threshold error (dB)        0.006     -0.006    -0.006      -0.006          -0.006
 cmp_decide      wrong decisions                                                             0
 ==============  ==========================  ========  ========  ==========  ==============  ==============
 
-The mixer_tran row is from `signoff sim signoff/robustness.toml mixer_tran` on 2026-12-24 at
-commit 768498c, with the degenerated IF stage; the same bench at d2e8891 gave 11.89, 10.27,
-10.40, 10.80 and 12.49 dB, and the LO duty cycles are unchanged. lna_ac holds the extracted
-core; mixer_tran and lobuf_loop hold the schematic mixer and buffer.
-cmp_decide runs only where a row names it in this configuration; the comparator notes give it
-at every crossing from an earlier run, with the same comparator. The threshold bracket is
-0.0117 dB, so every threshold lies within half a bracket of zero.
+The 89 fF LO load took the buffer's phase margin at typical from 85.3 to 57.9 degrees; the
+crossings keep 78.8 degrees or more. cmp_decide runs only where a row names it in this
+configuration; the comparator notes give it at every crossing from an earlier run, with the
+same comparator. The threshold bracket is 0.0117 dB, so every threshold lies within half a
+bracket of zero. The mixer's I and Q halves are identical schematics, so the mixer bench's I/Q
+figures only show the wiring of the phases; under mismatch the I/Q figures of the extracted
+core come from the closed loop's receive window (irr_mismatch, robustness configuration).
 
 Closed loop
 -----------
 
-From ``make test`` on 2026-12-24 at commit 768498c (signoff/robustness.toml), on the extracted
-core, with the degenerated IF stage:
+From the clean-clone .ci/run at 585435f (2026-12-25, signoff/robustness.toml), on the extracted
+eight-phase core, the closed loop alone:
 
 ==============  =====  =========  ==========================
 Corner          Code   Gain (dB)  Gain less the reference's
 ==============  =====  =========  ==========================
-ss_hot          10     21.075     -0.079 dB
-ss_cold_rc_low  6      20.913     -0.240 dB
-ff_hot_rc_high  6      20.903     -0.250 dB
+ss_hot          11     20.690     -0.463 dB
+ss_cold_rc_low  8      21.026     -0.128 dB
+ff_hot_rc_high  8      20.939     -0.214 dB
 ==============  =====  =========  ==========================
 
 Every code lies at least two codes from either end of the range, and every gain lies inside the
-window. ff_hot_low is not part of that run; `signoff sim signoff/robustness.toml calibration
+window, with 0.037 dB to spare at ss_hot, where code 12 lay about 0.18 dB under the
+reference's gain (by the code step) and was still cleared. The detector reads about 0.4 mV more
+with the LO running than at rest (model notes, Failures), which moves every decision of the loop
+by about 0.2 dB towards lower codes. The four-phase core at 768498c ended at code 10 (-0.079 dB), 6 (-0.240 dB) and 6
+(-0.250 dB) at the same corners. ff_hot_low is not part of these runs; `signoff sim signoff/robustness.toml calibration
 --corner ff_hot_low --samples 0` at 768498c ended at code 10, 20.804 dB (-0.350 dB), with the
 model's search at code 11. With the undegenerated IF stage (`signoff sim
 signoff/robustness.toml calibration --corner CORNER --samples 0` at d2e8891) the loop ended at

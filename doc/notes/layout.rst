@@ -220,6 +220,29 @@ output to its two switches. The schematic core gave 20.47 dB, 71.3 dB of IRR and
 take about 2.8 mW by calculation (8 x 89 fF x (1.8 V)^2 x 1.216 GHz); the rest,
 the wiring of the buffer's inner nets among it, was not broken down.
 
+Run time on the extracted core
+------------------------------
+
+CPU time of single decks, copied from the typical run folders of the clean-clone .ci/run at
+585435f and run one at a time under /usr/bin/time on an otherwise idle machine (2026-12-25),
+and the wall time of the same decks inside that CI run, with a load average of about 20
+on 8 cores:
+
+==========================  ========  =============  ==============  =====================
+Deck                        CPU (s)   Plan's target  Wall in CI (s)  Bench budget in CI
+==========================  ========  =============  ==============  =====================
+chain_2412 (350 ns)         69        180            235 to 272      30 min a corner
+chain_step (two gains)      124       180            394 to 420      30 min a corner
+closed loop (2.7 us)        551       360            753 to 803      30 min (calibration)
+                                                     1402 to 1761    45 min (robustness)
+one characterisation, 27 C  120       45             107 to 420      part of the above
+==========================  ========  =============  ==============  =====================
+
+The chain transients meet the plan's 3 minutes. The closed loop takes 9.2 CPU minutes against
+6, and the characterisation 120 s against 45 s (model notes, Time); both are listed in
+signoff/pending. The robustness configuration's closed loops ran to within 39 s of their former
+30 minute budget in that run, and the budget is now 45 minutes (design notes).
+
 Design failures
 ---------------
 

@@ -57,6 +57,20 @@ proc draw {script data output} {
     }
 }
 
+# one figure of the band bench, a row a channel and a column a corner
+proc band_table {channels name path} {
+    global corners
+    set rows {}
+    foreach channel $channels {
+        set row [list [expr {$channel / 1e3}]]
+        foreach corner $corners {
+            lappend row [figure band $corner ${name}_${channel}_db]
+        }
+        lappend rows $row
+    }
+    write_table $path $rows
+}
+
 # conversion gain over the band
 proc band_plot {work} {
     global corners
@@ -76,26 +90,9 @@ proc band_plot {work} {
             error "band at $corner gives channels $megahertz, typical gives $channels"
         }
     }
-    set rows {}
-    foreach channel $channels {
-        set row [list [expr {$channel / 1e3}]]
-        foreach corner $corners {
-            lappend row [figure band $corner gain_${channel}_db]
-        }
-        lappend rows $row
-    }
-    write_table [file join $work band.dat] $rows
+    band_table $channels gain [file join $work band.dat]
     draw gain_band.gp [file join $work band.dat] [file join $work gain_band.png]
-
-    set rows {}
-    foreach channel $channels {
-        set row [list [expr {$channel / 1e3}]]
-        foreach corner $corners {
-            lappend row [figure band $corner irr_${channel}_db]
-        }
-        lappend rows $row
-    }
-    write_table [file join $work irr.dat] $rows
+    band_table $channels irr [file join $work irr.dat]
     draw irr_band.gp [file join $work irr.dat] [file join $work irr_band.png]
 }
 

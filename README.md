@@ -77,7 +77,7 @@ Other project rows, from the same run:
 
 The planted faults were caught in the same run: mixer_trim_unit_doubled (a DAC unit line copied from the next bit) fails the model's smallest gain step, sar_trial_bit_on_keep (a bracket moved in sar_trim's decision) fails the sar bench, comparator_latch_uncrossed fails comparator_decides, q_stage_dac_short (the fixed part of the Q stage's IF DAC cut from 16 to 12 units) fails the mixer bench's I/Q gain row (-0.53 dB at slow_cold), and lo_phases_crossed (two LO phases crossed in the core's layout) fails LVS.
 
-At the crossing corners (signoff/robustness.toml, same run) the closed loop alone ends at code 11 at ss, 1.7 V, 85 C (-0.463 dB), at code 8 at ss, 1.7 V, -40 C with res and cap low (-0.128 dB), and at code 8 at ff, 1.9 V, 85 C with res and cap high (-0.214 dB); the comparator makes no wrong decision at that last corner, and the LO buffer keeps 94.6 degrees at ff, 1.7 V, 85 C. The other crossing figures are in doc/notes/crossings.rst.
+At the crossing corners (signoff/robustness.toml, same run) the closed loop alone ends at code 11 at ss, 1.7 V, 85 C (-0.463 dB), at code 8 at ss, 1.7 V, -40 C with res and cap low (-0.128 dB), and at code 8 at ff, 1.9 V, 85 C with res and cap high (-0.214 dB); the comparator makes no wrong decision at that last corner, and the LO buffer keeps 94.6 degrees at ff, 1.7 V, 85 C. Each block's short bench was rerun at the four crossings on 2026-12-25 at a101c71 (`make crossings`, with the LO buffer's loop at every crossing), and every figure lies within its row's limit; they are in doc/notes/crossings.rst.
 
 Conversion gain is read against the EMF of the 50 ohm source, from a DFT of the differential IF over two IF periods (200 ns) after settling, with 5 kohm parallel 2 pF across each IF output. The noise figure is an estimate from .noise of the LNA with its coils and the mixer inputs as load, with the source referred to 290 K. ngspice gives no mixer noise figure.
 
@@ -93,7 +93,8 @@ sar_trim has its own self-checking testbench and reset test in Icarus (rtl/tb/, 
 
 Open items, in signoff/pending with their reasons:
 
-- cpu_budget: make test took 358.5 CPU minutes in the run above against the plan's 180, so on a 2-core machine it would take about three hours, beyond CI's 120 minutes. Most of it is eleven closed-loop transients and 56 model characterisations of 110 to 120 CPU s each.
+- cpu_budget: make test took 358.5 CPU minutes and 50 minutes of wall time on 8 cores in the run above, against the plan's 180 CPU minutes and the 30 minutes that CI aims at, so on a 2-core machine it would take about three hours, beyond CI's 120 minutes. Most of it is eleven closed-loop transients and 56 model characterisations of 110 to 120 CPU s each.
+- closed_loop_time: the closed loop takes 551 CPU s at typical against the plan's 6 minutes (doc/notes/layout.rst gives the run times on the extracted core).
 - characterisation_time: one characterisation of the eight-phase core takes 120 CPU s at 27 C and 108 s away from it, against the plan's 45 s.
 - model_detector_level: the model's search ends one code above the closed loop in six of ten mismatch samples with seed 100, never below it; with the LO running the detector reads about 0.4 mV more at the same IF level than the model's deck at rest. code_match and code_match_mismatch (within one code) are met.
 - drawn_leaves: the IF stages, bias, detector and comparator are not drawn yet.
