@@ -106,3 +106,10 @@ while the spread bench and the other configurations fill the 8 cores, and each l
 about half the speed that it has alone (753 to 803 s in the sign-off configuration). The budget
 of both closed-loop benches of the robustness configuration was raised to 45 minutes. The CPU
 time of the whole run stays the open item (signoff/pending, cpu_budget).
+
+The eight-phase core with its 400 ns gain transients took the spread runs away from 27 C to
+about 20 minutes of wall time in CI. In the clean-clone .ci/run at 177a9d9 one of them (typical,
+-40 C, sample 1) had not finished at the bench's 20 minute budget, so trimmed_spread had no value
+for it and signoff/veesub.toml failed. Its decks had taken 454 s, 319 s, 38 s and 202 s before
+the second gain transient at -40 C. The spread bench's budget was raised to 30 minutes; the CPU
+of the run is the open item (signoff/pending, cpu_budget).
