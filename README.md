@@ -18,7 +18,7 @@ lna, mixer and lobuf form the drawn core, one Magic cell with its wiring (doc/co
 
 ## Results
 
-Every figure below is from one clean-clone `.ci/run` (`make test`: the measurement tests, then `signoff run` on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml side by side) on 2026-12-24 at commit 298050e. It took 3024 s of wall time on 8 cores (veesub 3015 s, robustness 1795 s, core 122 s), with one scratch simulation sharing the machine for part of it, and 358.5 CPU minutes (user 353.9, system 4.6), twice the 180 minutes of the plan's CPU budget (see Status). All three configurations ended in SIGNOFF PASS. A second clean-clone `.ci/run` at 585435f, whose changes from 298050e are documents, signoff/pending and one printed row description, gave the same value for every row of the three configurations, SIGNOFF PASS for each, 2991 s of wall time and 358.9 CPU minutes. Source says what was simulated. "Extracted" means the drawn core (lna, mixer, lobuf and their wiring, with both mixer halves and all eight LO buffer chains) from its merged-finger extraction, with the two IF stages, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. "Model" is the real-number model (model/), characterised in the same run from transistor simulations of the same netlist at the row's corner, temperature and mismatch sample. The chain bench applies the code that the model's search finds at 27 C at the corner's process and supply (7, 11 and 5); the calibration bench applies the code that sar_trim finds in the same transient. doc/datasheet.rst holds every row.
+Every figure below is from one clean-clone `.ci/run` (`make test`: the measurement tests, then `signoff run` on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml side by side) on 2026-12-24 at commit 298050e. It took 3024 s of wall time on 8 cores (veesub 3015 s, robustness 1795 s, core 122 s), with one scratch simulation sharing the machine for part of it, and 358.5 CPU minutes (user 353.9, system 4.6), twice the 180 minutes of the plan's CPU budget (see Status). All three configurations ended in SIGNOFF PASS. A second clean-clone `.ci/run` at 585435f, whose changes from 298050e are documents, signoff/pending and one printed row description, gave the same value for every row of the three configurations, SIGNOFF PASS for each, 2991 s of wall time and 358.9 CPU minutes. A third at 177a9d9 failed because one spread run away from 27 C did not finish inside the bench's 20 minute budget (doc/design_notes.rst). With that budget at 30 minutes, a fourth clean-clone `.ci/run` at 7a39bec, the last change to anything that CI runs, ended green with the same value for every row, SIGNOFF PASS for all three configurations, 3255 s of wall time and 388.2 CPU minutes (user 383.2, system 5.0). Source says what was simulated. "Extracted" means the drawn core (lna, mixer, lobuf and their wiring, with both mixer halves and all eight LO buffer chains) from its merged-finger extraction, with the two IF stages, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. "Model" is the real-number model (model/), characterised in the same run from transistor simulations of the same netlist at the row's corner, temperature and mismatch sample. The chain bench applies the code that the model's search finds at 27 C at the corner's process and supply (7, 11 and 5); the calibration bench applies the code that sar_trim finds in the same transient. doc/datasheet.rst holds every row.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
