@@ -39,28 +39,24 @@ flow:
 measure-test:
 	tclsh tests/measure_test.tcl
 
-# every configuration at once, because the long closed-loop runs of two of them would
-# otherwise follow each other; each log ends with its wall time
+# one configuration after another, each with every core, so that no more ngspice runs start
+# than the machine has cores; each log ends with its wall time
 signoff: rtl layout
 	@rm -rf $(BUILD)/logs && mkdir -p $(BUILD)/logs
-	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    log=$(BUILD)/logs/$$name.log; \
-	    ( start=$$(date +%s); \
-	      $(SIGNOFF) run $$config > $$log 2>&1; echo $$? > $$log.code; \
-	      echo "wall time: $$(( $$(date +%s) - start )) s" >> $$log ) & \
-	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    log=$(BUILD)/logs/$$name.log; \
+	    start=$$(date +%s); \
+	    $(SIGNOFF) run $$config > $$log 2>&1; code=$$?; \
+	    echo "$$name wall time: $$(( $$(date +%s) - start )) s" >> $$log; \
 	    cat $$log; \
-	    code=$$(cat $$log.code 2>/dev/null || echo none); \
 	    verdict=$$(grep -E '^SIGNOFF ' $$log | tail -n 1); \
 	    case "$$verdict" in \
 	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ "$$code" = 0 ] || status=1 ;; \
 	        *) echo "$$config: $${verdict:-no verdict}"; status=1 ;; \
 	    esac; \
-	done; exit $$status
+	done; \
+	grep -h ' wall time: ' $(BUILD)/logs/*.log; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -1,5 +1,5 @@
-# "test" runs the loop with test_en low and high at once. "loop" leaves out the model,
-# for rows that read only the code and the gain
+# "loop" leaves out the model, for rows that read only the code and the gain. "test" adds a
+# second loop with test_en high at the typical corner, one after the other
 source [file join [file dirname [file normalize [info script]]] testbench.tcl]
 source [file join $testbench::root model characterise.tcl]
 source [file join $testbench::root model model.tcl]
@@ -11,7 +11,7 @@ set reference 0.0571
 set clock_period 125e-9
 set settle 100e-9
 set window 200e-9
-set stop 2.7e-6
+set stop 2.45e-6
 
 proc cosim_lines {vvp} {
     set lines {}
@@ -20,9 +20,9 @@ proc cosim_lines {vvp} {
     lappend lines "cclock clock 0 5f"
     lappend lines "vreset reset_src 0 pwl(0 0 50n 0 50.1n {vdd})"
     lappend lines "rreset reset_src reset_n 50"
-    # start waits out the first 300 ns, in which the if common mode falls about 60 mV as the
-    # lo buffers start switching, and then stays high through done as a tester would leave it
-    lappend lines "vstart start_src 0 pwl(0 0 350n 0 350.1n {vdd})"
+    # start waits 100 ns for the receiver to settle after the lo starts, and then stays high
+    # through done as a tester would leave it
+    lappend lines "vstart start_src 0 pwl(0 0 100n 0 100.1n {vdd})"
     lappend lines "rstart start_src start 50"
     lappend lines "ccmp cmp 0 5f"
     lappend lines ".model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)"
@@ -93,7 +93,7 @@ proc loop_result {name base} {
 }
 
 if {[catch {
-    testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP}
+    testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER}
     set vdd $env(SIGNOFF_VDD)
     set test_mode [expr {[lindex $argv 0] eq "test"}]
     set loop_mode [expr {[lindex $argv 0] eq "loop"}]
@@ -105,49 +105,40 @@ if {[catch {
     exec iverilog -g2012 -o $vvp [file join $rtl sar_trim.sv] [file join $rtl sar_trim_cosim.sv]
     set reference_gain [measure::db20 [expr {2 * $reference / $emf}]]
 
-    if {$test_mode} {
-        set runs {}
-        foreach test_en {0 1} {
-            set name calibration_test$test_en
-            lappend runs [testbench::launch $name [calibration_deck $name $vvp $test_en]]
-        }
-        foreach run $runs test_en {0 1} {
-            lassign [loop_result [lindex $run 0] [testbench::finish $run 1]] code($test_en) gain($test_en)
-            puts stderr [format "loop with test_en at %d: code %d, gain %.3f dB" $test_en $code($test_en) $gain($test_en)]
-        }
-    } elseif {$loop_mode} {
-        set loop [testbench::launch calibration [calibration_deck calibration $vvp 0]]
-        set base [testbench::finish $loop 1]
+    if {$loop_mode} {
+        set base [testbench::run calibration [calibration_deck calibration $vvp 0] 1]
         lassign [loop_result calibration $base] code gain finished iq
     } else {
-        # the model's search at the same process, supply and temperature, beside the loop
+        # the model's search at the same process, supply and temperature, then the loop; one
+        # deck at a time, because signoff counts the bench as one core
         set model_vvp [model::compile $env(SIGNOFF_DIR)]
-        set characterisation [characterise::start $env(SIGNOFF_TEMP)]
-        set loop [testbench::launch calibration [calibration_deck calibration $vvp 0]]
-        set parameters [characterise::finish $characterisation]
+        set parameters [characterise::finish [characterise::start $env(SIGNOFF_TEMP)]]
         set model_code [dict get [model::run $model_vvp $parameters $parameters] search_code]
-        set base [testbench::finish $loop 1]
+        set base [testbench::run calibration [calibration_deck calibration $vvp 0] 1]
         lassign [loop_result calibration $base] code gain finished iq
+    }
+    if {$test_mode && $env(SIGNOFF_CORNER) eq "typical"} {
+        set base [testbench::run calibration_test [calibration_deck calibration_test $vvp 1] 1]
+        lassign [loop_result calibration_test $base] test_code test_gain
+        puts stderr [format "loop with test_en at 1: code %d, gain %.3f dB" $test_code $test_gain]
     }
 } message]} {
     puts stderr "calibration: $message"
     exit 1
 }
 
-if {$test_mode} {
-    puts "code_test_off = $code(0)"
-    puts "code_test_on = $code(1)"
-    puts "test_en_code_diff = [expr {$code(1) - $code(0)}]"
-} else {
-    puts [format "gain_db = %.3f" $gain]
-    puts [format "gain_error_db = %.3f" [expr {$gain - $reference_gain}]]
-    puts "code = $code"
-    if {!$loop_mode} {
-        puts "model_code = $model_code"
-        puts "code_match_diff = [expr {$code - $model_code}]"
-    }
-    puts [format "done_us = %.3f" [expr {$finished * 1e6}]]
-    puts [format "iq_gain_error_db = %.3f" [dict get $iq gain_error_db]]
-    puts [format "iq_phase_error_deg = %.3f" [dict get $iq phase_error_deg]]
-    puts [format "irr_db = %.2f" [dict get $iq irr_db]]
+puts [format "gain_db = %.3f" $gain]
+puts [format "gain_error_db = %.3f" [expr {$gain - $reference_gain}]]
+puts "code = $code"
+if {!$loop_mode} {
+    puts "model_code = $model_code"
+    puts "code_match_diff = [expr {$code - $model_code}]"
 }
+if {[info exists test_code]} {
+    puts "code_test_on = $test_code"
+    puts "test_en_code_diff = [expr {$test_code - $code}]"
+}
+puts [format "done_us = %.3f" [expr {$finished * 1e6}]]
+puts [format "iq_gain_error_db = %.3f" [dict get $iq gain_error_db]]
+puts [format "iq_phase_error_deg = %.3f" [dict get $iq phase_error_deg]]
+puts [format "irr_db = %.2f" [dict get $iq irr_db]]

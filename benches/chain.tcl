@@ -30,21 +30,33 @@ proc chain_deck {name rf hg_source stop {inner 0}} {
             lappend lo v(xdut.xcore.lo$phase)
         }
         append saves " $mixer $lo"
-        lappend outputs "${name}_mixer.txt $mixer" "${name}_lo.txt $lo"
+        lappend outputs "${name}_mixer.txt $mixer" "${name}_lo.txt $lo" "${name}_common.txt v(if_p) v(if_n)"
     }
     append deck [testbench::transient $saves {} $stop 10p $outputs]
     return $deck
 }
 
-# i/q figures, the phase of each if stage and the lo duty of one band-edge transient
+# i/q figures, the phase of each if stage, the lo duty and the settling of one band-edge
+# transient
 proc band_edge {name base rf} {
     global settle window vdd
     set start $settle
     set stop [expr {$settle + $window}]
     lassign [testbench::waveforms $base.txt 3] times if_diff ifq_diff supply
+
+    # settling from the lo start: gain within 0.05 db and if common mode within 2 mv of the
+    # last if period, one if period a window
+    lassign [testbench::waveforms ${base}_common.txt 2] common_times if_p if_n
+    if {[llength $common_times] != [llength $times]} {
+        error "$name: ${base}_common.txt and $base.txt hold different time points"
+    }
+    set common [lmap p $if_p n $if_n {expr {($p + $n) / 2.0}}]
+    set period [expr {1.0 / $testbench::if_frequency}]
+    set result [dict create settle_ns [expr {1e9 * [measure::receiver_settling $times $if_diff $common \
+        $testbench::if_frequency $period 5e-9 0.05 2e-3]}]]
     set phasor_i [measure::dft_phasor $times $if_diff $testbench::if_frequency $start $stop]
     set phasor_q [measure::dft_phasor $times $ifq_diff $testbench::if_frequency $start $stop]
-    set result [measure::iq_figures $phasor_i $phasor_q]
+    set result [dict merge $result [measure::iq_figures $phasor_i $phasor_q]]
     dict set result gain_i_db [measure::db20 [expr {[measure::dft_amplitude $times $if_diff $testbench::if_frequency $start $stop] / $::emf}]]
     dict set result gain_q_db [measure::db20 [expr {[measure::dft_amplitude $times $ifq_diff $testbench::if_frequency $start $stop] / $::emf}]]
 
@@ -71,8 +83,8 @@ proc band_edge {name base rf} {
         lappend duties [measure::duty_pct $times $values [expr {$vdd / 2.0}] $start $duty_stop]
     }
     dict set result duties $duties
-    puts stderr [format "%s: I %.2f dB, Q %.2f dB, gain error %.3f dB, phase error %.2f deg, IRR %.1f dB, if stage phase I %.2f deg, Q %.2f deg, duty %s %%" \
-        $name [dict get $result gain_i_db] [dict get $result gain_q_db] [dict get $result gain_error_db] \
+    puts stderr [format "%s: settled at %.0f ns, I %.2f dB, Q %.2f dB, gain error %.3f dB, phase error %.2f deg, IRR %.1f dB, if stage phase I %.2f deg, Q %.2f deg, duty %s %%" \
+        $name [dict get $result settle_ns] [dict get $result gain_i_db] [dict get $result gain_q_db] [dict get $result gain_error_db] \
         [dict get $result phase_error_deg] [dict get $result irr_db] [dict get $result if_phase_i_deg] \
         [dict get $result if_phase_q_deg] [join [lmap duty $duties {format %.2f $duty}] { }]]
     return $result
@@ -91,41 +103,39 @@ if {[catch {
     set step_time [expr {$settle + $window}]
     set step_stop [expr {$step_time + 100e-9 + $window}]
 
-    # trim code from the model at 27 C
+    # trim code from the model at 27 C, then the model at the run temperature; every deck of
+    # this bench runs alone, because signoff counts the bench as one core
     set vvp [model::compile $env(SIGNOFF_DIR)]
-    set at_27 [characterise::start 27]
-    if {$env(SIGNOFF_TEMP) != 27} {
-        set at_run [characterise::start $env(SIGNOFF_TEMP) 0]
-    }
-    set search [characterise::finish $at_27]
+    set search [characterise::finish [characterise::start 27]]
     set code [dict get [model::run $vvp $search $search] search_code]
     puts stderr "trim code $code from the model's search at 27 C"
-
-    # transistor transients with that code
-    set runs {}
-    foreach rf {2.412e9 2.484e9} {
-        set name chain_[expr {round($rf / 1e6)}]
-        lappend runs [testbench::launch $name [chain_deck $name $rf "dc {vdd}" $edge_stop 1]]
+    if {$env(SIGNOFF_TEMP) == 27} {
+        set evaluate $search
+    } else {
+        set evaluate [characterise::finish [characterise::start $env(SIGNOFF_TEMP) 0]]
     }
-    set hg_source "pwl(0 {vdd} $step_time {vdd} [expr {$step_time + 100e-12}] 0)"
-    lappend runs [testbench::launch chain_step [chain_deck chain_step 2.442e9 $hg_source $step_stop]]
-
-    # model at the run temperature with the same code
-    set evaluate [expr {$env(SIGNOFF_TEMP) == 27 ? $search : [characterise::finish $at_run]}]
     set model [model::run $vvp $search $evaluate $code]
 
-    set edges {}
-    foreach run [lrange $runs 0 1] rf {2.412e9 2.484e9} {
-        lappend edges [band_edge [lindex $run 0] [testbench::finish $run] $rf]
+    # transistor transients with that code
+    set bases {}
+    foreach rf {2.412e9 2.484e9} {
+        set name chain_[expr {round($rf / 1e6)}]
+        lappend bases [testbench::run $name [chain_deck $name $rf "dc {vdd}" $edge_stop 1]]
     }
-    foreach name {gain_i_db gain_q_db gain_error_db phase_error_deg irr_db if_phase_i_deg if_phase_q_deg} {
+    set hg_source "pwl(0 {vdd} $step_time {vdd} [expr {$step_time + 100e-12}] 0)"
+    set step_base [testbench::run chain_step [chain_deck chain_step 2.442e9 $hg_source $step_stop]]
+
+    set edges {}
+    foreach base $bases rf {2.412e9 2.484e9} {
+        lappend edges [band_edge [file tail $base] $base $rf]
+    }
+    foreach name {settle_ns gain_i_db gain_q_db gain_error_db phase_error_deg irr_db if_phase_i_deg if_phase_q_deg} {
         set $name [lmap edge $edges {dict get $edge $name}]
     }
     set conv_gain [measure::worst min $gain_i_db]
     set duties [concat {*}[lmap edge $edges {dict get $edge duties}]]
 
-    set base [testbench::finish [lindex $runs 2]]
-    lassign [testbench::waveforms $base.txt 3] times if_diff ifq_diff supply
+    lassign [testbench::waveforms $step_base.txt 3] times if_diff ifq_diff supply
     set high [gain_db $times $if_diff $settle]
     set low [gain_db $times $if_diff [expr {$step_time + 100e-9}]]
     set power [expr {-1e3 * $vdd * [measure::mean $times $supply $settle [expr {$settle + $window}]]}]
@@ -152,3 +162,4 @@ puts [format "if_phase_i_deg = %.2f" [lindex $if_phase_i_deg 0]]
 puts [format "if_phase_q_deg = %.2f" [lindex $if_phase_q_deg 0]]
 puts [format "lo_duty_min_pct = %.3f" [measure::worst min $duties]]
 puts [format "lo_duty_max_pct = %.3f" [measure::worst max $duties]]
+puts [format "settle_ns = %.1f" [measure::worst max $settle_ns]]

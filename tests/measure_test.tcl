@@ -180,6 +180,45 @@ check settle_at_once {measure::settling_time $settle_times {0 1.0 1.0 1.0 1.0 1.
 check_error settle_never {measure::settling_time $settle_times {0 0.5 0.9 0.97 1.02 1.1} 0.05 0.5} "*outside 1*"
 check_error settle_instant {measure::settling_time $settle_times {0 0.5 0.9 0.97 1.02 1.0} 0.05 6} "*outside the waveform*"
 
+# receiver settling on uneven steps over 350 ns: a tone that doubles and a common mode 30 mV
+# off until a given time, each alone and both ways round, and a common mode that drifts to the
+# end. a window's common mode is its mean, so a step at 80 ns reads within 2 mV from 75 ns
+proc settle_case {tone_at common_at {ramp 0}} {
+    set times {}
+    set tone {}
+    set common {}
+    set t 0.0
+    set index 0
+    while {$t <= 350e-9 + 1e-15} {
+        lappend times $t
+        set amplitude [expr {$t < $tone_at ? 0.05 : 0.1}]
+        lappend tone [expr {$amplitude * sin(2 * acos(-1) * 10e6 * $t)}]
+        lappend common [expr {1.1 + ($t < $common_at ? 30e-3 : 0.0) + $ramp * 0.2 * $t / 350e-9}]
+        set t [expr {$t + (($index % 2) ? 70e-12 : 130e-12)}]
+        incr index
+    }
+    if {[lindex $times end] < 350e-9} {
+        lappend times 350e-9
+        lappend tone [expr {0.1 * sin(2 * acos(-1) * 10e6 * 350e-9)}]
+        lappend common [expr {1.1 + $ramp * 0.2}]
+    }
+    return [list $times $tone $common]
+}
+lassign [settle_case 60e-9 0] times tone common
+check receiver_settle_gain {measure::receiver_settling $times $tone $common 10e6 100e-9 5e-9 0.05 2e-3} 60e-9 1e-12
+lassign [settle_case 0 80e-9] times tone common
+check receiver_settle_common {measure::receiver_settling $times $tone $common 10e6 100e-9 5e-9 0.05 2e-3} 75e-9 1e-12
+lassign [settle_case 60e-9 80e-9] times tone common
+check receiver_settle_later {measure::receiver_settling $times $tone $common 10e6 100e-9 5e-9 0.05 2e-3} 75e-9 1e-12
+lassign [settle_case 80e-9 60e-9] times tone common
+check receiver_settle_later_swapped {measure::receiver_settling $times $tone $common 10e6 100e-9 5e-9 0.05 2e-3} 80e-9 1e-12
+lassign [settle_case 0 0] times tone common
+check receiver_settle_at_once {measure::receiver_settling $times $tone $common 10e6 100e-9 5e-9 0.05 2e-3} 0.0 1e-12
+lassign [settle_case 0 0 1] times tone common
+check receiver_settle_never {measure::receiver_settling $times $tone $common 10e6 100e-9 5e-9 0.05 2e-3} 250e-9 1e-12
+check_error receiver_settle_lengths {measure::receiver_settling $times [lrange $tone 1 end] $common 10e6 100e-9 5e-9 0.05 2e-3} "*differ*"
+check_error receiver_settle_short {measure::receiver_settling $times $tone $common 10e6 200e-9 5e-9 0.05 2e-3} "*fewer than two windows*"
+
 # trim table of (16 + code)/24, rising and falling
 set rising {}
 for {set code 0} {$code < 16} {incr code} {

@@ -375,6 +375,44 @@ proc measure::settling_time {times ratios tolerance from} {
     return [expr {$last - $from}]
 }
 
+# start of the first window, on a grid of step from the first sample, after which every window
+# of one span holds the tone's amplitude within gain_db and the mean of common within volts of
+# the last window of the waveform. a waveform still outside at the window before the last
+# gives the last window's start, so it reads as not settled.
+proc measure::receiver_settling {times tone common frequency span step gain_db volts} {
+    if {[llength $times] != [llength $tone] || [llength $times] != [llength $common] || [llength $times] < 2} {
+        error "measure: times and values differ in length or are too short"
+    }
+    if {$span <= 0 || $step <= 0 || $gain_db <= 0 || $volts <= 0} {
+        error "measure: bad span $span, step $step or tolerance $gain_db dB, $volts V"
+    }
+    set first [lindex $times 0]
+    set last_start [expr {[lindex $times end] - $span}]
+    if {$last_start < $first + $span} {
+        error "measure: the waveform holds fewer than two windows of $span s"
+    }
+    set final_amplitude [dft_amplitude $times $tone $frequency $last_start [lindex $times end]]
+    set final_common [mean $times $common $last_start [lindex $times end]]
+    if {$final_amplitude <= 0} {
+        error "measure: no tone at $frequency Hz in the last window"
+    }
+    set settled $first
+    for {set index 0} {1} {incr index} {
+        set start [expr {$first + $index * $step}]
+        if {$start > $last_start - 0.5 * $step} {
+            break
+        }
+        set stop [expr {$start + $span}]
+        set amplitude [dft_amplitude $times $tone $frequency $start $stop]
+        set error_db [expr {$amplitude > 0 ? abs(20.0 * log10($amplitude / $final_amplitude)) : 1e9}]
+        set error_volts [expr {abs([mean $times $common $start $stop] - $final_common)}]
+        if {$error_db > $gain_db || $error_volts > $volts} {
+            set settled [expr {min($start + $step, $last_start)}]
+        }
+    }
+    return [expr {$settled - $first}]
+}
+
 # smallest step of a code table in percent of the mid-code value, largest step and span in dB
 proc measure::trim_steps {currents} {
     if {[llength $currents] != 16} {
