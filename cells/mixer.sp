@@ -5,18 +5,20 @@
 xmi ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide diode, 0.8 v at slow_cold
 xmn pb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmi
 xmp1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ wide for low source-gate drop
-xmp2 rep pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xmp1, 0.6 v of compliance at slow_cold
+xmp2 rep pb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 $ 12 times xmp1, 0.6 v of compliance at slow_cold
 
 * gate bias replica
-xmr rep rep nr1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.25 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one finger of the rf device, 30 fingers then carry 0.6 ma
-xsr1 nr1 vdd nr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copies a conducting switch path, l=0.24 sets 0.6 ma in the rf devices
-xsr2 nr2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xsr1
+* the lo start pulls channel charge out of vb and the rf gates, and the replica must
+* recharge them within tens of ns, so it is 12 fingers at 240 ua rather than one
+xmr rep rep nr1 vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.25 nf=12 ad=1.218 as=1.421 pd=11.88 ps=13.86 $ 12 fingers of the rf device, 30 fingers then carry 0.6 ma
+xsr1 nr1 vdd nr2 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.25 nf=6 ad=0.7308 as=0.9744 pd=6.78 ps=9.04 $ copies a conducting switch path, sets 0.6 ma in the rf devices; 0.42 um fingers short their straps
+xsr2 nr2 vdd vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.25 nf=6 ad=0.7308 as=0.9744 pd=6.78 ps=9.04 $ matches xsr1
 xrb rep vb vss sky130_fd_pr__res_high_po w=0.35 l=2 $ about 3 kohm, with xcb keeps switching kicks off the replica and lets vb follow a trim step inside a search bit
 xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, ac ground for the bias devices of both halves
 
 * i half
 xcci rf gi sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, 17x the two gates
-xrgi vb gi vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, far above the 65 ohm coupling reactance
+xrgi vb gi vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 13 kohm, 15 ns with xcci and far above its 65 ohm
 xmai mix_in gi sai vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ l=0.25 for 10 kohm ro, gm 4.4 ms at 0.6 ma
 xmab mix_ip vb sai vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ matches xmai
 xmbi mix_ip gi sbi vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ matches xmai
@@ -42,7 +44,7 @@ xcfin2 mix_in vss sky130_fd_pr__cap_mim_m3_1 w=30 l=17 $ matches xcfip1
 
 * q half, the i half with every phase 45 degrees later
 xccq rf gq sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches xcci
-xrgq vb gq vss sky130_fd_pr__res_high_po w=0.35 l=20 $ matches xrgi
+xrgq vb gq vss sky130_fd_pr__res_high_po w=0.35 l=12 $ matches xrgi
 xmaq mix_qn gq saq vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ matches xmai
 xmabq mix_qp vb saq vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ matches xmai
 xmbq mix_qp gq sbq vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68 $ matches xmai

@@ -6,10 +6,10 @@ block_begin mixer
 mos xmi n 0.5 4 1 ib ib vss
 mos xmn n 0.5 4 1 pb ib vss
 mos xmp1 p 0.5 4 2 pb pb vdd
-mos xmp2 p 0.5 4 2 rep pb vdd
-mos xmr n 0.25 0.7 1 rep rep nr1
-mos xsr1 n 0.24 0.42 1 nr1 vdd nr2
-mos xsr2 n 0.24 0.42 1 nr2 vdd vss
+mos xmp2 p 0.5 4 24 rep pb vdd
+mos xmr n 0.25 0.7 12 rep rep nr1
+mos xsr1 n 0.25 0.84 6 nr1 vdd nr2
+mos xsr2 n 0.25 0.84 6 nr2 vdd vss
 res xrb 0.35 2 rep vb
 cap xcb 20 20 vb vss
 
@@ -26,10 +26,10 @@ foreach part {1 2} {
 }
 
 # rf coupling, mirrored about the point where rf is fed in
-res xrgi 0.35 20 vb gi
+res xrgi 0.35 12 vb gi
 cap xcci 22 22 rf gi
 cap xccq 22 22 rf gq
-res xrgq 0.35 20 vb gq
+res xrgq 0.35 12 vb gq
 
 # common-centroid array of the rf and bias devices, each in two halves of 15
 # fingers, i and q interleaved so that both halves share the centre

@@ -23,15 +23,24 @@ resistor, loads and filter capacitors, and takes ``vb`` from the shared replica,
 so the trim moves both halves together.
 
 The RF gates are coupled by a 1 pF MIM from ``rf``, which sits at ``vdd``
-through the LNA load coil. They are biased through 21 kohm from ``vb``, the gate
-of a diode-connected replica. The replica is one finger of an RF device above
-two narrow switches that stand for a conducting switch path, so that 20 uA sets
-0.6 mA in every conducting device. The replica needs about 1.05 V, more than
-the 0.9 V allowed on ``ib``, so ``ib`` is taken in a wide NMOS diode and turned
-round by an NMOS and a PMOS mirror (1 : 1) into the replica. This costs 40 uA
-from ``vdd``. The bias devices take ``vb`` directly, which is held to ``vss`` by
-0.8 pF behind 3 kohm from the replica. The bias is trimmed, so ``vb`` must follow
-a trim step well inside one 500 ns bit of the trim search.
+through the LNA load coil. They are biased through 13 kohm from ``vb``, the gate
+of a diode-connected replica. The replica is 12 fingers of an RF device above
+two switches that stand for a conducting switch path at the same current
+density, so that 240 uA sets 0.6 mA in every conducting device. The replica
+needs about 1.05 V, more than the 0.9 V allowed on ``ib``, so ``ib`` is taken in
+a wide NMOS diode and turned round by an NMOS mirror (1 : 1) and a PMOS mirror
+(1 : 12) into the replica. This costs 260 uA from ``vdd`` at mid code. The bias
+devices take ``vb`` directly, which is held to ``vss`` by 0.8 pF behind 3 kohm
+from the replica. The bias is trimmed, so ``vb`` must follow a trim step well
+inside one 500 ns bit of the trim search.
+
+The LO buffer holds every LO net low until the LO starts, so the switches are
+off and the RF and bias devices carry no current. When the LO starts, their
+channels form within a few LO cycles, and the channel charge is drawn from
+``vb``, ``gi`` and ``gq``. The replica then recharges the 0.8 pF on ``vb`` and
+the coupling capacitors behind the gate resistors. Its output resistance and
+the gate resistors set how fast the gain reaches its final value (see Design
+notes).
 
 Each LO phase drives one upper and one lower switch in its own half, so every
 phase loads its buffer with the same two gates.
@@ -65,9 +74,14 @@ Sizes
 Device                 Size                         Reason
 =====================  ===========================  ================================
 RF and bias devices    21/0.25 um, 30 fingers       gm 4.4 mS at 0.6 mA, ro 10 kohm
-Replica                0.7/0.25 um, one finger      1/30 of an RF device
+Replica                8.4/0.25 um, 12 fingers      12/30 of an RF device, low
+                                                    output resistance
+Replica switches       5.04/0.25 um, 6 fingers      switch path at 240 uA; 0.42 um
+                                                    fingers short their straps
 Bias input             4/0.5 um NMOS, 8/0.5 um      ``ib`` below 0.9 V
                        PMOS
+Replica mirror         96/0.5 um PMOS, 24 fingers   12 times the input PMOS
+Gate resistors         13 kohm poly (I and Q)       15 ns with the coupling caps
 LO switches            16/0.15 um                   50 ohm, 60 mV at 1.2 mA
 Loads                  800 ohm poly                 5 dB with ro
 Filter caps            2 pF MIM a side              IF pole near 100 MHz
@@ -174,3 +188,63 @@ and changed nothing, because the LNA is not trimmed and the RF gates follow ``vb
 30 ns. With about 3 kohm (xrb 2 um long) alone the gain was 0.095 dB high after 250 ns, and with
 0.45 pF as well 0.051 dB, at a cost of 0.16 dB of gain from the switching kicks on ``vb``.
 xrb is now 2 um and xcb 20 um a side (0.8 pF), drawn in layout/mixer.tcl.
+
+Settling after the LO starts, all corners, extracted core: the receiver must
+read its gain within 0.05 dB and its IF common mode within 2 mV of their final
+values in the 100 ns window that starts 100 ns after the LO. Scratch decks of
+the whole receiver outside the benches (build/settle, runs base_typical,
+base_slow_cold and base_fast_hot; code 4, 10 mV EMF at 2.442 GHz, transient from
+the operating point with the LO starting at 0, gain from the 10 MHz DFT of each
+100 ns window, final value from the last whole window of a 500 ns run) showed
+the gain up to 0.10 dB low at typical, 0.12 dB low at slow_cold and 0.05 dB high
+at fast_hot. At typical ``vb`` stood 31 mV below its operating point over the
+first 20 ns, with ``rep`` and the RF gates, and came back with a time constant
+near 60 ns. In a copy of that run with the replica's device currents saved
+(probe_typical), the mirror current into the replica stayed at 15.8 uA while the
+replica itself carried 14.2 uA over the first 20 ns, so the difference was
+recharging ``vb`` and the 2 pF of coupling capacitors behind the gate resistors.
+The one-finger replica with its degeneration showed about 16 kohm (``rep``
+against the replica current over the run), too much for that load. The LO
+buffer's self-bias (``a`` in each chain) and the bias cell's output stayed
+constant.
+
+The replica is now 12 fingers at 240 uA above switch copies of the same current
+density, and the gate resistors are 13 kohm instead of 21 kohm, which puts the
+gates at about 15 ns (by calculation) and still far above the 65 ohm of the
+coupling capacitors. In copies of the extracted netlist at typical, the larger
+replica alone (run a_typical) left the I gain 0.011 dB low in the window at 100
+ns, and gate resistors of about 10 kohm as well (run b_typical) cost 0.057 dB of
+gain, so 13 kohm was taken. The first drawing of the switch copies as 12 fingers
+of 0.42 um shorted drain to source (the two metal2 straps overlap on a 0.42 um
+finger), so the copies are 6 fingers of 0.84 um, 0.25 um long, which give the
+same ``vb`` within 0.3 mV at typical (operating point). The figures after the
+change come from the same decks on the new extraction (runs new_typical,
+new_slow_cold and new_fast_hot, 400 ns, final value from the window at 280 ns).
+
+========================================  ==============  ==============  ==============
+Window at 100 ns, error to final value    typical         slow_cold       fast_hot
+========================================  ==============  ==============  ==============
+I gain before, after (dB)                 -0.096, -0.004  -0.107, -0.001  +0.048, -0.002
+Q gain before, after (dB)                 -0.070, +0.006  -0.121, -0.008  +0.044, -0.009
+IF common mode before, after (mV)         -0.20, +0.01    -0.13, +0.02    +0.70, +0.94
+Final I gain before, after (dB)           20.24, 20.21    19.65, 19.25    19.70, 19.94
+========================================  ==============  ==============  ==============
+
+The IF common mode at fast_hot settles with a time constant near 45 ns in both
+versions, and the mixer's own output common mode settles within 80 ns, so the
+remaining 0.94 mV comes from the IF stage. The final gain changes by -0.03 dB at
+typical, from the gate resistors loading the LNA output. At the other corners
+it moves by -0.39 dB at slow_cold and +0.24 dB at fast_hot, because the kit
+shifts the threshold of a one-finger device by about 30% more than that of a
+wide one at the ss and ff corners (the w term of delvto in models_fet.spice),
+so the old replica set 14 mV more on ``vb`` at slow_cold and 16 mV less at
+fast_hot than a copy of the RF device's own width (operating points). The new
+replica follows the RF devices across process.
+
+The replica costs 0.32 mW more at code 4 (21.15 mW against 20.83 mW in the
+same decks). After the change, ``signoff sim signoff/veesub.toml chain --corner
+typical`` gave code 6, 20.66 dB on I and 20.64 dB on Q, I/Q gain error
+-0.022 dB, phase error -0.20 degrees, IRR 53.3 dB, LO duty 50.12 to 50.20 %,
+21.46 mW and a settling time of 20 ns (extracted core). ``mixer_tran`` at
+typical gave 11.68 dB and 9.10 mA (schematic), and ``lna_ac`` at typical an S11
+of -24.06 dB in high gain, -13.87 dB in low gain and a noise figure of 2.52 dB.
