@@ -45,12 +45,12 @@ Block       Area (um2)    Row, left to right
 ==========  ============  ================================================
 lna         18951         dump-gate decap and driver, gate bias, xm1, xm3,
                           xm2, load resistors, tank capacitor
-mixer       88448         bias replica, IF loads and filter capacitors of
+mixer       90961         bias replica, IF loads and filter capacitors of
                           both halves, xrgi, xcci, xccq, xrgq,
                           common-centroid array, LO switches
 lobuf       49250         eight chains in the order 0, 45, 135, 90,
                           180, 225, 315, 270, every second one mirrored
-core        211114        lna, mixer, lobuf
+core        214677        lna, mixer, lobuf
 ==========  ============  ================================================
 
 The pins are labelled on metal4 in the core, at the start of their block
@@ -97,14 +97,15 @@ The LNA input device (xm1) is one array of 100 fingers inside its own
 substrate ring, between the bias resistor and the cascodes.
 
 Capacitance of the matched nets, from Magic's extraction of the layout built
-by ``make layout`` at commit 6e44ed0 (build/layout/core_flat.spice, the same
-capacitors as the merged netlist). Ground is vss.
+by ``make layout`` at commit ec8bb05 (build/layout/core_flat.spice, the same
+capacitors as the merged netlist). Ground is vss. Only gi and gq changed at that
+commit, by 0.3 fF at most, when the gate resistors were shortened.
 
 ================  ==========  ===========  ==========================
 Net               Total (fF)  Ground (fF)  Spread
 ================  ==========  ===========  ==========================
-gi                123.7       57.7         0.4 fF (limit 5 fF)
-gq                124.2       58.5
+gi                123.7       57.6         0.2 fF (limit 5 fF)
+gq                123.9       58.3
 sai               85.6        45.7         0.2 fF (limit 5 fF)
 sbi               85.5        45.1
 saq               85.5        45.1
@@ -152,21 +153,21 @@ because the extraction carries the wiring now.
 Checks
 ------
 
-From ``signoff run signoff/core.toml`` at commit 6e44ed0 (SIGNOFF PASS, 89 s
+From ``signoff run signoff/core.toml`` at commit ec8bb05 (SIGNOFF PASS, 39 s
 on 2 cores):
 
 ==========  ===============  =============================  =================
 Cell        DRC violations   LVS                            Wiring (fF)
 ==========  ===============  =============================  =================
 lna         0                12 devices, 7 ports match      605
-mixer       0                49 devices, 16 ports match     1989
+mixer       0                49 devices, 16 ports match     2057
 lobuf       0                88 devices, 18 ports match     1138
-core        0                149 devices, 20 ports match    3775
+core        0                149 devices, 20 ports match    3843
 ==========  ===============  =============================  =================
 
 DRC is zero in the kit's KLayout deck on one thread and in Magic's full rules.
-s11_core (core_ac, the drawn core alone with its coils) is -24.29 dB at
-typical, -24.32 dB at slow_cold and -24.70 dB at fast_hot. The planted fault
+s11_core (core_ac, the drawn core alone with its coils) is -24.31 dB at
+typical, -24.34 dB at slow_cold and -24.72 dB at fast_hot. The planted fault
 lo_phases_crossed (lo90 and lo180 crossed between the buffer and the mixer) is
 caught by LVS on the core.
 
@@ -178,7 +179,7 @@ Net                           Total fF   Largest parts
 in_g                          57         vss 27, deg 14, cascode 14
 deg                           59         cascode 38, in_g 14
 cascode                       151        vdd 48, deg 38, dump gate 20
-lna_out                       234        vss 115, gi 44, gq 43
+lna_out                       236        vss 117, gi 44, gq 43
 vb                            194        vss 134
 a in the eight LO chains      26 to 27   vss 10 to 12, lo_in 10
 ============================  =========  ================================
@@ -189,14 +190,14 @@ coupling capacitors, in parallel with them.
 Extraction and run time
 -----------------------
 
-Magic extracts one device a finger, 758 transistors where the schematic has
+Magic extracts one device a finger, 801 transistors where the schematic has
 102 (149 instances with the resistors and MIMs). The benches that simulate the
 core (lna_ac, chain, calibration) read the project's own netlist,
 build/layout/core_merged.spice, written by tools/merge_fingers.tcl from Magic's
 flat extraction. It merges the fingers of each transistor (same model, nets,
 finger width and length) into one device with nf, w, ad, as, pd and ps summed,
 102 transistors in all, and keeps every capacitor, resistor and MIM as
-extracted. It holds 3772 fF of wiring capacitance, the same as Magic's flat
+extracted. It holds 3840 fF of wiring capacitance, the same as Magic's flat
 extraction, and signoff matches it against the schematic before each run. Its
 subcircuit has the core's ports in the schematic's order.
 
@@ -219,6 +220,11 @@ output to its two switches. The schematic core gave 20.47 dB, 71.3 dB of IRR and
 16.1 mW in the same bench. Of the 5.2 mW more, the eight LO nets with their shields
 take about 2.8 mW by calculation (8 x 89 fF x (1.8 V)^2 x 1.216 GHz); the rest,
 the wiring of the buffer's inner nets among it, was not broken down.
+
+With the larger bias replica of commit ec8bb05 (mixer notes, Design notes),
+``lna_ac`` at typical gave -24.06 dB, -13.87 dB and 2.52 dB, and ``chain`` at
+typical gave code 6, 20.66 dB on I and 20.64 dB on Q, -0.022 dB, -0.20 degrees,
+53.3 dB of IRR, a duty of 50.12 % to 50.20 % and 21.46 mW.
 
 Run time on the extracted core
 ------------------------------
