@@ -247,4 +247,5 @@ typical`` gave code 6, 20.66 dB on I and 20.64 dB on Q, I/Q gain error
 -0.022 dB, phase error -0.20 degrees, IRR 53.3 dB, LO duty 50.12 to 50.20 %,
 21.46 mW and a settling time of 20 ns (extracted core). ``mixer_tran`` at
 typical gave 11.68 dB and 9.10 mA (schematic), and ``lna_ac`` at typical an S11
-of -24.06 dB in high gain, -13.87 dB in low gain and a noise figure of 2.52 dB.
+of -24.06 dB in high gain, -13.87 dB in low gain and a noise figure of 2.52 dB
+(extracted core).
