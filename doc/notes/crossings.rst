@@ -30,7 +30,9 @@ From `make crossings` on 2026-12-25 at commit a101c71, with the eight-phase core
 `signoff sim signoff/robustness.toml lobuf_loop --corner CORNER` for the LO buffer's loop at
 the corners where no row names it. lna_ac holds the extracted core; mixer_tran and lobuf_loop
 hold the schematic mixer and buffer with 89 fF on each LO net, the extracted LO net
-capacitance.
+capacitance. The lna_ac and mixer_tran rows of this table come from the mixer with the
+one-finger bias replica and 21 kohm RF gate resistors. The present mixer's figures are given
+under Mixer with the larger bias replica.
 
 ==============  ==========================  ========  ========  ==========  ==============  ==============
 Bench           Figure                      typical   ss_hot    ff_hot_low  ss_cold_rc_low  ff_hot_rc_high
@@ -61,6 +63,40 @@ same comparator. The threshold bracket is 0.0117 dB, so every threshold lies wit
 bracket of zero. The mixer's I and Q halves are identical schematics, so the mixer bench's I/Q
 figures only show the wiring of the phases; under mismatch the I/Q figures of the extracted
 core come from the closed loop's receive window (irr_mismatch, robustness configuration).
+
+Mixer with the larger bias replica
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+lna_ac and mixer_tran were rerun at commit 1e9108f on 2026-12-25, with the replica at 12
+fingers and 240 uA and the RF gate resistors at 13 kohm, through `signoff sim
+signoff/robustness.toml mixer_tran` and `signoff sim signoff/robustness.toml lna_ac` after
+`make layout`. lna_ac holds the extracted core with the new replica. mixer_tran holds the
+schematic bias cell, buffer, mixer and IF stages with 89 fF on each LO net. The post-processing
+rounds the I/Q errors to four decimals. A blank limit marks a figure that is only printed.
+
+==========  =======================  =======  =======  =======  ==========  ==============  ==============
+Bench       Figure                   Limit    typical  ss_hot   ff_hot_low  ss_cold_rc_low  ff_hot_rc_high
+==========  =======================  =======  =======  =======  ==========  ==============  ==============
+lna_ac      S11 high gain (dB)       <= -8    -24.056  -23.397  -23.873     -23.721         -23.130
+lna_ac      S11 low gain (dB)                 -13.871  -13.009  -13.997     -13.873         -14.326
+lna_ac      noise figure (dB)        <= 5     2.524    3.019    2.939       2.049           2.905
+mixer_tran  conversion gain, I (dB)           11.681   10.743   10.572      11.526          11.277
+mixer_tran  Q over I gain (dB)       +-0.25   0.0000   0.0000   0.0000      0.0000          0.0000
+mixer_tran  Q phase error (deg)      +-1.5    -0.0001  0.0000   0.0000      0.0000          -0.0003
+mixer_tran  LO duty cycle (%)                 49.876   49.665   49.435      49.393          50.462
+mixer_tran  supply current (mA)               9.103    9.406    9.426       8.678           9.713
+==========  =======================  =======  =======  =======  ==========  ==============  ==============
+
+Every figure lies within its row's limit at typical and at the four crossings. The lna_ac
+figures are within 0.05 dB of the previous run's, and the LO duty cycle is unchanged within
+0.01 %, the lowest and highest phase reading the same. The conversion gain moved by +0.01 dB at
+typical, -0.09 dB at ss_hot, +0.30 dB at ff_hot_low, -0.19 dB at ss_cold_rc_low and +0.30 dB
+at ff_hot_rc_high, so its spread over these corners fell from 1.45 dB to 1.11 dB. The ss
+corners lost gain and the ff corners gained, in the direction that the mixer notes give for the
+one-finger replica's narrow-device threshold shift (Design notes). The I/Q errors fell from up
+to 0.0017 dB and 0.0112 degree to at most 0.0003 degree. Both halves are still identical
+schematics, so these figures only show the wiring of the phases. The supply current at typical
+rose from 8.891 mA (mixer notes) to 9.103 mA.
 
 Closed loop
 -----------
