@@ -8,12 +8,13 @@ if {[catch {
     testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP}
     set vvp [model::compile $env(SIGNOFF_DIR)]
 
-    # one deck at a time, because signoff runs the 27 cases of this bench side by side
+    # away from 27 C only the gain at the calibration tone is evaluated, so the short gain
+    # transient is enough and the cubics come from the search
     set search [characterise::run 27]
     if {$env(SIGNOFF_TEMP) == 27} {
         set evaluate $search
     } else {
-        set evaluate [characterise::run $env(SIGNOFF_TEMP) 0]
+        set evaluate [characterise::run $env(SIGNOFF_TEMP) 0 short $search]
     }
     set result [model::run $vvp $search $evaluate]
     puts stderr [format "code %d from the search at 27 C, %.3f dB at %s C" \

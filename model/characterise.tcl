@@ -7,51 +7,61 @@ namespace eval characterise {
     variable emf_high 0.0316
     variable rf 2.442e9
     variable band {2.412e9 2.442e9 2.484e9}
-    variable low_code 4
-    variable high_code 12
+    # the one code of the gain transient; the code deck carries it to the others
+    variable gain_code 8
     # 56.1 mV a side at the 21 dB target, raised by half a mid-code trim step
     variable reference 0.0571
     # 12 ps steps at reltol 3e-3 read the gains within 0.01 dB of 20 ps steps at the default
     # tolerance, in 0.7 of the time
     variable step 12e-12
-    # each code starts from its own operating point, so no code step has to settle. the mixer
-    # output common mode still settles for about 300 ns, so the low tone is read from 180 ns
-    variable level_time 280e-9
-    variable stop 400e-9
-    variable windows {low 180e-9 low_high 300e-9 mid 180e-9 high 300e-9}
+    # the receiver settles within 100 ns of its lo starting, so the low tone is read from
+    # 100 ns. the full form then steps to the high tone and reads it after 20 ns.
+    variable window 100e-9
+    variable low_start 100e-9
+    variable level_time 200e-9
+    variable high_start 220e-9
+    variable stops {full 320e-9 short 200e-9}
     variable bit 500e-9
     # detector deck: the receiver's code, and the common-mode current step into each if output
     variable detector_code 8
     variable common_current 10e-6
+    variable codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+    # lo held static: buffer inputs high on these phases, low on the rest, so that pair a of
+    # the i half conducts through lo0 and lo90 and pair a of the q half through lo45 and lo135
+    variable phases_on {0 45 90 135}
 }
 
-# whole receiver at one code, so that the mixer is switched by its own buffers and loaded by
-# the lna tank, and the if stage drives the detector; the tone rises to the high level at
-# level_time
-proc characterise::gain_deck {name header code} {
+# whole receiver at the gain code, so that the mixer is switched by its own buffers and loaded
+# by the lna tank, and the if stage drives the detector. the full form raises the tone to the
+# high level at level_time, the short form stops after the low window.
+proc characterise::gain_deck {name header form} {
     variable emf_low
     variable emf_high
     variable rf
     variable reference
     variable step
     variable level_time
-    variable stop
+    variable stops
+    variable gain_code
     set deck [testbench::preamble "characterisation $name" $header]
     set receiver [testbench::receiver $rf $emf_low $reference]
-    set source "vrf rf_src 0 sin(0 $emf_low $rf)"
-    if {[string first $source $receiver] < 0} {
-        error "characterise: the receiver's rf source is not '$source'"
+    if {$form eq "full"} {
+        set source "vrf rf_src 0 sin(0 $emf_low $rf)"
+        if {[string first $source $receiver] < 0} {
+            error "characterise: the receiver's rf source is not '$source'"
+        }
+        set omega [expr {2.0 * acos(-1) * $rf}]
+        set level "brf rf_src 0 v = ($emf_low + [expr {$emf_high - $emf_low}] * u(time - $level_time)) * sin($omega * time)"
+        set receiver [string map [list $source $level] $receiver]
     }
-    set omega [expr {2.0 * acos(-1) * $rf}]
-    set level "brf rf_src 0 v = ($emf_low + [expr {$emf_high - $emf_low}] * u(time - $level_time)) * sin($omega * time)"
-    set receiver [string map [list $source $level] $receiver]
     append deck $receiver
-    append deck [testbench::code_pins $code]
+    append deck [testbench::code_pins $gain_code]
     append deck [testbench::logic_pin hg "dc {vdd}"]
     append deck [testbench::logic_pin det_rst "dc 0"]
     append deck [testbench::logic_pin strobe "dc 0"]
     append deck [testbench::logic_pin test_en "dc 0"]
-    append deck [testbench::transient "v(xdut.lna_out) v(xdut.mix_ip) v(xdut.mix_in)" {reltol=3e-3} $stop $step \
+    append deck [testbench::transient "v(xdut.lna_out) v(xdut.mix_ip) v(xdut.mix_in)" {reltol=3e-3} \
+        [dict get $stops $form] $step \
         [list "$name.txt if_diff v(xdut.lna_out) v(xdut.mix_ip) v(xdut.mix_in) v(if_p) v(if_n)"]]
     return $deck
 }
@@ -85,37 +95,83 @@ proc characterise::band_deck {name header} {
     return $deck
 }
 
-# trimmed branch currents of the bias cell at every code, into diode loads
-proc characterise::trim_deck {name header} {
+# whole receiver, first instance as in the other decks, with the lo held static. at every
+# code: the operating point (if common mode, lo levels) and a one-point ac at the if with a
+# current into the i rf gate, for the small-signal gains of the mixer and the if stage
+proc characterise::code_deck {name header} {
+    variable codes
+    variable phases_on
+    global env
+    set netlist [open $env(SIGNOFF_NETLIST) r]
+    set text [read $netlist]
+    close $netlist
+    foreach net {mixer_0.gi lo0 lo180 lobuf_0.a0 lobuf_0.a315} {
+        if {![regexp "\\s[string map {. \\.} $net]\\s" $text]} {
+            error "characterise: $env(SIGNOFF_NETLIST) has no net $net, so the core is not the merged extraction"
+        }
+    }
+
     set deck [testbench::preamble "characterisation $name" $header]
     set lines {}
-    lappend lines ".param code0=0 code1=0 code2=0 code3=0"
     lappend lines "vsupply vdd 0 {vdd}"
-    lappend lines "xbias vdd 0 t0 t1 t2 t3 lna mix if comp ifq compq det cmp bias"
-    lappend lines ".nodeset v(xbias.vn)=0.75"
+    lappend lines "rrf rf_in 0 50"
+    foreach phase $testbench::phases {
+        lappend lines "rlo$phase lo_in$phase 0 50"
+    }
+    lappend lines "rload if_p if_n 5k" "cload if_p if_n 2p"
+    lappend lines "rloadq ifq_p ifq_n 5k" "cloadq ifq_p ifq_n 2p"
+    lappend lines "rrefp cal_refp 0 50" "rrefn cal_refn 0 50"
+    lappend lines "ratest atest 0 1meg" "catest atest 0 10p"
+    lappend lines [testbench::instance]
+
+    # the buffer inputs are forced rather than the lo nets, so no inverter fights the force
+    foreach phase $testbench::phases {
+        set level [expr {$phase in $phases_on ? "vdd" : "0"}]
+        lappend lines "rhold$phase xdut.xcore.lobuf_0.a$phase $level 100"
+    }
+    lappend lines "iinject 0 xdut.xcore.mixer_0.gi dc 0 ac 1u"
+    append deck [join $lines \n]\n
+    append deck [testbench::code_pins 0]
+    foreach {net level} {hg "{vdd}" det_rst 0 strobe 0 test_en 0} {
+        append deck [testbench::logic_pin $net "dc $level"]
+    }
+
+    set lo_saves [lmap phase $testbench::phases {string cat "v(xdut.xcore.lo$phase)"}]
+    # the code sources are altered without a reset, which keeps the sample's draws. every
+    # operating point here needs gmin stepping, so the direct attempt is skipped, and the
+    # ac's own operating point is kept (plot opN at the Nth code) instead of a second one.
+    set lines [list ".control" "set num_threads=1" "option noopiter" "option keepopinfo" \
+        "save v(vdd) v(if_p) v(if_n) v(xdut.mix_ip) v(xdut.mix_in) v(xdut.xcore.mixer_0.gi) [join $lo_saves]" \
+        "setplot new" "set table = \$curplot"]
+    set columns {mixer stage common}
+    foreach phase $testbench::phases {
+        lappend columns lo$phase
+    }
+    foreach column $columns {
+        lappend lines "let table_$column = vector(16) * 0"
+    }
+    lappend lines "let supply = @vsupply\[dc\]" "set supply = \$&supply" "foreach code $codes"
     foreach bit {0 1 2 3} {
-        lappend lines "vt$bit t${bit}s 0 dc {code$bit*vdd}" "rt$bit t${bit}s t$bit 1k"
+        lappend lines "  let level = floor(\$code / [expr {1 << $bit}]) % 2 * \$supply" \
+            "  alter vtrim${bit}_src dc = \$&level"
     }
-    lappend lines "vamix mix mixd 0" "vaif if ifd 0"
-    foreach {net width} {mixd 10 ifd 10 lna 10 comp 10 ifq 10 compq 10 det 5 cmp 5} {
-        set area [format %.3g [expr {0.29 * $width}]]
-        set perimeter [format %.3g [expr {2 * $width + 0.58}]]
-        lappend lines "xload_$net $net $net 0 0 sky130_fd_pr__nfet_01v8 w=$width l=2 nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
-    }
-    lappend lines ".control" "set num_threads=1" "setplot new" "set table = \$curplot" \
-        "let imix = vector(16) * 0" "let iif = vector(16) * 0" \
-        "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15" \
-        "  let bit0 = \$code % 2" "  let bit1 = floor(\$code / 2) % 2" \
-        "  let bit2 = floor(\$code / 4) % 2" "  let bit3 = floor(\$code / 8) % 2" \
-        "  alterparam code0 = \$&bit0" "  alterparam code1 = \$&bit1" \
-        "  alterparam code2 = \$&bit2" "  alterparam code3 = \$&bit3" \
-        "  reset" "  op" \
-        "  let mixer = i(vamix)" "  let stage = i(vaif)" \
+    lappend lines "  ac lin 1 $testbench::if_frequency $testbench::if_frequency" \
+        "  let mixer = mag(v(xdut.mix_ip) - v(xdut.mix_in)) / mag(v(xdut.xcore.mixer_0.gi))" \
+        "  let stage = mag(v(if_p) - v(if_n)) / mag(v(xdut.mix_ip) - v(xdut.mix_in))" \
         "  set point = \$curplot" "  setplot \$table" \
-        "  let imix\[\$code\] = {\$point}.mixer" "  let iif\[\$code\] = {\$point}.stage" \
-        "  setplot \$point" "end" \
+        "  let table_mixer\[\$code\] = {\$point}.mixer" "  let table_stage\[\$code\] = {\$point}.stage" \
+        "  let count = \$code + 1" "  setplot op\$&count" \
+        "  let common = (v(if_p) + v(if_n)) / 2"
+    foreach phase $testbench::phases {
+        lappend lines "  let lo$phase = v(xdut.xcore.lo$phase) / v(vdd)"
+    }
+    lappend lines "  set point = \$curplot" "  setplot \$table"
+    foreach column [lrange $columns 2 end] {
+        lappend lines "  let table_$column\[\$code\] = {\$point}.$column"
+    }
+    lappend lines "end" \
         "setplot \$table" "let code = vector(16)" "setscale code" \
-        "wrdata $name.txt imix iif" ".endc" ".end"
+        "wrdata $name.txt [lmap column $columns {string cat table_$column}]" ".endc" ".end"
     append deck [join $lines \n]
     return $deck
 }
@@ -242,8 +298,12 @@ proc characterise::detector_common_step {times if_common} {
 # if common mode
 proc characterise::window_gains {times if_diff lna mix if_p if_n start emf} {
     variable rf
-    set stop [expr {$start + 100e-9}]
-    set rf_stop [expr {$start + floor(100e-9 * $rf) / $rf}]
+    variable window
+    set stop [expr {$start + $window}]
+    set rf_stop [expr {$start + floor($window * $rf) / $rf}]
+    if {$stop > [lindex $times end]} {
+        error [format "characterise: the gain transient ends before its window from %.0f ns" [expr {$start * 1e9}]]
+    }
     set lna_amplitude [measure::dft_amplitude $times $lna $rf $start $rf_stop]
     set mix_amplitude [measure::dft_amplitude $times $mix $testbench::if_frequency $start $stop]
     set if_amplitude [measure::dft_amplitude $times $if_diff $testbench::if_frequency $start $stop]
@@ -256,10 +316,36 @@ proc characterise::window_gains {times if_diff lna mix if_p if_n start emf} {
         lna [expr {$lna_amplitude / $emf}] \
         mixer [expr {$mix_amplitude / $lna_amplitude}] \
         if [expr {$if_amplitude / $mix_amplitude}] \
-        input $lna_amplitude mix $mix_amplitude \
+        lna_input $emf mixer_input $lna_amplitude if_input $mix_amplitude \
         common_mode $common_mode]
 }
 
+# cubic a of y = g x (1 - a x^2) from the gains g1 and g2 at input amplitudes x1 and x2
+proc characterise::cubic {x1 g1 x2 g2} {
+    return [expr {($g1 - $g2) / ($g1 * $x2 * $x2 - $g2 * $x1 * $x1)}]
+}
+
+# a parameter file as a dict
+proc characterise::read_parameters {path} {
+    if {![file exists $path]} {
+        error "characterise: $path is missing"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set values [dict create]
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "characterise: $path holds '$line', not a name and a number"
+        }
+        dict set values {*}$line
+    }
+    return $values
+}
 # zero crossing of a monotonic dc sweep
 proc characterise::crossing {rows} {
     set previous ""
@@ -319,79 +405,88 @@ proc characterise::detector_parameters {tag} {
         detector_common_gain $common_gain comparator_offset $offset]
 }
 
-# launches every deck at one temperature side by side and returns what finish needs.
-# a characterisation that only evaluates the gain leaves the detector out.
-proc characterise::start {temp {detector 1}} {
-    set runs {}
-    foreach {name deck} [decks $temp $detector] {
-        lappend runs [testbench::launch $name $deck]
+# the stage cubics of a full characterisation and the temperature they were measured at
+proc characterise::carried_cubics {path} {
+    set values [read_parameters $path]
+    set carried [dict create]
+    foreach name {lna_cubic mixer_cubic if_cubic cubic_temperature} {
+        if {![dict exists $values $name]} {
+            error "characterise: $path holds no $name"
+        }
+        dict set carried $name [dict get $values $name]
     }
-    return [list $temp $detector $runs]
+    return $carried
 }
 
-# the same decks one after another, for benches that signoff runs many at a time
-proc characterise::run {temp {detector 1}} {
-    foreach {name deck} [decks $temp $detector] {
+# runs every deck at one temperature, one after another, and returns what finish needs. a
+# characterisation that only evaluates the gain leaves the detector out. the short form reads
+# the gain at the low tone alone and carries the cubics from the search file.
+proc characterise::start {temp {detector 1} {form full} {search ""}} {
+    if {$form ni {full short}} {
+        error "characterise: form '$form', full or short wanted"
+    }
+    if {$form eq "short" && ![file exists $search]} {
+        error "characterise: a short characterisation needs the search file for its cubics, '$search' is missing"
+    }
+    foreach {name deck} [decks $temp $detector $form] {
         testbench::run $name $deck
     }
-    return [finish [list $temp $detector {}]]
+    return [list $temp $detector $form $search]
 }
 
-proc characterise::decks {temp detector} {
-    variable low_code
-    variable high_code
+proc characterise::run {temp {detector 1} {form full} {search ""}} {
+    return [finish [start $temp $detector $form $search]]
+}
+
+proc characterise::decks {temp detector form} {
     set tag [string map {- m} $temp]
     set header [testbench::header_at $temp]
-
     set decks {}
-    set parts {gain_low gain_high band trim}
+    lappend decks model_code_$tag [code_deck model_code_$tag $header]
+    lappend decks model_band_$tag [band_deck model_band_$tag $header]
+    lappend decks model_gain_$tag [gain_deck model_gain_$tag $header $form]
     if {$detector} {
-        lappend parts detector
-    }
-    foreach part $parts {
-        set name model_${part}_$tag
-        switch -- $part {
-            gain_low { lappend decks $name [gain_deck $name $header $low_code] }
-            gain_high { lappend decks $name [gain_deck $name $header $high_code] }
-            detector { lappend decks $name [detector_deck $name $header] }
-            default { lappend decks $name [${part}_deck $name $header] }
-        }
+        lappend decks model_detector_$tag [detector_deck model_detector_$tag $header]
     }
     return $decks
 }
 
-# waits for the decks, reads them and writes the parameter file; returns its path
+# reads the decks and writes the parameter file; returns its path
 proc characterise::finish {token} {
     global env
     variable band
     variable emf_low
     variable emf_high
-    variable windows
-    variable low_code
-    variable high_code
-    lassign $token temp detector runs
+    variable low_start
+    variable high_start
+    variable gain_code
+    variable codes
+    variable phases_on
+    lassign $token temp detector form search
     set tag [string map {- m} $temp]
-    foreach run $runs {
-        testbench::finish $run
-    }
+    set folder $env(SIGNOFF_DIR)
 
-    # gain windows
-    foreach {window at} $windows {
-        set part [expr {$window in {low low_high} ? "gain_low" : "gain_high"}]
-        if {![info exists waves($part)]} {
-            set waves($part) [testbench::waveforms [file join $env(SIGNOFF_DIR) model_${part}_$tag.txt] 6]
+    # gains at the low tone, and at the high tone in the full form
+    lassign [testbench::waveforms [file join $folder model_gain_$tag.txt] 6] times if_diff lna mix_p mix_n if_p if_n
+    set mix [lmap p $mix_p n $mix_n {expr {$p - $n}}]
+    set low [window_gains $times $if_diff $lna $mix $if_p $if_n $low_start $emf_low]
+    if {$form eq "full"} {
+        set high [window_gains $times $if_diff $lna $mix $if_p $if_n $high_start $emf_high]
+        foreach stage {lna mixer if} {
+            set cubic($stage) [cubic [dict get $low ${stage}_input] [dict get $low $stage] \
+                [dict get $high ${stage}_input] [dict get $high $stage]]
         }
-        lassign $waves($part) times if_diff lna mix_p mix_n if_p if_n
-        set mix {}
-        foreach p $mix_p n $mix_n {
-            lappend mix [expr {$p - $n}]
+        set cubic_temperature $temp
+    } else {
+        set carried [carried_cubics $search]
+        foreach stage {lna mixer if} {
+            set cubic($stage) [dict get $carried ${stage}_cubic]
         }
-        set emf [expr {$window in {high low_high} ? $emf_high : $emf_low}]
-        set result($window) [window_gains $times $if_diff $lna $mix $if_p $if_n $at $emf]
+        set cubic_temperature [dict get $carried cubic_temperature]
     }
 
     # band, relative to the centre
-    set rows [measure::read_columns [file join $env(SIGNOFF_DIR) model_band_$tag.txt] 2]
+    set rows [measure::read_columns [file join $folder model_band_$tag.txt] 2]
     if {[llength $rows] != 13 || abs([lindex $rows 5 0] - [lindex $band 1]) > 1e3} {
         error "characterise: model_band_$tag.txt does not hold the 13 band points"
     }
@@ -399,44 +494,53 @@ proc characterise::finish {token} {
     set band_low [measure::db20 [expr {[lindex $rows 0 1] / $centre}]]
     set band_high [measure::db20 [expr {[lindex $rows 12 1] / $centre}]]
 
-    # trimmed currents
-    set rows [measure::read_columns [file join $env(SIGNOFF_DIR) model_trim_$tag.txt] 4]
-    if {[llength $rows] != 16} {
-        error "characterise: model_trim_$tag.txt holds [llength $rows] codes, 16 wanted"
+    # small-signal gains and if common mode at every code, lo held static
+    set columns [testbench::waveforms [file join $folder model_code_$tag.txt] 11]
+    lassign $columns code_axis mixer_ac if_ac op_common
+    set lo_levels [lrange $columns 4 end]
+    if {[llength $code_axis] != 16} {
+        error "characterise: model_code_$tag.txt holds [llength $code_axis] codes, 16 wanted"
     }
-    set mixer_currents {}
-    set if_currents {}
-    foreach row $rows {
-        lassign $row code mixer - stage
-        if {$mixer <= 0 || $stage <= 0} {
-            error "characterise: no trimmed current at code $code"
+    foreach code $codes mixer $mixer_ac stage $if_ac {
+        if {!($mixer > 0.1 && $stage > 0.1)} {
+            error "characterise: model_code_$tag.txt gives no mixer or if gain at code $code"
         }
-        lappend mixer_currents $mixer
-        lappend if_currents $stage
+    }
+    foreach phase $testbench::phases levels $lo_levels {
+        foreach code $codes level $levels {
+            if {$phase in $phases_on ? $level < 0.95 : $level > 0.05} {
+                error [format "characterise: lo%d stands at %.2f of vdd at code %d with the lo held" $phase $level $code]
+            }
+        }
     }
 
     if {$detector} {
         set detector_figures [detector_parameters $tag]
     }
 
-    set path [file join $env(SIGNOFF_DIR) model_$tag.par]
+    set path [file join $folder model_$tag.par]
     set handle [open $path w]
     puts $handle "# written by model/characterise.tcl"
+    if {$form eq "short"} {
+        puts $handle "# cubics carried from [file tail $search]"
+    }
     puts $handle "temperature $temp"
-    puts $handle "low_code $low_code"
-    puts $handle "high_code $high_code"
-    puts $handle "emf_low $emf_low"
-    puts $handle "emf_high $emf_high"
-    foreach {key window} {low low low_high low_high mid mid high high} {
-        foreach quantity {lna mixer if input mix common_mode} {
-            puts $handle [format "%s_%s %.6g" $quantity $key [dict get $result($window) $quantity]]
-        }
+    puts $handle "gain_code $gain_code"
+    puts $handle "emf $emf_low"
+    foreach stage {lna mixer if} {
+        puts $handle [format "%s_gain %.6g" $stage [dict get $low $stage]]
+    }
+    puts $handle [format "common_mode %.6g" [dict get $low common_mode]]
+    puts $handle "cubic_temperature $cubic_temperature"
+    foreach stage {lna mixer if} {
+        puts $handle [format "%s_cubic %.6g" $stage $cubic($stage)]
     }
     puts $handle [format "band_low_db %.4f" $band_low]
     puts $handle [format "band_high_db %.4f" $band_high]
-    foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} mixer $mixer_currents stage $if_currents {
-        puts $handle [format "mixer_current_%d %.6g" $code $mixer]
-        puts $handle [format "if_current_%d %.6g" $code $stage]
+    foreach code $codes mixer $mixer_ac stage $if_ac common $op_common {
+        puts $handle [format "ac_mixer_%d %.6g" $code $mixer]
+        puts $handle [format "ac_if_%d %.6g" $code $stage]
+        puts $handle [format "op_common_mode_%d %.6g" $code $common]
     }
     if {$detector} {
         dict for {name value} $detector_figures {

@@ -1,73 +1,57 @@
 `timescale 1ns / 1ps
 
 // gain path of the receiver at one characterisation: lna, mixer and if stage, each
-// y = g x (1 - a x^2), with g following the stage's trimmed current as a power law.
+// y = g x (1 - a x^2). g is measured at gain_code and carried to another code by the ratio of
+// the stage's small-signal gains at the two codes, from operating points at every code.
+// the cubics a are the ones measured at gain_code and are held at every code.
 // the file comes from the plusarg named by SOURCE.
 module receiver_model #(parameter string SOURCE = "search");
 
-    real temperature;
-    real lna_gain, lna_cubic;
-    real mixer_gain, mixer_exponent, mixer_cubic_low, mixer_cubic_high;
-    real if_gain, if_exponent, if_cubic_low, if_cubic_high;
-    real common_mode_low, common_mode_high;
+    real temperature, emf;
+    integer gain_code;
+    real lna_gain, mixer_gain, if_gain;
+    real lna_cubic, mixer_cubic, if_cubic;
+    real common_mode_measured;
     real band_low_db, band_high_db;
-    real mixer_current[0:15];
-    real if_current[0:15];
+    real mixer_ac[0:15];
+    real if_ac[0:15];
+    real op_common_mode[0:15];
     real detector_slope, detector_balance, detector_memory, detector_common_gain;
     real comparator_offset;
-    integer low_code, high_code;
-
-    // cubic and small-signal gain from two tone levels
-    function automatic real cubic(input real x1, input real g1, input real x2, input real g2);
-        return (g1 - g2) / (g1 * x2 * x2 - g2 * x1 * x1);
-    endfunction
+    integer index;
 
     function automatic real stage(input real gain, input real a, input real x);
         return gain * x * (1.0 - a * x * x);
     endfunction
 
+    // small-signal gains against code
     function automatic real lna_small(input integer code);
         return lna_gain;
     endfunction
 
     function automatic real mixer_small(input integer code);
-        return mixer_gain * ((mixer_current[code] / mixer_current[high_code]) ** mixer_exponent);
+        return mixer_gain * mixer_ac[code] / mixer_ac[gain_code];
     endfunction
 
     function automatic real if_small(input integer code);
-        return if_gain * ((if_current[code] / if_current[high_code]) ** if_exponent);
-    endfunction
-
-    // cubics between the two characterised codes, linear in the log of the stage current
-    function automatic real between(input real at_low, input real at_high, input real current,
-                                    input real current_low, input real current_high);
-        return at_low + (at_high - at_low) * $ln(current / current_low) / $ln(current_high / current_low);
-    endfunction
-
-    function automatic real mixer_cubic(input integer code);
-        return between(mixer_cubic_low, mixer_cubic_high, mixer_current[code],
-                       mixer_current[low_code], mixer_current[high_code]);
-    endfunction
-
-    function automatic real if_cubic(input integer code);
-        return between(if_cubic_low, if_cubic_high, if_current[code],
-                       if_current[low_code], if_current[high_code]);
+        return if_gain * if_ac[code] / if_ac[gain_code];
     endfunction
 
     // differential if amplitude for a source emf amplitude at 2.442 GHz
-    function automatic real if_amplitude(input integer code, input real emf);
+    function automatic real if_amplitude(input integer code, input real amplitude);
         real at_mixer, at_if;
-        at_mixer = stage(lna_small(code), lna_cubic, emf);
-        at_if = stage(mixer_small(code), mixer_cubic(code), at_mixer);
-        return stage(if_small(code), if_cubic(code), at_if);
+        at_mixer = stage(lna_small(code), lna_cubic, amplitude);
+        at_if = stage(mixer_small(code), mixer_cubic, at_mixer);
+        return stage(if_small(code), if_cubic, at_if);
     endfunction
 
-    function automatic real gain_db(input integer code, input real emf);
-        return 20.0 * $log10(if_amplitude(code, emf) / emf);
+    function automatic real gain_db(input integer code, input real amplitude);
+        return 20.0 * $log10(if_amplitude(code, amplitude) / amplitude);
     endfunction
 
+    // if common mode in the gain transient, moved by the operating point's step to the code
     function automatic real common_mode(input integer code);
-        return common_mode_low + (common_mode_high - common_mode_low) * (code - low_code) / (high_code - low_code);
+        return common_mode_measured + op_common_mode[code] - op_common_mode[gain_code];
     endfunction
 
     // input third-order intercept as source emf amplitude, from the cascaded cubics
@@ -75,13 +59,13 @@ module receiver_model #(parameter string SOURCE = "search");
         real lna, mixer, sum;
         lna = lna_small(code);
         mixer = mixer_small(code);
-        sum = lna_cubic + mixer_cubic(code) * lna * lna + if_cubic(code) * lna * lna * mixer * mixer;
+        sum = lna_cubic + mixer_cubic * lna * lna + if_cubic * lna * lna * mixer * mixer;
         return 1.0 / $sqrt(sum < 0.0 ? -sum : sum);
     endfunction
 
     // characterisation file
     localparam integer ENTRIES = 128;
-    integer file, count, entries, index;
+    integer file, entries;
     string path, key, line;
     real value;
     string names[0:ENTRIES-1];
@@ -123,30 +107,24 @@ module receiver_model #(parameter string SOURCE = "search");
         $fclose(file);
 
         temperature = need("temperature");
-        low_code = $rtoi(need("low_code"));
-        high_code = $rtoi(need("high_code"));
+        emf = need("emf");
+        gain_code = $rtoi(need("gain_code"));
+        lna_cubic = need("lna_cubic");
+        mixer_cubic = need("mixer_cubic");
+        if_cubic = need("if_cubic");
         for (index = 0; index < 16; index = index + 1) begin
-            mixer_current[index] = need($sformatf("mixer_current_%0d", index));
-            if_current[index] = need($sformatf("if_current_%0d", index));
+            mixer_ac[index] = need($sformatf("ac_mixer_%0d", index));
+            if_ac[index] = need($sformatf("ac_if_%0d", index));
+            op_common_mode[index] = need($sformatf("op_common_mode_%0d", index));
         end
 
-        lna_cubic = cubic(need("emf_low"), need("lna_mid"), need("emf_high"), need("lna_high"));
-        lna_gain = need("lna_mid") / (1.0 - lna_cubic * need("emf_low") ** 2);
-        mixer_cubic_low = cubic(need("input_low"), need("mixer_low"), need("input_low_high"), need("mixer_low_high"));
-        mixer_cubic_high = cubic(need("input_mid"), need("mixer_mid"), need("input_high"), need("mixer_high"));
-        mixer_gain = need("mixer_mid") / (1.0 - mixer_cubic_high * need("input_mid") ** 2);
-        if_cubic_low = cubic(need("mix_low"), need("if_low"), need("mix_low_high"), need("if_low_high"));
-        if_cubic_high = cubic(need("mix_mid"), need("if_mid"), need("mix_high"), need("if_high"));
-        if_gain = need("if_mid") / (1.0 - if_cubic_high * need("mix_mid") ** 2);
+        // small-signal gains at gain_code: the gains measured at emf, each stage driven by the
+        // stage before it, with the compression taken out
+        lna_gain = need("lna_gain") / (1.0 - lna_cubic * emf ** 2);
+        mixer_gain = need("mixer_gain") / (1.0 - mixer_cubic * (need("lna_gain") * emf) ** 2);
+        if_gain = need("if_gain") / (1.0 - if_cubic * (need("mixer_gain") * need("lna_gain") * emf) ** 2);
 
-        // exponents from the small-signal gains at the two codes
-        mixer_exponent = $ln(mixer_gain / (need("mixer_low") / (1.0 - mixer_cubic_low * need("input_low") ** 2)))
-                       / $ln(mixer_current[high_code] / mixer_current[low_code]);
-        if_exponent = $ln(if_gain / (need("if_low") / (1.0 - if_cubic_low * need("mix_low") ** 2)))
-                    / $ln(if_current[high_code] / if_current[low_code]);
-
-        common_mode_low = need("common_mode_low");
-        common_mode_high = need("common_mode_mid");
+        common_mode_measured = need("common_mode");
         band_low_db = need("band_low_db");
         band_high_db = need("band_high_db");
 

@@ -510,24 +510,35 @@ if {[catch {model::compile $model_folder} vvp]} {
 } else {
     set flat [file join $cases flat.par]
     set sloped [file join $cases sloped.par]
+    set compressed [file join $cases compressed.par]
     check model_flat_gain {dict get [model::run $vvp $flat $flat] gain_db} 21.5836 1e-3
     check model_flat_code {dict get [model::run $vvp $flat $flat] search_code} 0
     check model_flat_iip3 {dict get [model::run $vvp $flat $flat] iip3_dbm} -16.021 2e-3
     check model_flat_band {dict get [model::run $vvp $flat $flat] gain_band_high_db} 21.3836 1e-3
     check model_sloped_code {dict get [model::run $vvp $sloped $sloped] search_code} 7
-    set compressed [file join $cases compressed.par]
-    check model_compressed_iip3_low {dict get [model::run $vvp $flat $compressed 4] iip3_dbm} -17.604 2e-3
-    check model_compressed_iip3_high {dict get [model::run $vvp $flat $compressed 12] iip3_dbm} -11.584 2e-3
-    check model_compressed_iip3_between {dict get [model::run $vvp $flat $compressed 8] iip3_dbm} -15.339 2e-3
     check model_sloped_given_code {dict get [model::run $vvp $sloped $flat 7] gain_db} 21.5836 1e-3
-    check model_sloped_table {lindex [dict get [model::run $vvp $sloped $sloped] table] 12} [expr {20 * log10(16.0)}] 1e-3
+    check model_sloped_table_low {lindex [dict get [model::run $vvp $sloped $sloped] table] 0} [expr {21.5836 + 40 * log10(16 / 24.0)}] 1e-3
+    check model_sloped_table_high {lindex [dict get [model::run $vvp $sloped $sloped] table] 12} [expr {21.5836 + 40 * log10(28 / 24.0)}] 1e-3
+    check model_common_code {dict get [model::run $vvp [file join $cases common.par] $flat] search_code} 5
+    check model_compressed_gain {dict get [model::run $vvp $flat $compressed 8] gain_db} 21.5836 1e-3
+    check model_compressed_gain_high {dict get [model::run $vvp $flat $compressed 12] gain_db} 24.2346 1e-3
+    check model_compressed_iip3 {dict get [model::run $vvp $flat $compressed 8] iip3_dbm} -11.584 2e-3
+    check model_compressed_iip3_low {dict get [model::run $vvp $flat $compressed 4] iip3_dbm} -8.416 2e-3
+    check model_compressed_iip3_high {dict get [model::run $vvp $flat $compressed 12] iip3_dbm} -14.260 2e-3
     check_error model_garbled {model::run $vvp [file join $cases garbled.par] $flat} "*not a name and a number*"
     check_error model_incomplete {model::run $vvp [file join $cases incomplete.par] $flat} "*holds no comparator_offset*"
     check model_evaluation_without_detector {dict get [model::run $vvp $flat [file join $cases incomplete.par]] gain_db} 21.5836 1e-3
+    check_error model_incomplete_table {model::run $vvp $flat [file join $cases incomplete_table.par]} "*holds no ac_if_15*"
     check_error model_missing {model::run $vvp [file join $cases none.par] $flat} "*cannot open*"
 }
 check_error model_parse_unparsed {model::parse "search_code = 6\nsomething else"} "*unparsed line*"
 check_error model_parse_short {model::parse "search_code = 6"} "*printed no gain_db*"
+
+# cubic from two window gains, and the cubics that a short characterisation carries
+check characterise_cubic {characterise::cubic 0.01 [expr {4 * (1 - 100 * 0.01 ** 2)}] 0.0316 [expr {4 * (1 - 100 * 0.0316 ** 2)}]} 100 1e-9
+check characterise_carried {characterise::carried_cubics [file join $cases compressed.par]} {lna_cubic 0 mixer_cubic 0 if_cubic 1.0 cubic_temperature 27}
+check_error characterise_carried_garbled {characterise::carried_cubics [file join $cases garbled.par]} "*not a name and a number*"
+check_error characterise_carried_missing {characterise::carried_cubics [file join $cases none.par]} "*missing*"
 
 # offset sweep crossing, rising and falling, and none
 check crossing_rising {characterise::crossing {{-1e-3 -2.0} {0 -1.0} {1e-3 1.0}}} 0.5e-3 1e-12

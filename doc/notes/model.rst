@@ -8,25 +8,34 @@ The model in model/ is real-number SystemVerilog that runs in Icarus. It describ
 receive chain at one characterisation, that is one process, supply, temperature and mismatch
 sample, and runs rtl/sar_trim.sv unchanged against it.
 
-Each stage of the gain path is y = g x (1 - a x^2), with x its input amplitude:
+Each stage of the gain path is y = g x (1 - a x^2), with x its input amplitude. The gains are
+measured by one whole-receiver transient at the gain code (8), and the mixer and IF stage are
+carried to any other code by the ratio of their small-signal gains at the two codes, which a
+deck of operating points at every code gives:
 
 =========== ============================== ==============================================
-Stage       Input                          g against the trim code
+Stage       Input                          g at code c
 =========== ============================== ==============================================
-lna         source EMF at 2.442 GHz        fixed, because the LNA is not trimmed
-mixer       lna_out at 2.442 GHz           g12 (I(code) / I(12))^n, mixer branch current
-if stage    mix_p - mix_n at 10 MHz        g12 (I(code) / I(12))^n, IF branch current
+lna         source EMF at 2.442 GHz        g(8), because the LNA is not trimmed
+mixer       lna_out at 2.442 GHz           g(8) G_mixer(c) / G_mixer(8)
+if stage    mix_p - mix_n at 10 MHz        g(8) G_if(c) / G_if(8)
 =========== ============================== ==============================================
 
-I(code) is the trimmed branch current of the bias cell at every code, so a DAC fault or
-mismatch of the DAC units reaches the model's gain. The compression a of the mixer and of the
-IF stage comes from the stage gains at 10 mV and 31.6 mV of EMF, at code 4 and at code 12, and
-between and beyond those codes it is taken as linear in ln I(code); the LNA's a is read at code
-12. The exponent n comes from the small-signal gains (the 10 mV gains with that compression
-taken out) at codes 4 and 12. The band edges are the LNA's AC gain at 2.412 and 2.484 GHz over its gain at 2.442 GHz. The IIP3
-is the EMF amplitude A with 1 / A^2 = a_lna + a_mixer g_lna^2 + a_if (g_lna g_mixer)^2, with
-the gains and compressions at the code in question, given in dBm of available power from
-50 ohm (A^2 / 400 ohm).
+G_mixer(c) and G_if(c) are the small-signal gains of the mixer and the IF stage at code c
+with the LO held static, so a DAC fault or mismatch of the DAC units reaches the model's gain
+through the stage that it biases. g(8) is the gain measured at 10 mV of EMF with the stage's
+compression taken out, so that the model gives the measured gain at 10 mV at code 8 exactly.
+The cubic a of each stage is measured at code 8 from the gains at 10 mV and 31.6 mV of EMF
+and is held at every code. The band edges are the LNA's AC gain at 2.412 and 2.484 GHz over
+its gain at 2.442 GHz. The IIP3 is the EMF amplitude A with
+1 / A^2 = a_lna + a_mixer g_lna^2 + a_if (g_lna g_mixer)^2, with the gains at the code in
+question, given in dBm of available power from 50 ohm (A^2 / 400 ohm).
+
+Because the cubics are held, the IIP3 away from code 8 follows the gains alone and falls as
+the code rises. The landed model, which measured the cubics at codes 4 and 12, found them
+falling with the code (mixer 1.25 to 0.75 per V^2, IF stage 1.18 to 0.65 per V^2) and its IIP3
+rising from -13.46 dBm at code 4 to -11.79 dBm at code 12. The IIP3 is a printed stretch
+figure, read at the search code, which lies within a few codes of 8.
 
 The detector reads, at the end of each det_rst,
 
@@ -34,28 +43,37 @@ The detector reads, at the end of each det_rst,
 
 where L is the IF tone a side over the reference tone in dB, s the slope, b the balance, m
 what the hold and filter nodes keep of the previous bit, and k the response to a step of the
-IF common mode v_cm, which follows the code. The comparator decides det - det_ref + offset > 0
-on the rising strobe. The search runs on the 8 MHz clock, with the 10 mV calibration tone
-and the 57.1 mV reference a side.
+IF common mode v_cm. v_cm is the IF common mode of the gain transient, moved to code c by the
+step of the operating point's IF common mode from code 8 to c. The comparator decides
+det - det_ref + offset > 0 on the rising strobe. The search runs on the 8 MHz clock, with the
+10 mV calibration tone and the 57.1 mV reference a side.
 
 Characterisation
 ----------------
 
-model/characterise.tcl writes one parameter file a temperature from four decks, all at the
-run's corner and mismatch sample and at the given temperature (a copy of signoff's header
-with its .temp line replaced). Every block takes its current from the bias cell.
+model/characterise.tcl writes one parameter file a temperature, at the run's corner and
+mismatch sample and at the given temperature (a copy of signoff's header with its .temp line
+replaced). Every deck is the whole receiver, first instance, with the drawn core from its
+merged extraction, and every block takes its current from the bias cell.
 
 =========== =====================================================================================
 Deck        What it gives
 =========== =====================================================================================
-gain        whole receiver with the drawn core, two transients at 12 ps with reltol 3e-3 from
-            the operating point at their code, 400 ns each: codes 4 and 12, each at 10 mV
-            then 31.6 mV from 280 ns, one IF period a window from 180 and 300 ns. Stage
-            gains from DFTs of the source,
-            lna_out, mix_ip - mix_in and if_p - if_n, and the IF common mode
+code        the LO buffer inputs (xdut.xcore.lobuf_0.a0 ... a315) held through 100 ohm, high
+            on phases 0, 45, 90 and 135 and low on the others, so pair A of each mixer half
+            conducts and every other switch path is off. At each of the 16 codes (trim
+            sources altered in one run): a one-point AC at 10 MHz with 1 uA into the I RF
+            gate (xdut.xcore.mixer_0.gi), giving G_mixer = abs(v(mix_ip) - v(mix_in)) /
+            abs(v(gi)) and G_if = abs(v(if_p) - v(if_n)) / abs(v(mix_ip) - v(mix_in)), and from
+            its operating point the IF common mode and the eight LO levels, which must stand
+            above 0.95 or below 0.05 of vdd
 band        AC of the receiver with the LO static, lna_out over the source from 2.412 to
             2.484 GHz
-trim        operating point of the bias cell at the 16 codes, mixer and IF branch currents
+gain        one transient at code 8 from its operating point, 12 ps steps, reltol 3e-3. Full
+            form: 10 mV of EMF, read from 100 to 200 ns, then 31.6 mV from 200 ns, read from
+            220 to 320 ns, 320 ns in all. Short form: 10 mV, read from 100 to 200 ns, 200 ns in
+            all. Stage gains from DFTs of the source, lna_out, mix_ip - mix_in and if_p - if_n
+            over one IF period, and the IF common mode
 detector    the whole receiver at rest (no RF, LO inputs on their 50 ohm, code 8), with the
             IF tones as currents into both IF outputs (Q 90 degrees ahead, into the Q copy of
             the rectifier) and the reference behind 50 ohm; five bits of 500 ns as the search
@@ -64,31 +82,42 @@ detector    the whole receiver at rest (no RF, LO inputs on their 50 ohm, code 8
             DC sweep, with det and det_ref forced at the level of det_ref
 =========== =====================================================================================
 
-The mixer is switched by its own LO buffers and loaded by the LNA tank, because the gain deck
-is the whole receiver. In the detector deck an AC run first finds the tone current that gives
-the reference's level at the IF outputs, through the IF stages' own output impedance, and the
-IF tone at the detector inputs is then measured, so that no divider enters the balance. The
-common-mode response is taken per volt of the measured common-mode step.
+The mixer of the gain deck is switched by its own LO buffers and loaded by the LNA tank. The
+code deck checks that the merged extraction's net names are in the netlist and stops if they
+are not, because a force on a missing hierarchical net would leave a floating node of its
+own. Every deck holds the receiver as the first instance, as the closed loop does, because
+ngspice draws each device's mismatch in the order in which the netlist expands (see
+Failures), so the code deck's DAC units carry the loop's own draws. In the detector deck an
+AC run first finds the tone current that gives the reference's level at the IF outputs,
+through the IF stages' own output impedance, and the IF tone at the detector inputs is then
+measured, so that no divider enters the balance. The common-mode response is taken per volt
+of the measured common-mode step.
 
-The gain and detector decks hold the receiver as the first instance, as the closed loop does,
-because ngspice draws each device's mismatch in the order in which the netlist expands (see
-Failures). The trim deck is still the bias cell alone, so under mismatch its DAC units carry
-other draws than the loop's. It sets only the ratio I(code) / I(12) between and beyond the two
-characterised codes, where the DAC units' mismatch is small against the trim step; the gains
-at codes 4 and 12 carry the loop's own draws. A chain or spread characterisation away from
-27 C leaves out the detector deck, because only the gain is evaluated there.
+characterise::start runs the decks one after another and characterise::finish reads them and
+writes the file, so a command bench never has more than one ngspice run of its own.
+characterise::run is the two together. Their arguments are the temperature, then optionally
+whether the detector deck runs (default yes), the form of the gain deck (full or short,
+default full) and, for the short form, the search file whose cubics are carried. A short file
+says so in a comment and holds cubic_temperature, the temperature at which its cubics were
+measured. No transient is ever run at the search code, so the chain bench's model agreement
+compares the model with transistors that it was not characterised on.
 
-The benches that use the model:
-
-=========== ================================================================================
-Bench       Use
-=========== ================================================================================
-chain       search at 27 C gives the code of the three transistor transients; the model at
-            the corner temperature with that code gives model_error_db and iip3_dbm
-spread      search at 27 C, gain at the run temperature with that code, against 21 dB
-calibration search at the corner's own temperature, against the closed loop's code
-model       search and gain table at typical, for the planted DAC fault
-=========== ================================================================================
+=========== ===================================================== =============================
+Bench       Use                                                   Characterisations
+=========== ===================================================== =============================
+chain       search at 27 C gives the code of the three            27 C full with detector, run
+            transistor transients; the model at the corner        temperature full without
+            temperature with that code gives model_error_db and   detector
+            iip3_dbm
+spread      search at 27 C, gain at the run temperature with      27 C full with detector, run
+            that code, against 21 dB                              temperature short
+calibration search at the corner's own temperature, against the   run temperature full with
+            closed loop's code                                    detector
+model       search and gain table at typical, for the planted     run temperature full with
+            DAC fault                                             detector
+datasheet   gain table against the trim sweep's transistors       run temperature full with
+trim                                                              detector
+=========== ===================================================== =============================
 
 Parameter files are written into each run folder and read by no other run.
 
@@ -96,86 +125,131 @@ Checks
 ------
 
 tests/measure_test.tcl runs the model on the files in tests/cases/model (written by
-write_cases.tcl there). A flat gain of 4 x 1.5 x 2 must give 21.584 dB, code 0 and an IIP3 of
--16.02 dBm (a cubic of 100 per V^2 in the LNA). A mixer gain that doubles from code 4 to 12
-must end the search at code 7, which a swapped comparator sign or a factor of 2 in the
-detector's level would move. An IF stage whose cubic is 4 per V^2 at code 4 and 1 per V^2 at
-code 12 must give -17.604 dBm at code 4, -11.584 dBm at code 12 and -15.339 dBm at code 8, which
-catches swapped codes, a factor of 2 in either cubic and an interpolation that is not in
-ln I. A garbled value, a missing entry and a missing file must stop the run, and
-model_error_db is tested with errors of both signs.
+write_cases.tcl there). Their small-signal tables have scales of their own (2.4 and 1.8), so a
+model that used them without the ratio to code 8 would fail every gain check.
 
-Agreement at mid code
----------------------
+================================ =============================================================
+Case                             Known answer
+================================ =============================================================
+flat: 4 x 1.5 x 2 at every code  21.584 dB, code 0, IIP3 -16.02 dBm (LNA cubic 100 per V^2),
+                                 high band edge 21.384 dB
+sloped: mixer 1.5 ((16 + c) /    search ends at code 7, which a swapped comparator sign or a
+24)^2                            factor of 2 in the detector's level would move; table 14.540
+                                 dB at code 0 and 24.261 dB at code 12
+common: sloped, IF common mode   search ends at code 5, which a common-mode term of the other
+7 mV a code, k = 0.2             sign or a flat common mode would move
+compressed: sloped, IF cubic 1   21.584 dB at code 8 (measured gain kept), 24.235 dB at code
+per V^2                          12, IIP3 -11.584, -8.416 and -14.260 dBm at codes 8, 4, 12
+garbled, incomplete, missing     a value that is not a number, no comparator offset, no
+                                 ac_if_15 and no file each stop the run; an evaluation file
+                                 without the detector is accepted
+================================ =============================================================
 
-The two tables of this section predate the degenerated IF stage and the second
-compression window at code 4 (IF stage notes). With both, the model at typical lies within
--0.07 dB to +0.13 dB of the extracted transistors at codes 0, 4, 8, 12 and 15 (the datasheet's
-table of gain against trim code, make datasheet and make test at 768498c).
+The planted DAC fault of the model bench (mixer_trim_unit_doubled) gives model_step_min_db of
+-0.008 dB at typical, against 0.184 dB without it (model bench on the extracted core, with the
+patch on a worktree of 1e9108f, 2026-12-25).
 
-Before its search was used, the model with code 8 was set against the chain bench at code 8
-(signoff sim of the chain bench with mid code, and a scratch command bench running the
-characterisation and the model with code 8, 2026-12-24), at 2.442 GHz, high gain, 10 mV.
-That model took code 12 from a window 70 ns after a code step in the same transient:
+characterise::cubic is checked on two window gains of a known cubic, and
+characterise::carried_cubics, which the short form uses, on a case file, a garbled file and a
+missing one.
 
-============ ================= ================= ==========
-Corner       Transistors (dB)  Model (dB)        Difference
-============ ================= ================= ==========
-typical      21.90             21.72             -0.18
-slow_cold    21.50             21.25             -0.25
-fast_hot     21.44             21.32             -0.12
-============ ================= ================= ==========
+Agreement with the transistors
+------------------------------
 
-The transistor figures are on the extracted core and the model's come from the same netlist.
-The code 12 window read low because the mixer's bias replica follows a code step with a time
-constant near 70 ns, so one time constant after the step the gain had not settled. Each code
-now has a transient of its own from its operating point. At typical the model then gives
-(signoff sim of the model bench, 2026-12-24) against the transistor sweep of make datasheet
-(extracted core, 150 ns of settling, the same day):
+The datasheet's trim sweep runs the characterisation at 27 C and the model beside its
+transient of every code (whole receiver, 150 ns of settling and a 200 ns window at 10 ps
+steps), and prints the model's gain less the transistors' at codes 0, 4, 8, 12 and 15. At
+typical (``signoff sim doc/plots/datasheet.toml trim --corner typical`` on a clean worktree
+of dd2b94d with this characterisation, extracted core, 2026-12-25), against the landed model
+on the same netlist (``signoff sim signoff/veesub.toml model --corner typical`` at dd2b94d,
+the same day):
 
-====== ================= ================= ==========
-Code   Transistors (dB)  Model (dB)        Difference
-====== ================= ================= ==========
-0      18.59             18.77             +0.18
-4      20.48             20.46             -0.02
-8      21.90             21.83             -0.07
-12     23.02             22.99             -0.03
-15     23.71             23.76             +0.05
-====== ================= ================= ==========
+====== ================= =================== ============== =================== ==============
+Code   Transistors (dB)  Model (dB)          Difference     Landed model (dB)   Difference
+====== ================= =================== ============== =================== ==============
+0      18.646            18.616              -0.029         18.830              +0.184
+4      20.211            20.165              -0.046         20.214              +0.003
+8      21.386            21.329              -0.057         21.347              -0.039
+12     22.307            22.243              -0.064         22.306              -0.001
+15     22.886            22.817              -0.069         22.939              +0.053
+====== ================= =================== ============== =================== ==============
 
-Below code 4 the power law is extrapolated, which leaves the largest difference at code 0.
+The code law from the operating points follows the transistors within 0.04 dB from code 0 to
+15, where the landed power law in the branch current, extrapolated below code 4, read 0.18 dB
+high at code 0. The whole table lies about 0.05 dB low, because the gain transient is read
+from 100 ns while this receiver still settles after its LO starts (see Failures).
 
 Time
 ----
 
-One characterisation of the eight-phase core takes 120 s of CPU at 27 C (2026-12-24, the decks
-of the seed-100 calibration run at typical without mismatch, at commit 298050e, copied and run
-one at a time under /usr/bin/time on a machine otherwise idle): 56.1 s for the code 4
-transient, 51.0 s for the code 12 transient, 10.7 s for the detector deck, 0.4 s for the band
-and 0.9 s for the trim table. Away from 27 C there is no detector deck, 108 s. That is well
-over twice the plan's 45 s a temperature, and is listed in signoff/pending. The gain
-transients are 400 ns long since the low tone is read after the receiver has settled
-(Failures); the same decks at 300 ns, timed while four other ngspice runs shared the machine,
-took 48.5 s and 74.4 s, and the detector deck 15.8 s, so load alone moved those figures by up
-to half.
+CPU of each deck (user and system, s), each deck run alone with /usr/bin/time at typical
+without mismatch, the landed decks (model/characterise.tcl at dd2b94d) beside the new ones,
+one of each at a time, on the netlist of the model bench run at dd2b94d (extracted core),
+2026-12-25:
 
-The four-phase core took about 90 s (29.3 s and 29.5 s for the gain transients at 20 ps and
-the default tolerance, 28.3 s for the detector deck, at 768498c). The eight-phase core doubles
-the LO edge rate and holds about 100 devices; the gain decks now run at 12 ps with reltol 3e-3,
-which reads the gains within 0.01 dB of 20 ps at the default tolerance in 0.7 of the time, and
-the detector deck, now the whole receiver at rest, takes less time than the detector alone did
-with its tone source. The closed loop itself took 719 to 793 s of ngspice wall time in the
-seed-100 runs and in the CI run, with other runs on the machine, against the plan's 6 minutes.
+===================== ========== ============ ========== ============
+Deck                  Landed     Landed       New        New
+                      27 C       85 C         27 C       85 C
+===================== ========== ============ ========== ============
+gain, code 4          76.0       72.9
+gain, code 12         73.8       72.3
+gain, code 8, full                            61.6
+gain, code 8, short                                      36.5
+code                                          2.1        1.8
+band                  0.7        0.8         0.7        0.8
+trim                  1.1        1.1
+detector              15.1                    16.1
+total                 166.8      147.1         80.5       39.1
+===================== ========== ============ ========== ============
 
-chain and calibration run the characterisation beside their longer transients, so it adds
-little wall time there. A whole make test holds 56 characterisations (45 of them in the spread
-bench) and eleven closed loops, and took 358.5 CPU minutes in the clean-clone CI run at
-298050e, against the plan's 180 (signoff/pending, cpu_budget). The crossing rows read a
-calibration bench that runs the closed loop alone, without the characterisation that they do
-not use.
+A characterisation at 27 C now takes 0.48 of the landed one, against the target of a third,
+and an evaluation away from 27 C 0.27 of the landed one, against a quarter. The gain
+transient is most of the cost. Its 12 ps step limit sets every step (26 675 points in 320 ns),
+so its CPU goes with its length, and the 100 ns of settling and two windows of one IF period
+each leave 320 ns. The detector deck alone is 0.10 of the landed characterisation. Longer
+steps were tried on the full gain deck: 16 ps read the gain 0.014 dB low in 0.85 of the CPU,
+and 20 ps 0.034 dB low in 0.73, so the step stays at 12 ps. The model bench at typical took 84 s of
+CPU with the new characterisation against 176 s with the landed one (``signoff sim
+signoff/veesub.toml model --corner typical`` at dd2b94d, extracted core, 2026-12-25), and
+printed code 7 in both, 21.066 dB against 21.082 dB, and a smallest step of 0.184 dB against
+0.204 dB. A spread case at fast_hot and 85 C (``signoff sim signoff/veesub.toml spread
+--corner fast_hot --at temp=85 --samples 2 -j 1``, at dd2b94d, the same day) took 131 s of
+CPU a sample, of which the decks at 27 C ran 83 s and those at 85 C 40 s of wall time.
 
 Failures
 --------
+
+Gain read before the receiver has settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain transient is read from 100 ns, on the understanding that the receiver settles within
+100 ns of its LO starting (architecture, Test cost). The drawn mixer of dd2b94d does not yet:
+its bias replica follows with a time constant near 70 ns. The model's table therefore lies
+0.03 to 0.07 dB under the trim sweep (Agreement), and the gain still rises between the low
+and the high window, which reads as less compression. At code 8 the mixer's cubic read
+0.65 per V^2, where the landed cubics of codes 4 and 12 (1.25 and 0.75 per V^2), taken
+linear in the log of the branch current, give 0.98. The IF stage, which settles quickly, read
+0.87 per V^2 against 0.89. Both errors go once the mixer settles within 100 ns, and the
+windows need no change.
+
+Code deck without its supply level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first code deck set the trim sources from a vector holding the supply, made in the table
+plot. After the first operating point that plot was no longer current, the vector could not
+be found, every alter failed and all 16 codes read the operating point of code 0. ngspice
+printed the errors, and testbench::run fails on an error line. The supply is now copied into
+a shell variable before the loop.
+
+Gmin stepping at every code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the trim set by alterparam and reset, an operating point and an AC run at every code,
+the code deck took 7.4 s, because every operating point failed its direct Newton attempt and
+fell back to gmin stepping, and each code solved two of them. The trim sources are now
+altered without a reset (the sample's draws are kept), option noopiter goes straight to gmin
+stepping and option keepopinfo keeps the AC run's own operating point for the common mode and
+the LO levels. The deck takes 1.7 to 2.1 s and gives the same gains to seven digits.
 
 Half-written .spiceinit
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -204,7 +278,8 @@ The first gain deck stepped the code from 4 to 12 at 160 ns and read code 12 fro
 model then read 0.12 to 0.25 dB under the transistors at mid code and 0.22 dB under them at code
 12 itself, and the calibration bench's code lay one below the model's at all three corners of a
 make test run (code_match at its limit). The bias replica had not settled one time constant
-after the step. Code 4 and code 12 now each start from their own operating point.
+after the step. Code 4 and code 12 then each started from their own operating point, and the one gain
+transient of today starts at code 8 from its own.
 
 Detector characterised on other devices' draws
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -239,9 +314,10 @@ The gain deck at code 4, held at the low tone for 500 ns (a copy of the characte
 2026-12-24), read 20.129 dB in the window from 80 ns, 20.208 dB from 180 ns and 20.236 dB from
 340 ns on, while the mixer output common mode fell from 1.427 V to 1.418 V: the receiver had
 not settled from its operating point when the low tone was read, and the closed loop, which
-decides after microseconds of the tone, sees the settled gain. The gain decks now hold the low
-tone to 280 ns and read it from 180 ns, and the high tone from 300 ns, which takes each gain
-transient from 300 to 400 ns. The code 4 table entry at typical then read 20.214 dB (20.135 dB
+decides after microseconds of the tone, sees the settled gain. The gain decks then held the low
+tone to 280 ns and read it from 180 ns, and the high tone from 300 ns, which took each gain
+transient from 300 to 400 ns (the receiver is now being made to settle within 100 ns instead,
+see the first entry). The code 4 table entry at typical then read 20.214 dB (20.135 dB
 before), and code 6 20.806 dB against the loop's 20.849 dB. The seed-100 experiment repeated
 with this change (same command, -j 3) moved one sample, the first at typical, from one code
 above the loop to the loop's code: 4, 11, 7, 10, 8 at typical against 4, 11, 8, 10, 9, and

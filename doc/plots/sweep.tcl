@@ -1,6 +1,8 @@
 # datasheet sweeps of the whole receiver, measured as the chain bench measures
 # usage: tclsh doc/plots/sweep.tcl band|trim
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches testbench.tcl]
+source [file join $testbench::root model characterise.tcl]
+source [file join $testbench::root model model.tcl]
 
 set emf 0.01
 set settle 150e-9
@@ -12,6 +14,8 @@ set reference 0.0571
 set channels {2.412e9 2.427e9 2.442e9 2.462e9 2.484e9}
 set mid_code 8
 set trim_rf 2.442e9
+# codes at which the model's gain is set against the transistors
+set model_codes {0 4 8 12 15}
 
 # two ngspice runs at a time, because the machine is shared
 set parallel 2
@@ -60,7 +64,7 @@ proc run_cases {cases} {
 }
 
 if {[catch {
-    testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
+    testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP}
     set mode [lindex $argv 0]
     if {[llength $argv] != 1 || $mode ni {band trim}} {
         error "usage: tclsh doc/plots/sweep.tcl band|trim"
@@ -79,6 +83,12 @@ if {[catch {
             lappend cases [list trim_$code $trim_rf $code]
             lappend names gain_code${code}_db
         }
+    }
+    # the model's characterisation one deck at a time, before the sweep's own runs
+    if {$mode eq "trim"} {
+        set vvp [model::compile $env(SIGNOFF_DIR)]
+        set parameters [characterise::run $env(SIGNOFF_TEMP)]
+        set model_table [dict get [model::run $vvp $parameters $parameters] table]
     }
     set results [run_cases $cases]
     set gains [lmap result $results {lindex $result 0}]
@@ -106,4 +116,7 @@ if {$mode eq "band"} {
     puts [format "gain_max_db = %.3f" [measure::worst max $gains]]
 } else {
     puts [format "gain_span_db = %.3f" [expr {[lindex $gains end] - [lindex $gains 0]}]]
+    foreach code $model_codes {
+        puts [format "model_diff_code%d_db = %.3f" $code [expr {[lindex $model_table $code] - [lindex $gains $code]}]]
+    }
 }

@@ -4,31 +4,31 @@
 set folder [file dirname [file normalize [info script]]]
 
 # lna of 4 with a cubic of 100 per V^2 (iip3 at 0.1 V of emf), mixer of 1.5 and if stage of 2
-# at every code, no compression past the lna: 12 times, 21.584 dB
+# at every code, no compression past the lna: 12 times, 21.584 dB. the small-signal tables
+# have scales of their own, so only their ratios to the gain code may reach the gain.
 proc flat {} {
-    set emf_low 0.01
-    set emf_high 0.0316
-    set gain [expr {4.0 / (1 - 100 * $emf_low ** 2)}]
-    set lna_high [expr {$gain * (1 - 100 * $emf_high ** 2)}]
-    set values [dict create temperature 27 low_code 4 high_code 12 emf_low $emf_low emf_high $emf_high]
-    foreach {window emf lna} [list low $emf_low 4.0 low_high $emf_high $lna_high \
-            mid $emf_low 4.0 high $emf_high $lna_high] {
-        dict set values lna_$window $lna
-        dict set values mixer_$window 1.5
-        dict set values if_$window 2.0
-        dict set values input_$window [expr {$emf * $lna}]
-        dict set values mix_$window [expr {$emf * $lna * 1.5}]
-        dict set values common_mode_$window 1.4
-    }
-    dict set values band_low_db 0.1
-    dict set values band_high_db -0.2
+    set values [dict create temperature 27 gain_code 8 emf 0.01 \
+        lna_gain 4.0 mixer_gain 1.5 if_gain 2.0 common_mode 1.14 \
+        cubic_temperature 27 lna_cubic 100 mixer_cubic 0 if_cubic 0 \
+        band_low_db 0.1 band_high_db -0.2]
     for {set code 0} {$code < 16} {incr code} {
-        dict set values mixer_current_$code [expr {(16 + $code) * 1e-6}]
-        dict set values if_current_$code [expr {(16 + $code) * 1e-6}]
+        dict set values ac_mixer_$code 2.4
+        dict set values ac_if_$code 1.8
+        dict set values op_common_mode_$code 1.143
     }
     foreach {name value} {detector_slope 1e-3 detector_balance 0 detector_memory 0
             detector_common_gain 0 comparator_offset 0} {
         dict set values $name $value
+    }
+    return $values
+}
+
+# mixer gain 1.5 ((16 + code) / 24)^2, so the if side is 0.06 ((16 + code) / 24)^2 V and the
+# highest code below the 57.1 mV reference is 7
+proc sloped {} {
+    set values [flat]
+    for {set code 0} {$code < 16} {incr code} {
+        dict set values ac_mixer_$code [expr {0.3 * ((16 + $code) / 24.0) ** 2}]
     }
     return $values
 }
@@ -48,32 +48,26 @@ proc write {name values {comment ""}} {
 
 write flat [flat] "12 times at every code, so the search clears every bit and ends at code 0"
 
-# mixer of 1 at code 4 and 2 at code 12, so the if side is 0.08 ((16 + code) / 28)^2.06 V and
-# the highest code below the 57.1 mV reference is 7
-set values [flat]
-dict set values mixer_low 1.0
-dict set values mixer_low_high 1.0
-dict set values mixer_mid 2.0
-dict set values mixer_high 2.0
-dict set values mix_low [expr {[dict get $values input_low] * 1.0}]
-dict set values mix_low_high [expr {[dict get $values input_low_high] * 1.0}]
-dict set values mix_mid [expr {[dict get $values input_mid] * 2.0}]
-dict set values mix_high [expr {[dict get $values input_high] * 2.0}]
-write sloped $values "the search ends at code 7"
+write sloped [sloped] "the search ends at code 7"
 
-# lna of exactly 4, and an if stage of 2 whose cubic is 4 per V^2 at code 4 and 1 per V^2 at
-# code 12: the iip3 is 1 / 12 V of emf (-17.604 dBm) at code 4, 1 / 6 V (-11.584 dBm) at
-# code 12, and at code 8 the cubic is 4 - 3 ln(24 / 20) / ln(28 / 20), which gives -15.339 dBm
-set values [flat]
-foreach {window cubic} {low 4.0 low_high 4.0 mid 1.0 high 1.0} {
-    dict set values lna_$window 4.0
-    set emf [dict get $values [expr {$window in {high low_high} ? "emf_high" : "emf_low"}]]
-    dict set values input_$window [expr {$emf * 4.0}]
-    set mix [expr {$emf * 6.0}]
-    dict set values mix_$window $mix
-    dict set values if_$window [expr {2.0 * (1 - $cubic * $mix ** 2)}]
+# the sloped gain with the if common mode rising 7 mV a code and a detector response of
+# 0.2 V/V to its steps: code 6 then reads 1.72 mV above the reference and code 5 3.29 mV
+# below it, so the search ends at code 5
+set values [sloped]
+for {set code 0} {$code < 16} {incr code} {
+    dict set values op_common_mode_$code [expr {1.143 + 0.007 * ($code - 8)}]
 }
-write compressed $values "if stage cubic of 4 at code 4 and 1 at code 12"
+dict set values detector_common_gain 0.2
+write common $values "the search ends at code 5"
+
+# lna of 4 and mixer of 1.5 ((16 + code) / 24)^2 without compression, and an if stage of 2 at
+# 10 mV of emf with a cubic of 1 per V^2 at every code: the iip3 is 1 / 6 V of emf
+# (-11.584 dBm) at code 8, 0.24 V (-8.416 dBm) at code 4 and 0.12245 V (-14.260 dBm) at
+# code 12
+set values [sloped]
+dict set values lna_cubic 0
+dict set values if_cubic 1.0
+write compressed $values "if stage cubic of 1 per V^2 at every code"
 
 set values [flat]
 dict set values detector_slope abc
@@ -82,3 +76,7 @@ write garbled $values "a value that is not a number"
 set values [flat]
 dict unset values comparator_offset
 write incomplete $values "no comparator offset"
+
+set values [flat]
+dict unset values ac_if_15
+write incomplete_table $values "no small-signal if gain at code 15"
