@@ -18,7 +18,9 @@ proc cosim_lines {vvp} {
     lappend lines "vclock clock_src 0 pulse(0 {vdd} 10n 100p 100p [expr {$::clock_period / 2 - 100e-12}] $::clock_period)"
     lappend lines "rclock clock_src clock 50"
     lappend lines "cclock clock 0 5f"
-    lappend lines "vreset reset_src 0 pwl(0 0 50n 0 50.1n {vdd})"
+    # reset ends before the first clock edge at 10 ns, which must see start low, because the
+    # search waits for a rising edge of start after reset
+    lappend lines "vreset reset_src 0 pwl(0 0 5n 0 5.1n {vdd})"
     lappend lines "rreset reset_src reset_n 50"
     # start waits 100 ns for the receiver to settle after the lo starts, and then stays high
     # through done as a tester would leave it

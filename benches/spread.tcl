@@ -8,9 +8,9 @@ if {[catch {
     testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP}
     set vvp [model::compile $env(SIGNOFF_DIR)]
 
-    # away from 27 C only the gain at the calibration tone is evaluated, so the short gain
-    # transient is enough and the cubics come from the search
-    set search [characterise::run 27]
+    # only the gain at the calibration tone is read, so the search takes one tone level and
+    # the evaluation away from 27 C the short transient with the search's cubics
+    set search [characterise::run 27 1 level]
     if {$env(SIGNOFF_TEMP) == 27} {
         set evaluate $search
     } else {

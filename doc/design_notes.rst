@@ -81,7 +81,8 @@ chain, slow_cold, model: with the undegenerated IF stage the IIP3 was -17.9 dBm 
 -16 dBm (make test at 1038840), and the IF stage's term dominated. The IF pair is now
 degenerated at the same current and gain (IF stage notes). The model's compression was
 taken at code 12 only, while the search uses codes near 4 to 8, where the stages run on less
-current and compress more; it is now taken at codes 4 and 12 (model notes). With the
+current and compress more; it was then taken at codes 4 and 12, and is now taken at the gain
+transient's code 8 and held at every code (model notes). With the
 parameters of the chain bench at slow_cold (signoff sim, 2026-12-24) and its code 8, the model
 gives -14.87 dBm, and -13.60 dBm with the compression of code 12 alone; the IF stage's term is
 still about 2.5 times the mixer's there.

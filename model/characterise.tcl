@@ -20,7 +20,7 @@ namespace eval characterise {
     variable low_start 100e-9
     variable level_time 200e-9
     variable high_start 220e-9
-    variable stops {full 320e-9 short 200e-9}
+    variable stops {full 320e-9 short 200e-9 level 200e-9}
     variable bit 500e-9
     # detector deck: the receiver's code, and the common-mode current step into each if output
     variable detector_code 8
@@ -420,10 +420,12 @@ proc characterise::carried_cubics {path} {
 
 # runs every deck at one temperature, one after another, and returns what finish needs. a
 # characterisation that only evaluates the gain leaves the detector out. the short form reads
-# the gain at the low tone alone and carries the cubics from the search file.
+# the gain at the low tone alone and carries the cubics from the search file. the level form
+# reads the same window and writes no compression, for benches that read the gain at the low
+# tone only.
 proc characterise::start {temp {detector 1} {form full} {search ""}} {
-    if {$form ni {full short}} {
-        error "characterise: form '$form', full or short wanted"
+    if {$form ni {full short level}} {
+        error "characterise: form '$form', full, short or level wanted"
     }
     if {$form eq "short" && ![file exists $search]} {
         error "characterise: a short characterisation needs the search file for its cubics, '$search' is missing"
@@ -477,6 +479,11 @@ proc characterise::finish {token} {
                 [dict get $high ${stage}_input] [dict get $high $stage]]
         }
         set cubic_temperature $temp
+    } elseif {$form eq "level"} {
+        foreach stage {lna mixer if} {
+            set cubic($stage) 0.0
+        }
+        set cubic_temperature $temp
     } else {
         set carried [carried_cubics $search]
         foreach stage {lna mixer if} {
@@ -523,6 +530,8 @@ proc characterise::finish {token} {
     puts $handle "# written by model/characterise.tcl"
     if {$form eq "short"} {
         puts $handle "# cubics carried from [file tail $search]"
+    } elseif {$form eq "level"} {
+        puts $handle "# one tone level, so no compression is measured and the cubics are zero"
     }
     puts $handle "temperature $temp"
     puts $handle "gain_code $gain_code"

@@ -3,8 +3,10 @@
 
 namespace eval model {
     variable root [file dirname [file normalize [info script]]]
+    # iip3_dbm is left out after a characterisation at one tone level, and a bench that reads
+    # it fails on its absence
     variable figures {search_code gain_db trim_error_db untrimmed_error_db gain_band_low_db
-        gain_band_high_db iip3_dbm step_min_db step_max_db}
+        gain_band_high_db step_min_db step_max_db}
 }
 
 proc model::compile {folder} {
@@ -48,6 +50,8 @@ proc model::parse {output} {
                 error "model: table line '$line' out of order or not a number"
             }
             lappend table $value
+        } elseif {$line eq "iip3: no compression measured"} {
+            continue
         } elseif {[regexp {^model: } $line] || [regexp -nocase {error|fatal} $line]} {
             error "model: $line"
         } elseif {$line ne "" && ![regexp {\$finish called} $line]} {

@@ -75,7 +75,11 @@ module veesub_model;
         $display("untrimmed_error_db = %.4f", evaluate.gain_db(8, EMF) - TARGET_DB);
         $display("gain_band_low_db = %.4f", gain + evaluate.band_low_db);
         $display("gain_band_high_db = %.4f", gain + evaluate.band_high_db);
-        $display("iip3_dbm = %.3f", 10.0 * $log10(evaluate.iip3_emf(code) ** 2 / 8.0 / 50.0 / 1e-3));
+        // a characterisation at one tone level carries no compression, and so no intercept
+        if (evaluate.lna_cubic == 0.0 && evaluate.mixer_cubic == 0.0 && evaluate.if_cubic == 0.0)
+            $display("iip3: no compression measured");
+        else
+            $display("iip3_dbm = %.3f", 10.0 * $log10(evaluate.iip3_emf(code) ** 2 / 8.0 / 50.0 / 1e-3));
 
         step_min = 1e9;
         step_max = -1e9;

@@ -530,6 +530,10 @@ if {[catch {model::compile $model_folder} vvp]} {
     check model_evaluation_without_detector {dict get [model::run $vvp $flat [file join $cases incomplete.par]] gain_db} 21.5836 1e-3
     check_error model_incomplete_table {model::run $vvp $flat [file join $cases incomplete_table.par]} "*holds no ac_if_15*"
     check_error model_missing {model::run $vvp [file join $cases none.par] $flat} "*cannot open*"
+    set level [file join $cases level.par]
+    check model_level_gain {dict get [model::run $vvp $level $level] gain_db} 21.5836 1e-3
+    check model_level_no_iip3 {dict exists [model::run $vvp $level $level] iip3_dbm} 0
+    check model_level_search_iip3 {dict get [model::run $vvp $level $compressed 8] iip3_dbm} -11.584 2e-3
 }
 check_error model_parse_unparsed {model::parse "search_code = 6\nsomething else"} "*unparsed line*"
 check_error model_parse_short {model::parse "search_code = 6"} "*printed no gain_db*"

@@ -71,8 +71,8 @@ band        AC of the receiver with the LO static, lna_out over the source from 
             2.484 GHz
 gain        one transient at code 8 from its operating point, 12 ps steps, reltol 3e-3. Full
             form: 10 mV of EMF, read from 100 to 200 ns, then 31.6 mV from 200 ns, read from
-            220 to 320 ns, 320 ns in all. Short form: 10 mV, read from 100 to 200 ns, 200 ns in
-            all. Stage gains from DFTs of the source, lna_out, mix_ip - mix_in and if_p - if_n
+            220 to 320 ns, 320 ns in all. Short and level forms: 10 mV, read from 100 to
+            200 ns, 200 ns in all. Stage gains from DFTs of the source, lna_out, mix_ip - mix_in and if_p - if_n
             over one IF period, and the IF common mode
 detector    the whole receiver at rest (no RF, LO inputs on their 50 ohm, code 8), with the
             IF tones as currents into both IF outputs (Q 90 degrees ahead, into the Q copy of
@@ -96,10 +96,14 @@ of the measured common-mode step.
 characterise::start runs the decks one after another and characterise::finish reads them and
 writes the file, so a command bench never has more than one ngspice run of its own.
 characterise::run is the two together. Their arguments are the temperature, then optionally
-whether the detector deck runs (default yes), the form of the gain deck (full or short,
-default full) and, for the short form, the search file whose cubics are carried. A short file
-says so in a comment and holds cubic_temperature, the temperature at which its cubics were
-measured. No transient is ever run at the search code, so the chain bench's model agreement
+whether the detector deck runs (default yes), the form of the gain deck (full, short or
+level, default full) and, for the short form, the search file whose cubics are carried. A short
+file says so in a comment and holds cubic_temperature, the temperature at which its cubics were
+measured. A level file measures no compression and writes zero cubics, so the model prints no
+IIP3 from it, and a bench that reads the IIP3 fails on its absence. It serves the spread bench,
+whose search and evaluation read the gain at the 10 mV calibration tone only: there the gain
+at code 8 is the measured one, and other codes differ from a file with cubics only through
+the IF stage's input level, which the code moves. No transient is ever run at the search code, so the chain bench's model agreement
 compares the model with transistors that it was not characterised on.
 
 =========== ===================================================== =============================
@@ -109,7 +113,7 @@ chain       search at 27 C gives the code of the three            27 C full with
             transistor transients; the model at the corner        temperature full without
             temperature with that code gives model_error_db and   detector
             iip3_dbm
-spread      search at 27 C, gain at the run temperature with      27 C full with detector, run
+spread      search at 27 C, gain at the run temperature with      27 C level with detector, run
             that code, against 21 dB                              temperature short
 calibration search at the corner's own temperature, against the   run temperature full with
             closed loop's code                                    detector

@@ -69,6 +69,13 @@ dict set values lna_cubic 0
 dict set values if_cubic 1.0
 write compressed $values "if stage cubic of 1 per V^2 at every code"
 
+# one tone level: the flat gains without compression, 21.584 dB and no intercept
+set values [flat]
+foreach stage {lna mixer if} {
+    dict set values ${stage}_cubic 0
+}
+write level $values "no compression measured, so the model prints no iip3"
+
 set values [flat]
 dict set values detector_slope abc
 write garbled $values "a value that is not a number"
