@@ -112,9 +112,10 @@ if {[catch {
         lassign [loop_result calibration $base] code gain finished iq
     } else {
         # the model's search at the same process, supply and temperature, then the loop; one
-        # deck at a time, because signoff counts the bench as one core
+        # deck at a time, because signoff counts the bench as one core. the search reads the
+        # gain at the calibration tone only, so one tone level serves
         set model_vvp [model::compile $env(SIGNOFF_DIR)]
-        set parameters [characterise::finish [characterise::start $env(SIGNOFF_TEMP)]]
+        set parameters [characterise::run $env(SIGNOFF_TEMP) 1 level]
         set model_code [dict get [model::run $model_vvp $parameters $parameters] search_code]
         set base [testbench::run calibration [calibration_deck calibration $vvp 0] 1]
         lassign [loop_result calibration $base] code gain finished iq

@@ -104,16 +104,18 @@ if {[catch {
     set step_stop [expr {$step_time + 100e-9 + $window}]
 
     # trim code from the model at 27 C, then the model at the run temperature; every deck of
-    # this bench runs alone, because signoff counts the bench as one core
+    # this bench runs alone, because signoff counts the bench as one core. the search needs
+    # the gain at the calibration tone only, the evaluation also the compression for the iip3
     set vvp [model::compile $env(SIGNOFF_DIR)]
-    set search [characterise::finish [characterise::start 27]]
-    set code [dict get [model::run $vvp $search $search] search_code]
-    puts stderr "trim code $code from the model's search at 27 C"
     if {$env(SIGNOFF_TEMP) == 27} {
+        set search [characterise::run 27]
         set evaluate $search
     } else {
-        set evaluate [characterise::finish [characterise::start $env(SIGNOFF_TEMP) 0]]
+        set search [characterise::run 27 1 level]
+        set evaluate [characterise::run $env(SIGNOFF_TEMP) 0]
     }
+    set code [dict get [model::run $vvp $search $search] search_code]
+    puts stderr "trim code $code from the model's search at 27 C"
     set model [model::run $vvp $search $evaluate $code]
 
     # transistor transients with that code

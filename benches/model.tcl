@@ -7,7 +7,7 @@ source [file join $testbench::root model model.tcl]
 if {[catch {
     testbench::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP}
     set vvp [model::compile $env(SIGNOFF_DIR)]
-    set parameters [characterise::run $env(SIGNOFF_TEMP)]
+    set parameters [characterise::run $env(SIGNOFF_TEMP) 1 level]
     set result [model::run $vvp $parameters $parameters]
     set table [dict get $result table]
     puts stderr "model gain by code: [join $table {, }] dB"

@@ -446,3 +446,97 @@ the drawn core's merged-finger extraction, "schematic" one of the schematics.
      - open
      - the CPU line of make test; signoff/pending rows cpu_budget and
        characterisation_time.
+
+Fifth review: test cost and bias matching
+-----------------------------------------
+
+The landed Q path, the plan for the test cost and the plan for the bias chain's matching were
+reviewed against a clean-clone CI run at 241a5e7 with every ngspice run timed, a contention
+test of one characterisation deck, lna_ac over ten mismatch samples, and the chain bench and
+closed loop at two fresh crossings. Cases 30, 33, 34 and 36 concern the test cost and are
+mended here. Cases 29, 31, 32 and 35 concern the bias chain and the IF stage, and stay open in
+signoff/pending under the keys named below until their rows are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 14 24
+
+   * - No.
+     - Failing case
+     - Fix
+     - State
+     - Covered by
+   * - 29
+     - Mismatch of the bias chain uses up the trim range: in the three mismatch samples of
+       the CI run the LNA's gain stood -0.33, +0.96 and -0.55 dB from its value without
+       mismatch, the mixer's +0.01, +0.48 and +0.23 dB, and the spread search ended at codes
+       1 to 13.
+     - Every device that sets a bias current is to be sized for matching. The mixer's
+       replica is already 12 fingers at 240 uA, drawn for the receiver's settling (mixer
+       notes).
+     - open
+     - rf_bias_match and spread_code_margin in signoff/pending until the rf_bias deck and
+       the code-margin row of the spread bench are built.
+   * - 30
+     - make test could not land on a 2-core machine: 440.8 CPU min and 61 min on 8 cores,
+       with up to 31 ngspice runs on 8 cores.
+     - The configurations run one after another, each with every core, and every command
+       bench runs its decks one at a time. The receiver settles within 100 ns of its LO
+       starting, so the characterisation reads its gain from 100 ns and the closed loop
+       starts its search at 100 ns. One gain transient a characterisation (case 36).
+     - fixed where the test cost note says so
+     - make test prints each configuration's wall time and its CPU time; the measured
+       figures of the 8-core run and of the clean-clone run under taskset -c 0,1 are in the
+       test cost notes and in signoff/pending where a target is missed.
+   * - 31
+     - At ss, 1.7 V, 27 C with res low and cap high the IF stage runs out of headroom: a
+       1 dB IF tone step reads 0.936 dB, IF common mode 0.926 V.
+     - Headroom of the IF pair and keeper at that crossing.
+     - open
+     - if_headroom_crossing in signoff/pending until its row in signoff/robustness.toml is
+       built.
+   * - 32
+     - The drift after trim breaks its +-0.5 dB share: +0.77 and -0.87 dB at mid codes at
+       fast_hot.
+     - The drift gives way to +-0.55 dB by the gain's temperature behaviour at the fast
+       corner, after the leaves are drawn.
+     - open
+     - spread_drift in signoff/pending until the spread bench prints it.
+   * - 33
+     - The test-cost targets lay below their floors: the search alone takes 2.035 us and a
+       gain deck costs about 0.19 CPU s a nanosecond.
+     - The targets are ratios to the landed decks, timed on the same machine. The closed
+       loop starts at 100 ns and stops 300 ns after done (2.45 us, 2.7 us before), and the
+       calibration bench at typical runs the test_en loop after its own, so make test holds
+       10 closed loops instead of 11.
+     - fixed, figures in the test cost notes
+     - test_en_code on the calibration bench at typical; the timed decks in the test cost
+       notes.
+   * - 34
+     - The gain transient cannot correct the model's detector balance: the IF common-mode
+       step when the LO starts leaves det - det_ref 0.8 to 1.9 mV high between 100 and
+       200 ns, and a fresh sample at slow_cold (seed 200) ended the loop at code 13 and the
+       model's search at code 15.
+     - Dropped. A reset-and-strobe cycle with the LO running would add about 300 ns to every
+       characterisation.
+     - open
+     - model_detector_level in signoff/pending, with the slow_cold case; code_match and
+       code_match_mismatch (within one code) are rows.
+   * - 35
+     - Replicas alone cannot meet the bias match rows: the beta multiplier's pair, written
+       m= without mult=, simulates with one unit's mismatch (trim_table over 30 samples: the
+       mixer branch's sigma 4.98 % as written, 2.81 % with mult on the pair), and a deck at
+       rest reads no mixer current.
+     - mult on every m= copy of a kit device, the pair, mirrors and replicas sized for
+       matching, and the rf_bias deck holding one switch path of each mixer half on.
+     - open
+     - rf_bias_match in signoff/pending.
+   * - 36
+     - An evaluation transient at the search code would make the model-agreement row compare
+       the transistors with themselves.
+     - The gain transient runs at the fixed code 8 at every temperature, and the model
+       carries it to any code by the ratio of small-signal gains from operating points of
+       the whole receiver at every code, with the LO held (model notes).
+     - fixed
+     - model_agreement at every corner; the datasheet's trim sweep prints the model less the
+       transistors at codes 0, 4, 8, 12 and 15 (model notes).

@@ -109,15 +109,15 @@ compares the model with transistors that it was not characterised on.
 =========== ===================================================== =============================
 Bench       Use                                                   Characterisations
 =========== ===================================================== =============================
-chain       search at 27 C gives the code of the three            27 C full with detector, run
+chain       search at 27 C gives the code of the three            27 C level with detector, run
             transistor transients; the model at the corner        temperature full without
-            temperature with that code gives model_error_db and   detector
-            iip3_dbm
+            temperature with that code gives model_error_db and   detector (27 C full with
+            iip3_dbm                                              detector at typical)
 spread      search at 27 C, gain at the run temperature with      27 C level with detector, run
             that code, against 21 dB                              temperature short
-calibration search at the corner's own temperature, against the   run temperature full with
+calibration search at the corner's own temperature, against the   run temperature level with
             closed loop's code                                    detector
-model       search and gain table at typical, for the planted     run temperature full with
+model       search and gain table at typical, for the planted     run temperature level with
             DAC fault                                             detector
 datasheet   gain table against the trim sweep's transistors       run temperature full with
 trim                                                              detector
