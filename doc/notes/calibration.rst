@@ -38,10 +38,12 @@ Testbench
 
 The calibration bench runs the search in d_cosim against the whole circuit at the bench
 clock, with a -36 dBm tone at 2.442 GHz (10 mV EMF) and a 57.1 mV reference tone a side. The
-reference stands for a gain of 20 log(2 x 57.1 mV / 10 mV) = 21.15 dB. start rises at 350 ns,
-because the IF common mode falls by about 60 mV in the first 300 ns while the LO buffers start
-switching, and stays high to the end. The gain is read from a DFT of the differential IF over
-200 ns, 100 ns after done, in the same transient.
+reference stands for a gain of 20 log(2 x 57.1 mV / 10 mV) = 21.15 dB. rst_n rises at 5 ns,
+before the first clock edge at 10 ns, and start rises at 100 ns, once the receiver has settled
+from the LO's start (the chain bench's receiver_settling row), and stays high to the end. The
+first clock edge after start, at 135 ns, begins the search, done rises near 2.135 us, and the
+gain is read from a DFT of the differential IF over 200 ns, 100 ns after done, in the same
+transient, which ends at 2.45 us.
 
 ============== ===================================================================
 Figure         Meaning
@@ -53,9 +55,10 @@ done_us        time at which done rose
 ============== ===================================================================
 
 A d_cosim time reversal before the end of the receive window fails the run, and later ones are
-counted in the command log. With the argument test the bench runs the loop with test_en low
-and with test_en high as two ngspice processes at once, and prints the difference of the two
-codes (test_en_code_diff).
+counted in the command log. With the argument test the bench, at the typical corner, runs a
+second loop with test_en high after its own, one after the other, and prints the difference of
+the two codes (test_en_code_diff). Every deck of the bench runs alone, the model's
+characterisation first.
 
 A true search ends between one trim step below the reference's gain and that gain, because
 gain and reference are read at the same tone and compression cancels. The largest gain step
@@ -162,3 +165,23 @@ and the mixer's bias replica (mixer notes). The equalizers of the loop's first f
 cleared the detector's memory, but they raised the threshold's 3 sigma over 30 samples to
 0.48 dB (with 2.5 kohm coupling) and were removed; a single hold equalizer of 2 um gave 0.36 dB
 and was not kept either.
+
+calibration_loop, typical, start moved from 350 ns to 100 ns: the search never raised done.
+sar_trim resets its record of start high, so that a start already high at reset does not
+count as an edge, and rst_n rose at 50 ns, so the first clock edge after reset (135 ns) saw
+start already high and no edge ever came. rst_n now rises at 5 ns, and the clock edge at 10 ns
+sees start low.
+
+calibration_loop, ss_hot (ss, 1.7 V, 85 C), after the mixer's bias replica was enlarged: the
+loop ended at code 11, 0.56 dB under the reference's gain, against the row's -0.50 dB
+(clean-clone make test at 25f9040). The gain in each bit's window of the same transient was
+20.05 dB at code 8, 20.76 dB at code 12, 20.44 dB at code 10 and 20.60 dB at code 11, so the
+trial of code 12 was read as above the reference while it lay 0.39 dB under it. Whole-receiver
+transients at fixed codes gave 20.64 dB at code 11 and 20.80 dB at code 12, a step of 0.15 dB
+where about 0.4 dB is usual, so the gain flattens at the top of the trim there. The threshold
+bench at ss_hot (detector and comparator at rest) reads the reference within 0.006 dB, and the
+same loop started at 350 ns ended at the same code with the same gain, so the misreading comes
+with the trial code's change in the loop and not with the earlier start. The landed design
+ended at the same code 0.463 dB under the reference; the enlarged replica tracks the RF devices
+over process and gives about 0.1 dB less gain at ss. The row stays in signoff/pending until the
+IF stage's headroom at ss and 1.7 V is mended (fifth review, case 31).

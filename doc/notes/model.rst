@@ -220,6 +220,12 @@ printed code 7 in both, 21.066 dB against 21.082 dB, and a smallest step of 0.18
 --corner fast_hot --at temp=85 --samples 2 -j 1``, at dd2b94d, the same day) took 131 s of
 CPU a sample, of which the decks at 27 C ran 83 s and those at 85 C 40 s of wall time.
 
+The searches of the spread, calibration and model benches, and the chain bench's away from
+typical, now take the one-level form. A spread case at fast_hot and 85 C (``signoff sim
+signoff/veesub.toml spread --corner fast_hot --at temp=85 --samples 0`` at 25f9040, 2026-12-25)
+printed 2, 1, 37 and 15 s of wall time for the code, band, gain and detector decks at 27 C
+(55 s, 0.33 of the landed characterisation) and 2, 1 and 37 s at 85 C.
+
 Failures
 --------
 
@@ -351,3 +357,10 @@ that part. It is not mended: a detector deck with the LO running needs the 20 ps
 closed loop over its 2.5 us, about the CPU of a closed loop for every characterisation. The
 code match row holds within one code in every run, and the one-sided difference is listed in
 signoff/pending (model_detector_level).
+
+spread, one-level search (a scratch run of the model on a parameter file with zero cubics,
+2026-12-25): the model printed an IIP3 of inf, which its parser refused as an unparsed line, so
+every bench would have stopped. The model now prints that no compression was measured, the
+parser accepts that line and leaves iip3_dbm out, and the chain bench, which reads the IIP3,
+takes a full characterisation for its evaluation and would fail on a missing figure
+(tests/measure_test.tcl: model_level_no_iip3, model_level_search_iip3).

@@ -23,9 +23,49 @@ Each command bench's log (command.log in its run folder) gives the wall time of 
 decks, which on a core of its own is its CPU time. The table gives the decks that carry most
 of the cost, timed alone at typical on one design machine, the landed deck of 241a5e7 beside
 the deck of this design where both were timed together. "Runs" counts the runs of each deck
-in one make test.
+in one make test, the planted faults' reruns included.
 
-@DECKS@
+================================= ===== ============= ============= ==========================
+Deck                              Runs  Landed (s)    Now (s)       Note
+================================= ===== ============= ============= ==========================
+characterisation, full, 27 C      1     166.8         80.5          two gain transients of
+                                                                    400 ns before, one of
+                                                                    320 ns now (0.48)
+characterisation, one level       37    166.8         about 55      searches of spread,
+                                                                    calibration, model and
+                                                                    chain away from typical
+                                                                    (0.33)
+characterisation, short           18    147.1         39.1          spread evaluation away
+                                                                    from 27 C (0.27)
+characterisation, full, no        2     147.1         about 65      chain evaluation away
+detector                                                            from 27 C, for the IIP3
+closed loop                       10    632           581           2.45 us against 2.7 us
+                                  (11)                              (0.92)
+================================= ===== ============= ============= ==========================
+
+The characterisation figures are user and system CPU of each deck alone at typical, the landed
+decks of 241a5e7 and the new ones on the netlist of dd2b94d, one after the other on one design
+machine (2026-12-25): gain transients 76.0 and 73.8 s landed against 61.6 s (full) and 36.5 s
+(short and one level), detector deck 15.1 and 16.1 s, band 0.7 s, trim and code decks 1.1 and
+2.1 s. The one-level figure is the sum of the deck times printed by a spread run at fast_hot
+and 85 C (`signoff sim signoff/veesub.toml spread --corner fast_hot --at temp=85 --samples 0`,
+2026-12-25: code 2 s, band 1 s, gain 37 s, detector 15 s), and the full one without the detector
+is the full figure less the detector deck. The closed-loop figures are the wall times of the
+landed deck and of the new one at typical (`signoff sim signoff/robustness.toml
+calibration_loop --corner typical`, 2026-12-25), run at the same time on otherwise idle cores.
+Steps of 25 and 30 ps instead of 20 ps did not shorten the loop: in a side-by-side trial on
+the deck of the 8-core run below, both had run as long as the 20 ps deck when it reached
+1.8 us, because the LO edges set the step.
+
+The other benches of make test, with their wall times in the 8-core run below summed over
+their runs: threshold (30 mismatch samples) 685 s, mixer_tran 321 s, det_balance (three
+corners and three samples) 232 s, det_test 60 s, cmp_decide 44 s, and under 30 s each for
+bias_startup, lna_ac, trim_table, bias_loop and lobuf_loop. The command benches printed their
+decks' wall times in the same run: chain 1538 s over its three corners (93 to 107 s for each
+band-edge transient and 183 s for the gain step at typical), calibration 2398 s before its
+test_en loop, spread 2763 s over its 27 cases, model 92 s, and in signoff/robustness.toml
+calibration 2095 s and calibration_loop 1737 s. Under the full load of 8 cores each deck took
+about a fifth longer than alone (the spread's short gain transient: 45 s against 37 s).
 
 The characterisation no longer needs a second gain transient: one transient at the fixed code
 8 gives the stage gains, and the code deck gives their dependence on the code from operating
