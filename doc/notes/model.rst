@@ -183,6 +183,11 @@ The code law from the operating points follows the transistors within 0.04 dB fr
 high at code 0. The whole table lies about 0.05 dB low, because the gain transient is read
 from 100 ns while this receiver still settles after its LO starts (see Failures).
 
+With the mixer's enlarged bias replica, which settles within 100 ns (mixer notes), the same
+sweep (``signoff sim doc/plots/datasheet.toml trim --corner typical`` at 67abaf4, extracted
+core, 2026-12-25) gives 18.658, 20.215, 21.385, 22.302 and 22.878 dB on transistors at codes 0,
+4, 8, 12 and 15, and the model lies 0.014, 0.011, 0.009, 0.007 and 0.006 dB under them.
+
 Time
 ----
 

@@ -53,6 +53,9 @@ and 85 C (`signoff sim signoff/veesub.toml spread --corner fast_hot --at temp=85
 is the full figure less the detector deck. The closed-loop figures are the wall times of the
 landed deck and of the new one at typical (`signoff sim signoff/robustness.toml
 calibration_loop --corner typical`, 2026-12-25), run at the same time on otherwise idle cores.
+A second pair, the calibration deck of the 8-core run below against the same landed deck, run
+side by side while other simulations shared the machine, took 805 s against 881 s of user CPU
+(0.91).
 Steps of 25 and 30 ps instead of 20 ps did not shorten the loop: in a side-by-side trial on
 the deck of the 8-core run below, both had run as long as the 20 ps deck when it reached
 1.8 us, because the LO edges set the step.
