@@ -96,7 +96,8 @@ ss_cold_rc_low 6      20.913    -0.240        robustness (trim_code_crossing)
 ff_hot_rc_high 6      20.903    -0.250        robustness
 ============== ====== ========= ============= ==========================================
 
-With test_en high the loop ends at the same code as with it low (calibration_test, typical).
+With test_en high the loop ends at the same code as with it low (the calibration bench's
+second loop at typical, test_en_code).
 Under mismatch (calibration_mismatch, three samples at typical) the loop ended at codes 5 to 7
 and gain_error_db lay between -0.307 dB and -0.174 dB, inside -0.85 dB to +0.40 dB.
 

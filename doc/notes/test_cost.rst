@@ -82,4 +82,24 @@ stops 300 ns after done, at 2.45 us instead of 2.7 us.
 Runs
 ----
 
-@RUNS@
+=============================== ====== ========= =========== =========================================
+Clean-clone .ci/run             Cores  Wall      CPU (min)   Configurations, verdicts
+=============================== ====== ========= =========== =========================================
+298050e, 2026-12-24             8      3024 s    358.5       side by side; SIGNOFF PASS for all three
+585435f, 2026-12-24             8      2991 s    358.9       side by side; SIGNOFF PASS for all three
+177a9d9, 2026-12-25             8      failed    ..          a spread run away from 27 C passed its
+                                                             20 minute budget
+7a39bec, 2026-12-25             8      3255 s    388.2       side by side; SIGNOFF PASS for all three
+241a5e7 (the fifth review)      8      3685 s    440.8       side by side
+25f9040, 2026-12-25             8      2968 s    211.8       in series: core 29 s, robustness 724 s,
+                                                             veesub 2203 s; robustness SIGNOFF FAIL
+                                                             (calibration_error_crossing at ss_hot,
+                                                             calibration notes), the others PASS
+@CI2ROW@
+=============================== ====== ========= =========== =========================================
+
+The run at 25f9040 shared the machine with up to three scratch simulations for part of its
+time. Its wall time on 8 cores is held by the veesub configuration, whose calibration bench at
+typical runs its characterisation and two closed loops one after another (about 22 minutes),
+while the other cores have finished. On 2 cores the CPU sum sets the wall time.
+
