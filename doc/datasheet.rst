@@ -92,10 +92,10 @@ Logic clock                     8 MHz
 Characteristics
 ---------------
 
-Every figure in this table is from one clean-clone ``.ci/run`` (``make test``: ``signoff run``
-on signoff/veesub.toml, signoff/robustness.toml and signoff/core.toml, side by side) on
-2026-12-24 at commit 298050e, which took 3024 s of wall time on 8 cores and 358.5 CPU minutes,
-and ended in SIGNOFF PASS for all three configurations. Min, typical and max are over the three corners typical (tt, 1.8 V, 27 C), slow_cold
+Every figure in these tables is from one clean-clone ``.ci/run`` on a 2-core share of a design
+machine (``taskset -c 0,1``) on 2026-12-25 at commit b145c3b (``make test``: ``signoff run`` on
+signoff/core.toml, signoff/robustness.toml and signoff/veesub.toml one after another; README
+names its times and verdicts). Min, typical and max are over the three corners typical (tt, 1.8 V, 27 C), slow_cold
 (ss, 1.7 V, -40 C, res and cap high) and fast_hot (ff, 1.9 V, 85 C, res and cap low), and over
 the temperatures and mismatch samples that a row names. Conversion gain is read against the EMF
 of the 50 ohm source, from a DFT of the differential IF over two IF periods after settling.
@@ -107,52 +107,53 @@ schematic, because some blocks in them are.
 
 Specification rows (units as in the Limit column):
 
-============================================================= ================ ===== ============== ===== ================
-Row                                                           Limit            Min   Typical        Max   Source
-============================================================= ================ ===== ============== ===== ================
-Conversion gain (I), high gain, worse band edge, model's code at least 15 dB   19.91 20.94          21.25 extracted
-Conversion gain after the on-chip trim search (2.442 GHz)     at least 15 dB   20.83 20.85          20.90 extracted
-Gain step, high to low gain                                   10 +- 2 dB       9.70  9.70           9.79  extracted
-LNA noise figure, worst over the band (estimate from .noise)  at most 5 dB     2.24  2.52           2.69  extracted
-S11, high gain, worst over the band                           at most -8 dB    -24.0 -24.0          -20.8 extracted
-S11, low gain, worst over the band                            printed          -14.2 -13.9          -13.9 extracted
-S11 of the core alone, bench coils                            at most -8 dB    -24.7 -24.3          -24.3 extracted
-Supply power, high gain, receiving, I and Q (typical only)    at most 24 mW    ..    21.2           ..    extracted
-Trimmed gain against 21 dB, -40/27/85 C, 3 mismatch samples   +-1.5 dB         -0.99 -0.51 to +0.69 +1.32 model
-Untrimmed gain (code 8) against 21 dB, same cases             printed          -1.40 -0.33 to +2.69 +3.39 model
-Model less transistor gain, 2.442 GHz, magnitude              at most 1 dB     0.02  0.04           0.04  model, extracted
-IIP3, high gain, model's code (stretch)                       at least -16 dBm -14.1 -12.9          -10.6 model
-Bias settling after the supply ramp                           at most 10 us    0.76  0.90           1.40  schematic
-Bias loop gain, peak                                          at most -2 dB    -4.74 -4.37          -3.97 schematic
-Trim search testbench failures                                0                ..    0              ..    logic
-Unknown outputs after reset                                   0                ..    0              ..    logic
-Setup slack, slow and fast corners, 5% derate                 at least 0 ns    ..    35.72          ..    layout
-Hold slack, slow and fast corners, 5% derate                  at least 0 ns    ..    0.145          ..    layout
-Routing violations                                            0                ..    0              ..    layout
-DRC errors, LVS of the core                                   0, match         ..    0, match       ..    layout
-============================================================= ================ ===== ============== ===== ================
+============================================================= ================ ====== ================ ====== ================
+Row                                                           Limit            Min    Typical          Max    Source
+============================================================= ================ ====== ================ ====== ================
+Conversion gain (I), high gain, worse band edge, model's code at least 15 dB   20.13  20.66            20.97  extracted
+Conversion gain after the on-chip trim search (2.442 GHz)     at least 15 dB   20.80  20.80            21.11  extracted
+Gain step, high to low gain                                   10 +- 2 dB       9.74   9.74             9.82   extracted
+LNA noise figure, worst over the band (estimate from .noise)  at most 5 dB     2.24   2.52             2.69   extracted
+S11, high gain, worst over the band                           at most -8 dB    -24.1  -24.1            -20.8  extracted
+S11, low gain, worst over the band                            printed          -14.2  -13.9            -13.9  extracted
+S11 of the core alone, bench coils                            at most -8 dB    -24.7  -24.3            -24.3  extracted
+Supply power, high gain, receiving, I and Q (typical only)    at most 24 mW    ..     21.5             ..     extracted
+Trimmed gain against 21 dB, -40/27/85 C, 3 mismatch samples   +-1.5 dB         -1.07  -0.64 to +0.33   +1.15  model
+Untrimmed gain (code 8) against 21 dB, same cases             printed          -1.15  +0.00 to +1.31   +2.38  model
+Model less transistor gain, 2.442 GHz, magnitude              at most 1 dB     0.00   0.01             0.03   model, extracted
+IIP3, high gain, model's code (stretch)                       at least -16 dBm -15.0  -12.7            -10.2  model
+Bias settling after the supply ramp                           at most 10 us    0.76   0.90             1.40   schematic
+Bias loop gain, peak                                          at most -2 dB    -4.74  -4.37            -3.97  schematic
+Trim search testbench failures                                0                ..     0                ..     logic
+Unknown outputs after reset                                   0                ..     0                ..     logic
+Setup slack, slow and fast corners, 5% derate                 at least 0 ns    ..     35.72            ..     layout
+Hold slack, slow and fast corners, 5% derate                  at least 0 ns    ..     0.145            ..     layout
+Routing violations                                            0                ..     0                ..     layout
+DRC errors, LVS of the core                                   0, match         ..     0, match         ..     layout
+============================================================= ================ ====== ================ ====== ================
 
 Project rows, from the same run, the Q path first:
 
 ========================================================================= ================= ======= ================ ======= ================
 Row                                                                       Limit             Min     Typical          Max     Source
 ========================================================================= ================= ======= ================ ======= ================
-Q conversion gain, high gain, worse band edge                             at least 15 dB    19.90   20.92            21.23   extracted
-Q over I gain error, worse band edge                                      +-0.25 dB         -0.024  -0.019           -0.012  extracted
-Q phase less 90 degrees ahead of I, worse band edge (deg)                 +-1.5 deg         -0.293  -0.219           -0.219  extracted
-Image rejection, ideal complex filter, sign kept, worse band edge         at least 32 dB    50.77   53.23            53.23   extracted
-Image rejection in the receive window, 3 mismatch samples (typical)       at least 28 dB    32.11   ..               39.80   extracted
+Q conversion gain, high gain, worse band edge                             at least 15 dB    20.12   20.64            20.95   extracted
+Q over I gain error, worse band edge                                      +-0.25 dB         -0.022  -0.022           -0.007  extracted
+Q phase less 90 degrees ahead of I, worse band edge (deg)                 +-1.5 deg         -0.330  -0.200           -0.200  extracted
+Image rejection, ideal complex filter, sign kept, worse band edge         at least 32 dB    50.36   53.31            53.31   extracted
+Image rejection in the receive window, 3 mismatch samples (typical)       at least 28 dB    34.01   ..               48.39   extracted
 LO duty of all eight phases inside the extracted core                     48 to 52%         49.39%  50.12 to 50.20%  50.20%  extracted
-IF stage phase at 10 MHz, I then Q (deg)                                  printed           -15.16  -13.58, -13.56   -10.96  extracted
-Q over I gain error of the mixer bench (89 fF LO loads)                   +-0.25 dB         -0.0022 0.0013           0.0013  schematic
-Q phase error of the mixer bench (deg)                                    +-1.5 deg         -0.0053 -0.0053          0.0039  schematic
-Closed-loop gain less the reference's 21.15 dB                            -0.50 to +0.05 dB -0.323  -0.304           -0.253  extracted
-Closed-loop code less the model's code, same corner                       -1 to +1          -1      -1               0       extracted, model
-The same, 3 mismatch samples (typical)                                    -1 to +1          -1      ..               0       extracted, model
-Code found by the closed loop                                             2 to 13           6       6                8       extracted
+Receiver settling after the LO starts, worse band edge (ns)               at most 100 ns    20      20               80      extracted
+IF stage phase at 10 MHz, I then Q (deg)                                  printed           -15.16  -13.58, -13.57   -10.96  extracted
+Q over I gain error of the mixer bench (89 fF LO loads)                   +-0.25 dB         0.0000  0.0000           0.0000  schematic
+Q phase error of the mixer bench (deg)                                    +-1.5 deg         -0.0001 -0.0001          0.0000  schematic
+Closed-loop gain less the reference's 21.15 dB                            -0.50 to +0.05 dB -0.351  -0.351           -0.048  extracted
+Closed-loop code less the model's code, same corner                       -1 to +1          0       0                0       extracted, model
+The same, 3 mismatch samples (typical)                                    -1 to +1          0       ..               1       extracted, model
+Code found by the closed loop                                             2 to 13           6       6                10       extracted
 Code with test_en = 1 less code with test_en = 0                          0                 ..      0                ..      extracted
-Closed loop under mismatch, 3 samples, typical                            -0.85 to +0.40 dB -0.384  ..               +0.035  extracted
-Smallest model gain step between codes (typical)                          at least 0.15 dB  ..      0.204            ..      model
+Closed loop under mismatch, 3 samples, typical                            -0.85 to +0.40 dB -0.473  ..               +0.127  extracted
+Smallest model gain step between codes (typical)                          at least 0.15 dB  ..      0.185            ..      model
 Detector balance, 3 mismatch samples (typical)                            +-0.35 dB         -0.168  ..               +0.141  schematic
 Detector balance without mismatch                                         +-0.35 dB         0.095   0.126            0.149   schematic
 Detector and comparator threshold, 3 sigma of 30 samples (typical)        +-0.35 dB         -0.283  ..               +0.324  schematic
@@ -167,40 +168,45 @@ Final bias current after 100 ns and 100 us ramps, of the conducting value 0.9 to
 Where a row holds at one corner only, the typical column carries it, and ".." marks a column
 that the row does not have. Min and max are over the three corners, typical the typical corner;
 for the spread and mismatch rows the typical column gives the range at the typical corner. The
-supply power is judged at typical; the same run printed 15.6 mW at slow_cold and 29.6 mW at
+supply power is judged at typical; the same run printed 15.7 mW at slow_cold and 30.4 mW at
 fast_hot. The closed-loop rows under mismatch and at the crossing corners are in the robustness
-configuration: the loop alone ends at code 11 at ss, 1.7 V, 85 C (-0.463 dB), at code 8 at ss,
-1.7 V, -40 C with res and cap low (-0.128 dB), and at code 8 at ff, 1.9 V, 85 C with res and
-cap high (-0.214 dB). One of the three mismatch samples at typical ends at code 1, with its gain
-0.353 dB under the reference's. The image tone itself gave 56.33 dB of rejection at typical
-against 53.38 dB from the wanted tone's errors (image bench, outside CI, mixer notes).
+configuration: the loop alone ends at code 11 at ss, 1.7 V, 85 C (-0.560 dB, outside the row's
+-0.50 dB and listed in signoff/pending), at code 9 at ss, 1.7 V, -40 C with res and cap low,
+and -0.264 dB from the reference's gain at ff, 1.9 V, 85 C with res and cap high. The image
+tone itself gave 56.33 dB of rejection at typical against 53.38 dB from the wanted tone's
+errors (image bench, outside CI, 2026-12-24, before the mixer's bias replica was enlarged,
+mixer notes).
 
 The trim code of the chain rows is the one that the model's search at 27 C gives at the
-corner's process and supply (7, 11 and 5 in the run above). The trimmed spread is the model's gain at -40, 27 and 85 C with
+corner's process and supply (6, 11 and 5 in the run above). The trimmed spread is the model's gain at -40, 27 and 85 C with
 that code, against the 21 dB target, over three mismatch samples at each corner.
 
 Gain against trim code
 ----------------------
 
 The trim scales the mixer and IF stage currents by (16 + code) / 24 of their mid-code value.
-At typical, 2.442 GHz and high gain (extracted: the trim sweep of ``make datasheet`` with the
-sources of ca69662; model: the model bench of the clean-clone CI run at 298050e):
+At typical, 2.442 GHz and high gain (the trim sweep of ``make datasheet`` run alone, ``signoff
+sim doc/plots/datasheet.toml trim --corner typical`` at 67abaf4, 2026-12-25: extracted
+transistor transients at every code, and the model's full characterisation at the same corner):
 
-====== ===================== ===============
-Code   Extracted (dB)        Model (dB)
-====== ===================== ===============
-0      18.65                 18.83
-4      20.21                 20.21
-8      21.39                 21.35
-12     22.31                 22.31
-15     22.89                 22.94
-====== ===================== ===============
+====== ===================== =============== ===============
+Code   Extracted (dB)        Model (dB)      Difference (dB)
+====== ===================== =============== ===============
+0      18.658                18.644          -0.014
+4      20.215                20.204          -0.011
+8      21.385                21.376          -0.009
+12     22.302                22.295          -0.007
+15     22.878                22.872          -0.006
+====== ===================== =============== ===============
 
-Below code 4 and above code 12 the model extrapolates its power law in the branch current,
-which leaves its largest difference at code 0.
+The model takes its gain at code 8 from one transient and carries it to the other codes by the
+ratio of the small-signal gains of the mixer and the IF stage at each code, from operating
+points of the whole receiver with the LO held (model notes). It must agree within 0.1 dB at
+codes 4 to 12 and 0.2 dB at code 0.
 
 The plots in doc/plots, drawn by ``make datasheet`` from transistor runs with the extracted
-core (2026-12-24, doc/plots/README.rst names the run), show the conversion gain over the band
+core (2026-12-24, before the mixer's bias replica was enlarged; doc/plots/README.rst names the
+run), show the conversion gain over the band
 (gain_band.png), the image rejection that the I and Q outputs give an ideal complex filter over
 the band (irr_band.png: 53.25 to 53.48 dB at typical, 50.72 to 51.28 dB at slow_cold and 50.17
 to 50.43 dB at fast_hot, code 8), S11 (s11.png), the noise figure (nf.png), the gain against
@@ -230,8 +236,8 @@ another search; a new rising edge does. The search ends on the highest code whos
 below the reference's gain, so the gain lands within one trim step (at most 0.53 dB) below
 21.15 dB at 27 C, and the code is then kept over temperature.
 
-Start must follow the supply by at least 300 ns with the LO running, because the IF common mode
-settles as the LO buffers start switching.
+Start must follow the LO's start by at least 100 ns, in which the receiver settles (the chain
+bench's receiver_settling row).
 
 Test mode
 ---------
@@ -248,33 +254,36 @@ Known limits
 ========================================= ===================================================================
 Limit                                     Reason
 ========================================= ===================================================================
+Closed loop at ss, 1.7 V, 85 C            The loop ends at code 11, -0.560 dB from the reference's gain, against
+                                          the row's -0.50 dB. It reads its trial of code 12 as above the
+                                          reference while the gain is 0.39 dB under it, and the gain
+                                          flattens at the top of the trim there (IF stage headroom).
 Detector and comparator threshold at      3 sigma of -0.43 to +0.47 dB over 30 samples (make
-fast_hot                                  threshold-fast-hot, outside CI) against a share of +-0.35 dB. Twice
-                                          the follower and comparator area again would be needed.
-Drift of the trimmed gain at fast_hot     At ff, 1.9 V the gain with the code set at 27 C falls by 0.86 to
-                                          1.04 dB from 27 to 85 C and rises by 0.74 to 1.14 dB from 27 to
-                                          -40 C in the model (three samples, CI run at 298050e), more than
-                                          the +-0.5 dB budgeted for drift, so the trimmed spread row holds
-                                          with 0.18 dB to spare there (+1.32 dB at -40 C).
-Supply power away from typical            29.6 mW at fast_hot (15.6 mW at slow_cold) with both paths
-                                          running, printed; the 24 mW row is judged at typical (21.2 mW).
-IIP3                                      -14.1 dBm at slow_cold from the model, 1.9 dB above the stretch
-                                          goal.
+fast_hot                                  threshold-fast-hot, outside CI, 2026-12-24) against a share of
+                                          +-0.35 dB. Twice the follower and comparator area again would be
+                                          needed.
+Drift of the trimmed gain at fast_hot     At ff, 1.9 V the gain with the code set at 27 C moved by up to
+                                          1.14 dB between 27 C and either end of the temperature range in
+                                          the model (three samples, CI run at 298050e), more than the
+                                          +-0.5 dB budgeted for drift; the spread bench does not print the
+                                          drift yet.
+Supply power away from typical            30.4 mW at fast_hot (15.7 mW at slow_cold) with both paths
+                                          running, printed; the 24 mW row is judged at typical (21.5 mW).
+IIP3                                      -15.0 dBm at slow_cold from the model, 1.0 dB above the stretch
+                                          goal. The model holds the compression measured at code 8 at
+                                          every code.
 Noise figure                              An estimate of the LNA alone from .noise. ngspice gives no mixer
                                           noise figure and its devices are silent in transient.
-Model characterisation time               120 s of CPU at 27 C and 108 s away from it for the eight-phase
-                                          core, against the 45 s planned (model notes, Time).
-Model's search against the closed loop    The model's search ends one code above the loop in six of ten
-                                          mismatch samples with seed 100 and never below it: with the LO
-                                          running the detector reads about 0.4 mV (0.16 dB) more at the
-                                          same IF level than the model's detector deck at rest (model
-                                          notes, Failures).
+Model's search against the closed loop    The model's search ended one code above the loop in six of ten
+                                          mismatch samples with seed 100 (2026-12-24) and never below it:
+                                          with the LO running the detector reads about 0.4 mV (0.16 dB)
+                                          more at the same IF level than the model's detector deck at rest
+                                          (model notes, Failures).
 Scope                                     2.4 GHz only; a 5 GHz band is not part of this IP. The two IF
                                           stages, the bias cell, the detector and the comparator are
                                           schematics; only lna, mixer and lobuf are drawn.
-CPU time of make test                     358.5 CPU minutes in the clean-clone CI run at 298050e, against the
-                                          plan's 180; on a 2-core machine about three hours, beyond CI's 120
-                                          minutes.
+Test cost                                 make test takes more CPU time than the 180 minutes planned
+                                          (README and doc/notes/test_cost.rst give the measured runs).
 ========================================= ===================================================================
 
 Each of these is listed in signoff/pending or in the notes in doc/notes, with the runs behind it.

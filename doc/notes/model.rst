@@ -205,10 +205,10 @@ gain, code 12         73.8       72.3
 gain, code 8, full                            61.6
 gain, code 8, short                                      36.5
 code                                          2.1        1.8
-band                  0.7        0.8         0.7        0.8
+band                  0.7        0.8          0.7        0.8
 trim                  1.1        1.1
 detector              15.1                    16.1
-total                 166.8      147.1         80.5       39.1
+total                 166.8      147.1        80.5       39.1
 ===================== ========== ============ ========== ============
 
 A characterisation at 27 C now takes 0.48 of the landed one, against the target of a third,

@@ -95,11 +95,15 @@ Clean-clone .ci/run             Cores  Wall      CPU (min)   Configurations, ver
                                                              veesub 2203 s; robustness SIGNOFF FAIL
                                                              (calibration_error_crossing at ss_hot,
                                                              calibration notes), the others PASS
-@CI2ROW@
+b145c3b, 2026-12-25             2      7495 s    239.2       in series, taskset -c 0,1: core 52 s,
+                                                             robustness 2314 s, veesub 5114 s
 =============================== ====== ========= =========== =========================================
 
 The run at 25f9040 shared the machine with up to three scratch simulations for part of its
 time. Its wall time on 8 cores is held by the veesub configuration, whose calibration bench at
 typical runs its characterisation and two closed loops one after another (about 22 minutes),
-while the other cores have finished. On 2 cores the CPU sum sets the wall time.
+while the other cores have finished. On 2 cores the CPU sum sets the wall time: the run at
+b145c3b took 239.2 CPU minutes there, more than the 211.8 of the 8-core run, and 124 min 55 s,
+beyond the 120 minutes of CI, so make test does not yet fit a 2-core CI machine. Both runs gave
+the same value for every row.
 
