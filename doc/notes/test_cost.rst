@@ -107,3 +107,8 @@ b145c3b took 239.2 CPU minutes there, more than the 211.8 of the 8-core run, and
 beyond the 120 minutes of CI, so make test does not yet fit a 2-core CI machine. Both runs gave
 the same value for every row.
 
+Against the benches' own time budgets, the decks on the extracted core summed, in the run at
+b145c3b on 2 cores: chain 452 to 519 s a corner (budget 30 minutes), calibration 1620 s at
+typical with its two loops and 810 to 914 s at the other corners (30 minutes), and each closed
+loop of signoff/robustness.toml at most 751 s (45 minutes).
+
