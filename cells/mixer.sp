@@ -2,10 +2,10 @@
 .subckt mixer vdd vss rf lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315 mix_ip mix_in mix_qp mix_qn ib
 
 * bias input, turned round so that ib stays below 0.9 v
-xmi ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide diode, 0.8 v at slow_cold
-xmn pb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmi
-xmp1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ wide for low source-gate drop
-xmp2 rep pb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 $ 12 times xmp1, 0.6 v of compliance at slow_cold
+xmi ib ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ long for matching, 0.8 v at slow_cold
+xmn pb ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches xmi
+xmp1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ long for matching, wide enough to keep xmn in saturation at slow_cold
+xmp2 rep pb vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54 $ 12 units of xmp1, 0.6 v of compliance at slow_cold
 
 * gate bias replica
 * the lo start pulls channel charge out of vb and the rf gates, and the replica must

@@ -2,15 +2,14 @@ source [file join [file dirname [info script]] common.tcl]
 
 block_begin mixer
 
-# bias replica and gate bias
-mos xmi n 0.5 4 1 ib ib vss
-mos xmn n 0.5 4 1 pb ib vss
-mos xmp1 p 0.5 4 2 pb pb vdd
-mos xmp2 p 0.5 4 24 rep pb vdd
-mos xmr n 0.25 0.7 12 rep rep nr1
-mos xsr1 n 0.25 0.84 6 nr1 vdd nr2
-mos xsr2 n 0.25 0.84 6 nr2 vdd vss
-res xrb 0.35 2 rep vb
+# turn-round mirrors, the nmos pair as abba and xmp2 split about xmp1
+mos xmi_1 n 4 6 1 ib ib vss
+mos xmn_1 n 4 6 1 pb ib vss
+mos xmn_2 n 4 6 1 pb ib vss 1
+mos xmi_2 n 4 6 1 ib ib vss 1
+mos xmp2_1 p 2 8 12 rep pb vdd
+mos xmp1 p 2 8 2 pb pb vdd
+mos xmp2_2 p 2 8 12 rep pb vdd 1
 cap xcb 20 20 vb vss
 
 # loads and if filters of both halves
@@ -30,6 +29,12 @@ res xrgi 0.35 12 vb gi
 cap xcci 22 22 rf gi
 cap xccq 22 22 rf gq
 res xrgq 0.35 12 vb gq
+
+# gate bias replica beside the array it copies
+res xrb 0.35 2 rep vb
+mos xsr2 n 0.25 0.84 6 nr2 vdd vss
+mos xsr1 n 0.25 0.84 6 nr1 vdd nr2
+mos xmr n 0.25 0.7 12 rep rep nr1
 
 # common-centroid array of the rf and bias devices, each in two halves of 15
 # fingers, i and q interleaved so that both halves share the centre

@@ -43,14 +43,16 @@ nested jogs.
 ==========  ============  ================================================
 Block       Area (um2)    Row, left to right
 ==========  ============  ================================================
-lna         18951         dump-gate decap and driver, gate bias, xm1, xm3,
-                          xm2, load resistors, tank capacitor
-mixer       90961         bias replica, IF loads and filter capacitors of
-                          both halves, xrgi, xcci, xccq, xrgq,
+lna         28916         dump-gate decap and driver, bias mirrors,
+                          xcbias, xrbias, replica xm4, xm1, xm3, xm2,
+                          load resistors, tank capacitor
+mixer       98947         bias mirrors, xcb, IF loads and filter
+                          capacitors of both halves, xrgi, xcci, xccq,
+                          xrgq, xrb, replica (xsr2, xsr1, xmr),
                           common-centroid array, LO switches
 lobuf       49250         eight chains in the order 0, 45, 135, 90,
                           180, 225, 315, 270, every second one mirrored
-core        214677        lna, mixer, lobuf
+core        245312        lna, mixer, lobuf
 ==========  ============  ================================================
 
 The pins are labelled on metal4 in the core, at the start of their block
@@ -94,28 +96,39 @@ has the same metal3 drop and the same metal4 length, and a shield jog on each
 side.
 
 The LNA input device (xm1) is one array of 100 fingers inside its own
-substrate ring, between the bias resistor and the cascodes.
+substrate ring, between its replica (xm4, 40 fingers of the same size) and the
+cascodes. The mixer's replica (xmr with its switch copies xsr1 and xsr2) stands
+just left of the common-centroid array, next to the RF devices it copies.
+
+The bias mirrors of both blocks are drawn in common centroid in one dimension.
+In the LNA the output of each mirror is split in two halves about its input:
+xm9 (2 + 2 fingers) about xm8 (2 fingers), and xm11 (20 + 20 fingers) about xm10
+(2 fingers). In the mixer xmi and xmn are single fingers in the order xmi, xmn,
+xmn, xmi, and xmp2 (12 + 12 fingers) stands about xmp1 (2 fingers). Each right
+half is mirrored, drain and source columns both.
 
 Capacitance of the matched nets, from Magic's extraction of the layout built
-by ``make layout`` at commit ec8bb05 (build/layout/core_flat.spice, the same
-capacitors as the merged netlist). Ground is vss. Only gi and gq changed at that
-commit, by 0.3 fF at most, when the gate resistors were shortened.
+by ``make layout`` after the bias mirrors and replicas were redrawn
+(build/layout/core_flat.spice, the same capacitors as the merged netlist, run
+2026-12-25). Ground is vss. gi and gq rose by about 4 fF each from the last
+table, because their span now reaches over the mixer's replica, and the LO nets
+moved by 0.1 fF at most.
 
 ================  ==========  ===========  ==========================
 Net               Total (fF)  Ground (fF)  Spread
 ================  ==========  ===========  ==========================
-gi                123.7       57.6         0.2 fF (limit 5 fF)
-gq                123.9       58.3
+gi                127.6       60.9         0.1 fF (limit 5 fF)
+gq                127.7       61.2
 sai               85.6        45.7         0.2 fF (limit 5 fF)
 sbi               85.5        45.1
 saq               85.5        45.1
 sbq               85.4        45.1
-lo0               89.4        68.9         0.9 fF, 1.06 % (limit 2 %)
+lo0               89.4        68.9         0.9 fF, 1.02 % (limit 2 %)
 lo45              88.5        69.0
-lo90              89.1        68.1
-lo135             89.3        68.0
-lo180             89.3        68.0
-lo225             89.1        68.1
+lo90              89.0        68.1
+lo135             89.2        68.0
+lo180             89.2        68.0
+lo225             89.0        68.1
 lo270             89.0        68.1
 lo315             88.5        67.8
 ================  ==========  ===========  ==========================
@@ -147,27 +160,31 @@ mixer xrb,   10 um, 30 x 30 um   2 um, 20 x 20 um    vb followed a trim step wit
 xcb                                                  110 ns to 150 ns
 ===========  ==================  ==================  ==============================
 
+The bias mirrors and the LNA's replica were resized for matching after the
+core was drawn (LNA and mixer notes), and the rows of both blocks were redrawn
+for them.
+
 The estimated wire-load capacitors left lna, mixer, lobuf and the top level,
 because the extraction carries the wiring now.
 
 Checks
 ------
 
-From ``signoff run signoff/core.toml`` at commit ec8bb05 (SIGNOFF PASS, 39 s
-on 2 cores):
+From ``signoff run signoff/core.toml`` on the redrawn bias (SIGNOFF PASS,
+2026-12-25):
 
 ==========  ===============  =============================  =================
 Cell        DRC violations   LVS                            Wiring (fF)
 ==========  ===============  =============================  =================
-lna         0                12 devices, 7 ports match      605
-mixer       0                49 devices, 16 ports match     2057
+lna         0                16 devices, 7 ports match      1112
+mixer       0                49 devices, 16 ports match     2289
 lobuf       0                88 devices, 18 ports match     1138
-core        0                149 devices, 20 ports match    3843
+core        0                153 devices, 20 ports match    4581
 ==========  ===============  =============================  =================
 
-DRC is zero in the kit's KLayout deck on one thread and in Magic's full rules.
-s11_core (core_ac, the drawn core alone with its coils) is -24.31 dB at
-typical, -24.34 dB at slow_cold and -24.72 dB at fast_hot. The planted fault
+DRC is zero in the kit's KLayout deck on one thread.
+s11_core (core_ac, the drawn core alone with its coils) is -23.50 dB at
+typical, -23.69 dB at slow_cold and -23.62 dB at fast_hot. The planted fault
 lo_phases_crossed (lo90 and lo180 crossed between the buffer and the mixer) is
 caught by LVS on the core.
 
@@ -190,14 +207,14 @@ coupling capacitors, in parallel with them.
 Extraction and run time
 -----------------------
 
-Magic extracts one device a finger, 801 transistors where the schematic has
-102 (149 instances with the resistors and MIMs). The benches that simulate the
+Magic extracts one device a finger, 890 transistors where the schematic has
+106 (153 instances with the resistors and MIMs). The benches that simulate the
 core (lna_ac, chain, calibration) read the project's own netlist,
 build/layout/core_merged.spice, written by tools/merge_fingers.tcl from Magic's
 flat extraction. It merges the fingers of each transistor (same model, nets,
 finger width and length) into one device with nf, w, ad, as, pd and ps summed,
-102 transistors in all, and keeps every capacitor, resistor and MIM as
-extracted. It holds 3840 fF of wiring capacitance, the same as Magic's flat
+106 transistors in all, and keeps every capacitor, resistor and MIM as
+extracted. It holds 4580 fF of wiring capacitance, the same as Magic's flat
 extraction, and signoff matches it against the schematic before each run. Its
 subcircuit has the core's ports in the schematic's order.
 
@@ -225,6 +242,24 @@ With the larger bias replica of commit ec8bb05 (mixer notes, Design notes),
 ``lna_ac`` at typical gave -24.06 dB, -13.87 dB and 2.52 dB, and ``chain`` at
 typical gave code 6, 20.66 dB on I and 20.64 dB on Q, -0.022 dB, -0.20 degrees,
 53.3 dB of IRR, a duty of 50.12 % to 50.20 % and 21.46 mW.
+
+With the bias mirrors and replicas sized for matching (LNA and mixer notes,
+runs of 2026-12-25 on the redrawn extraction), ``lna_ac`` gave the figures
+below, and ``chain`` at typical gave code 6, 20.64 dB on I and 20.61 dB on Q,
+a gain step of 9.75 dB, I/Q gain error -0.021 dB, phase error -0.20 degrees,
+53.4 dB of IRR, IIP3 -12.56 dBm, a duty of 50.12 % to 50.20 %, a settling time
+of 20 ns and 23.00 mW. The 1.54 mW more is almost all the LNA's replica and
+its mirrors (0.82 mA). ``mixer_tran`` (schematic mixer) gave 11.77, 11.77 and
+10.93 dB with I/Q errors below 0.001 dB and 0.001 degrees at the three
+corners.
+
+=======================  ========  =========  ========
+lna_ac, extracted core   typical   slow_cold  fast_hot
+=======================  ========  =========  ========
+S11 high gain (dB)       -23.25    -21.23     -19.68
+S11 low gain (dB)        -14.24    -14.20     -14.55
+NF (dB)                  2.53      2.35       2.66
+=======================  ========  =========  ========
 
 Run time on the extracted core
 ------------------------------

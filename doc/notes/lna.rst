@@ -5,10 +5,13 @@ Design
 ------
 
 The LNA is an inductively degenerated cascode. The input device (xm1, 200 um
-wide in 100 fingers of 2 um at L = 0.15 um) is biased by a one-finger replica
-(xm4) that takes ib. The replica gate reaches in_g through a 31 kohm poly
-resistor, and a 0.8 pF MIM on ib shunts the replica's noise. The LNA's bias is
-not trimmed, so the resistor plays no part in the trim search. No gate-source
+wide in 100 fingers of 2 um at L = 0.15 um) is biased by a replica (xm4) of 40
+of its fingers at the same current density, 800 uA. The replica's gate and
+drain (``rep``) reach in_g through a 31 kohm poly resistor, and a 0.8 pF MIM on
+``rep`` shunts the replica's noise. ib (20 uA) is taken by an NMOS diode (xm8)
+and turned round by an NMOS mirror of 1 : 2 (xm9) and a PMOS mirror of 1 : 20
+(xm10, xm11) into the replica. The LNA's bias is not trimmed, so the resistor
+plays no part in the trim search. No gate-source
 MIM is fitted, because the Cgs of xm1 alone resonates with about 12.8 nH of
 series inductance (Lg, Ls and the DC block together). Ls sets the real part of
 the input impedance together with the losses of Lg and Ls.
@@ -35,6 +38,46 @@ across the gate, which moved the input match below the band, and the output
 wiring adds about 0.2 pF to out. Twenty fingers and 0.18 pF were taken off to
 centre both again (Drawn core, sizes changed by the layout).
 
+Bias matching
+-------------
+
+The replica and the mirrors are sized so that mismatch in the cell moves the
+input device's current by at most about 2.2% a sigma, which leaves room for
+the bias cell's share within +-8% at 3 sigma. A threshold offset between the
+replica and xm1 reaches xm1's current through its gm/Id of 13.5 /V, while a
+ratio error of either mirror passes to it one for one. The mirrors are long
+devices in strong inversion (gm/Id of 6.8 /V in the NMOS pair and 5.1 /V in
+the PMOS pair), and their share is about 0.6%.
+
+===========  ============================  ==================================
+Device       Size                          Reason
+===========  ============================  ==================================
+xm4          2/0.15 um, 40 fingers         xm1's finger at 20 uA, 1.5% a sigma
+xm8          8/4 um, 2 fingers             20 uA, ib at 0.70 to 0.77 V
+xm9          8/4 um, 4 fingers             2 units of xm8, 40 uA
+xm10         12/2 um, 2 fingers            40 uA
+xm11         12/2 um, 40 fingers           20 units of xm10, 800 uA
+===========  ============================  ==================================
+
+Sigma of xm1's drain current over its mean, from a scratch deck of copies of
+the LNA and mixer schematics, each fed by ideal 20 uA sources on ib, at
+typical with the kit's mismatch models (tt_mm, operating point, seed given).
+
+=========================================  ========  ========
+Case                                       sigma     samples
+=========================================  ========  ========
+one-finger replica on ib (before)          15.19%    30, seed 1
+replica of 18 fingers, ideal 360 uA        2.48%     100, seed 7
+replica of 36 fingers, ideal 720 uA        1.92%     100, seed 7
+replica of 72 fingers, ideal 1.44 mA       1.57%     100, seed 7
+this cell                                  2.61%     30, seed 1
+this cell                                  2.12%     300, seed 11
+=========================================  ========  ========
+
+The three ideal cases fit 1.11% from xm1 itself and 9.4% divided by the square
+root of the replica's finger count. A replica of 18 fingers is therefore over
+the 2.2% share even with perfect mirrors.
+
 Ports
 -----
 
@@ -46,7 +89,7 @@ in_g         in         gate of xm1, from Lg
 deg          in/out     source of xm1, to Ls
 out          out        drain of the main cascode, to Ld and the mixer inputs
 hg           in         1 for high gain, 0 for low gain
-ib           in         20 uA bias current into the replica
+ib           in         20 uA bias current, sunk by a diode at 0.70 to 0.77 V
 ===========  =========  =====================================================
 
 Values at the top level
@@ -119,3 +162,19 @@ after the step with either resistor), because ib_lna does not move with the
 code: the LNA is not trimmed. The resistor, which had cost 0.2 dB of noise
 figure (lna_ac, schematic, typical: 2.70 dB against 2.51 dB), went back to
 31 kohm. The slow node was the mixer's RF gate bias (see the mixer notes).
+
+Bias matching, scratch deck of copies of the LNA and mixer on ideal 20 uA
+sources (tt_mm, outside the benches): the one-finger replica moved xm1's
+current by 15.2% a sigma. A replica of 18 fingers on an ideal 360 uA still gave
+2.48%, over the 2.2% share, because xm1's own mismatch is 1.11%. The replica is
+40 fingers at 800 uA. The first turn-round mirror (4/4 um NMOS, 4/2 um PMOS at
+20 uA) held ib at 0.96 V and left pl at 0.27 V, with xm9 in triode, so xm1 ran
+11% low. A 1 : 2 NMOS mirror into a PMOS unit of 24/2 um keeps ib at 0.77 V
+and pl at 0.28 V at slow_cold (operating points).
+
+With ideal 20 uA sources the many-finger replica gives xm1 1.78 mA at
+slow_cold and 2.39 mA at fast_hot, where the one-finger replica gave 2.01 and
+2.23 mA (2.09 and 2.11 mA at typical). The kit shifts the threshold of a
+one-finger device by more than that of a wide one at the ss and ff corners, as
+the mixer notes describe for its replica, so the new replica follows xm1 and
+the old one did not.

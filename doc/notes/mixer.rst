@@ -64,7 +64,7 @@ mix_ip        out        I output, differential with ``mix_in``
 mix_in        out        I output
 mix_qp        out        Q output, differential with ``mix_qn``
 mix_qn        out        Q output
-ib            in         20 uA at mid code, sunk by a diode at 0.71 to 0.80 V
+ib            in         20 uA at mid code, sunk by a diode at 0.74 to 0.80 V
 ============  =========  ==========================================================
 
 Sizes
@@ -78,15 +78,41 @@ Replica                8.4/0.25 um, 12 fingers      12/30 of an RF device, low
                                                     output resistance
 Replica switches       5.04/0.25 um, 6 fingers      switch path at 240 uA; 0.42 um
                                                     fingers short their straps
-Bias input             4/0.5 um NMOS, 8/0.5 um      ``ib`` below 0.9 V
-                       PMOS
-Replica mirror         96/0.5 um PMOS, 24 fingers   12 times the input PMOS
+Bias input             12/4 um NMOS, 2 fingers;     matching, ``ib`` below 0.9 V
+                       16/2 um PMOS, 2 fingers
+Replica mirror         192/2 um PMOS, 24 fingers    12 times the input PMOS
 Gate resistors         13 kohm poly (I and Q)       15 ns with the coupling caps
 LO switches            16/0.15 um                   50 ohm, 60 mV at 1.2 mA
 Loads                  800 ohm poly                 5 dB with ro
 Filter caps            2 pF MIM a side              IF pole near 100 MHz
 Coupling caps          1 pF MIM (I and Q)           17 times the two gates
 =====================  ===========================  ================================
+
+Bias matching
+-------------
+
+The RF current of each half (one switch path conducting) must stay within
+about 2.2% a sigma of its mean for mismatch inside the cell. Most of it came
+from the turn-round mirrors, whose ratio error passes to the RF devices one for
+one, while the replica and the RF devices themselves give about 1% because the
+conducting switch path degenerates the pair. The NMOS pair (xmi, xmn) is now
+12/4 um and the PMOS pair (xmp1, xmp2) 16/2 um a unit, long devices in strong
+inversion with gm/Id of 8.5 and 7.2 /V. They are drawn in common centroid (see
+the layout notes).
+
+Sigma of the I half's RF current (xmai and xmab) over its mean, from a scratch
+deck of copies of the LNA and mixer schematics on ideal 20 uA sources, LO
+inputs held with lo0 to lo135 high, at typical with the kit's mismatch models
+(tt_mm, operating point). The Q half gave the same within 0.15%.
+
+=========================================  ========  ==========
+Case                                       sigma     samples
+=========================================  ========  ==========
+mirrors of 4/0.5 um and 8/0.5 um (before)  5.46%     30, seed 1
+ideal 240 uA into the replica              0.98%     100, seed 7
+this cell                                  1.44%     30, seed 1
+this cell                                  1.29%     300, seed 11
+=========================================  ========  ==========
 
 Results
 -------
