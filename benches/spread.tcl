@@ -17,6 +17,15 @@ if {[catch {
         set evaluate [characterise::run $env(SIGNOFF_TEMP) 0 short $search]
     }
     set result [model::run $vvp $search $evaluate]
+
+    # drift: the gain at the run temperature less the gain at 27 C, both at the search code
+    set code [dict get $result search_code]
+    if {$evaluate eq $search} {
+        set drift 0.0
+    } else {
+        set reference [lindex [dict get [model::run $vvp $search $search] table] $code]
+        set drift [expr {[dict get $result gain_db] - $reference}]
+    }
     puts stderr [format "code %d from the search at 27 C, %.3f dB at %s C" \
         [dict get $result search_code] [dict get $result gain_db] $env(SIGNOFF_TEMP)]
 } message]} {
@@ -27,3 +36,4 @@ if {[catch {
 puts "trim_code = [dict get $result search_code]"
 puts [format "trim_error_db = %.3f" [dict get $result trim_error_db]]
 puts [format "untrimmed_error_db = %.3f" [dict get $result untrimmed_error_db]]
+puts [format "drift_db = %.3f" $drift]
