@@ -92,10 +92,37 @@ proc post::det_test {folder} {
     return [list det_test_shift_db [measure::shift_db $level(off) $level(on) $level(up)]]
 }
 
+# tone over three periods at the calibration level (200 to 500 ns) and 1 db above (700 to
+# 1000 ns), with the mixer idle and running. the row reads the case farther from 1 db.
+proc post::if_step {folder} {
+    set figures {}
+    set steps {}
+    foreach case {idle running} {
+        lassign [measure::waveforms [file join $folder if_step_$case.txt] 2] times if_diff if_common
+        set low [measure::dft_amplitude $times $if_diff 10e6 200e-9 500e-9]
+        set high [measure::dft_amplitude $times $if_diff 10e6 700e-9 1000e-9]
+        set third [measure::dft_amplitude $times $if_diff 30e6 200e-9 500e-9]
+        set step [measure::db20 [expr {$high / $low}]]
+        lappend steps $step
+        lappend figures \
+            if_step_${case}_db $step \
+            if_level_${case}_db [measure::db20 [expr {$low / 2.0 / 0.0571}]] \
+            if_common_${case}_v [measure::mean $times $if_common 200e-9 500e-9] \
+            if_hd3_${case}_dbc [measure::db20 [expr {$third / $low}]]
+    }
+    set worst [lindex $steps 0]
+    foreach step $steps {
+        if {abs($step - 1.0) > abs($worst - 1.0)} {
+            set worst $step
+        }
+    }
+    return [linsert $figures 0 if_step_db $worst]
+}
+
 set bench [lindex $argv 0]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 if {[llength $argv] != 1 || [info commands post::$bench] eq ""} {
-    puts stderr "usage: post.tcl mixer_tran|bias_startup|bias_loop|lobuf_loop|trim_table|det_test"
+    puts stderr "usage: post.tcl mixer_tran|bias_startup|bias_loop|lobuf_loop|trim_table|det_test|if_step"
     exit 1
 }
 if {[catch {post::$bench $folder} figures]} {

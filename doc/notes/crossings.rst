@@ -15,12 +15,14 @@ ss_hot            ss       1.7 V   85 C   typical
 ff_hot_low        ff       1.7 V   85 C   typical
 ss_cold_rc_low    ss       1.7 V   -40 C  low
 ff_hot_rc_high    ff       1.9 V   85 C   high
+ss_rc_low         ss       1.7 V   27 C   res low, cap high
 ================  =======  ======  =====  =============
 
 A case that failed at a crossing is kept as a row of that configuration at that crossing:
 comparator_decides_crossing (cmp_decide at ff_hot_rc_high), trim_code_crossing (calibration at
-ss_hot and ss_cold_rc_low) and calibration_error_crossing (calibration at ss_hot and
-ff_hot_rc_high). lna_ac, chain and calibration hold the extracted core; the other benches hold
+ss_hot and ss_cold_rc_low), calibration_error_crossing (calibration at ss_hot and
+ff_hot_rc_high) and if_step_crossing (if_step at ss_rc_low). ss_rc_low was added for the last
+of these and carries no other bench's figures. lna_ac, chain and calibration hold the extracted core; the other benches hold
 schematic blocks.
 
 Short benches
@@ -126,6 +128,43 @@ ss_cold_rc_low and code 4 (-0.537 dB) at ff_hot_rc_high, one code low, where cod
 0.05 dB under the reference's gain. Before the mixer's bias replica was made faster the same
 runs gave +0.093 dB at ss_hot and -0.951 dB at ff_hot_rc_high, and before the LO buffer's first
 stage was widened, code 15 and -3.26 dB at ss_cold_rc_low.
+
+IF stage step
+-------------
+
+if_step holds the bias cell at code 8, one IF stage and the detector, with the mixer's loads
+and filter capacitors at the stage's inputs and the 10 MHz tone injected into them as currents.
+An AC run sets the tone for 57.1 mV a side at the output (the model's reference level), and the
+transient steps it by 1 dB. The deck runs twice, once with the mixer idle, as the model's
+detector characterisation holds it with the LO inputs grounded, so the stage's gates sit at
+``vdd``, and once with the mixer's running current (30 times ``ib_mix`` a side) drawn from the
+loads. ``if_step_db`` is the step of the case farther from 1 dB. The row if_step_crossing
+requires 0.95 to 1.05 dB at ss_rc_low.
+
+From `signoff sim signoff/robustness.toml if_step --corner CORNER` on 2026-12-25, and for
+slow_cold and fast_hot the same command on a scratch copy of the configuration with those
+corners under build/ (not committed). "Before" is the stage at 4bf2643, "after" the stage with
+its load relief. Idle and running refer to the mixer.
+
+==============  ===========  ==========  =========  ============  ===========  ==========
+Corner          Step before  Step after  CM before  CM after      HD3 before   HD3 after
+                idle (dB)    (dB)        idle (V)   idle (V)      idle (dBc)   idle (dBc)
+==============  ===========  ==========  =========  ============  ===========  ==========
+typical         0.961        0.993       1.124      1.371         -47.4        -63.5
+slow_cold       0.987        0.987       1.180      1.362         -58.5        -58.4
+fast_hot        1.160        0.995       1.043      1.363         -25.8        -66.9
+ss_hot          0.886        0.992       0.892      1.197         -35.6        -62.3
+ff_hot_low      0.850        0.993       0.956      1.231         -32.1        -63.9
+ss_cold_rc_low  0.990        0.992       1.087      1.305         -60.4        -62.9
+ff_hot_rc_high  0.833        0.992       1.185      1.452         -31.3        -61.9
+ss_rc_low       0.848        0.993       0.926      1.212         -32.9        -64.5
+==============  ===========  ==========  =========  ============  ===========  ==========
+
+With the mixer running, the step lay between 0.991 and 0.995 dB at every corner but slow_cold
+(0.987 dB before, 0.986 dB after), both before and after, so only the idle case failed. At fast_hot the idle stage sat so far in
+triode that the AC run set the tone 2.19 dB too high and the step expanded. The output common
+mode with the mixer idle at ss_rc_low, 0.926 V, is the figure of the failed characterisation.
+See the IF stage notes for the cause and the mend.
 
 Design failures
 ---------------

@@ -2,11 +2,12 @@ IF stage
 ========
 
 The IF stage is an NMOS differential pair with source degeneration, 1.05 kohm
-poly loads and a common-mode keeper. It is DC-coupled from the mixer outputs,
-so its input common mode is the mixer load drop below ``vdd`` (about 1.29 V at
-typical, 1.36 V at slow_cold and 1.43 V at fast_hot in the whole receiver). The
-tail is split into two halves, each a 25 : 1 mirror from ``ib`` at a length of
-0.5 um, one under each side of the pair, and the two sources are joined by a
+poly loads relieved by PMOS sources, and a common-mode keeper. It is DC-coupled
+from the mixer outputs, so its input common mode is the mixer load drop below
+``vdd`` (about 1.29 V at typical, 1.36 V at slow_cold and 1.43 V at fast_hot in
+the whole receiver), and ``vdd`` itself while the mixer is idle. The tail is
+split into two halves, each a 25 : 1 mirror from ``ib`` at a length of 1 um,
+one under each side of the pair, and the two sources are joined by a
 270 ohm poly resistor. The resistor carries no DC current, so the degeneration
 costs no headroom. Together the halves carry 1 mA at mid code. ``in_p`` drives
 ``out_n``, so ``out_p - out_n`` has the sign of ``in_p - in_n``.
@@ -23,10 +24,21 @@ more gain, because the 5 kohm output load already takes 2.5 kohm a side.
 The tail is trimmed with the rest of the bias, so a code change would move
 the load current and with it the output common mode. The keeper holds the load
 current constant: the bias cell's IF DAC sends the units that the code leaves
-off to ``ib_comp``, whose diode (xmc, one finger of the tail) drives a sink on
-each output. Each sink has 23 fingers, not 25 (half the tail's 50), because
-the sinks sit about 0.6 V above the tail and gain from channel-length
-modulation.
+off to ``ib_comp``, whose diode (xmc, the same unit as xmd) drives a sink on
+each output. Each sink is 23 times the diode, not 25 (the ratio of a tail
+half), because the sinks sit about 0.8 V above the tail and gain from
+channel-length modulation.
+
+The loads carry the tail and keeper current, about 0.63 mA a side at typical,
+and the bias cell's current rises as 1/R^2 at low resistors, so the poly drop
+rises as 1/R. With the mixer idle the pair's gates sit at ``vdd``, and the
+pair's drain-source voltage is then its gate-source voltage less the load drop.
+Two PMOS sources (xmsp, xmsn) therefore supply about 37% of the load current
+(35% at slow_cold, 39% at fast_hot). They mirror 10 : 1 a diode fed by copies
+of xmd and xmc, so their current is 31 units at every code, as the load current
+is. The relief cuts the drop by the same share and leaves the loads, and with
+them the gain, as they were. The sources are wide enough to stay in saturation
+with 0.33 V across them at slow_cold, where the drop is least.
 
 The output drives 5 kohm in parallel with 2 pF across ``out_p`` and ``out_n``,
 and the detector inputs. The output pole is near 75 MHz, by calculation.
@@ -42,7 +54,7 @@ in_p       in         from ``mix_p``
 in_n       in         from ``mix_n``
 out_p      out        ``if_p``, in phase with ``in_p``
 out_n      out        ``if_n``
-ib         in         20 uA at mid code, sunk by a diode at 0.71 to 0.80 V
+ib         in         20 uA at mid code, sunk by a diode at 0.71 to 0.74 V
 ib_comp    in         the trim units left off, sunk by the keeper diode
 =========  =========  ===============================================
 
@@ -54,11 +66,16 @@ Device        Size                     Reason
 ============  =======================  ===========================================
 Pair          120/0.15 um, 24 fingers  high gm/Id, so the degeneration can be deep
 Degeneration  270 ohm poly             loop gain near 1, no DC drop
-Tail          two 100/0.5 um, 25       25 times the diode each, 1 mA together
+Tail          two 200/1 um, 50         25 times the diode each, 1 mA together
               fingers each
-Diode         4/0.5 um                 one finger of a tail, ``ib`` at 0.8 V
-Keeper        4/0.5 um diode, two      load current constant over the code
-              92/0.5 um sinks
+Diode         8/1 um, 2 fingers        8 um2 holds the tail within 6% at
+                                       3 sigma, ``ib`` at 0.71 to 0.74 V
+Keeper        8/1 um diode, two        load current constant over the code
+              184/1 um sinks
+Relief        8/1 um copies of the     about 37% of the load current, so the
+              diodes, 20/0.5 um PMOS   drop leaves the pair its headroom
+              diode, two 200/0.5 um
+              sources
 Loads         1.05 kohm poly           gain of the undegenerated stage at the
                                        codes in use
 ============  =======================  ===========================================
@@ -86,6 +103,9 @@ Input intercept, before (V)        0.54           0.43           0.75
 Tail DC (V)                        0.50           0.51           0.68
 =================================  =============  =============  =============
 
+The output DC of this table predates the load relief, which raised the
+outputs by about 0.24 V at typical and 0.31 V at fast_hot.
+
 So the stage's own intercept rose by 4.2 to 4.6 dB at the same gain. The gain
 from the lowest to the highest code of the search range moves less than
 before, because the degenerated stage follows its current less: 1.02 dB from
@@ -103,13 +123,21 @@ reaches only the IF pins.
 Limits
 ------
 
-The drain margin of the pair is least at fast_hot, where the outputs sit at
-1.07 V and the inputs at 1.43 V. In the same scratch deck at fast_hot and code 3
+With the mixer idle the pair's drain-source voltage is its gate-source voltage
+less the load drop. Before the load relief it was 0.05 V at fast_hot, 0.08 V at
+ss_hot and ff_hot_low and 0.13 V at ss_rc_low, against 0.09 to 0.15 V of
+saturation voltage (scratch operating points of the if_step deck, 2026-12-25).
+With the relief the idle outputs sit 0.18 to 0.32 V higher in if_step.
+
+With the mixer running, the drain margin of the pair is least at fast_hot. Before the
+relief the outputs sat there at 1.07 V and the inputs at 1.43 V. In the scratch deck of the
+results above, at fast_hot and code 3
 the third harmonic at the output is -63.5 dBc at 62 mV of differential input,
 -42.8 dBc at 194 mV and -32.8 dBc at 300 mV (about 49 mV of source EMF). The
 last step rises a little faster than a cubic would give, so the pair starts
 to leave saturation on the peaks there. The undegenerated stage gave -24.6 dBc
-at 300 mV.
+at 300 mV. These figures predate the relief, which raised the running outputs at fast_hot to
+1.39 V (pair drain-source voltage 0.81 V against 0.52 V, scratch operating point at code 8).
 
 Design notes
 ------------
@@ -166,3 +194,51 @@ needed 23 fingers to hold the output common mode, which then moves by less than 
 codes 4 to 12 at typical in the same deck. With it the chain bench gave -13.21 dBm at typical
 and -14.87 dBm at slow_cold (signoff sim, 2026-12-24, with the model's cubics taken at codes 4
 and 12, see the model notes).
+
+if_step, ss_rc_low (ss, 1.7 V, 27 C, res low, cap high): the model's characterisation stopped
+because the detector's IF tone stepped by 0.936 dB for a 1 dB step. Its detector deck holds the
+LO inputs low, so the mixer is idle and the stage's gates sit at ``vdd``. The outputs stood at
+0.926 V, which left the pair 0.13 V from drain to source against 0.09 V of saturation voltage,
+and the tone's troughs took it into triode. The if_step bench read 0.848 dB there, with the
+third harmonic at -32.9 dBc, and the same idle case failed at ss_hot, ff_hot_low, ff_hot_rc_high
+and fast_hot. The load drop was cut by the PMOS relief described above rather than by a lower
+load or tail current, which would have cost gain or the degeneration's linearity. The idle outputs
+now sit at 1.21 V at ss_rc_low and every corner reads 0.986 to 0.995 dB (crossing notes).
+In a scratch deck with the mixer running (code 8) the gain at 10 MHz went from 6.37 to
+6.47 dB at typical, 6.24 to 6.16 dB at slow_cold and 5.91 to 6.64 dB at fast_hot, where the
+running pair had had only 0.52 V across it, and the phase at typical from -13.68 to
+-13.89 degrees. The output common mode moves by 12 mV over codes 0 to 15 at typical in that
+deck, against 18 mV before, both with the mixer current following its own trim.
+The receiver benches were rerun on 2026-12-25 through `signoff sim signoff/veesub.toml BENCH
+--corner CORNER`, with chain on the extracted core. Where two figures are given, the first is
+mixer_tran with the stage of the parent commit, from a scratch copy of the cells and the
+configuration (not kept), and chain was run after the change only:
+
+==========  ==========================  ==================  ==================  ==================
+Bench       Figure                      typical             slow_cold           fast_hot
+==========  ==========================  ==================  ==================  ==================
+mixer_tran  conversion gain, I (dB)     11.681 to 11.786    11.586 to 11.497    10.894 to 11.666
+mixer_tran  Q over I gain (dB)          0.0000              0.0000              0.0000
+mixer_tran  Q phase error (deg)         -0.0001             0.0000              -0.0001
+mixer_tran  supply current (mA)         9.103 to 9.181      6.936 to 6.965      12.422 to 12.573
+chain       trim code                   6
+chain       conversion gain, high (dB)  20.77
+chain       power (mW)                  21.598
+chain       I/Q gain error (dB)         -0.022
+chain       I/Q phase error (deg)       -0.201
+chain       image rejection (dB)        53.31
+chain       IF phase, I and Q (deg)     -13.81, -13.80
+chain       settling (ns)               25
+chain       IIP3 (dBm)                  -12.96
+==========  ==========================  ==================  ==================  ==================
+
+The supply current of the two stages rose by 78 uA at typical (0.14 mW), for the relief's
+reference and a slightly larger tail current.
+
+Tail mismatch, typical: with a 4/0.5 um diode the tail current spread by 13.0% at 3 sigma
+about its mean and the keeper current by 16.4%, because the diode's 2 um2 carried nearly all of
+it. The diodes are now 8/1 um and the tails and sinks 1 um long at the same ratios, which gives
+6.0% and 7.6%, and the output offset fell from 6.31 to 4.63 mV rms. These come from a scratch
+deck of the stage alone with an ideal 20 uA ``ib`` and 5.83 uA ``ib_comp`` (code 8), the inputs
+at 1.329 V and 5 kohm across the outputs, over 30 samples (`signoff sim` on a scratch
+configuration with ``--samples 30``, 2026-12-25).
