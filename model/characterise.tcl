@@ -95,12 +95,7 @@ proc characterise::band_deck {name header} {
     return $deck
 }
 
-# whole receiver, first instance as in the other decks, with the lo held static. at every
-# code: the operating point (if common mode, lo levels) and a one-point ac at the if with a
-# current into the i rf gate, for the small-signal gains of the mixer and the if stage
-proc characterise::code_deck {name header} {
-    variable codes
-    variable phases_on
+proc characterise::require_extraction {} {
     global env
     set netlist [open $env(SIGNOFF_NETLIST) r]
     set text [read $netlist]
@@ -110,6 +105,25 @@ proc characterise::code_deck {name header} {
             error "characterise: $env(SIGNOFF_NETLIST) has no net $net, so the core is not the merged extraction"
         }
     }
+}
+
+# the buffer inputs are forced rather than the lo nets, so no inverter fights the force
+proc characterise::held_lo {} {
+    variable phases_on
+    set lines {}
+    foreach phase $testbench::phases {
+        set level [expr {$phase in $phases_on ? "vdd" : "0"}]
+        lappend lines "rhold$phase xdut.xcore.lobuf_0.a$phase $level 100"
+    }
+    return $lines
+}
+
+# whole receiver, first instance as in the other decks, with the lo held static. at every
+# code: the operating point (if common mode, lo levels) and a one-point ac at the if with a
+# current into the i rf gate, for the small-signal gains of the mixer and the if stage
+proc characterise::code_deck {name header} {
+    variable codes
+    require_extraction
 
     set deck [testbench::preamble "characterisation $name" $header]
     set lines {}
@@ -124,11 +138,7 @@ proc characterise::code_deck {name header} {
     lappend lines "ratest atest 0 1meg" "catest atest 0 10p"
     lappend lines [testbench::instance]
 
-    # the buffer inputs are forced rather than the lo nets, so no inverter fights the force
-    foreach phase $testbench::phases {
-        set level [expr {$phase in $phases_on ? "vdd" : "0"}]
-        lappend lines "rhold$phase xdut.xcore.lobuf_0.a$phase $level 100"
-    }
+    lappend lines {*}[held_lo]
     lappend lines "iinject 0 xdut.xcore.mixer_0.gi dc 0 ac 1u"
     append deck [join $lines \n]\n
     append deck [testbench::code_pins 0]
@@ -183,6 +193,7 @@ proc characterise::detector_deck {name header} {
     variable bit
     variable detector_code
     variable common_current
+    require_extraction
     set deck [testbench::preamble "characterisation $name" $header]
     set frequency $testbench::if_frequency
     set omega [expr {2.0 * acos(-1) * $frequency}]
@@ -200,6 +211,10 @@ proc characterise::detector_deck {name header} {
     lappend lines "ratest atest 0 1meg" "catest atest 0 10p"
     lappend lines "ccmp cmp 0 5f"
     lappend lines [testbench::instance]
+
+    # lo held with one switch path of each mixer half on, so that the mixer draws its own
+    # current and the if stages sit at their running operating point at every corner
+    lappend lines {*}[held_lo]
 
     # if tone level and common mode by bit, each bit starting at a code change
     set first [expr {2 * $bit - $bit / 8.0}]
