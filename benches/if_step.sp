@@ -2,8 +2,8 @@ if_step i if stage between the mixer loads and the detector, tone stepped by 1 d
 
 * the tone is set by an ac run for the calibration level a side at the output (the model's
 * reference, 57.1 mv), then raised by 1 db at 500 ns. the first run holds the mixer idle, as
-* the model's detector characterisation does with its lo inputs grounded, so the stage's
-* inputs sit at vdd. the second draws the mixer's running current.
+* before the lo starts, so the stage's inputs sit at vdd and the pair has the least headroom.
+* the second draws the mixer's running current.
 .param tone=0 one_db=0.122018454 mixer_ratio=0
 vsup vdd 0 {vdd}
 
