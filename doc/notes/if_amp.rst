@@ -196,8 +196,10 @@ and -14.87 dBm at slow_cold (signoff sim, 2026-12-24, with the model's cubics ta
 and 12, see the model notes).
 
 if_step, ss_rc_low (ss, 1.7 V, 27 C, res low, cap high): the model's characterisation stopped
-because the detector's IF tone stepped by 0.936 dB for a 1 dB step. Its detector deck holds the
-LO inputs low, so the mixer is idle and the stage's gates sit at ``vdd``. The outputs stood at
+because the detector's IF tone stepped by 0.936 dB for a 1 dB step. Its detector deck then held
+the LO inputs low, so the mixer was idle and the stage's gates sat at ``vdd`` (the deck now
+holds one switch path of each mixer half on, model notes, and the idle case stays in if_step as
+the stage's state before the LO starts). The outputs stood at
 0.926 V, which left the pair 0.13 V from drain to source against 0.09 V of saturation voltage,
 and the tone's troughs took it into triode. The if_step bench read 0.848 dB there, with the
 third harmonic at -32.9 dBc, and the same idle case failed at ss_hot, ff_hot_low, ff_hot_rc_high

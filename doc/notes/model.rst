@@ -74,7 +74,7 @@ gain        one transient at code 8 from its operating point, 12 ps steps, relto
             220 to 320 ns, 320 ns in all. Short and level forms: 10 mV, read from 100 to
             200 ns, 200 ns in all. Stage gains from DFTs of the source, lna_out, mix_ip - mix_in and if_p - if_n
             over one IF period, and the IF common mode
-detector    the whole receiver at rest (no RF, LO inputs on their 50 ohm, code 8), with the
+detector    the whole receiver at rest (no RF, code 8, LO held as in the code deck), with the
             IF tones as currents into both IF outputs (Q 90 degrees ahead, into the Q copy of
             the rectifier) and the reference behind 50 ohm; five bits of 500 ns as the search
             drives them (levels 0, +1, +1, 0 dB, then 0 dB after a 10 uA common-mode current
@@ -233,6 +233,21 @@ printed 2, 1, 37 and 15 s of wall time for the code, band, gain and detector dec
 
 Failures
 --------
+
+IF stages off in the detector deck at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+model, fast_hot (signoff sim, 2026-12-25, after the IF stage's load relief): the
+characterisation stopped because the detector's IF tone stepped by 1.090 dB for a 1 dB step.
+The detector deck then left the LO inputs on their 50 ohm, and at ff, 1.9 V, 85 C the
+self-biased buffers settled with the switches on, so the mixer outputs stood at 0.37 V, the IF
+pair was off and its outputs sat at 1.84 V, where the new PMOS relief sources left saturation on
+the tone. At typical the same deck left the mixer idle with its outputs at vdd, so the deck's
+IF operating point depended on the corner, and in neither case was it the loop's. The detector
+deck now holds the buffer inputs as the code deck does, one switch path of each mixer half on,
+so the mixer draws its own current and the IF stages sit near their running operating point at
+every corner. The model bench then gave codes 6, 11 and 4 at typical, slow_cold and fast_hot
+(signoff sim without mismatch, 2026-12-25).
 
 Gain read before the receiver has settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
