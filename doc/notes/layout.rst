@@ -43,7 +43,7 @@ nested jogs.
 ==========  ============  ================================================
 Block       Area (um2)    Row, left to right
 ==========  ============  ================================================
-lna         28916         dump-gate decap and driver, bias mirrors,
+lna         31513         dump-gate decap and driver, bias mirrors,
                           xcbias, xrbias, replica xm4, xm1, xm3, xm2,
                           load resistors, tank capacitor
 mixer       98947         bias mirrors, xcb, IF loads and filter
@@ -52,7 +52,7 @@ mixer       98947         bias mirrors, xcb, IF loads and filter
                           common-centroid array, LO switches
 lobuf       49250         eight chains in the order 0, 45, 135, 90,
                           180, 225, 315, 270, every second one mirrored
-core        245312        lna, mixer, lobuf
+core        251351        lna, mixer, lobuf
 ==========  ============  ================================================
 
 The pins are labelled on metal4 in the core, at the start of their block
@@ -96,14 +96,14 @@ has the same metal3 drop and the same metal4 length, and a shield jog on each
 side.
 
 The LNA input device (xm1) is one array of 100 fingers inside its own
-substrate ring, between its replica (xm4, 40 fingers of the same size) and the
+substrate ring, between its replica (xm4, 48 fingers of the same size) and the
 cascodes. The mixer's replica (xmr with its switch copies xsr1 and xsr2) stands
 just left of the common-centroid array, next to the RF devices it copies.
 
 The bias mirrors of both blocks are drawn in common centroid in one dimension.
 In the LNA the output of each mirror is split in two halves about its input:
-xm9 (2 + 2 fingers) about xm8 (2 fingers), and xm11 (20 + 20 fingers) about xm10
-(2 fingers). In the mixer xmi and xmn are single fingers in the order xmi, xmn,
+xm9 (4 + 4 fingers) about xm8 (2 fingers), and xm11 (24 + 24 fingers) about xm10
+(4 fingers). In the mixer xmi and xmn are single fingers in the order xmi, xmn,
 xmn, xmi, and xmp2 (12 + 12 fingers) stands about xmp1 (2 fingers). Each right
 half is mirrored, drain and source columns both.
 
@@ -176,15 +176,15 @@ From ``signoff run signoff/core.toml`` on the redrawn bias (SIGNOFF PASS,
 ==========  ===============  =============================  =================
 Cell        DRC violations   LVS                            Wiring (fF)
 ==========  ===============  =============================  =================
-lna         0                16 devices, 7 ports match      1112
+lna         0                16 devices, 7 ports match      1238
 mixer       0                49 devices, 16 ports match     2289
 lobuf       0                88 devices, 18 ports match     1138
-core        0                153 devices, 20 ports match    4581
+core        0                153 devices, 20 ports match    4708
 ==========  ===============  =============================  =================
 
 DRC is zero in the kit's KLayout deck on one thread.
-s11_core (core_ac, the drawn core alone with its coils) is -23.50 dB at
-typical, -23.69 dB at slow_cold and -23.62 dB at fast_hot. The planted fault
+s11_core (core_ac, the drawn core alone with its coils) is -23.31 dB at
+typical, -23.49 dB at slow_cold and -23.42 dB at fast_hot. The planted fault
 lo_phases_crossed (lo90 and lo180 crossed between the buffer and the mixer) is
 caught by LVS on the core.
 
@@ -207,14 +207,14 @@ coupling capacitors, in parallel with them.
 Extraction and run time
 -----------------------
 
-Magic extracts one device a finger, 890 transistors where the schematic has
+Magic extracts one device a finger, 912 transistors where the schematic has
 106 (153 instances with the resistors and MIMs). The benches that simulate the
 core (lna_ac, chain, calibration) read the project's own netlist,
 build/layout/core_merged.spice, written by tools/merge_fingers.tcl from Magic's
 flat extraction. It merges the fingers of each transistor (same model, nets,
 finger width and length) into one device with nf, w, ad, as, pd and ps summed,
 106 transistors in all, and keeps every capacitor, resistor and MIM as
-extracted. It holds 4580 fF of wiring capacitance, the same as Magic's flat
+extracted. It holds 4710 fF of wiring capacitance, the same as Magic's flat
 extraction, and signoff matches it against the schematic before each run. Its
 subcircuit has the core's ports in the schematic's order.
 
@@ -244,21 +244,24 @@ typical gave code 6, 20.66 dB on I and 20.64 dB on Q, -0.022 dB, -0.20 degrees,
 53.3 dB of IRR, a duty of 50.12 % to 50.20 % and 21.46 mW.
 
 With the bias mirrors and replicas sized for matching (LNA and mixer notes,
-runs of 2026-12-25 on the redrawn extraction), ``lna_ac`` gave the figures
-below, and ``chain`` at typical gave code 6, 20.64 dB on I and 20.61 dB on Q,
-a gain step of 9.75 dB, I/Q gain error -0.021 dB, phase error -0.20 degrees,
-53.4 dB of IRR, IIP3 -12.56 dBm, a duty of 50.12 % to 50.20 %, a settling time
-of 20 ns and 23.00 mW. The 1.54 mW more is almost all the LNA's replica and
-its mirrors (0.82 mA). ``mixer_tran`` (schematic mixer) gave 11.77, 11.77 and
-10.93 dB with I/Q errors below 0.001 dB and 0.001 degrees at the three
-corners.
+runs of 2026-12-25 on the redrawn extraction, with the bias cell and IF stage
+of main at 0b2c002), ``lna_ac`` gave the figures below, and ``chain`` at
+typical gave code 6, 20.78 dB on I and 20.76 dB on Q, a gain step of 9.74 dB,
+I/Q gain error -0.021 dB, phase error -0.20 degrees, 53.4 dB of IRR, IIP3
+-12.8 dBm, a duty of 50.12 % to 50.20 %, a settling time of 25 ns and
+23.55 mW. The LNA's replica and its mirrors take 1.04 mA, where the one-finger
+replica took 20 uA, which leaves 0.45 mW below the 24 mW limit. ``mixer_tran``
+(schematic mixer) gave 11.91, 11.56 and 11.85 dB at typical, slow_cold and
+fast_hot, with I/Q errors below 0.001 dB and 0.001 degrees. ``rf_bias`` at
+typical (30 samples) gave 6.55% at 3 sigma for the LNA, 4.74% for the I half
+and 4.50% for the Q half of the mixer.
 
 =======================  ========  =========  ========
 lna_ac, extracted core   typical   slow_cold  fast_hot
 =======================  ========  =========  ========
-S11 high gain (dB)       -23.25    -21.23     -19.68
-S11 low gain (dB)        -14.24    -14.20     -14.55
-NF (dB)                  2.53      2.35       2.66
+S11 high gain (dB)       -23.07    -21.04     -19.33
+S11 low gain (dB)        -14.30    -14.18     -14.65
+NF (dB)                  2.53      2.38       2.64
 =======================  ========  =========  ========
 
 Run time on the extracted core

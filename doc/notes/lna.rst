@@ -5,11 +5,11 @@ Design
 ------
 
 The LNA is an inductively degenerated cascode. The input device (xm1, 200 um
-wide in 100 fingers of 2 um at L = 0.15 um) is biased by a replica (xm4) of 40
-of its fingers at the same current density, 800 uA. The replica's gate and
+wide in 100 fingers of 2 um at L = 0.15 um) is biased by a replica (xm4) of 48
+of its fingers at the same current density, 960 uA. The replica's gate and
 drain (``rep``) reach in_g through a 31 kohm poly resistor, and a 0.8 pF MIM on
 ``rep`` shunts the replica's noise. ib (20 uA) is taken by an NMOS diode (xm8)
-and turned round by an NMOS mirror of 1 : 2 (xm9) and a PMOS mirror of 1 : 20
+and turned round by an NMOS mirror of 1 : 4 (xm9) and a PMOS mirror of 1 : 12
 (xm10, xm11) into the replica. The LNA's bias is not trimmed, so the resistor
 plays no part in the trim search. No gate-source
 MIM is fitted, because the Cgs of xm1 alone resonates with about 12.8 nH of
@@ -47,16 +47,16 @@ the bias cell's share within +-8% at 3 sigma. A threshold offset between the
 replica and xm1 reaches xm1's current through its gm/Id of 13.5 /V, while a
 ratio error of either mirror passes to it one for one. The mirrors are long
 devices in strong inversion (gm/Id of 6.8 /V in the NMOS pair and 5.1 /V in
-the PMOS pair), and their share is about 0.6%.
+the PMOS pair), and their share is about 0.5%.
 
 ===========  ============================  ==================================
 Device       Size                          Reason
 ===========  ============================  ==================================
-xm4          2/0.15 um, 40 fingers         xm1's finger at 20 uA, 1.5% a sigma
+xm4          2/0.15 um, 48 fingers         xm1's finger at 20 uA, 1.4% a sigma
 xm8          8/4 um, 2 fingers             20 uA, ib at 0.70 to 0.77 V
-xm9          8/4 um, 4 fingers             2 units of xm8, 40 uA
-xm10         12/2 um, 2 fingers            40 uA
-xm11         12/2 um, 40 fingers           20 units of xm10, 800 uA
+xm9          8/4 um, 8 fingers             4 units of xm8, 80 uA
+xm10         12/2 um, 4 fingers            80 uA
+xm11         12/2 um, 48 fingers           12 units of xm10, 960 uA
 ===========  ============================  ==================================
 
 Sigma of xm1's drain current over its mean, from a scratch deck of copies of
@@ -70,8 +70,8 @@ one-finger replica on ib (before)          15.19%    30, seed 1
 replica of 18 fingers, ideal 360 uA        2.48%     100, seed 7
 replica of 36 fingers, ideal 720 uA        1.92%     100, seed 7
 replica of 72 fingers, ideal 1.44 mA       1.57%     100, seed 7
-this cell                                  2.61%     30, seed 1
-this cell                                  2.12%     300, seed 11
+this cell                                  2.46%     30, seed 1
+this cell                                  1.97%     300, seed 11
 =========================================  ========  ========
 
 The three ideal cases fit 1.11% from xm1 itself and 9.4% divided by the square
@@ -166,11 +166,18 @@ figure (lna_ac, schematic, typical: 2.70 dB against 2.51 dB), went back to
 Bias matching, scratch deck of copies of the LNA and mixer on ideal 20 uA
 sources (tt_mm, outside the benches): the one-finger replica moved xm1's
 current by 15.2% a sigma. A replica of 18 fingers on an ideal 360 uA still gave
-2.48%, over the 2.2% share, because xm1's own mismatch is 1.11%. The replica is
-40 fingers at 800 uA. The first turn-round mirror (4/4 um NMOS, 4/2 um PMOS at
+2.48%, over the 2.2% share, because xm1's own mismatch is 1.11%. The first
+replica of 40 fingers at 800 uA gave 2.12% in the scratch deck (300 samples),
+but the rf_bias bench (typical, 30 samples, with the bias cell) read 8.09% at
+3 sigma, over the 8% row. With its mirror's mismatch switched off (mult of
+1e6 in a copy of the merged netlist) it read 2.47% a sigma instead of 2.67%,
+and with the replica's switched off 1.67%. The replica is now 48 fingers at
+960 uA, and the NMOS mirror 1 : 4 into a PMOS unit at 80 uA, which gave 6.55%.
+The first turn-round mirror (4/4 um NMOS, 4/2 um PMOS at
 20 uA) held ib at 0.96 V and left pl at 0.27 V, with xm9 in triode, so xm1 ran
-11% low. A 1 : 2 NMOS mirror into a PMOS unit of 24/2 um keeps ib at 0.77 V
-and pl at 0.28 V at slow_cold (operating points).
+11% low. A wider PMOS unit at the same density (24/2 um at 40 uA, now
+48/2 um at 80 uA) keeps ib at 0.77 V and pl at 0.28 V at slow_cold (operating
+points).
 
 With ideal 20 uA sources the many-finger replica gives xm1 1.78 mA at
 slow_cold and 2.39 mA at fast_hot, where the one-finger replica gave 2.01 and
