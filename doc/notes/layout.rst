@@ -43,16 +43,15 @@ nested jogs.
 ==========  ============  ================================================
 Block       Area (um2)    Row, left to right
 ==========  ============  ================================================
-lna         31513         dump-gate decap and driver, bias mirrors,
-                          xcbias, xrbias, replica xm4, xm1, xm3, xm2,
-                          load resistors, tank capacitor
+lna         18951         dump-gate decap and driver, gate bias, xm1, xm3,
+                          xm2, load resistors, tank capacitor
 mixer       98947         bias mirrors, xcb, IF loads and filter
                           capacitors of both halves, xrgi, xcci, xccq,
                           xrgq, xrb, replica (xsr2, xsr1, xmr),
                           common-centroid array, LO switches
 lobuf       49250         eight chains in the order 0, 45, 135, 90,
                           180, 225, 315, 270, every second one mirrored
-core        251351        lna, mixer, lobuf
+core        223360        lna, mixer, lobuf
 ==========  ============  ================================================
 
 The pins are labelled on metal4 in the core, at the start of their block
@@ -96,16 +95,14 @@ has the same metal3 drop and the same metal4 length, and a shield jog on each
 side.
 
 The LNA input device (xm1) is one array of 100 fingers inside its own
-substrate ring, between its replica (xm4, 48 fingers of the same size) and the
-cascodes. The mixer's replica (xmr with its switch copies xsr1 and xsr2) stands
+substrate ring, between the bias resistor and the cascodes. The mixer's replica (xmr with its switch copies xsr1 and xsr2) stands
 just left of the common-centroid array, next to the RF devices it copies.
 
-The bias mirrors of both blocks are drawn in common centroid in one dimension.
-In the LNA the output of each mirror is split in two halves about its input:
-xm9 (4 + 4 fingers) about xm8 (2 fingers), and xm11 (24 + 24 fingers) about xm10
-(4 fingers). In the mixer xmi and xmn are single fingers in the order xmi, xmn,
-xmn, xmi, and xmp2 (12 + 12 fingers) stands about xmp1 (2 fingers). Each right
-half is mirrored, drain and source columns both.
+The mixer's bias mirrors are drawn in common centroid in one dimension: xmi and
+xmn are single fingers in the order xmi, xmn, xmn, xmi, and xmp2 (12 + 12
+fingers) stands about xmp1 (2 fingers). Each right half is mirrored, drain and
+source columns both. A 48-finger LNA replica with its mirrors was drawn the same
+way and taken out again (LNA notes).
 
 Capacitance of the matched nets, from Magic's extraction of the layout built
 by ``make layout`` after the bias mirrors and replicas were redrawn
@@ -170,21 +167,21 @@ because the extraction carries the wiring now.
 Checks
 ------
 
-From ``signoff run signoff/core.toml`` on the redrawn bias (SIGNOFF PASS,
+From ``signoff run signoff/core.toml`` on the redrawn mixer bias with the one-finger LNA replica (SIGNOFF PASS,
 2026-12-25):
 
 ==========  ===============  =============================  =================
 Cell        DRC violations   LVS                            Wiring (fF)
 ==========  ===============  =============================  =================
-lna         0                16 devices, 7 ports match      1238
+lna         0                12 devices, 7 ports match      605
 mixer       0                49 devices, 16 ports match     2289
 lobuf       0                88 devices, 18 ports match     1138
-core        0                153 devices, 20 ports match    4708
+core        0                149 devices, 20 ports match    4075
 ==========  ===============  =============================  =================
 
 DRC is zero in the kit's KLayout deck on one thread.
-s11_core (core_ac, the drawn core alone with its coils) is -23.31 dB at
-typical, -23.49 dB at slow_cold and -23.42 dB at fast_hot. The planted fault
+s11_core (core_ac, the drawn core alone with its coils) is -24.33 dB at
+typical and -24.74 to -24.33 dB over the three corners. The planted fault
 lo_phases_crossed (lo90 and lo180 crossed between the buffer and the mixer) is
 caught by LVS on the core.
 
@@ -196,7 +193,7 @@ Net                           Total fF   Largest parts
 in_g                          57         vss 27, deg 14, cascode 14
 deg                           59         cascode 38, in_g 14
 cascode                       151        vdd 48, deg 38, dump gate 20
-lna_out                       236        vss 117, gi 44, gq 43
+lna_out                       240        vss 120, gi 44, gq 43
 vb                            194        vss 134
 a in the eight LO chains      26 to 27   vss 10 to 12, lo_in 10
 ============================  =========  ================================
@@ -243,9 +240,10 @@ With the larger bias replica of commit ec8bb05 (mixer notes, Design notes),
 typical gave code 6, 20.66 dB on I and 20.64 dB on Q, -0.022 dB, -0.20 degrees,
 53.3 dB of IRR, a duty of 50.12 % to 50.20 % and 21.46 mW.
 
-With the bias mirrors and replicas sized for matching (LNA and mixer notes,
-runs of 2026-12-25 on the redrawn extraction, with the bias cell and IF stage
-of main at 0b2c002), ``lna_ac`` gave the figures below, and ``chain`` at
+With the bias mirrors and a 48-finger LNA replica sized for matching (LNA and
+mixer notes, runs of 2026-12-25 on that extraction, with the bias cell and IF
+stage of main at 0b2c002; the LNA replica was then taken out again), ``lna_ac``
+gave the figures below, and ``chain`` at
 typical gave code 6, 20.78 dB on I and 20.76 dB on Q, a gain step of 9.74 dB,
 I/Q gain error -0.021 dB, phase error -0.20 degrees, 53.4 dB of IRR, IIP3
 -12.8 dBm, a duty of 50.12 % to 50.20 %, a settling time of 25 ns and

@@ -5,13 +5,10 @@ Design
 ------
 
 The LNA is an inductively degenerated cascode. The input device (xm1, 200 um
-wide in 100 fingers of 2 um at L = 0.15 um) is biased by a replica (xm4) of 48
-of its fingers at the same current density, 960 uA. The replica's gate and
-drain (``rep``) reach in_g through a 31 kohm poly resistor, and a 0.8 pF MIM on
-``rep`` shunts the replica's noise. ib (20 uA) is taken by an NMOS diode (xm8)
-and turned round by an NMOS mirror of 1 : 4 (xm9) and a PMOS mirror of 1 : 12
-(xm10, xm11) into the replica. The LNA's bias is not trimmed, so the resistor
-plays no part in the trim search. No gate-source
+wide in 100 fingers of 2 um at L = 0.15 um) is biased by a one-finger replica
+(xm4) that takes ib. The replica gate reaches in_g through a 31 kohm poly
+resistor, and a 0.8 pF MIM on ib shunts the replica's noise. The LNA's bias is
+not trimmed, so the resistor plays no part in the trim search. No gate-source
 MIM is fitted, because the Cgs of xm1 alone resonates with about 12.8 nH of
 series inductance (Lg, Ls and the DC block together). Ls sets the real part of
 the input impedance together with the losses of Lg and Ls.
@@ -38,46 +35,6 @@ across the gate, which moved the input match below the band, and the output
 wiring adds about 0.2 pF to out. Twenty fingers and 0.18 pF were taken off to
 centre both again (Drawn core, sizes changed by the layout).
 
-Bias matching
--------------
-
-The replica and the mirrors are sized so that mismatch in the cell moves the
-input device's current by at most about 2.2% a sigma, which leaves room for
-the bias cell's share within +-8% at 3 sigma. A threshold offset between the
-replica and xm1 reaches xm1's current through its gm/Id of 13.5 /V, while a
-ratio error of either mirror passes to it one for one. The mirrors are long
-devices in strong inversion (gm/Id of 6.8 /V in the NMOS pair and 5.1 /V in
-the PMOS pair), and their share is about 0.5%.
-
-===========  ============================  ==================================
-Device       Size                          Reason
-===========  ============================  ==================================
-xm4          2/0.15 um, 48 fingers         xm1's finger at 20 uA, 1.4% a sigma
-xm8          8/4 um, 2 fingers             20 uA, ib at 0.70 to 0.77 V
-xm9          8/4 um, 8 fingers             4 units of xm8, 80 uA
-xm10         12/2 um, 4 fingers            80 uA
-xm11         12/2 um, 48 fingers           12 units of xm10, 960 uA
-===========  ============================  ==================================
-
-Sigma of xm1's drain current over its mean, from a scratch deck of copies of
-the LNA and mixer schematics, each fed by ideal 20 uA sources on ib, at
-typical with the kit's mismatch models (tt_mm, operating point, seed given).
-
-=========================================  ========  ========
-Case                                       sigma     samples
-=========================================  ========  ========
-one-finger replica on ib (before)          15.19%    30, seed 1
-replica of 18 fingers, ideal 360 uA        2.48%     100, seed 7
-replica of 36 fingers, ideal 720 uA        1.92%     100, seed 7
-replica of 72 fingers, ideal 1.44 mA       1.57%     100, seed 7
-this cell                                  2.46%     30, seed 1
-this cell                                  1.97%     300, seed 11
-=========================================  ========  ========
-
-The three ideal cases fit 1.11% from xm1 itself and 9.4% divided by the square
-root of the replica's finger count. A replica of 18 fingers is therefore over
-the 2.2% share even with perfect mirrors.
-
 Ports
 -----
 
@@ -89,7 +46,7 @@ in_g         in         gate of xm1, from Lg
 deg          in/out     source of xm1, to Ls
 out          out        drain of the main cascode, to Ld and the mixer inputs
 hg           in         1 for high gain, 0 for low gain
-ib           in         20 uA bias current, sunk by a diode at 0.70 to 0.77 V
+ib           in         20 uA bias current into the replica
 ===========  =========  =====================================================
 
 Values at the top level
@@ -163,25 +120,33 @@ code: the LNA is not trimmed. The resistor, which had cost 0.2 dB of noise
 figure (lna_ac, schematic, typical: 2.70 dB against 2.51 dB), went back to
 31 kohm. The slow node was the mixer's RF gate bias (see the mixer notes).
 
-Bias matching, scratch deck of copies of the LNA and mixer on ideal 20 uA
-sources (tt_mm, outside the benches): the one-finger replica moved xm1's
-current by 15.2% a sigma. A replica of 18 fingers on an ideal 360 uA still gave
-2.48%, over the 2.2% share, because xm1's own mismatch is 1.11%. The first
-replica of 40 fingers at 800 uA gave 2.12% in the scratch deck (300 samples),
-but the rf_bias bench (typical, 30 samples, with the bias cell) read 8.09% at
-3 sigma, over the 8% row. With its mirror's mismatch switched off (mult of
-1e6 in a copy of the merged netlist) it read 2.47% a sigma instead of 2.67%,
-and with the replica's switched off 1.67%. The replica is now 48 fingers at
-960 uA, and the NMOS mirror 1 : 4 into a PMOS unit at 80 uA, which gave 6.55%.
-The first turn-round mirror (4/4 um NMOS, 4/2 um PMOS at
-20 uA) held ib at 0.96 V and left pl at 0.27 V, with xm9 in triode, so xm1 ran
-11% low. A wider PMOS unit at the same density (24/2 um at 40 uA, now
-48/2 um at 80 uA) keeps ib at 0.77 V and pl at 0.28 V at slow_cold (operating
-points).
+Bias matching with a wide replica (not kept)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With ideal 20 uA sources the many-finger replica gives xm1 1.78 mA at
-slow_cold and 2.39 mA at fast_hot, where the one-finger replica gave 2.01 and
-2.23 mA (2.09 and 2.11 mA at typical). The kit shifts the threshold of a
-one-finger device by more than that of a wide one at the ss and ff corners, as
-the mixer notes describe for its replica, so the new replica follows xm1 and
-the old one did not.
+rf_bias, typical, 30 samples (signoff sim, 2026-12-25): the one-finger replica
+moves xm1's current by -39.6 to +47.4% at 3 sigma against the +-8% row, with
+the bias cell already sized for matching. In a scratch deck of copies of the
+LNA and mixer on ideal 20 uA sources the replica alone gave 15.2% a sigma, and
+a replica of 18 fingers on an ideal 360 uA still 2.48%, because xm1's own
+mismatch is 1.11%. Two wider replicas were tried, each behind an NMOS and a
+PMOS turn-round from ib with long devices: 40 fingers at 800 uA (rf_bias 8.09%
+at 3 sigma) and 48 fingers at 960 uA (6.55%, met, 23.55 mW at typical).
+
+The 48-finger replica was taken out again, because it moved the trim search
+out of its range. With ideal 20 uA on ib the ratio of xm1's current to the
+replica's, against the 100 : 48 of their fingers, was 0.944, 1.040 and 1.166 at
+ss 1.7 V, tt 1.8 V and ff 1.9 V, all at 27 C (operating points of the LNA
+schematic, 2026-12-25). xm1's drain sits at vdd less the cascode's gate-source
+voltage (0.73, 0.85 and 0.98 V), while the diode-connected replica sits at its
+own gate-source voltage (0.80, 0.77 and 0.74 V), and the drain-induced
+barrier lowering of the 0.15 um devices turns that difference into current.
+The LNA's gain then spread 2.0 dB from ss to ff instead of 1.1 dB, and the
+model's search at 27 C ended at code 14 at slow_cold without mismatch and at
+code 15 in all three mismatch samples (spread bench). The one-finger replica
+showed the same drain effect, but the kit shifts a one-finger device's
+threshold by more than a wide one's at ss and ff, which happened to cancel it
+(xm1 at 2.01 mA at slow_cold and 2.23 mA at fast_hot against 1.78 and
+2.39 mA with the wide replica). A replica that matches must therefore hold its
+drain at xm1's drain voltage, through a copy of the cascode with its gate at
+vdd and a level shift back to the replica's gate, and that change is open
+(rf_bias_lna in signoff/pending).
