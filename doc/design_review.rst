@@ -453,9 +453,9 @@ Fifth review: test cost and bias matching
 The landed Q path, the plan for the test cost and the plan for the bias chain's matching were
 reviewed against a clean-clone CI run at 241a5e7 with every ngspice run timed, a contention
 test of one characterisation deck, lna_ac over ten mismatch samples, and the chain bench and
-closed loop at two fresh crossings. Cases 30, 33, 34 and 36 concern the test cost and are
-mended here. Cases 29, 31, 32 and 35 concern the bias chain and the IF stage, and stay open in
-signoff/pending under the keys named below until their rows are built.
+closed loop at two fresh crossings. Cases 30, 33, 34 and 36 concern the test cost. Cases 29,
+31, 32 and 35 concern the bias chain and the IF stage, and their rows are now built (rf_bias,
+spread and if_step benches); the rows still missed stand in signoff/pending with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -471,12 +471,17 @@ signoff/pending under the keys named below until their rows are built.
        the CI run the LNA's gain stood -0.33, +0.96 and -0.55 dB from its value without
        mismatch, the mixer's +0.01, +0.48 and +0.23 dB, and the spread search ended at codes
        1 to 13.
-     - Every device that sets a bias current is to be sized for matching. The mixer's
-       replica is already 12 fingers at 240 uA, drawn for the receiver's settling (mixer
-       notes).
-     - open
-     - rf_bias_match and spread_code_margin in signoff/pending until the rf_bias deck and
-       the code-margin row of the spread bench are built.
+     - The bias cell has mult on every m= group, a pair of 4 by 8 um units and mirror
+       units 12 um long (branch sigma 0.87 % and 0.88 % over 30 samples, 4.98 % and 4.85
+       % before, bias notes). The mixer's turn-round mirrors are long devices in common
+       centroid. A 48-finger LNA replica met its row but its current ratio to xm1
+       follows the supply through the cascode node, which sent the slow_cold search to
+       code 14 and 15, so it was taken out again (LNA notes); a replica that holds its
+       drain at xm1's drain voltage is the next step.
+     - mixer fixed, LNA open
+     - rf_bias_lna, rf_bias_mixer_i and rf_bias_mixer_q (rf_bias, 30 samples at typical,
+       +-8 % at 3 sigma) and spread_code_margin (codes 2 to 13 in all 27 spread cases)
+       in signoff/veesub.toml; the missed ones in signoff/pending with their figures.
    * - 30
      - make test could not land on a 2-core machine: 440.8 CPU min and 61 min on 8 cores,
        with up to 31 ngspice runs on 8 cores.
@@ -491,17 +496,23 @@ signoff/pending under the keys named below until their rows are built.
    * - 31
      - At ss, 1.7 V, 27 C with res low and cap high the IF stage runs out of headroom: a
        1 dB IF tone step reads 0.936 dB, IF common mode 0.926 V.
-     - Headroom of the IF pair and keeper at that crossing.
-     - open
-     - if_headroom_crossing in signoff/pending until its row in signoff/robustness.toml is
-       built.
+     - PMOS sources in the IF stage carry about 37 % of the load current, so the load
+       drop no longer takes the pair out of saturation (IF stage notes). The
+       characterisation's detector deck holds the LO with one switch path of each mixer
+       half on, so the IF stages sit near their running operating point at every corner
+       (model notes).
+     - fixed
+     - if_step_crossing (if_step, 1 dB within 0.05 dB, mixer idle and running) at ss,
+       1.7 V, 27 C, res low, cap high in signoff/robustness.toml: 0.848 dB before the
+       change, 0.993 dB after (IF stage notes).
    * - 32
      - The drift after trim breaks its +-0.5 dB share: +0.77 and -0.87 dB at mid codes at
        fast_hot.
      - The drift gives way to +-0.55 dB by the gain's temperature behaviour at the fast
-       corner, after the leaves are drawn.
+       corner, after the leaves are drawn. The spread bench prints it now.
      - open
-     - spread_drift in signoff/pending until the spread bench prints it.
+     - spread_drift (printed, stretch) in signoff/veesub.toml; drift_budget in
+       signoff/pending with the measured figure.
    * - 33
      - The test-cost targets lay below their floors: the search alone takes 2.035 us and a
        gain deck costs about 0.19 CPU s a nanosecond.
@@ -528,9 +539,12 @@ signoff/pending under the keys named below until their rows are built.
        mixer branch's sigma 4.98 % as written, 2.81 % with mult on the pair), and a deck at
        rest reads no mixer current.
      - mult on every m= copy of a kit device, the pair, mirrors and replicas sized for
-       matching, and the rf_bias deck holding one switch path of each mixer half on.
-     - open
-     - rf_bias_match in signoff/pending.
+       matching, and the rf_bias bench holding one switch path of each mixer half on
+       (benches/rf_bias.tcl, which reads the LNA's current in its source coil and the
+       mixer's in the lower switch of each half's conducting path, with the sample's
+       mismatch and again with it switched off).
+     - mixer fixed, LNA open
+     - rf_bias_lna, rf_bias_mixer_i and rf_bias_mixer_q in signoff/veesub.toml.
    * - 36
      - An evaluation transient at the search code would make the model-agreement row compare
        the transistors with themselves.
