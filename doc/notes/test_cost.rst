@@ -70,6 +70,12 @@ test_en loop, spread 2763 s over its 27 cases, model 92 s, and in signoff/robust
 calibration 2095 s and calibration_loop 1737 s. Under the full load of 8 cores each deck took
 about a fifth longer than alone (the spread's short gain transient: 45 s against 37 s).
 
+The benches added for the bias chain and the IF stage are short. rf_bias runs one operating
+point a sample, with the sample's mismatch and again without it, and its 30 samples took 44.6 s
+of user CPU together (signoff sim at typical, 2026-12-25). if_step takes 11 s at its one corner.
+The spread bench's drift needs one more run of the model in Icarus away from 27 C, well under a
+second.
+
 The characterisation no longer needs a second gain transient: one transient at the fixed code
 8 gives the stage gains, and the code deck gives their dependence on the code from operating
 points of the whole receiver at all 16 codes (model notes). The spread bench's search reads
