@@ -150,3 +150,16 @@ threshold by more than a wide one's at ss and ff, which happened to cancel it
 drain at xm1's drain voltage, through a copy of the cascode with its gate at
 vdd and a level shift back to the replica's gate, and that change is open
 (rf_bias_lna in signoff/pending).
+
+A third attempt, in scratch decks of the LNA schematic only (operating points at
+27 C with ideal 20 uA on ib, 2026-12-25, not in the cell), gave the cascode's
+gate its own bias instead of vdd, so that xm1's drain follows the replica's.
+With the 48-finger replica stacked under a 19-finger copy of xm2 and both fed
+by the PMOS mirror, the stack needs about 1.5 V, which left the PMOS in triode
+at ss and 1.7 V, and xm1 fell to 0.77 mA there. A separate stack of a
+one-finger copy of xm1 under a narrow copy of xm2 at 40 uA set the cascode gate
+near 1.64 V, again too high for its PMOS, and xm1's current still moved from
+1.79 to 1.95 mA from ss to ff (against 1.85 to 2.31 mA with the wide replica
+alone and 2.04 to 2.15 mA with the one-finger replica). The cascode gate bias
+needs devices of lower threshold, or a replica held at xm1's drain voltage by a
+feedback loop whose stability is shown, and stays open.
