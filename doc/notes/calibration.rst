@@ -186,3 +186,17 @@ with the trial code's change in the loop and not with the earlier start. The lan
 ended at the same code 0.463 dB under the reference; the enlarged replica tracks the RF devices
 over process and gives about 0.1 dB less gain at ss. The row stays in signoff/pending until the
 IF stage's headroom at ss and 1.7 V is mended (fifth review, case 31).
+
+The same crossing after the IF stage's load relief and the bias cell's resizing
+(``signoff sim signoff/robustness.toml calibration_loop --corner ss_hot``, 2026-12-25): the loop
+still ends at code 11, now 0.505 dB under the reference's gain. The IF tone of that transient,
+read over each 100 ns, stood 0.37 dB under the reference at code 12, 0.64 dB at code 10 and
+0.50 dB at code 11, so the gain no longer flattens at the top of the trim. The misreading is in
+the detector. At the end of each bit det - det_ref was still decaying from the positive swing
+that follows the trial code's change: at code 12 it read +2.75, +1.45, +0.60 and +0.16 mV at
+the ends of the four 100 ns windows after the change, so the strobe saw +0.16 mV where the
+settled value for -0.37 dB lies near -0.85 mV (about 2.3 mV a dB at code 10), an error of about
+1 mV or 0.4 dB. The swing after the change is the step of the IF common mode with the trial
+code, which passes the detector's input coupling on the I side only (kit notes). Holding the IF
+common mode over the code at ss and 1.7 V, or a longer wait between the code change and the
+reset, is the next step; the row stays in signoff/pending.
