@@ -196,7 +196,10 @@ the detector. At the end of each bit det - det_ref was still decaying from the p
 that follows the trial code's change: at code 12 it read +2.75, +1.45, +0.60 and +0.16 mV at
 the ends of the four 100 ns windows after the change, so the strobe saw +0.16 mV where the
 settled value for -0.37 dB lies near -0.85 mV (about 2.3 mV a dB at code 10), an error of about
-1 mV or 0.4 dB. The swing after the change is the step of the IF common mode with the trial
-code, which passes the detector's input coupling on the I side only (kit notes). Holding the IF
-common mode over the code at ss and 1.7 V, or a longer wait between the code change and the
-reset, is the next step; the row stays in signoff/pending.
+1 mV or 0.4 dB. The swing follows the direction of the code change (positive after a step up,
+negative after the step down to code 10), while the IF tone itself settles within 200 ns of the
+change, so the detector's own settling after its reset sets the error, with a time constant of
+about 150 to 250 ns read from these samples. The IF common mode moves by only 4.7 mV from code 8
+to code 12 (code deck at ss, 1.7 V, 27 C), so the common-mode step that reaches the I side of
+the detector's input coupling (kit notes) is not shown to be the cause. Why the same loop
+decides correctly at the other corners was not examined. The row stays in signoff/pending.
