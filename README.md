@@ -135,7 +135,7 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 | `make sar` | the sar bench: the trim search testbench and the reset test in Icarus, printing failures and unknown_outputs |
 | `make layout` | draws the core in build/layout and writes its merged-finger extraction |
 | `make picture` | redraws doc/core.png from the built core |
-| `make crossings` | each block's short bench at typical and at the four crossing corners of signoff/robustness.toml, outside CI |
+| `make crossings` | each block's short bench at typical and at the crossing corners of signoff/robustness.toml, outside CI |
 | `make threshold-fast-hot` | the threshold bench over 30 mismatch samples at fast_hot, outside CI |
 | `make datasheet` | the datasheet's plots in doc/plots from transistor runs at the three corners (about 35 minutes, at most two ngspice runs at once), outside CI |
 | `signoff sim signoff/robustness.toml image --corner typical` | the image tone against the rejection that the wanted tone's I/Q errors predict, outside CI |
@@ -166,7 +166,7 @@ The SKY130 PDK (sky130A) must be under `$PDK_ROOT`.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level cells/veesub.sp |
 | rtl/ | sar_trim.sv, the wrapper that d_cosim loads, and the Icarus testbenches of the sar bench in rtl/tb/ |
-| benches/ | ngspice decks and the Tcl command benches (chain, calibration, spread, model, sar, and image, the image tone outside CI) |
+| benches/ | ngspice decks (if_step among them) and the Tcl command benches (chain, calibration, spread, model, rf_bias, sar, and image, the image tone outside CI) |
 | model/ | the real-number SystemVerilog model (receiver, detector, comparator, and the top that runs sar_trim against them), its characterisation (characterise.tcl) and its runner (model.tcl) |
 | flow/ | the OpenROAD flow script of sar_trim, its configuration and constraints |
 | tools/ | measurement procedures (DFT amplitude and phasor, I/Q gain and phase error and IRR, worst-of picks, S11, noise figure), post scripts, and merge_fingers.tcl, which merges the fingers of the extracted core |
