@@ -92,8 +92,11 @@ Logic clock                     8 MHz
 Characteristics
 ---------------
 
+.. Characteristics and Known limits are filled by tools/results_docs.py from doc/templates and
+   the test run named below.
+
 Every figure in these tables is from one clean-clone ``.ci/run`` on a 2-core share of a design
-machine (``taskset -c 0,1``) on 2026-12-25 at commit b145c3b (``make test``: ``signoff run`` on
+machine (``taskset -c 0,1``) on 2026-12-25 at commit 5b7f2ca (``make test``: ``signoff run`` on
 signoff/core.toml, signoff/robustness.toml and signoff/veesub.toml one after another; README
 names its times and verdicts). Min, typical and max are over the three corners typical (tt, 1.8 V, 27 C), slow_cold
 (ss, 1.7 V, -40 C, res and cap high) and fast_hot (ff, 1.9 V, 85 C, res and cap low), and over
@@ -110,20 +113,20 @@ Specification rows (units as in the Limit column):
 ============================================================= ================ ====== ================ ====== ================
 Row                                                           Limit            Min    Typical          Max    Source
 ============================================================= ================ ====== ================ ====== ================
-Conversion gain (I), high gain, worse band edge, model's code at least 15 dB   20.13  20.66            20.97  extracted
-Conversion gain after the on-chip trim search (2.442 GHz)     at least 15 dB   20.80  20.80            21.11  extracted
-Gain step, high to low gain                                   10 +- 2 dB       9.74   9.74             9.82   extracted
-LNA noise figure, worst over the band (estimate from .noise)  at most 5 dB     2.24   2.52             2.69   extracted
-S11, high gain, worst over the band                           at most -8 dB    -24.1  -24.1            -20.8  extracted
-S11, low gain, worst over the band                            printed          -14.2  -13.9            -13.9  extracted
+Conversion gain (I), high gain, worse band edge, model's code at least 15 dB   20.29  20.84            20.84  extracted
+Conversion gain after the on-chip trim search (2.442 GHz)     at least 15 dB   20.75  21.00            21.00  extracted
+Gain step, high to low gain                                   10 +- 2 dB       9.73   9.73             9.82   extracted
+LNA noise figure, worst over the band (estimate from .noise)  at most 5 dB     2.26   2.52             2.68   extracted
+S11, high gain, worst over the band                           at most -8 dB    -24.1  -24.1            -20.5  extracted
+S11, low gain, worst over the band                            printed          -14.1  -13.9            -13.9  extracted
 S11 of the core alone, bench coils                            at most -8 dB    -24.7  -24.3            -24.3  extracted
-Supply power, high gain, receiving, I and Q (typical only)    at most 24 mW    ..     21.5             ..     extracted
-Trimmed gain against 21 dB, -40/27/85 C, 3 mismatch samples   +-1.5 dB         -1.07  -0.64 to +0.33   +1.15  model
-Untrimmed gain (code 8) against 21 dB, same cases             printed          -1.15  +0.00 to +1.31   +2.38  model
-Model less transistor gain, 2.442 GHz, magnitude              at most 1 dB     0.00   0.01             0.03   model, extracted
-IIP3, high gain, model's code (stretch)                       at least -16 dBm -15.0  -12.7            -10.2  model
-Bias settling after the supply ramp                           at most 10 us    0.76   0.90             1.40   schematic
-Bias loop gain, peak                                          at most -2 dB    -4.74  -4.37            -3.97  schematic
+Supply power, high gain, receiving, I and Q (typical only)    at most 24 mW    ..     21.7             ..     extracted
+Trimmed gain against 21 dB, -40/27/85 C, 3 mismatch samples   +-1.5 dB         -0.49  -0.27 to +0.18   +0.53  model
+Untrimmed gain (code 8) against 21 dB, same cases             printed          -1.27  +0.13 to +1.00   +2.32  model
+Model less transistor gain, 2.442 GHz, magnitude              at most 1 dB     0.00   0.01             0.05   model, extracted
+IIP3, high gain, model's code (stretch)                       at least -16 dBm -15.1  -12.9            -10.4  model
+Bias settling after the supply ramp                           at most 10 us    2.79   3.27             3.50   schematic
+Bias loop gain, peak                                          at most -2 dB    -4.80  -4.32            -3.85  schematic
 Trim search testbench failures                                0                ..     0                ..     logic
 Unknown outputs after reset                                   0                ..     0                ..     logic
 Setup slack, slow and fast corners, 5% derate                 at least 0 ns    ..     35.72            ..     layout
@@ -137,23 +140,23 @@ Project rows, from the same run, the Q path first:
 ========================================================================= ================= ======= ================ ======= ================
 Row                                                                       Limit             Min     Typical          Max     Source
 ========================================================================= ================= ======= ================ ======= ================
-Q conversion gain, high gain, worse band edge                             at least 15 dB    20.12   20.64            20.95   extracted
-Q over I gain error, worse band edge                                      +-0.25 dB         -0.022  -0.022           -0.007  extracted
+Q conversion gain, high gain, worse band edge                             at least 15 dB    20.27   20.82            20.82   extracted
+Q over I gain error, worse band edge                                      +-0.25 dB         -0.021  -0.021           -0.011  extracted
 Q phase less 90 degrees ahead of I, worse band edge (deg)                 +-1.5 deg         -0.330  -0.200           -0.200  extracted
-Image rejection, ideal complex filter, sign kept, worse band edge         at least 32 dB    50.36   53.31            53.31   extracted
-Image rejection in the receive window, 3 mismatch samples (typical)       at least 28 dB    34.01   ..               48.39   extracted
+Image rejection, ideal complex filter, sign kept, worse band edge         at least 32 dB    50.39   53.43            54.50   extracted
+Image rejection in the receive window, 3 mismatch samples (typical)       at least 28 dB    35.26   ..               45.29   extracted
 LO duty of all eight phases inside the extracted core                     48 to 52%         49.39%  50.12 to 50.20%  50.20%  extracted
-Receiver settling after the LO starts, worse band edge (ns)               at most 100 ns    20      20               80      extracted
-IF stage phase at 10 MHz, I then Q (deg)                                  printed           -15.16  -13.58, -13.57   -10.96  extracted
+Receiver settling after the LO starts, worse band edge (ns)               at most 100 ns    25      25               35      extracted
+IF stage phase at 10 MHz, I then Q (deg)                                  printed           -15.27  -13.82, -13.81   -11.88  extracted
 Q over I gain error of the mixer bench (89 fF LO loads)                   +-0.25 dB         0.0000  0.0000           0.0000  schematic
-Q phase error of the mixer bench (deg)                                    +-1.5 deg         -0.0001 -0.0001          0.0000  schematic
-Closed-loop gain less the reference's 21.15 dB                            -0.50 to +0.05 dB -0.351  -0.351           -0.048  extracted
-Closed-loop code less the model's code, same corner                       -1 to +1          0       0                0       extracted, model
-The same, 3 mismatch samples (typical)                                    -1 to +1          0       ..               1       extracted, model
-Code found by the closed loop                                             2 to 13           6       6                10       extracted
+Q phase error of the mixer bench (deg)                                    +-1.5 deg         -0.0002 -0.0002          -0.0000  schematic
+Closed-loop gain less the reference's 21.15 dB                            -0.50 to +0.05 dB -0.408  -0.158           -0.158  extracted
+Closed-loop code less the model's code, same corner                       -1 to +1          -1       0                0       extracted, model
+The same, 3 mismatch samples (typical)                                    -1 to +1          -1       ..               0       extracted, model
+Code found by the closed loop                                             2 to 13           3       6                10       extracted
 Code with test_en = 1 less code with test_en = 0                          0                 ..      0                ..      extracted
-Closed loop under mismatch, 3 samples, typical                            -0.85 to +0.40 dB -0.473  ..               +0.127  extracted
-Smallest model gain step between codes (typical)                          at least 0.15 dB  ..      0.185            ..      model
+Closed loop under mismatch, 3 samples, typical                            -0.85 to +0.40 dB -0.370  ..               -0.084  extracted
+Smallest model gain step between codes (typical)                          at least 0.15 dB  ..      0.179            ..      model
 Detector balance, 3 mismatch samples (typical)                            +-0.35 dB         -0.168  ..               +0.141  schematic
 Detector balance without mismatch                                         +-0.35 dB         0.095   0.126            0.149   schematic
 Detector and comparator threshold, 3 sigma of 30 samples (typical)        +-0.35 dB         -0.283  ..               +0.324  schematic
@@ -163,22 +166,28 @@ Smallest trim step of the branch current                                  at lea
 Largest trim step, span of the branch current                             printed           ..      0.53 dB, 5.74 dB ..      schematic
 LO buffer first stage phase margin, supply through 10 ohm, 89 fF          at least 45 deg   57.9    57.9             96.0    schematic
 Final bias current after 100 ns and 100 us ramps, of the conducting value 0.9 to 1.1        1.00    1.00             1.00    schematic
+LNA input current, mean +- 3 sigma of 30 samples (typical, %)             +-8%              -39.6   ..               +47.4   extracted
+Mixer RF current, I half, same (%)                                        +-8%              -4.1    ..               +4.3    extracted
+Mixer RF current, Q half, same (%)                                        +-8%              -3.4    ..               +3.8    extracted
+Search code of the 27 trimmed-spread cases                                2 to 13           2       ..               13      model
+Drift from 27 C at the search code, same cases (dB)                       printed           -0.52   ..               +0.38   model
+IF stage 1 dB step, ss, 1.7 V, 27 C, res low, cap high (dB)               0.95 to 1.05 dB   ..      0.993            ..      schematic
 ========================================================================= ================= ======= ================ ======= ================
 
 Where a row holds at one corner only, the typical column carries it, and ".." marks a column
 that the row does not have. Min and max are over the three corners, typical the typical corner;
 for the spread and mismatch rows the typical column gives the range at the typical corner. The
-supply power is judged at typical; the same run printed 15.7 mW at slow_cold and 30.4 mW at
+supply power is judged at typical; the same run printed 15.7 mW at slow_cold and 30.5 mW at
 fast_hot. The closed-loop rows under mismatch and at the crossing corners are in the robustness
-configuration: the loop alone ends at code 11 at ss, 1.7 V, 85 C (-0.560 dB, outside the row's
--0.50 dB and listed in signoff/pending), at code 9 at ss, 1.7 V, -40 C with res and cap low,
-and -0.264 dB from the reference's gain at ff, 1.9 V, 85 C with res and cap high. The image
+configuration: the loop alone ends at code 11 at ss, 1.7 V, 85 C (-0.505 dB, outside the row's
+-0.50 dB and listed in signoff/pending), at code 10 at ss, 1.7 V, -40 C with res and cap low,
+and -0.285 dB from the reference's gain at ff, 1.9 V, 85 C with res and cap high. The image
 tone itself gave 56.33 dB of rejection at typical against 53.38 dB from the wanted tone's
 errors (image bench, outside CI, 2026-12-24, before the mixer's bias replica was enlarged,
 mixer notes).
 
 The trim code of the chain rows is the one that the model's search at 27 C gives at the
-corner's process and supply (6, 11 and 5 in the run above). The trimmed spread is the model's gain at -40, 27 and 85 C with
+corner's process and supply (6, 11 and 2 in the run above). The trimmed spread is the model's gain at -40, 27 and 85 C with
 that code, against the 21 dB target, over three mismatch samples at each corner.
 
 Gain against trim code
@@ -254,22 +263,22 @@ Known limits
 ========================================= ===================================================================
 Limit                                     Reason
 ========================================= ===================================================================
-Closed loop at ss, 1.7 V, 85 C            The loop ends at code 11, -0.560 dB from the reference's gain, against
-                                          the row's -0.50 dB. It reads its trial of code 12 as above the
-                                          reference while the gain is 0.39 dB under it, and the gain
-                                          flattens at the top of the trim there (IF stage headroom).
+Closed loop at ss, 1.7 V, 85 C            The loop ends at code 11, -0.505 dB from the reference's gain, against
+                                          the row's -0.50 dB. Before the IF stage's headroom was mended it
+                                          read its trial of code 12 as above the reference while the gain
+                                          was 0.39 dB under it. The mend and the bias changes moved the
+                                          result by about 0.05 dB.
+LNA bias under mismatch                   The one-finger replica moves the input device's current by
+                                          -40 to +47% at 3 sigma (rf_bias, 30 samples) against +-8%.
+                                          A wide replica met the row but followed the supply through
+                                          the cascode node (LNA notes).
 Detector and comparator threshold at      3 sigma of -0.43 to +0.47 dB over 30 samples (make
 fast_hot                                  threshold-fast-hot, outside CI, 2026-12-24) against a share of
                                           +-0.35 dB. Twice the follower and comparator area again would be
                                           needed.
-Drift of the trimmed gain at fast_hot     At ff, 1.9 V the gain with the code set at 27 C moved by up to
-                                          1.14 dB between 27 C and either end of the temperature range in
-                                          the model (three samples, CI run at 298050e), more than the
-                                          +-0.5 dB budgeted for drift; the spread bench does not print the
-                                          drift yet.
-Supply power away from typical            30.4 mW at fast_hot (15.7 mW at slow_cold) with both paths
-                                          running, printed; the 24 mW row is judged at typical (21.5 mW).
-IIP3                                      -15.0 dBm at slow_cold from the model, 1.0 dB above the stretch
+Supply power away from typical            30.5 mW at fast_hot (15.7 mW at slow_cold) with both paths
+                                          running, printed; the 24 mW row is judged at typical (21.7 mW).
+IIP3                                      -15.1 dBm at slow_cold from the model, 0.9 dB above the stretch
                                           goal. The model holds the compression measured at code 8 at
                                           every code.
 Noise figure                              An estimate of the LNA alone from .noise. ngspice gives no mixer

@@ -103,6 +103,8 @@ Clean-clone .ci/run             Cores  Wall      CPU (min)   Configurations, ver
                                                              calibration notes), the others PASS
 b145c3b, 2026-12-25             2      7495 s    239.2       in series, taskset -c 0,1: core 52 s,
                                                              robustness 2314 s, veesub 5114 s
+5b7f2ca, 2026-12-25             2      6933 s    221.3       in series, taskset -c 0,1: core 45 s,
+                                                             robustness 2227 s, veesub 4648 s
 =============================== ====== ========= =========== =========================================
 
 The run at 25f9040 shared the machine with up to three scratch simulations for part of its
@@ -110,8 +112,11 @@ time. Its wall time on 8 cores is held by the veesub configuration, whose calibr
 typical runs its characterisation and two closed loops one after another (about 22 minutes),
 while the other cores have finished. On 2 cores the CPU sum sets the wall time: the run at
 b145c3b took 239.2 CPU minutes there, more than the 211.8 of the 8-core run, and 124 min 55 s,
-beyond the 120 minutes of CI, so make test does not yet fit a 2-core CI machine. Both runs gave
-the same value for every row.
+beyond the 120 minutes of CI, so make test did not yet fit a 2-core CI machine. Both runs gave
+the same value for every row. The run at 5b7f2ca, with the bias chain sized for matching, the
+IF stage's load relief and the rf_bias and if_step benches, took 221.3 CPU minutes and 115 min 33 s under
+taskset -c 0,1, within CI's 120 minutes but beyond the plan's 100. No 8-core run was made at that
+commit.
 
 Against the benches' own time budgets, the decks on the extracted core summed, in the run at
 b145c3b on 2 cores: chain 452 to 519 s a corner (budget 30 minutes), calibration 1620 s at

@@ -17,10 +17,6 @@ Detector and comparator threshold at      3 sigma of -0.43 to +0.47 dB over 30 s
 fast_hot                                  threshold-fast-hot, outside CI, 2026-12-24) against a share of
                                           +-0.35 dB. Twice the follower and comparator area again would be
                                           needed.
-Drift of the trimmed gain at fast_hot     The gain at the search code moves by {lo:veesub,spread_drift,fast_hot|+.2f} to {hi:veesub,spread_drift,fast_hot|+.2f} dB between 27 C
-                                          and the ends of the range at fast_hot in the model (spread
-                                          bench, three samples), against the +-0.55 dB share of the
-                                          trimmed spread.
 Supply power away from typical            {p:chain,fast_hot,power_mw|.1f} mW at fast_hot ({p:chain,slow_cold,power_mw|.1f} mW at slow_cold) with both paths
                                           running, printed; the 24 mW row is judged at typical ({v:veesub,power,typical|.1f} mW).
 IIP3                                      {v:veesub,iip3,slow_cold|.1f} dBm at slow_cold from the model, {DIFF|.1f} dB above the stretch

@@ -18,24 +18,26 @@ lna, mixer and lobuf form the drawn core, one Magic cell with its wiring (doc/co
 
 ## Results
 
-Every figure below is from one clean-clone `.ci/run` on a 2-core share of a design machine (`taskset -c 0,1 bash .ci/run`) on 2026-12-25 at commit b145c3b: `make test`, that is the measurement tests, then `signoff run` on signoff/core.toml, signoff/robustness.toml and signoff/veesub.toml one after another. It took 124 min 55 s of wall time under `taskset -c 0,1` (core 52 s, robustness 2314 s, veesub 5114 s) and 239.2 CPU minutes (user 236.6, system 2.5), against the plan's 100 minutes on 2 cores and 180 CPU minutes, and beyond the 120 minutes that CI allows, so a 2-core CI machine would not finish it (see Status). A clean-clone `.ci/run` on 8 cores at 25f9040, whose changes to b145c3b are the characterisation's one-level form in the chain, calibration and model benches' searches and signoff/pending, took 49 min 28 s and 211.8 CPU minutes (doc/notes/test_cost.rst), and gave the same value for every row of the three configurations. Source says what was simulated. "Extracted" means the drawn core (lna, mixer, lobuf and their wiring, with both mixer halves and all eight LO buffer chains) from its merged-finger extraction, with the two IF stages, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. "Model" is the real-number model (model/), characterised in the same run from transistor simulations of the same netlist at the row's corner, temperature and mismatch sample. The chain bench applies the code that the model's search finds at 27 C at the corner's process and supply (6, 11 and 5); the calibration bench applies the code that sar_trim finds in the same transient. doc/datasheet.rst holds every row.
+<!-- Results and Status are filled by tools/results_docs.py from doc/templates and the named test run. -->
+
+Every figure below is from one clean-clone `.ci/run` on a 2-core share of a design machine (`taskset -c 0,1 bash .ci/run`) on 2026-12-25 at commit 5b7f2ca: `make test`, that is the measurement tests, then `signoff run` on signoff/core.toml, signoff/robustness.toml and signoff/veesub.toml one after another. It took 115 min 33 s of wall time under `taskset -c 0,1` (core 45 s, robustness 2227 s, veesub 4648 s) and 221.3 CPU minutes (user 219.1, system 2.3), against the plan's 100 minutes on 2 cores and 180 CPU minutes, and within the 120 minutes that CI allows (see Status). Source says what was simulated. "Extracted" means the drawn core (lna, mixer, lobuf and their wiring, with both mixer halves and all eight LO buffer chains) from its merged-finger extraction, with the two IF stages, bias, detector and comparator as schematics; signoff's own tables call these rows schematic because some blocks in them are. "Model" is the real-number model (model/), characterised in the same run from transistor simulations of the same netlist at the row's corner, temperature and mismatch sample. The chain bench applies the code that the model's search finds at 27 C at the corner's process and supply (6, 11 and 2); the calibration bench applies the code that sar_trim finds in the same transient. doc/datasheet.rst holds every row.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain (I), high gain, worse band edge | at least 15 dB | 20.66 dB | 20.97 dB | 20.13 dB | extracted, chain |
-| Conversion gain after the on-chip trim search | at least 15 dB | 20.80 dB (code 6) | 20.99 dB (code 10) | 21.11 dB (code 8) | extracted, calibration |
-| Gain step, high to low gain | 10 dB +- 2 dB | 9.74 dB | 9.82 dB | 9.78 dB | extracted, chain |
-| LNA noise figure, worst over the band (estimate from .noise) | at most 5 dB | 2.52 dB | 2.24 dB | 2.69 dB | extracted, lna_ac |
-| S11, high gain, worst over the band | at most -8 dB | -24.1 dB | -22.3 dB | -20.8 dB | extracted, lna_ac |
-| S11, low gain, worst over the band | printed | -13.9 dB | -14.2 dB | -14.0 dB | extracted, lna_ac |
-| S11 of the core alone with bench coils | at most -8 dB | -24.3 dB | -24.3 dB | -24.7 dB | extracted, core_ac |
-| Supply power, high gain, receiving, I and Q paths | at most 24 mW | 21.5 mW | (15.7 mW, printed) | (30.4 mW, printed) | extracted, chain |
-| Trimmed gain against 21 dB, -40, 27 and 85 C, 3 mismatch samples | +-1.5 dB | -0.64 to +0.33 dB | -0.56 to +0.49 dB | -1.07 to +1.15 dB | model, spread |
-| Untrimmed gain against 21 dB, same cases | printed | +0.00 to +1.31 dB | -1.15 to +0.01 dB | +0.01 to +2.38 dB | model, spread |
-| Model less transistor gain, magnitude | at most 1 dB | 0.01 dB | 0.00 dB | 0.03 dB | model and extracted, chain |
-| IIP3, high gain (stretch) | at least -16 dBm | -12.7 dBm | -15.0 dBm | -10.2 dBm | model, chain |
-| Bias settling after the supply ramp | at most 10 us | 0.90 us | 1.40 us | 0.76 us | schematic, bias_startup |
-| Bias loop gain, peak | at most -2 dB | -4.37 dB | -4.74 dB | -3.97 dB | schematic, bias_loop |
+| Conversion gain (I), high gain, worse band edge | at least 15 dB | 20.84 dB | 20.76 dB | 20.29 dB | extracted, chain |
+| Conversion gain after the on-chip trim search | at least 15 dB | 21.00 dB (code 6) | 20.79 dB (code 10) | 20.75 dB (code 3) | extracted, calibration |
+| Gain step, high to low gain | 10 dB +- 2 dB | 9.73 dB | 9.82 dB | 9.77 dB | extracted, chain |
+| LNA noise figure, worst over the band (estimate from .noise) | at most 5 dB | 2.52 dB | 2.26 dB | 2.68 dB | extracted, lna_ac |
+| S11, high gain, worst over the band | at most -8 dB | -24.1 dB | -21.9 dB | -20.5 dB | extracted, lna_ac |
+| S11, low gain, worst over the band | printed | -13.9 dB | -14.1 dB | -14.1 dB | extracted, lna_ac |
+| S11 of the core alone with bench coils | at most -8 dB | -24.3 dB | -24.4 dB | -24.7 dB | extracted, core_ac |
+| Supply power, high gain, receiving, I and Q paths | at most 24 mW | 21.7 mW | (15.7 mW, printed) | (30.5 mW, printed) | extracted, chain |
+| Trimmed gain against 21 dB, -40, 27 and 85 C, 3 mismatch samples | +-1.5 dB | -0.27 to +0.18 dB | -0.47 to +0.38 dB | -0.49 to +0.53 dB | model, spread |
+| Untrimmed gain against 21 dB, same cases | printed | +0.13 to +1.00 dB | -1.27 to -0.36 dB | +0.92 to +2.32 dB | model, spread |
+| Model less transistor gain, magnitude | at most 1 dB | 0.01 dB | 0.00 dB | 0.05 dB | model and extracted, chain |
+| IIP3, high gain (stretch) | at least -16 dBm | -12.9 dBm | -15.1 dBm | -10.4 dBm | model, chain |
+| Bias settling after the supply ramp | at most 10 us | 3.27 us | 3.50 us | 2.79 us | schematic, bias_startup |
+| Bias loop gain, peak | at most -2 dB | -4.32 dB | -4.80 dB | -3.85 dB | schematic, bias_loop |
 | Trim search testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, sar |
 | Setup and hold slack, slow and fast corners, 5% derate; routing violations | at least 0 ns; 0 | 35.72 ns, 0.145 ns; 0 | | | layout, flow |
 | DRC errors, LVS of the core | 0, match | 0, match (149 devices) | | | layout, signoff/core.toml |
@@ -44,14 +46,14 @@ The Q path, project rows from the same run (the locked rows above stay on the I 
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Q conversion gain, high gain, worse band edge | at least 15 dB | 20.64 dB | 20.95 dB | 20.12 dB | extracted, chain |
-| Q over I gain error, worse band edge | +-0.25 dB | -0.022 dB | -0.017 dB | -0.007 dB | extracted, chain |
-| Q phase less 90 degrees ahead of I, worse band edge | +-1.5 deg | -0.20 deg | -0.33 deg | -0.30 deg | extracted, chain |
-| Image rejection with an ideal complex filter, sign kept, worse band edge | at least 32 dB | 53.3 dB | 50.4 dB | 51.5 dB | extracted, chain |
-| Image rejection in the closed loop's receive window, 3 mismatch samples at typical | at least 28 dB | 34.0 to 48.4 dB | | | extracted, calibration (robustness) |
-| LO duty of all eight phases at the switches inside the core, worse band edge | 48 to 52% | 50.12 to 50.20% | 49.39 to 49.55% | 49.98 to 50.03% | extracted, chain |
-| IF stage phase at 10 MHz, I and Q (Q loaded by the copy of the rectifier) | printed | -13.58, -13.57 deg | -15.16, -15.15 deg | -10.96, -11.13 deg | extracted, chain |
-| Q over I gain and phase error of the mixer bench (schematics, 89 fF on each LO net) | +-0.25 dB, +-1.5 deg | 0.0000 dB, -0.0001 deg | -0.0000 dB, 0.0000 deg | 0.0000 dB, -0.0001 deg | schematic, mixer_tran |
+| Q conversion gain, high gain, worse band edge | at least 15 dB | 20.82 dB | 20.74 dB | 20.27 dB | extracted, chain |
+| Q over I gain error, worse band edge | +-0.25 dB | -0.021 dB | -0.016 dB | -0.011 dB | extracted, chain |
+| Q phase less 90 degrees ahead of I, worse band edge | +-1.5 deg | -0.20 deg | -0.33 deg | -0.20 deg | extracted, chain |
+| Image rejection with an ideal complex filter, sign kept, worse band edge | at least 32 dB | 53.4 dB | 50.4 dB | 54.5 dB | extracted, chain |
+| Image rejection in the closed loop's receive window, 3 mismatch samples at typical | at least 28 dB | 35.3 to 45.3 dB | | | extracted, calibration (robustness) |
+| LO duty of all eight phases at the switches inside the core, worse band edge | 48 to 52% | 50.12 to 50.20% | 49.39 to 49.55% | 49.98 to 50.02% | extracted, chain |
+| IF stage phase at 10 MHz, I and Q (Q loaded by the copy of the rectifier) | printed | -13.82, -13.81 deg | -15.27, -15.27 deg | -11.88, -11.95 deg | extracted, chain |
+| Q over I gain and phase error of the mixer bench (schematics, 89 fF on each LO net) | +-0.25 dB, +-1.5 deg | 0.0000 dB, -0.0002 deg | -0.0000 dB, -0.0000 deg | -0.0000 dB, -0.0000 deg | schematic, mixer_tran |
 
 The image tone itself (2 f_LO - 10 MHz, `signoff sim signoff/robustness.toml image --corner typical`, outside CI, 2026-12-24, extracted core before the mixer's bias replica was enlarged, code 8) gave 56.33 dB of rejection with an ideal complex filter, against 53.38 dB computed from the wanted tone's I/Q errors (doc/notes/mixer.rst).
 
@@ -59,14 +61,14 @@ Other project rows, from the same run:
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Receiver settling after the LO starts: gain within 0.05 dB, IF common mode within 2 mV, worse band edge | at most 100 ns | 20 ns | 35 ns | 80 ns | extracted, chain |
-| Closed-loop gain less the reference's gain (21.15 dB) | -0.50 to +0.05 dB | -0.351 dB | -0.165 dB | -0.048 dB | extracted, calibration |
-| Closed-loop code less the model's code at the same corner | -1 to +1 | 0 | 0 | 0 | extracted and model, calibration |
-| The same under mismatch, 3 samples at typical | -1 to +1 | 0, 1, 1 | | | extracted and model, calibration (robustness) |
-| Code found, distance from the ends | codes 2 to 13 | 6 | 10 | 8 | extracted, calibration |
+| Receiver settling after the LO starts: gain within 0.05 dB, IF common mode within 2 mV, worse band edge | at most 100 ns | 25 ns | 35 ns | 25 ns | extracted, chain |
+| Closed-loop gain less the reference's gain (21.15 dB) | -0.50 to +0.05 dB | -0.158 dB | -0.366 dB | -0.408 dB | extracted, calibration |
+| Closed-loop code less the model's code at the same corner | -1 to +1 | 0 | -1 | -1 | extracted and model, calibration |
+| The same under mismatch, 3 samples at typical | -1 to +1 | 0, 0, -1 | | | extracted and model, calibration (robustness) |
+| Code found, distance from the ends | codes 2 to 13 | 6 | 10 | 3 | extracted, calibration |
 | Code with test_en = 1 less code with test_en = 0 | 0 | 0 | | | extracted, calibration |
-| Smallest model gain step between codes | at least 0.15 dB | 0.185 dB | | | model, model |
-| Closed loop under mismatch, 3 samples at typical | -0.85 to +0.40 dB | -0.473, +0.127, +0.103 dB | | | extracted, calibration (robustness) |
+| Smallest model gain step between codes | at least 0.15 dB | 0.179 dB | | | model, model |
+| Closed loop under mismatch, 3 samples at typical | -0.85 to +0.40 dB | -0.265, -0.084, -0.370 dB | | | extracted, calibration (robustness) |
 | Detector balance, worst of steady, 10 mV common-mode steps and 1 dB previous bits, 3 mismatch samples | +-0.35 dB | -0.168 to +0.141 dB | | | schematic, det_balance |
 | Detector balance, same, without mismatch | +-0.35 dB | 0.126 dB | 0.149 dB | 0.095 dB | schematic, det_balance |
 | Detector and comparator threshold, 3 sigma of 30 mismatch samples | +-0.35 dB | -0.283 to +0.324 dB | | | schematic, threshold |
@@ -75,18 +77,23 @@ Other project rows, from the same run:
 | Smallest trim step of the branch current | at least 0.5% | 4.16% | 4.17% | 4.16% | schematic, trim_table |
 | LO buffer first stage, phase margin, supply through 10 ohm, 89 fF on each LO net | at least 45 deg | 57.9 deg | 88.1 deg | 96.0 deg | schematic, lobuf_loop |
 | Final bias current after the 100 ns and 100 us ramps, of the conducting value | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | schematic, bias_startup |
+| LNA input device current under mismatch, 30 samples at typical, mean +- 3 sigma | +-8% | -39.6 to +47.4% | | | extracted, rf_bias |
+| Mixer RF current, I half, same | +-8% | -4.1 to +4.3% | | | extracted, rf_bias |
+| Mixer RF current, Q half, same | +-8% | -3.4 to +3.8% | | | extracted, rf_bias |
+| Search code of the trimmed-spread cases, -40, 27 and 85 C, 3 mismatch samples | codes 2 to 13 | 5 to 7 | 10 to 13 | 2 to 3 | model, spread |
+| Drift, gain at the run temperature less gain at 27 C at the search code, same cases | printed | -0.20 to +0.18 dB | -0.33 to +0.29 dB | -0.52 to +0.38 dB | model, spread |
 
-The planted faults were caught in the same run: mixer_trim_unit_doubled (a DAC unit line copied from the next bit) fails the model's smallest gain step (-0.009 dB against at least 0.15 dB), sar_trial_bit_on_keep (a bracket moved in sar_trim's decision) fails the sar bench (136 failures), comparator_latch_uncrossed fails comparator_decides (48 wrong decisions), q_stage_dac_short (the fixed part of the Q stage's IF DAC cut from 16 to 12 units) fails the mixer bench's I/Q gain row (-0.5228 dB at slow_cold), and lo_phases_crossed (two LO phases crossed in the core's layout) fails LVS.
+The planted faults were caught in the same run: mixer_trim_unit_doubled (a DAC unit line copied from the next bit) fails the model's smallest gain step (-0.009 dB against at least 0.15 dB), sar_trial_bit_on_keep (a bracket moved in sar_trim's decision) fails the sar bench (136 failures), comparator_latch_uncrossed fails comparator_decides (48 wrong decisions), q_stage_dac_short (the fixed part of the Q stage's IF DAC cut from 16 to 12 units) fails the mixer bench's I/Q gain row (-0.5494 dB), and lo_phases_crossed (two LO phases crossed in the core's layout) fails LVS.
 
-At the crossing corners (signoff/robustness.toml, same run) the closed loop alone ends at code 11 at ss, 1.7 V, 85 C (-0.560 dB under the reference's gain, outside the row's -0.50 dB and listed in signoff/pending), at code 9 at ss, 1.7 V, -40 C with res and cap low, and -0.264 dB at ff, 1.9 V, 85 C with res and cap high; the comparator makes 0 wrong decisions at that last corner, and the LO buffer keeps 94.6 degrees at ff, 1.7 V, 85 C. The mixer's short benches and lna_ac were rerun at the four crossings after the bias replica was enlarged (doc/notes/crossings.rst), and every figure lies within its row's limit.
+At the crossing corners (signoff/robustness.toml, same run) the closed loop alone ends at code 11 at ss, 1.7 V, 85 C (-0.505 dB under the reference's gain, outside the row's -0.50 dB and listed in signoff/pending), at code 10 at ss, 1.7 V, -40 C with res and cap low, and -0.285 dB at ff, 1.9 V, 85 C with res and cap high; the comparator makes 0 wrong decisions at that last corner, and the LO buffer keeps 94.6 degrees at ff, 1.7 V, 85 C. The IF stage reads a 1 dB step of its tone as 0.993 dB at ss, 1.7 V, 27 C with res low and cap high (if_step, mixer idle and running, the case farther from 1 dB). After the IF stage's load relief if_step read 0.986 to 0.995 dB at the three sign-off corners and at all five crossings (signoff sim, 2026-12-25, doc/notes/crossings.rst). The other short benches were last run at the crossings before the bias cell, the IF stage and the mixer's mirrors were changed, and were not rerun there.
 
 Conversion gain is read against the EMF of the 50 ohm source, from a DFT of the differential IF over two IF periods (200 ns) after settling, with 5 kohm parallel 2 pF across each IF output. The noise figure is an estimate from .noise of the LNA with its coils and the mixer inputs as load, with the source referred to 290 K. ngspice gives no mixer noise figure.
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. In the run above the configurations ended: SIGNOFF PASS core; SIGNOFF OPEN robustness; SIGNOFF PASS veesub. signoff/robustness.toml is open on the one row that signoff/pending lists (calibration_error_crossing at ss, 1.7 V, 85 C), so it is not signed off.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. In the run above the configurations ended: SIGNOFF PASS core; SIGNOFF OPEN robustness; SIGNOFF OPEN veesub. A configuration that ends SIGNOFF OPEN is open only on the rows that signoff/pending lists, and is not signed off.
 
 ## Status
 
-The LNA, the I/Q mixer and the eight LO buffer chains are drawn as one Magic cell, core, with the mixer's I and Q halves interleaved in one common-centroid array (doc/core.png, doc/notes/layout.rst: gi 123.7 fF and gq 123.9 fF, the four common sources 85.4 to 85.6 fF, the eight LO nets 88.5 to 89.4 fF). It passes DRC and LVS (signoff/core.toml) and is simulated from its extraction in every bench that holds it: chain, lna_ac, the closed-loop calibration, the image bench and the model's characterisation. The two IF stages, the bias cell, the detector and the comparator are schematics. The whole circuit, with the trim search acting in ngspice through d_cosim, calibrates and receives on both outputs at every corner.
+The LNA, the I/Q mixer and the eight LO buffer chains are drawn as one Magic cell, core, with the mixer's I and Q halves interleaved in one common-centroid array (doc/core.png, doc/notes/layout.rst: gi 127.6 fF and gq 127.7 fF, the four common sources 85.4 to 85.6 fF, the eight LO nets 88.5 to 89.4 fF). It passes DRC and LVS (signoff/core.toml) and is simulated from its extraction in every bench that holds it: chain, lna_ac, the closed-loop calibration, the image bench and the model's characterisation. The two IF stages, the bias cell, the detector and the comparator are schematics. The whole circuit, with the trim search acting in ngspice through d_cosim, calibrates and receives on both outputs at every corner.
 
 The receiver settles within 100 ns of its LO starting at every corner: the mixer's bias replica is 12 fingers of the RF device at 240 uA, so that it recharges vb and the RF gates quickly when the LO starts, and the RF gate resistors are 13 kohm (doc/notes/mixer.rst). The closed loop therefore starts its search 100 ns after the LO, and the model's characterisation reads its gain from 100 ns.
 
@@ -96,14 +103,15 @@ sar_trim has its own self-checking testbench and reset test in Icarus (rtl/tb/, 
 
 make test runs the configurations one after another, each with every core, and every command bench runs its own decks one at a time, so that no more ngspice runs are started than the machine has cores. It prints each configuration's wall time and the run's CPU time. doc/notes/test_cost.rst gives the cost of each deck against the landed decks.
 
+The bias chain is sized for matching. Every m= copy of a kit device in the bias cell carries mult, and the beta multiplier's pair and mirror units are large and long (doc/notes/bias.rst). The mixer's turn-round mirrors are long devices drawn in common centroid (doc/notes/mixer.rst). The rf_bias bench holds the LO with one switch path of each mixer half on and reads the LNA's and the mixer's RF currents at the operating point over 30 mismatch samples. The spread bench holds its search code within codes 2 to 13 (2 to 13 in the run above) and prints the drift from 27 C at the search code, -0.52 to +0.38 dB over its 27 cases, inside the plan's +-0.55 dB share since the IF stage's load relief (a spread run of the design before the bias cell, IF stage and mixer mirrors were changed read -0.86 to -0.96 dB at fast_hot and 85 C, signoff sim, 2026-12-25). The IF stage keeps its headroom with the mixer idle or running at every corner and crossing, because PMOS sources carry part of its load current (doc/notes/if_amp.rst), and the characterisation's detector deck holds the LO as the code deck does, so the IF stages sit near their running operating point.
+
 Open items, in signoff/pending with their reasons and measured figures:
 
-- robustness:spec:calibration_error_crossing: at ss, 1.7 V, 85 C the closed loop ends 0.56 dB under the reference's gain, against -0.50 dB. The loop reads its trial of code 12 as above the reference while the gain is 0.39 dB under it, and the gain flattens at the top of the trim there (the IF stage's headroom at ss and 1.7 V, review case 31).
-- cpu_budget: make test took 239.2 CPU minutes and 124 min 55 s on 2 cores (the run above), beyond CI's 120 minutes, and 211.8 CPU minutes and 49 min 28 s on 8 cores at 25f9040, against the plan's 180 CPU minutes, 100 minutes on 2 cores and 35 minutes on 8 cores. Ten closed loops carry about 100 CPU minutes of it (doc/notes/test_cost.rst).
-- characterisation_time: the full characterisation at 27 C takes 0.48 of the landed one against a third, and the short one away from 27 C 0.27 against a quarter; the one-level form that the searches use takes 0.33.
-- closed_loop_time: the closed loop takes 0.92 of the landed one against 0.9.
-- model_detector_level: the model's search ended one code above the closed loop in six of ten mismatch samples with seed 100 (2026-12-24), never below it; with the LO running the detector reads about 0.4 mV more at the same IF level than the model's deck at rest. code_match and code_match_mismatch (within one code) are met.
-- rf_bias_match, spread_code_margin, spread_drift and if_headroom_crossing: the rows that the plan gives the bias chain's matching, the trim range under mismatch, the drift after trim and the IF stage's headroom (review cases 29, 31, 32 and 35) are not built yet.
+- veesub:spec:rf_bias_lna: the LNA's one-finger replica moves xm1's current by about +-40% at 3 sigma. A 48-finger replica met the row but was taken out, because its current ratio to xm1 follows the supply through the cascode node and moved the slow_cold search to codes 14 and 15 (doc/notes/lna.rst). A replica whose drain is held at xm1's drain voltage is the next step.
+- robustness:spec:calibration_error_crossing: at ss, 1.7 V, 85 C the closed loop ends -0.505 dB from the reference's gain, against -0.50 dB. The IF headroom was mended without moving it, and the misread trial of code 12 there is still to be found.
+- cpu_budget: make test took more CPU time than the plan's 180 minutes in the run above, and more wall time than its 100 minutes on 2 cores, though within CI's 120 (Results). The 8-core figures were last measured at 25f9040: 211.8 CPU minutes and 49 min 28 s against 180 and 35 (signoff/pending, doc/notes/test_cost.rst). Ten closed loops carry about 100 CPU minutes of it.
+- characterisation_time and closed_loop_time: 0.48 and 0.27 of the landed characterisation against a third and a quarter, and 0.92 of the landed closed loop against 0.9.
+- model_detector_level: the model's search can end one code above the closed loop, never below it. code_match and code_match_mismatch (within one code) are met.
 - drawn_leaves: the IF stages, bias, detector and comparator are not drawn yet.
 - threshold_fast_hot: the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI).
 

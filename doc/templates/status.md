@@ -10,16 +10,15 @@ sar_trim has its own self-checking testbench and reset test in Icarus (rtl/tb/, 
 
 make test runs the configurations one after another, each with every core, and every command bench runs its own decks one at a time, so that no more ngspice runs are started than the machine has cores. It prints each configuration's wall time and the run's CPU time. doc/notes/test_cost.rst gives the cost of each deck against the landed decks.
 
-The bias chain is sized for matching. Every m= copy of a kit device in the bias cell carries mult, and the beta multiplier's pair and mirror units are large and long (doc/notes/bias.rst). The mixer's turn-round mirrors are long devices drawn in common centroid (doc/notes/mixer.rst). The rf_bias bench holds the LO with one switch path of each mixer half on and reads the LNA's and the mixer's RF currents at the operating point over 30 mismatch samples. The spread bench holds its search code within codes 2 to 13 and prints the drift from 27 C. The IF stage keeps its headroom with the mixer idle or running at every corner and crossing, because PMOS sources carry part of its load current (doc/notes/if_amp.rst), and the characterisation's detector deck holds the LO as the code deck does, so the IF stages sit near their running operating point.
+The bias chain is sized for matching. Every m= copy of a kit device in the bias cell carries mult, and the beta multiplier's pair and mirror units are large and long (doc/notes/bias.rst). The mixer's turn-round mirrors are long devices drawn in common centroid (doc/notes/mixer.rst). The rf_bias bench holds the LO with one switch path of each mixer half on and reads the LNA's and the mixer's RF currents at the operating point over 30 mismatch samples. The spread bench holds its search code within codes 2 to 13 ({MIN:veesub,spread_code_margin|.0f} to {MAX:veesub,spread_code_margin|.0f} in the run above) and prints the drift from 27 C at the search code, {MIN:veesub,spread_drift|+.2f} to {MAX:veesub,spread_drift|+.2f} dB over its 27 cases, inside the plan's +-0.55 dB share since the IF stage's load relief (a spread run of the design before the bias cell, IF stage and mixer mirrors were changed read -0.86 to -0.96 dB at fast_hot and 85 C, signoff sim, 2026-12-25). The IF stage keeps its headroom with the mixer idle or running at every corner and crossing, because PMOS sources carry part of its load current (doc/notes/if_amp.rst), and the characterisation's detector deck holds the LO as the code deck does, so the IF stages sit near their running operating point.
 
 Open items, in signoff/pending with their reasons and measured figures:
 
 - veesub:spec:rf_bias_lna: the LNA's one-finger replica moves xm1's current by about +-40% at 3 sigma. A 48-finger replica met the row but was taken out, because its current ratio to xm1 follows the supply through the cascode node and moved the slow_cold search to codes 14 and 15 (doc/notes/lna.rst). A replica whose drain is held at xm1's drain voltage is the next step.
 - robustness:spec:calibration_error_crossing: at ss, 1.7 V, 85 C the closed loop ends {v:robustness,calibration_error_crossing,ss_hot|.3f} dB from the reference's gain, against -0.50 dB. The IF headroom was mended without moving it, and the misread trial of code 12 there is still to be found.
-- cpu_budget: make test takes more than the plan's 180 CPU minutes and 35 minutes on 8 cores, and beyond CI's 120 minutes on 2 cores (figures in signoff/pending and doc/notes/test_cost.rst).
+- cpu_budget: make test took more CPU time than the plan's 180 minutes in the run above, and more wall time than its 100 minutes on 2 cores, though within CI's 120 (Results). The 8-core figures were last measured at 25f9040: 211.8 CPU minutes and 49 min 28 s against 180 and 35 (signoff/pending, doc/notes/test_cost.rst). Ten closed loops carry about 100 CPU minutes of it.
 - characterisation_time and closed_loop_time: 0.48 and 0.27 of the landed characterisation against a third and a quarter, and 0.92 of the landed closed loop against 0.9.
 - model_detector_level: the model's search can end one code above the closed loop, never below it. code_match and code_match_mismatch (within one code) are met.
-- drift_budget: the printed drift spans {lo:veesub,spread_drift,fast_hot|+.2f} to {hi:veesub,spread_drift,fast_hot|+.2f} dB at fast_hot against the plan's +-0.55 dB share.
 - drawn_leaves: the IF stages, bias, detector and comparator are not drawn yet.
 - threshold_fast_hot: the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI).
 
