@@ -37,28 +37,11 @@ proc rf_bias::deck {} {
     close $handle
 
     set deck [testbench::preamble "rf bias currents at the operating point"]
-    set lines {}
-    lappend lines "vsupply vdd 0 {vdd}"
-    lappend lines "rrf rf_in 0 50"
-    foreach phase $testbench::phases {
-        lappend lines "rlo$phase lo_in$phase 0 50"
-    }
-    lappend lines "rload if_p if_n 5k" "cload if_p if_n 2p"
-    lappend lines "rloadq ifq_p ifq_n 5k" "cloadq ifq_p ifq_n 2p"
-    lappend lines "rrefp cal_refp 0 50" "rrefn cal_refn 0 50"
-    lappend lines "ratest atest 0 1meg" "catest atest 0 10p"
-    lappend lines [testbench::instance]
-
-    # the buffer inputs are forced rather than the lo nets, so no inverter fights the force
-    foreach phase $testbench::phases {
-        set level [expr {$phase in $phases_on ? "vdd" : "0"}]
-        lappend lines "rhold$phase xdut.xcore.lobuf_0.a$phase $level 100"
-    }
+    set lines [testbench::at_rest]
+    lappend lines {*}[testbench::held_lo $phases_on]
     append deck [join $lines \n]\n
     append deck [testbench::code_pins 8]
-    foreach {net level} {hg "{vdd}" det_rst 0 strobe 0 test_en 0} {
-        append deck [testbench::logic_pin $net "dc $level"]
-    }
+    append deck [testbench::idle_pins]
 
     # the lna current is read in its source coil, the mixer's in the lower switch of each
     # half's conducting path. the first operating point carries the sample's draws, the

@@ -103,6 +103,42 @@ proc testbench::instance {} {
     return "xdut vdd 0 rf_in $lo hg trim0 trim1 trim2 trim3\n+ det_rst strobe cal_refp cal_refn test_en if_p if_n ifq_p ifq_n cmp atest veesub"
 }
 
+# the receiver with no rf and its lo inputs, if loads, reference and test pin terminated
+proc testbench::at_rest {} {
+    variable phases
+    set lines [list "vsupply vdd 0 {vdd}" "rrf rf_in 0 50"]
+    foreach phase $phases {
+        lappend lines "rlo$phase lo_in$phase 0 50"
+    }
+    lappend lines "rload if_p if_n 5k" "cload if_p if_n 2p"
+    lappend lines "rloadq ifq_p ifq_n 5k" "cloadq ifq_p ifq_n 2p"
+    lappend lines "rrefp cal_refp 0 50" "rrefn cal_refn 0 50"
+    lappend lines "ratest atest 0 1meg" "catest atest 0 10p"
+    lappend lines [instance]
+    return $lines
+}
+
+# lo held static: buffer inputs high on the phases given, low on the rest. the buffer inputs
+# are forced rather than the lo nets, so no inverter fights the force.
+proc testbench::held_lo {phases_on} {
+    variable phases
+    set lines {}
+    foreach phase $phases {
+        set level [expr {$phase in $phases_on ? "vdd" : "0"}]
+        lappend lines "rhold$phase xdut.xcore.lobuf_0.a$phase $level 100"
+    }
+    return $lines
+}
+
+# logic pins of a receiver at rest: high gain, detector idle, test mode off
+proc testbench::idle_pins {} {
+    set text ""
+    foreach {net level} {hg "{vdd}" det_rst 0 strobe 0 test_en 0} {
+        append text [logic_pin $net "dc $level"]
+    }
+    return $text
+}
+
 # a static or slow logic pin from a source behind 1 kohm
 proc testbench::logic_pin {net source} {
     return [join [list \

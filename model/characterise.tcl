@@ -84,9 +84,7 @@ proc characterise::band_deck {name header} {
     lappend lines [testbench::instance]
     append deck [join $lines \n]\n
     append deck [testbench::code_pins 8]
-    foreach {net level} {hg "{vdd}" det_rst 0 strobe 0 test_en 0} {
-        append deck [testbench::logic_pin $net "dc $level"]
-    }
+    append deck [testbench::idle_pins]
     append deck [join [list ".control" "set num_threads=1" \
         "save v(xdut.lna_out)" \
         "ac lin 13 [lindex $band 0] [lindex $band end]" \
@@ -107,15 +105,9 @@ proc characterise::require_extraction {} {
     }
 }
 
-# the buffer inputs are forced rather than the lo nets, so no inverter fights the force
 proc characterise::held_lo {} {
     variable phases_on
-    set lines {}
-    foreach phase $testbench::phases {
-        set level [expr {$phase in $phases_on ? "vdd" : "0"}]
-        lappend lines "rhold$phase xdut.xcore.lobuf_0.a$phase $level 100"
-    }
-    return $lines
+    return [testbench::held_lo $phases_on]
 }
 
 # whole receiver, first instance as in the other decks, with the lo held static. at every
@@ -126,25 +118,12 @@ proc characterise::code_deck {name header} {
     require_extraction
 
     set deck [testbench::preamble "characterisation $name" $header]
-    set lines {}
-    lappend lines "vsupply vdd 0 {vdd}"
-    lappend lines "rrf rf_in 0 50"
-    foreach phase $testbench::phases {
-        lappend lines "rlo$phase lo_in$phase 0 50"
-    }
-    lappend lines "rload if_p if_n 5k" "cload if_p if_n 2p"
-    lappend lines "rloadq ifq_p ifq_n 5k" "cloadq ifq_p ifq_n 2p"
-    lappend lines "rrefp cal_refp 0 50" "rrefn cal_refn 0 50"
-    lappend lines "ratest atest 0 1meg" "catest atest 0 10p"
-    lappend lines [testbench::instance]
-
+    set lines [testbench::at_rest]
     lappend lines {*}[held_lo]
     lappend lines "iinject 0 xdut.xcore.mixer_0.gi dc 0 ac 1u"
     append deck [join $lines \n]\n
     append deck [testbench::code_pins 0]
-    foreach {net level} {hg "{vdd}" det_rst 0 strobe 0 test_en 0} {
-        append deck [testbench::logic_pin $net "dc $level"]
-    }
+    append deck [testbench::idle_pins]
 
     set lo_saves [lmap phase $testbench::phases {string cat "v(xdut.xcore.lo$phase)"}]
     # the code sources are altered without a reset, which keeps the sample's draws. every
