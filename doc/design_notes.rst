@@ -114,3 +114,12 @@ about 20 minutes of wall time in CI. In the clean-clone .ci/run at 177a9d9 one o
 for it and signoff/veesub.toml failed. Its decks had taken 454 s, 319 s, 38 s and 202 s before
 the second gain transient at -40 C. The spread bench's budget was raised to 30 minutes; the CPU
 of the run is the open item (signoff/pending, cpu_budget).
+
+Parallel runs of one bench
+--------------------------
+
+model, three corners started side by side with ``signoff sim`` (2026-12-25): the typical and
+slow_cold runs left no figures, because every run of one bench in one configuration uses the
+same run folder (build/signoff/CONFIG.sim.BENCH), which each run empties first. The fast_hot
+run's stop was real and came again alone (model notes, IF stages off in the detector deck). Runs of
+one bench at several corners are now made one after another, or from separate clones.

@@ -184,3 +184,23 @@ wiring.
 
 calibration, ss_hot, with 370 ohm IF loads (before the core was drawn): the loop ended at code 14
 of 15. See the IF stage notes.
+
+After the bias cell was sized for matching, the IF stage got its load relief and the mixer's
+turn-round mirrors were lengthened, mixer_tran, trim_table and lna_ac were rerun at every corner
+of signoff/robustness.toml (``signoff sim signoff/robustness.toml BENCH``, 2026-12-25, extracted
+core for lna_ac). Every figure is within its row's limit.
+
+==============  ===========  ============  =========  ============  ==========  ==========
+Corner          mixer gain   LO duty (%)   trim min   S11 hg (dB)   S11 lg      NF (dB)
+                (dB)                       step (%)                 (dB)
+==============  ===========  ============  =========  ============  ==========  ==========
+typical         11.908       49.88         4.163      -24.08        -13.87      2.52
+ss_hot          10.820       49.66         4.160      -23.58        -13.04      3.01
+ff_hot_low      11.514       49.43         4.161      -23.56        -14.07      2.92
+ss_cold_rc_low  11.499       49.39         4.165      -23.35        -13.83      2.07
+ff_hot_rc_high  11.874       50.46         4.163      -22.96        -14.37      2.89
+ss_rc_low       11.258       49.68         4.161      -21.90        -14.46      2.51
+==============  ===========  ============  =========  ============  ==========  ==========
+
+The mixer bench's I/Q gain and phase errors stayed below 0.001 dB and 0.001 degrees at every
+one of these corners, and its largest trim step was 0.526 dB of current.

@@ -123,3 +123,9 @@ b145c3b on 2 cores: chain 452 to 519 s a corner (budget 30 minutes), calibration
 typical with its two loops and 810 to 914 s at the other corners (30 minutes), and each closed
 loop of signoff/robustness.toml at most 751 s (45 minutes).
 
+In the run at 5b7f2ca on 2 cores the decks on the extracted core summed, from each command
+bench's log: chain 429 to 492 s a corner (budget 30 minutes), calibration 1432 s at typical
+with its two loops and 755 to 771 s at the other corners (30 minutes), the spread bench 55 to
+128 s a case (30 minutes), and in signoff/robustness.toml 735 to 771 s for each mismatch sample
+of the calibration bench and 525 to 716 s for each closed loop at the crossings (45 minutes).
+rf_bias and if_step are plain decks of seconds.
