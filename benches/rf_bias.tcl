@@ -1,5 +1,3 @@
-# rf_bias bench: the lna's and the mixer's rf currents at the receiver's operating point with
-# the sample's mismatch, over their values with the mismatch switched off
 source [file join [file dirname [file normalize [info script]]] testbench.tcl]
 
 namespace eval rf_bias {
