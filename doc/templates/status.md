@@ -19,6 +19,8 @@ Open items, in signoff/pending with their reasons and measured figures:
 - cpu_budget: make test took more CPU time than the plan's 180 minutes in the run above, and more wall time than its 100 minutes on 2 cores, though within CI's 120 (Results). The 8-core figures were last measured at 25f9040: 211.8 CPU minutes and 49 min 28 s against 180 and 35 (signoff/pending, doc/notes/test_cost.rst). Ten closed loops carry about 100 CPU minutes of it.
 - characterisation_time and closed_loop_time: 0.48 and 0.27 of the landed characterisation against a third and a quarter, and 0.92 of the landed closed loop against 0.9.
 - model_detector_level: the model's search can end one code above the closed loop, never below it. code_match and code_match_mismatch (within one code) are met.
+- detector_comparator_mult: the detector's and the comparator's bias groups are still written m= without mult=, so they simulate with one unit's mismatch; the fix waits for threshold_mismatch and det_balance to be rerun with it.
+- band_5ghz: the 5 GHz band is not built.
 - drawn_leaves: the IF stages, bias, detector and comparator are not drawn yet.
 - threshold_fast_hot: the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI).
 
