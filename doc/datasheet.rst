@@ -137,42 +137,42 @@ DRC errors, LVS of the core                                   0, match         .
 
 Project rows, from the same run, the Q path first:
 
-========================================================================= ================= ======= ================ ======= ================
-Row                                                                       Limit             Min     Typical          Max     Source
-========================================================================= ================= ======= ================ ======= ================
-Q conversion gain, high gain, worse band edge                             at least 15 dB    20.27   20.82            20.82   extracted
-Q over I gain error, worse band edge                                      +-0.25 dB         -0.021  -0.021           -0.011  extracted
-Q phase less 90 degrees ahead of I, worse band edge (deg)                 +-1.5 deg         -0.330  -0.200           -0.200  extracted
-Image rejection, ideal complex filter, sign kept, worse band edge         at least 32 dB    50.39   53.43            54.50   extracted
-Image rejection in the receive window, 3 mismatch samples (typical)       at least 28 dB    35.26   ..               45.29   extracted
-LO duty of all eight phases inside the extracted core                     48 to 52%         49.39%  50.12 to 50.20%  50.20%  extracted
-Receiver settling after the LO starts, worse band edge (ns)               at most 100 ns    25      25               35      extracted
-IF stage phase at 10 MHz, I then Q (deg)                                  printed           -15.27  -13.82, -13.81   -11.88  extracted
-Q over I gain error of the mixer bench (89 fF LO loads)                   +-0.25 dB         0.0000  0.0000           0.0000  schematic
-Q phase error of the mixer bench (deg)                                    +-1.5 deg         -0.0002 -0.0002          -0.0000  schematic
-Closed-loop gain less the reference's 21.15 dB                            -0.50 to +0.05 dB -0.408  -0.158           -0.158  extracted
-Closed-loop code less the model's code, same corner                       -1 to +1          -1       0                0       extracted, model
-The same, 3 mismatch samples (typical)                                    -1 to +1          -1       ..               0       extracted, model
-Code found by the closed loop                                             2 to 13           3       6                10       extracted
-Code with test_en = 1 less code with test_en = 0                          0                 ..      0                ..      extracted
-Closed loop under mismatch, 3 samples, typical                            -0.85 to +0.40 dB -0.370  ..               -0.084  extracted
-Smallest model gain step between codes (typical)                          at least 0.15 dB  ..      0.179            ..      model
-Detector balance, 3 mismatch samples (typical)                            +-0.35 dB         -0.168  ..               +0.141  schematic
-Detector balance without mismatch                                         +-0.35 dB         0.095   0.126            0.149   schematic
-Detector and comparator threshold, 3 sigma of 30 samples (typical)        +-0.35 dB         -0.283  ..               +0.324  schematic
-Detector shift with test_en = 1, 10 pF and 1 Mohm on atest                +-0.05 dB         0.008   0.013            0.013   schematic
-Wrong comparator decisions at +-1 mV                                      0                 0       0                0       schematic
-Smallest trim step of the branch current                                  at least 0.5%     4.16%   4.16%            4.17%   schematic
-Largest trim step, span of the branch current                             printed           ..      0.53 dB, 5.74 dB ..      schematic
-LO buffer first stage phase margin, supply through 10 ohm, 89 fF          at least 45 deg   57.9    57.9             96.0    schematic
-Final bias current after 100 ns and 100 us ramps, of the conducting value 0.9 to 1.1        1.00    1.00             1.00    schematic
-LNA input current, mean +- 3 sigma of 30 samples (typical, %)             +-8%              -39.6   ..               +47.4   extracted
-Mixer RF current, I half, same (%)                                        +-8%              -4.1    ..               +4.3    extracted
-Mixer RF current, Q half, same (%)                                        +-8%              -3.4    ..               +3.8    extracted
-Search code of the 27 trimmed-spread cases                                2 to 13           2       ..               13      model
-Drift from 27 C at the search code, same cases (dB)                       printed           -0.52   ..               +0.38   model
-IF stage 1 dB step, ss, 1.7 V, 27 C, res low, cap high (dB)               0.95 to 1.05 dB   ..      0.993            ..      schematic
-========================================================================= ================= ======= ================ ======= ================
+=========================================================================================== ================= ======= ================ ======= ================
+Row                                                                                         Limit             Min     Typical          Max     Source
+=========================================================================================== ================= ======= ================ ======= ================
+Q conversion gain, high gain, worse band edge                                               at least 15 dB    20.27   20.82            20.82   extracted
+Q over I gain error, worse band edge                                                        +-0.25 dB         -0.021  -0.021           -0.011  extracted
+Q phase less 90 degrees ahead of I, worse band edge (deg)                                   +-1.5 deg         -0.330  -0.200           -0.200  extracted
+Image rejection, ideal complex filter, sign kept, worse band edge                           at least 32 dB    50.39   53.43            54.50   extracted
+Image rejection in the receive window, 3 mismatch samples (typical)                         at least 28 dB    35.26   ..               45.29   extracted
+LO duty of all eight phases inside the extracted core                                       48 to 52%         49.39%  50.12 to 50.20%  50.20%  extracted
+Receiver settling after the LO starts, worse band edge (ns)                                 at most 100 ns    25      25               35      extracted
+IF stage phase at 10 MHz, I then Q (deg)                                                    printed           -15.27  -13.82, -13.81   -11.88  extracted
+Q over I gain error of the mixer bench (89 fF LO loads)                                     +-0.25 dB         0.0000  0.0000           0.0000  schematic
+Q phase error of the mixer bench (deg)                                                      +-1.5 deg         -0.0002 -0.0002          -0.0000  schematic
+Closed-loop gain less the reference's 21.15 dB                                              -0.50 to +0.05 dB -0.408  -0.158           -0.158  extracted
+Closed-loop code less the model's code, same corner                                         -1 to +1          -1       0                0       extracted, model
+The same, 3 mismatch samples (typical)                                                      -1 to +1          -1       ..               0       extracted, model
+Code found by the closed loop, at the corner's own temperature                              2 to 13           3       6                10       extracted
+Code with test_en = 1 less code with test_en = 0                                            0                 ..      0                ..      extracted
+Closed loop under mismatch, 3 samples, typical                                              -0.85 to +0.40 dB -0.370  ..               -0.084  extracted
+Smallest model gain step between codes (typical)                                            at least 0.15 dB  ..      0.179            ..      model
+Detector balance, 3 mismatch samples (typical)                                              +-0.35 dB         -0.168  ..               +0.141  schematic
+Detector balance without mismatch                                                           +-0.35 dB         0.095   0.126            0.149   schematic
+Detector and comparator threshold, 100 ohm inputs in phase, 3 sigma of 30 samples (typical) +-0.35 dB         -0.283  ..               +0.324  schematic
+Detector shift with test_en = 1, 10 pF and 1 Mohm on atest                                  +-0.05 dB         0.008   0.013            0.013   schematic
+Wrong comparator decisions at +-1 mV                                                        0                 0       0                0       schematic
+Smallest trim step of the branch current                                                    at least 0.5%     4.16%   4.16%            4.17%   schematic
+Largest trim step, span of the branch current                                               printed           ..      0.53 dB, 5.74 dB ..      schematic
+LO buffer first stage phase margin, supply through 10 ohm, 89 fF                            at least 45 deg   57.9    57.9             96.0    schematic
+Final bias current after 100 ns and 100 us ramps, of the conducting value                   0.9 to 1.1        1.00    1.00             1.00    schematic
+LNA input current, mean +- 3 sigma of 30 samples (typical, %)                               +-8%              -39.6   ..               +47.4   extracted
+Mixer RF current, I half, same (%)                                                          +-8%              -4.1    ..               +4.3    extracted
+Mixer RF current, Q half, same (%)                                                          +-8%              -3.4    ..               +3.8    extracted
+Search code of the 27 trimmed-spread cases, model's search at 27 C                          2 to 13           2       ..               13      model
+Drift from 27 C at the search code, same cases (dB)                                         printed           -0.52   ..               +0.38   model
+IF stage 1 dB step, ss, 1.7 V, 27 C, res low, cap high (dB)                                 0.95 to 1.05 dB   ..      0.993            ..      schematic
+=========================================================================================== ================= ======= ================ ======= ================
 
 Where a row holds at one corner only, the typical column carries it, and ".." marks a column
 that the row does not have. Min and max are over the three corners, typical the typical corner;
@@ -185,6 +185,18 @@ and -0.285 dB from the reference's gain at ff, 1.9 V, 85 C with res and cap high
 tone itself gave 56.33 dB of rejection at typical against 53.38 dB from the wanted tone's
 errors (image bench, outside CI, 2026-12-24, before the mixer's bias replica was enlarged,
 mixer notes).
+
+The threshold row drives both detector inputs in phase from 100 ohm sources. In the receiver
+the IF stage drives if_p and if_n, and the IF tone's phase against the reference is arbitrary.
+With the IF stage driving, the threshold moves with that phase, and its 3 sigma range over
+mismatch at typical falls outside the +-0.35 dB share, so the share is failing there (Known
+limits).
+
+The closed-loop code row runs at each corner's own temperature (85 C at fast_hot, -40 C at
+slow_cold), where the trim is never set, and the spread row's codes come from the model's
+search at 27 C. At the fast corner's calibration condition (ff, 1.9 V, 27 C, res and cap low)
+the closed loop ends below code 2, failing the window of codes 2 to 13, and mismatch can take
+the search to either end of the trim (Known limits).
 
 The trim code of the chain rows is the one that the model's search at 27 C gives at the
 corner's process and supply (6, 11 and 2 in the run above). The trimmed spread is the model's gain at -40, 27 and 85 C with
@@ -242,11 +254,14 @@ Time from the bit's first edge  Event
 
 done rises 2 us after the start edge and the code is held. A start held high does not start
 another search; a new rising edge does. The search ends on the highest code whose gain lies
-below the reference's gain, so the gain lands within one trim step (at most 0.53 dB) below
-21.15 dB at 27 C, and the code is then kept over temperature.
+below the reference's gain, so at 27 C the gain lands within one trim step (at most 0.53 dB)
+below the reference's 21.15 dB less the detector and comparator threshold error, and the code
+is then kept over temperature.
 
 Start must follow the LO's start by at least 100 ns, in which the receiver settles (the chain
-bench's receiver_settling row).
+bench's receiver_settling row), and the supply ramp by at least the bias settling time (the
+bias settling row, at most 10 us), so that the first trial is not decided on a bias that is
+still settling.
 
 Test mode
 ---------
@@ -276,6 +291,16 @@ Detector and comparator threshold at      3 sigma of -0.43 to +0.47 dB over 30 s
 fast_hot                                  threshold-fast-hot, outside CI, 2026-12-24) against a share of
                                           +-0.35 dB. Twice the follower and comparator area again would be
                                           needed.
+Detector and comparator threshold with    The threshold row drives both inputs in phase from 100 ohm
+the IF stage driving                      sources. With the IF stage driving, as in the receiver, the
+                                          threshold moves with the IF tone's phase against the reference,
+                                          and its 3 sigma range over mismatch at typical falls outside the
+                                          +-0.35 dB share (failing).
+Trim code at the calibration temperature  The closed-loop code row runs at each corner's own temperature,
+                                          where the trim is never set. At the fast corner's calibration
+                                          condition (ff, 1.9 V, 27 C, res and cap low) the loop ends below
+                                          code 2, failing the window of codes 2 to 13, and mismatch can
+                                          take the search to either end of the trim.
 Supply power away from typical            30.5 mW at fast_hot (15.7 mW at slow_cold) with both paths
                                           running, printed; the 24 mW row is judged at typical (21.7 mW).
 IIP3                                      -15.1 dBm at slow_cold from the model, 0.9 dB above the stretch
@@ -295,4 +320,4 @@ Test cost                                 make test takes more CPU time than the
                                           (README and doc/notes/test_cost.rst give the measured runs).
 ========================================= ===================================================================
 
-Each of these is listed in signoff/pending or in the notes in doc/notes, with the runs behind it.
+Each of these is listed in signoff/pending or in the notes in doc/notes.

@@ -272,7 +272,7 @@ runs that the last column names, on 2026-12-24.
      - IF loads of 640 ohm with the keeper of case 1, which recentres the
        codes on the extracted core. The loads are now 1.05 kohm on a
        degenerated pair of the same gain at the codes in use (IF stage
-       notes), and the codes stay at 5 to 10.
+       notes).
      - fixed
      - trim_code_margin (codes 2 to 13) at every corner, and
        trim_code_crossing at ss, 1.7 V, 85 C and at ss, 1.7 V, -40 C with

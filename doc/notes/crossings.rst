@@ -114,8 +114,8 @@ ss_cold_rc_low  8      21.026     -0.128 dB
 ff_hot_rc_high  8      20.939     -0.214 dB
 ==============  =====  =========  ==========================
 
-Every code lies at least two codes from either end of the range, and every gain lies inside the
-window, with 0.037 dB to spare at ss_hot, where code 12 lay about 0.18 dB under the
+Every code in this table lies at least two codes from either end of the range, and every gain
+lies inside the window, with 0.037 dB to spare at ss_hot, where code 12 lay about 0.18 dB under the
 reference's gain (by the code step) and was still cleared. The detector reads about 0.4 mV more
 with the LO running than at rest (model notes, Failures), which moves every decision of the loop
 by about 0.2 dB towards lower codes. The four-phase core at 768498c ended at code 10 (-0.079 dB), 6 (-0.240 dB) and 6
@@ -128,6 +128,12 @@ ss_cold_rc_low and code 4 (-0.537 dB) at ff_hot_rc_high, one code low, where cod
 0.05 dB under the reference's gain. Before the mixer's bias replica was made faster the same
 runs gave +0.093 dB at ss_hot and -0.951 dB at ff_hot_rc_high, and before the LO buffer's first
 stage was widened, code 15 and -3.26 dB at ss_cold_rc_low.
+
+The closed-loop rows of both configurations run the loop at each corner's own temperature,
+while the trim is set once, at 27 C, and never at 85 C or -40 C. At the fast corner's
+calibration condition (ff, 1.9 V, 27 C, res and cap low) the closed loop ends below code 2,
+failing the window of codes 2 to 13, and mismatch can take the search to either end of the
+trim (datasheet, Known limits).
 
 IF stage step
 -------------

@@ -46,7 +46,8 @@ held off and the first filter section. Its output is left open. It costs 3.2 uA.
 
 A low-threshold nmos follower of 4 um by 0.5 um on det drives atest through a transmission
 gate when test_en is high, and an idle copy sits on det_ref so that both filters carry the same
-load. The atest level is det less one threshold, 0.22 V to 0.26 V.
+load. The atest level is det less one threshold of the low-threshold follower, so it moves with
+process and temperature.
 
 Ports
 -----
@@ -107,10 +108,12 @@ Threshold of detector and comparator
 ------------------------------------
 
 The threshold bench drives the detector and the comparator together, with the reference tone at
-56 mV, the if sides 20 mV apart in dc, every input behind 100 ohm, and the if tone searched by bisection in one ngspice run from -1.5 dB to +1.5 dB in eight
-steps. Each step runs three 500 ns bits at the calibration's timing (rst from 62.5 ns to 125 ns,
-strobe from 437.5 ns, out read at the end of the bit) and takes the decision of the third bit.
-The deck writes each step's level and its second and third decisions, and
+56 mV, the if tone in phase with it, the if sides 20 mV apart in dc, every input from an ideal
+source behind 100 ohm, and the if tone searched by bisection in one ngspice run from -1.5 dB
+to 1.5 dB in eight steps. Each step runs three 500 ns bits at the calibration's timing (rst
+from 62.5 ns to 125 ns, strobe from 437.5 ns, out read at the end of the bit) and takes the
+decision of the third bit. The deck writes each step's level and its second and third
+decisions, and
 tools/threshold_post.tcl prints threshold_error_db, the middle of the final bracket in dB
 against the reference (0 for a matched pair), with the bracket width (0.0117 dB) and the count
 of steps whose two decisions differ. A sample takes about 38 s of CPU.
@@ -123,12 +126,18 @@ fast_hot (make target)     30          0.146          -0.264 to 0.287, -0.421 to
 ========================== =========== ============== ==========================
 
 The row threshold_mismatch holds the typical figure to +-0.35 dB and is met with 0.026 dB to
-spare. The same 30 samples at fast_hot (`make threshold-fast-hot`) miss the share by 0.10 dB,
+spare, for both inputs driven in phase from 100 ohm sources. In the receiver the IF stage drives
+if_p and if_n (with 5 kohm parallel 2 pF across them), and the IF tone's phase against the
+reference is arbitrary. With the IF stage driving, the threshold moves with that phase, and its
+3 sigma range over mismatch at typical falls outside the +-0.35 dB share, so the share is
+failing in the receiver (datasheet, Known limits).
+
+The bench's 30 samples at fast_hot (`make threshold-fast-hot`) miss the share by 0.10 dB,
 because the detector slope there is 2.02 mV/dB against 2.46 mV/dB and the comparator's gain is
 lower, so the same offsets count 20% or more in dB (table below). This is an unmet figure, not
 a row.
 
-Without mismatch the threshold lies within one bracket of zero at every corner:
+Without mismatch the threshold bench reads within one bracket of zero at every corner:
 
 ========================== ====================== ============== =======================
 Corner                     threshold_error_db     det_test (dB)  cmp_decide errors

@@ -46,42 +46,42 @@ DRC errors, LVS of the core                                   0, match         .
 
 Project rows, from the same run, the Q path first:
 
-========================================================================= ================= ======= ================ ======= ================
-Row                                                                       Limit             Min     Typical          Max     Source
-========================================================================= ================= ======= ================ ======= ================
-Q conversion gain, high gain, worse band edge                             at least 15 dB    {MIN:veesub,conv_gain_q|.2f}   {v:veesub,conv_gain_q,typical|.2f}            {MAX:veesub,conv_gain_q|.2f}   extracted
-Q over I gain error, worse band edge                                      +-0.25 dB         {MIN:veesub,iq_gain_error|.3f}  {v:veesub,iq_gain_error,typical|.3f}           {MAX:veesub,iq_gain_error|.3f}  extracted
-Q phase less 90 degrees ahead of I, worse band edge (deg)                 +-1.5 deg         {MIN:veesub,iq_phase_error|.3f}  {v:veesub,iq_phase_error,typical|.3f}           {MAX:veesub,iq_phase_error|.3f}  extracted
-Image rejection, ideal complex filter, sign kept, worse band edge         at least 32 dB    {MIN:veesub,image_rejection|.2f}   {v:veesub,image_rejection,typical|.2f}            {MAX:veesub,image_rejection|.2f}   extracted
-Image rejection in the receive window, 3 mismatch samples (typical)       at least 28 dB    {MIN:robustness,irr_mismatch|.2f}   ..               {MAX:robustness,irr_mismatch|.2f}   extracted
-LO duty of all eight phases inside the extracted core                     48 to 52%         {MIN:veesub,lo_duty_min|.2f}%  {v:veesub,lo_duty_min,typical|.2f} to {v:veesub,lo_duty_max,typical|.2f}%  {MAX:veesub,lo_duty_max|.2f}%  extracted
-Receiver settling after the LO starts, worse band edge (ns)               at most 100 ns    {MIN:veesub,receiver_settling|.0f}      {v:veesub,receiver_settling,typical|.0f}               {MAX:veesub,receiver_settling|.0f}      extracted
-IF stage phase at 10 MHz, I then Q (deg)                                  printed           {MIN:veesub,if_phase_i|.2f}  {v:veesub,if_phase_i,typical|.2f}, {v:veesub,if_phase_q,typical|.2f}   {MAX:veesub,if_phase_i|.2f}  extracted
-Q over I gain error of the mixer bench (89 fF LO loads)                   +-0.25 dB         {MIN:veesub,mixer_iq_gain|.4f}  {v:veesub,mixer_iq_gain,typical|.4f}           {MAX:veesub,mixer_iq_gain|.4f}  schematic
-Q phase error of the mixer bench (deg)                                    +-1.5 deg         {MIN:veesub,mixer_iq_phase|.4f} {v:veesub,mixer_iq_phase,typical|.4f}          {MAX:veesub,mixer_iq_phase|.4f}  schematic
-Closed-loop gain less the reference's 21.15 dB                            -0.50 to +0.05 dB {MIN:veesub,calibration_error|.3f}  {v:veesub,calibration_error,typical|.3f}           {MAX:veesub,calibration_error|.3f}  extracted
-Closed-loop code less the model's code, same corner                       -1 to +1          {MIN:veesub,code_match|.0f}       {v:veesub,code_match,typical|.0f}                {MAX:veesub,code_match|.0f}       extracted, model
-The same, 3 mismatch samples (typical)                                    -1 to +1          {MIN:robustness,code_match_mismatch|.0f}       ..               {MAX:robustness,code_match_mismatch|.0f}       extracted, model
-Code found by the closed loop                                             2 to 13           {MIN:veesub,trim_code_margin|.0f}       {v:veesub,trim_code_margin,typical|.0f}                {MAX:veesub,trim_code_margin|.0f}       extracted
-Code with test_en = 1 less code with test_en = 0                          0                 ..      {v:veesub,test_en_code,typical|.0f}                ..      extracted
-Closed loop under mismatch, 3 samples, typical                            -0.85 to +0.40 dB {MIN:robustness,calibration_mismatch|+.3f}  ..               {MAX:robustness,calibration_mismatch|+.3f}  extracted
-Smallest model gain step between codes (typical)                          at least 0.15 dB  ..      {v:veesub,model_trim_monotonic,typical|.3f}            ..      model
-Detector balance, 3 mismatch samples (typical)                            +-0.35 dB         {MIN:veesub,detector_balance|+.3f}  ..               {MAX:veesub,detector_balance|+.3f}  schematic
-Detector balance without mismatch                                         +-0.35 dB         {MIN:veesub,detector_balance_corners|.3f}   {v:veesub,detector_balance_corners,typical|.3f}            {MAX:veesub,detector_balance_corners|.3f}   schematic
-Detector and comparator threshold, 3 sigma of 30 samples (typical)        +-0.35 dB         {MIN:veesub,threshold_mismatch|+.3f}  ..               {MAX:veesub,threshold_mismatch|+.3f}  schematic
-Detector shift with test_en = 1, 10 pF and 1 Mohm on atest                +-0.05 dB         {MIN:veesub,detector_test_shift|.3f}   {v:veesub,detector_test_shift,typical|.3f}            {MAX:veesub,detector_test_shift|.3f}   schematic
-Wrong comparator decisions at +-1 mV                                      0                 {MIN:veesub,comparator_decides|.0f}       {v:veesub,comparator_decides,typical|.0f}                {MAX:veesub,comparator_decides|.0f}       schematic
-Smallest trim step of the branch current                                  at least 0.5%     {MIN:veesub,trim_monotonic|.2f}%   {v:veesub,trim_monotonic,typical|.2f}%            {MAX:veesub,trim_monotonic|.2f}%   schematic
-Largest trim step, span of the branch current                             printed           ..      {v:veesub,trim_step_max,typical|.2f} dB, {v:veesub,trim_span,typical|.2f} dB ..      schematic
-LO buffer first stage phase margin, supply through 10 ohm, 89 fF          at least 45 deg   {MIN:veesub,lobuf_stability|.1f}    {v:veesub,lobuf_stability,typical|.1f}             {MAX:veesub,lobuf_stability|.1f}    schematic
-Final bias current after 100 ns and 100 us ramps, of the conducting value 0.9 to 1.1        {MIN:veesub,startup_final_fast|.2f}    {v:veesub,startup_final_fast,typical|.2f}             {MAX:veesub,startup_final_fast|.2f}    schematic
-LNA input current, mean +- 3 sigma of 30 samples (typical, %)             +-8%              {lo:veesub,rf_bias_lna,typical|<+7.1f} {K:..|<16} {hi:veesub,rf_bias_lna,typical|<+7.1f} extracted
-Mixer RF current, I half, same (%)                                        +-8%              {lo:veesub,rf_bias_mixer_i,typical|<+7.1f} {K:..|<16} {hi:veesub,rf_bias_mixer_i,typical|<+7.1f} extracted
-Mixer RF current, Q half, same (%)                                        +-8%              {lo:veesub,rf_bias_mixer_q,typical|<+7.1f} {K:..|<16} {hi:veesub,rf_bias_mixer_q,typical|<+7.1f} extracted
-Search code of the 27 trimmed-spread cases                                2 to 13           {MIN:veesub,spread_code_margin|<7.0f} {K:..|<16} {MAX:veesub,spread_code_margin|<7.0f} model
-Drift from 27 C at the search code, same cases (dB)                       printed           {MIN:veesub,spread_drift|<+7.2f} {K:..|<16} {MAX:veesub,spread_drift|<+7.2f} model
-IF stage 1 dB step, ss, 1.7 V, 27 C, res low, cap high (dB)               0.95 to 1.05 dB   {K:..|<7} {v:robustness,if_step_crossing,ss_rc_low|<16.3f} {K:..|<7} schematic
-========================================================================= ================= ======= ================ ======= ================
+=========================================================================================== ================= ======= ================ ======= ================
+Row                                                                                         Limit             Min     Typical          Max     Source
+=========================================================================================== ================= ======= ================ ======= ================
+Q conversion gain, high gain, worse band edge                                               at least 15 dB    {MIN:veesub,conv_gain_q|.2f}   {v:veesub,conv_gain_q,typical|.2f}            {MAX:veesub,conv_gain_q|.2f}   extracted
+Q over I gain error, worse band edge                                                        +-0.25 dB         {MIN:veesub,iq_gain_error|.3f}  {v:veesub,iq_gain_error,typical|.3f}           {MAX:veesub,iq_gain_error|.3f}  extracted
+Q phase less 90 degrees ahead of I, worse band edge (deg)                                   +-1.5 deg         {MIN:veesub,iq_phase_error|.3f}  {v:veesub,iq_phase_error,typical|.3f}           {MAX:veesub,iq_phase_error|.3f}  extracted
+Image rejection, ideal complex filter, sign kept, worse band edge                           at least 32 dB    {MIN:veesub,image_rejection|.2f}   {v:veesub,image_rejection,typical|.2f}            {MAX:veesub,image_rejection|.2f}   extracted
+Image rejection in the receive window, 3 mismatch samples (typical)                         at least 28 dB    {MIN:robustness,irr_mismatch|.2f}   ..               {MAX:robustness,irr_mismatch|.2f}   extracted
+LO duty of all eight phases inside the extracted core                                       48 to 52%         {MIN:veesub,lo_duty_min|.2f}%  {v:veesub,lo_duty_min,typical|.2f} to {v:veesub,lo_duty_max,typical|.2f}%  {MAX:veesub,lo_duty_max|.2f}%  extracted
+Receiver settling after the LO starts, worse band edge (ns)                                 at most 100 ns    {MIN:veesub,receiver_settling|.0f}      {v:veesub,receiver_settling,typical|.0f}               {MAX:veesub,receiver_settling|.0f}      extracted
+IF stage phase at 10 MHz, I then Q (deg)                                                    printed           {MIN:veesub,if_phase_i|.2f}  {v:veesub,if_phase_i,typical|.2f}, {v:veesub,if_phase_q,typical|.2f}   {MAX:veesub,if_phase_i|.2f}  extracted
+Q over I gain error of the mixer bench (89 fF LO loads)                                     +-0.25 dB         {MIN:veesub,mixer_iq_gain|.4f}  {v:veesub,mixer_iq_gain,typical|.4f}           {MAX:veesub,mixer_iq_gain|.4f}  schematic
+Q phase error of the mixer bench (deg)                                                      +-1.5 deg         {MIN:veesub,mixer_iq_phase|.4f} {v:veesub,mixer_iq_phase,typical|.4f}          {MAX:veesub,mixer_iq_phase|.4f}  schematic
+Closed-loop gain less the reference's 21.15 dB                                              -0.50 to +0.05 dB {MIN:veesub,calibration_error|.3f}  {v:veesub,calibration_error,typical|.3f}           {MAX:veesub,calibration_error|.3f}  extracted
+Closed-loop code less the model's code, same corner                                         -1 to +1          {MIN:veesub,code_match|.0f}       {v:veesub,code_match,typical|.0f}                {MAX:veesub,code_match|.0f}       extracted, model
+The same, 3 mismatch samples (typical)                                                      -1 to +1          {MIN:robustness,code_match_mismatch|.0f}       ..               {MAX:robustness,code_match_mismatch|.0f}       extracted, model
+Code found by the closed loop, at the corner's own temperature                              2 to 13           {MIN:veesub,trim_code_margin|.0f}       {v:veesub,trim_code_margin,typical|.0f}                {MAX:veesub,trim_code_margin|.0f}       extracted
+Code with test_en = 1 less code with test_en = 0                                            0                 ..      {v:veesub,test_en_code,typical|.0f}                ..      extracted
+Closed loop under mismatch, 3 samples, typical                                              -0.85 to +0.40 dB {MIN:robustness,calibration_mismatch|+.3f}  ..               {MAX:robustness,calibration_mismatch|+.3f}  extracted
+Smallest model gain step between codes (typical)                                            at least 0.15 dB  ..      {v:veesub,model_trim_monotonic,typical|.3f}            ..      model
+Detector balance, 3 mismatch samples (typical)                                              +-0.35 dB         {MIN:veesub,detector_balance|+.3f}  ..               {MAX:veesub,detector_balance|+.3f}  schematic
+Detector balance without mismatch                                                           +-0.35 dB         {MIN:veesub,detector_balance_corners|.3f}   {v:veesub,detector_balance_corners,typical|.3f}            {MAX:veesub,detector_balance_corners|.3f}   schematic
+Detector and comparator threshold, 100 ohm inputs in phase, 3 sigma of 30 samples (typical) +-0.35 dB         {MIN:veesub,threshold_mismatch|+.3f}  ..               {MAX:veesub,threshold_mismatch|+.3f}  schematic
+Detector shift with test_en = 1, 10 pF and 1 Mohm on atest                                  +-0.05 dB         {MIN:veesub,detector_test_shift|.3f}   {v:veesub,detector_test_shift,typical|.3f}            {MAX:veesub,detector_test_shift|.3f}   schematic
+Wrong comparator decisions at +-1 mV                                                        0                 {MIN:veesub,comparator_decides|.0f}       {v:veesub,comparator_decides,typical|.0f}                {MAX:veesub,comparator_decides|.0f}       schematic
+Smallest trim step of the branch current                                                    at least 0.5%     {MIN:veesub,trim_monotonic|.2f}%   {v:veesub,trim_monotonic,typical|.2f}%            {MAX:veesub,trim_monotonic|.2f}%   schematic
+Largest trim step, span of the branch current                                               printed           ..      {v:veesub,trim_step_max,typical|.2f} dB, {v:veesub,trim_span,typical|.2f} dB ..      schematic
+LO buffer first stage phase margin, supply through 10 ohm, 89 fF                            at least 45 deg   {MIN:veesub,lobuf_stability|.1f}    {v:veesub,lobuf_stability,typical|.1f}             {MAX:veesub,lobuf_stability|.1f}    schematic
+Final bias current after 100 ns and 100 us ramps, of the conducting value                   0.9 to 1.1        {MIN:veesub,startup_final_fast|.2f}    {v:veesub,startup_final_fast,typical|.2f}             {MAX:veesub,startup_final_fast|.2f}    schematic
+LNA input current, mean +- 3 sigma of 30 samples (typical, %)                               +-8%              {lo:veesub,rf_bias_lna,typical|<+7.1f} {K:..|<16} {hi:veesub,rf_bias_lna,typical|<+7.1f} extracted
+Mixer RF current, I half, same (%)                                                          +-8%              {lo:veesub,rf_bias_mixer_i,typical|<+7.1f} {K:..|<16} {hi:veesub,rf_bias_mixer_i,typical|<+7.1f} extracted
+Mixer RF current, Q half, same (%)                                                          +-8%              {lo:veesub,rf_bias_mixer_q,typical|<+7.1f} {K:..|<16} {hi:veesub,rf_bias_mixer_q,typical|<+7.1f} extracted
+Search code of the 27 trimmed-spread cases, model's search at 27 C                          2 to 13           {MIN:veesub,spread_code_margin|<7.0f} {K:..|<16} {MAX:veesub,spread_code_margin|<7.0f} model
+Drift from 27 C at the search code, same cases (dB)                                         printed           {MIN:veesub,spread_drift|<+7.2f} {K:..|<16} {MAX:veesub,spread_drift|<+7.2f} model
+IF stage 1 dB step, ss, 1.7 V, 27 C, res low, cap high (dB)                                 0.95 to 1.05 dB   {K:..|<7} {v:robustness,if_step_crossing,ss_rc_low|<16.3f} {K:..|<7} schematic
+=========================================================================================== ================= ======= ================ ======= ================
 
 Where a row holds at one corner only, the typical column carries it, and ".." marks a column
 that the row does not have. Min and max are over the three corners, typical the typical corner;
@@ -94,6 +94,18 @@ and {v:robustness,calibration_error_crossing,ff_hot_rc_high|.3f} dB from the ref
 tone itself gave 56.33 dB of rejection at typical against 53.38 dB from the wanted tone's
 errors (image bench, outside CI, 2026-12-24, before the mixer's bias replica was enlarged,
 mixer notes).
+
+The threshold row drives both detector inputs in phase from 100 ohm sources. In the receiver
+the IF stage drives if_p and if_n, and the IF tone's phase against the reference is arbitrary.
+With the IF stage driving, the threshold moves with that phase, and its 3 sigma range over
+mismatch at typical falls outside the +-0.35 dB share, so the share is failing there (Known
+limits).
+
+The closed-loop code row runs at each corner's own temperature (85 C at fast_hot, -40 C at
+slow_cold), where the trim is never set, and the spread row's codes come from the model's
+search at 27 C. At the fast corner's calibration condition (ff, 1.9 V, 27 C, res and cap low)
+the closed loop ends below code 2, failing the window of codes 2 to 13, and mismatch can take
+the search to either end of the trim (Known limits).
 
 The trim code of the chain rows is the one that the model's search at 27 C gives at the
 corner's process and supply ({p:chain,typical,trim_code|.0f}, {p:chain,slow_cold,trim_code|.0f} and {p:chain,fast_hot,trim_code|.0f} in the run above). The trimmed spread is the model's gain at -40, 27 and 85 C with

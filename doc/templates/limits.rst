@@ -17,6 +17,16 @@ Detector and comparator threshold at      3 sigma of -0.43 to +0.47 dB over 30 s
 fast_hot                                  threshold-fast-hot, outside CI, 2026-12-24) against a share of
                                           +-0.35 dB. Twice the follower and comparator area again would be
                                           needed.
+Detector and comparator threshold with    The threshold row drives both inputs in phase from 100 ohm
+the IF stage driving                      sources. With the IF stage driving, as in the receiver, the
+                                          threshold moves with the IF tone's phase against the reference,
+                                          and its 3 sigma range over mismatch at typical falls outside the
+                                          +-0.35 dB share (failing).
+Trim code at the calibration temperature  The closed-loop code row runs at each corner's own temperature,
+                                          where the trim is never set. At the fast corner's calibration
+                                          condition (ff, 1.9 V, 27 C, res and cap low) the loop ends below
+                                          code 2, failing the window of codes 2 to 13, and mismatch can
+                                          take the search to either end of the trim.
 Supply power away from typical            {p:chain,fast_hot,power_mw|.1f} mW at fast_hot ({p:chain,slow_cold,power_mw|.1f} mW at slow_cold) with both paths
                                           running, printed; the 24 mW row is judged at typical ({v:veesub,power,typical|.1f} mW).
 IIP3                                      {v:veesub,iip3,slow_cold|.1f} dBm at slow_cold from the model, {DIFF|.1f} dB above the stretch
@@ -36,4 +46,4 @@ Test cost                                 make test takes more CPU time than the
                                           (README and doc/notes/test_cost.rst give the measured runs).
 ========================================= ===================================================================
 
-Each of these is listed in signoff/pending or in the notes in doc/notes, with the runs behind it.
+Each of these is listed in signoff/pending or in the notes in doc/notes.

@@ -65,13 +65,13 @@ Other project rows, from the same run:
 | Closed-loop gain less the reference's gain (21.15 dB) | -0.50 to +0.05 dB | -0.158 dB | -0.366 dB | -0.408 dB | extracted, calibration |
 | Closed-loop code less the model's code at the same corner | -1 to +1 | 0 | -1 | -1 | extracted and model, calibration |
 | The same under mismatch, 3 samples at typical | -1 to +1 | 0, 0, -1 | | | extracted and model, calibration (robustness) |
-| Code found, distance from the ends | codes 2 to 13 | 6 | 10 | 3 | extracted, calibration |
+| Code found by the closed loop at the corner's own temperature, distance from the ends (the trim is set at 27 C, and at the fast corner's calibration condition, ff, 1.9 V, 27 C, res and cap low, the loop ends below code 2, failing, and mismatch can take the search to either end of the trim) | codes 2 to 13 | 6 | 10 | 3 | extracted, calibration |
 | Code with test_en = 1 less code with test_en = 0 | 0 | 0 | | | extracted, calibration |
 | Smallest model gain step between codes | at least 0.15 dB | 0.179 dB | | | model, model |
 | Closed loop under mismatch, 3 samples at typical | -0.85 to +0.40 dB | -0.265, -0.084, -0.370 dB | | | extracted, calibration (robustness) |
 | Detector balance, worst of steady, 10 mV common-mode steps and 1 dB previous bits, 3 mismatch samples | +-0.35 dB | -0.168 to +0.141 dB | | | schematic, det_balance |
 | Detector balance, same, without mismatch | +-0.35 dB | 0.126 dB | 0.149 dB | 0.095 dB | schematic, det_balance |
-| Detector and comparator threshold, 3 sigma of 30 mismatch samples | +-0.35 dB | -0.283 to +0.324 dB | | | schematic, threshold |
+| Detector and comparator threshold, 3 sigma of 30 mismatch samples, both inputs driven in phase from 100 ohm sources (with the IF stage driving, as in the receiver, the threshold moves with the IF tone's phase, and its 3 sigma range at typical falls outside the share, failing) | +-0.35 dB | -0.283 to +0.324 dB | | | schematic, threshold |
 | Detector shift with test_en = 1, 10 pF and 1 Mohm on atest | +-0.05 dB | 0.013 dB | 0.008 dB | 0.013 dB | schematic, det_test |
 | Wrong comparator decisions at +-1 mV | 0 | 0 | 0 | 0 | schematic, cmp_decide |
 | Smallest trim step of the branch current | at least 0.5% | 4.16% | 4.17% | 4.16% | schematic, trim_table |
@@ -80,7 +80,7 @@ Other project rows, from the same run:
 | LNA input device current under mismatch, 30 samples at typical, mean +- 3 sigma | +-8% | -39.6 to +47.4% | | | extracted, rf_bias |
 | Mixer RF current, I half, same | +-8% | -4.1 to +4.3% | | | extracted, rf_bias |
 | Mixer RF current, Q half, same | +-8% | -3.4 to +3.8% | | | extracted, rf_bias |
-| Search code of the trimmed-spread cases, -40, 27 and 85 C, 3 mismatch samples | codes 2 to 13 | 5 to 7 | 10 to 13 | 2 to 3 | model, spread |
+| Search code of the trimmed-spread cases, the model's search at 27 C, for -40, 27 and 85 C, 3 mismatch samples | codes 2 to 13 | 5 to 7 | 10 to 13 | 2 to 3 | model, spread |
 | Drift, gain at the run temperature less gain at 27 C at the search code, same cases | printed | -0.20 to +0.18 dB | -0.33 to +0.29 dB | -0.52 to +0.38 dB | model, spread |
 
 The planted faults were caught in the same run: mixer_trim_unit_doubled (a DAC unit line copied from the next bit) fails the model's smallest gain step (-0.009 dB against at least 0.15 dB), sar_trial_bit_on_keep (a bracket moved in sar_trim's decision) fails the sar bench (136 failures), comparator_latch_uncrossed fails comparator_decides (48 wrong decisions), q_stage_dac_short (the fixed part of the Q stage's IF DAC cut from 16 to 12 units) fails the mixer bench's I/Q gain row (-0.5494 dB), and lo_phases_crossed (two LO phases crossed in the core's layout) fails LVS.
@@ -103,7 +103,7 @@ sar_trim has its own self-checking testbench and reset test in Icarus (rtl/tb/, 
 
 make test runs the configurations one after another, each with every core, and every command bench runs its own decks one at a time, so that no more ngspice runs are started than the machine has cores. It prints each configuration's wall time and the run's CPU time. doc/notes/test_cost.rst gives the cost of each deck against the landed decks.
 
-The bias chain is sized for matching. Every m= copy of a kit device in the bias cell carries mult, and the beta multiplier's pair and mirror units are large and long (doc/notes/bias.rst). The mixer's turn-round mirrors are long devices drawn in common centroid (doc/notes/mixer.rst). The rf_bias bench holds the LO with one switch path of each mixer half on and reads the LNA's and the mixer's RF currents at the operating point over 30 mismatch samples. The spread bench holds its search code within codes 2 to 13 (2 to 13 in the run above) and prints the drift from 27 C at the search code, -0.52 to +0.38 dB over its 27 cases, inside the plan's +-0.55 dB share since the IF stage's load relief (a spread run of the design before the bias cell, IF stage and mixer mirrors were changed read -0.86 to -0.96 dB at fast_hot and 85 C, signoff sim, 2026-12-25). The IF stage keeps its headroom with the mixer idle or running at every corner and crossing, because PMOS sources carry part of its load current (doc/notes/if_amp.rst), and the characterisation's detector deck holds the LO as the code deck does, so the IF stages sit near their running operating point.
+The bias chain is sized for matching. Every m= copy of a kit device in the bias cell carries mult, and the beta multiplier's pair and mirror units are large and long (doc/notes/bias.rst). The mixer's turn-round mirrors are long devices drawn in common centroid (doc/notes/mixer.rst). The rf_bias bench holds the LO with one switch path of each mixer half on and reads the LNA's and the mixer's RF currents at the operating point over 30 mismatch samples. The spread bench's search code, from the model's search at 27 C, lay within codes 2 to 13 in the run above (2 to 13), and the bench prints the drift from 27 C at the search code, -0.52 to +0.38 dB over its 27 cases, inside the plan's +-0.55 dB share since the IF stage's load relief (a spread run of the design before the bias cell, IF stage and mixer mirrors were changed read -0.86 to -0.96 dB at fast_hot and 85 C, signoff sim, 2026-12-25). The IF stage keeps its headroom with the mixer idle or running at every corner and crossing, because PMOS sources carry part of its load current (doc/notes/if_amp.rst), and the characterisation's detector deck holds the LO as the code deck does, so the IF stages sit near their running operating point.
 
 Open items, in signoff/pending with their reasons and measured figures:
 
@@ -116,6 +116,8 @@ Open items, in signoff/pending with their reasons and measured figures:
 - band_5ghz: the 5 GHz band is not built.
 - drawn_leaves: the IF stages, bias, detector and comparator are not drawn yet.
 - threshold_fast_hot: the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI).
+- threshold_if_stage: the threshold row drives both detector inputs in phase from 100 ohm sources. With the IF stage driving, as in the receiver, the threshold moves with the IF tone's phase against the reference, and its 3 sigma range over mismatch at typical falls outside the +-0.35 dB share.
+- trim_code_calibration: the closed-loop code row runs at each corner's own temperature, while the trim is set at 27 C. At the fast corner's calibration condition (ff, 1.9 V, 27 C, res and cap low) the closed loop ends below code 2, outside the window of codes 2 to 13, and mismatch can take the search to either end of the trim.
 
 The design review and its cases are in doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst and the block notes in doc/notes/ (doc/notes/layout.rst for the drawn core, doc/notes/crossings.rst for the crossing corners, doc/notes/model.rst for the model, doc/notes/mixer.rst for the mixer's settling and the image tone, doc/notes/test_cost.rst for the test cost). The history of earlier runs is in doc/notes/test_cost.rst.
 

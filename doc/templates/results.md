@@ -47,13 +47,13 @@ Other project rows, from the same run:
 | Closed-loop gain less the reference's gain (21.15 dB) | -0.50 to +0.05 dB | {v:veesub,calibration_error,typical|.3f} dB | {v:veesub,calibration_error,slow_cold|.3f} dB | {v:veesub,calibration_error,fast_hot|.3f} dB | extracted, calibration |
 | Closed-loop code less the model's code at the same corner | -1 to +1 | {v:veesub,code_match,typical|.0f} | {v:veesub,code_match,slow_cold|.0f} | {v:veesub,code_match,fast_hot|.0f} | extracted and model, calibration |
 | The same under mismatch, 3 samples at typical | -1 to +1 | {v:robustness,code_match_mismatch,typical sample 1|.0f}, {v:robustness,code_match_mismatch,typical sample 2|.0f}, {v:robustness,code_match_mismatch,typical sample 3|.0f} | | | extracted and model, calibration (robustness) |
-| Code found, distance from the ends | codes 2 to 13 | {v:veesub,trim_code_margin,typical|.0f} | {v:veesub,trim_code_margin,slow_cold|.0f} | {v:veesub,trim_code_margin,fast_hot|.0f} | extracted, calibration |
+| Code found by the closed loop at the corner's own temperature, distance from the ends (the trim is set at 27 C, and at the fast corner's calibration condition, ff, 1.9 V, 27 C, res and cap low, the loop ends below code 2, failing, and mismatch can take the search to either end of the trim) | codes 2 to 13 | {v:veesub,trim_code_margin,typical|.0f} | {v:veesub,trim_code_margin,slow_cold|.0f} | {v:veesub,trim_code_margin,fast_hot|.0f} | extracted, calibration |
 | Code with test_en = 1 less code with test_en = 0 | 0 | {v:veesub,test_en_code,typical|.0f} | | | extracted, calibration |
 | Smallest model gain step between codes | at least 0.15 dB | {v:veesub,model_trim_monotonic,typical|.3f} dB | | | model, model |
 | Closed loop under mismatch, 3 samples at typical | -0.85 to +0.40 dB | {v:robustness,calibration_mismatch,typical sample 1|+.3f}, {v:robustness,calibration_mismatch,typical sample 2|+.3f}, {v:robustness,calibration_mismatch,typical sample 3|+.3f} dB | | | extracted, calibration (robustness) |
 | Detector balance, worst of steady, 10 mV common-mode steps and 1 dB previous bits, 3 mismatch samples | +-0.35 dB | {lo:veesub,detector_balance,typical|+.3f} to {hi:veesub,detector_balance,typical|+.3f} dB | | | schematic, det_balance |
 | Detector balance, same, without mismatch | +-0.35 dB | {v:veesub,detector_balance_corners,typical|.3f} dB | {v:veesub,detector_balance_corners,slow_cold|.3f} dB | {v:veesub,detector_balance_corners,fast_hot|.3f} dB | schematic, det_balance |
-| Detector and comparator threshold, 3 sigma of 30 mismatch samples | +-0.35 dB | {lo:veesub,threshold_mismatch,typical|+.3f} to {hi:veesub,threshold_mismatch,typical|+.3f} dB | | | schematic, threshold |
+| Detector and comparator threshold, 3 sigma of 30 mismatch samples, both inputs driven in phase from 100 ohm sources (with the IF stage driving, as in the receiver, the threshold moves with the IF tone's phase, and its 3 sigma range at typical falls outside the share, failing) | +-0.35 dB | {lo:veesub,threshold_mismatch,typical|+.3f} to {hi:veesub,threshold_mismatch,typical|+.3f} dB | | | schematic, threshold |
 | Detector shift with test_en = 1, 10 pF and 1 Mohm on atest | +-0.05 dB | {v:veesub,detector_test_shift,typical|.3f} dB | {v:veesub,detector_test_shift,slow_cold|.3f} dB | {v:veesub,detector_test_shift,fast_hot|.3f} dB | schematic, det_test |
 | Wrong comparator decisions at +-1 mV | 0 | {v:veesub,comparator_decides,typical|.0f} | {v:veesub,comparator_decides,slow_cold|.0f} | {v:veesub,comparator_decides,fast_hot|.0f} | schematic, cmp_decide |
 | Smallest trim step of the branch current | at least 0.5% | {v:veesub,trim_monotonic,typical|.2f}% | {v:veesub,trim_monotonic,slow_cold|.2f}% | {v:veesub,trim_monotonic,fast_hot|.2f}% | schematic, trim_table |
@@ -62,7 +62,7 @@ Other project rows, from the same run:
 | LNA input device current under mismatch, 30 samples at typical, mean +- 3 sigma | +-8% | {lo:veesub,rf_bias_lna,typical|+.1f} to {hi:veesub,rf_bias_lna,typical|+.1f}% | | | extracted, rf_bias |
 | Mixer RF current, I half, same | +-8% | {lo:veesub,rf_bias_mixer_i,typical|+.1f} to {hi:veesub,rf_bias_mixer_i,typical|+.1f}% | | | extracted, rf_bias |
 | Mixer RF current, Q half, same | +-8% | {lo:veesub,rf_bias_mixer_q,typical|+.1f} to {hi:veesub,rf_bias_mixer_q,typical|+.1f}% | | | extracted, rf_bias |
-| Search code of the trimmed-spread cases, -40, 27 and 85 C, 3 mismatch samples | codes 2 to 13 | {lo:veesub,spread_code_margin,typical|.0f} to {hi:veesub,spread_code_margin,typical|.0f} | {lo:veesub,spread_code_margin,slow_cold|.0f} to {hi:veesub,spread_code_margin,slow_cold|.0f} | {lo:veesub,spread_code_margin,fast_hot|.0f} to {hi:veesub,spread_code_margin,fast_hot|.0f} | model, spread |
+| Search code of the trimmed-spread cases, the model's search at 27 C, for -40, 27 and 85 C, 3 mismatch samples | codes 2 to 13 | {lo:veesub,spread_code_margin,typical|.0f} to {hi:veesub,spread_code_margin,typical|.0f} | {lo:veesub,spread_code_margin,slow_cold|.0f} to {hi:veesub,spread_code_margin,slow_cold|.0f} | {lo:veesub,spread_code_margin,fast_hot|.0f} to {hi:veesub,spread_code_margin,fast_hot|.0f} | model, spread |
 | Drift, gain at the run temperature less gain at 27 C at the search code, same cases | printed | {lo:veesub,spread_drift,typical|+.2f} to {hi:veesub,spread_drift,typical|+.2f} dB | {lo:veesub,spread_drift,slow_cold|+.2f} to {hi:veesub,spread_drift,slow_cold|+.2f} dB | {lo:veesub,spread_drift,fast_hot|+.2f} to {hi:veesub,spread_drift,fast_hot|+.2f} dB | model, spread |
 
 @FAULTS@

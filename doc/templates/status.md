@@ -10,7 +10,7 @@ sar_trim has its own self-checking testbench and reset test in Icarus (rtl/tb/, 
 
 make test runs the configurations one after another, each with every core, and every command bench runs its own decks one at a time, so that no more ngspice runs are started than the machine has cores. It prints each configuration's wall time and the run's CPU time. doc/notes/test_cost.rst gives the cost of each deck against the landed decks.
 
-The bias chain is sized for matching. Every m= copy of a kit device in the bias cell carries mult, and the beta multiplier's pair and mirror units are large and long (doc/notes/bias.rst). The mixer's turn-round mirrors are long devices drawn in common centroid (doc/notes/mixer.rst). The rf_bias bench holds the LO with one switch path of each mixer half on and reads the LNA's and the mixer's RF currents at the operating point over 30 mismatch samples. The spread bench holds its search code within codes 2 to 13 ({MIN:veesub,spread_code_margin|.0f} to {MAX:veesub,spread_code_margin|.0f} in the run above) and prints the drift from 27 C at the search code, {MIN:veesub,spread_drift|+.2f} to {MAX:veesub,spread_drift|+.2f} dB over its 27 cases, inside the plan's +-0.55 dB share since the IF stage's load relief (a spread run of the design before the bias cell, IF stage and mixer mirrors were changed read -0.86 to -0.96 dB at fast_hot and 85 C, signoff sim, 2026-12-25). The IF stage keeps its headroom with the mixer idle or running at every corner and crossing, because PMOS sources carry part of its load current (doc/notes/if_amp.rst), and the characterisation's detector deck holds the LO as the code deck does, so the IF stages sit near their running operating point.
+The bias chain is sized for matching. Every m= copy of a kit device in the bias cell carries mult, and the beta multiplier's pair and mirror units are large and long (doc/notes/bias.rst). The mixer's turn-round mirrors are long devices drawn in common centroid (doc/notes/mixer.rst). The rf_bias bench holds the LO with one switch path of each mixer half on and reads the LNA's and the mixer's RF currents at the operating point over 30 mismatch samples. The spread bench's search code, from the model's search at 27 C, lay within codes 2 to 13 in the run above ({MIN:veesub,spread_code_margin|.0f} to {MAX:veesub,spread_code_margin|.0f}), and the bench prints the drift from 27 C at the search code, {MIN:veesub,spread_drift|+.2f} to {MAX:veesub,spread_drift|+.2f} dB over its 27 cases, inside the plan's +-0.55 dB share since the IF stage's load relief (a spread run of the design before the bias cell, IF stage and mixer mirrors were changed read -0.86 to -0.96 dB at fast_hot and 85 C, signoff sim, 2026-12-25). The IF stage keeps its headroom with the mixer idle or running at every corner and crossing, because PMOS sources carry part of its load current (doc/notes/if_amp.rst), and the characterisation's detector deck holds the LO as the code deck does, so the IF stages sit near their running operating point.
 
 Open items, in signoff/pending with their reasons and measured figures:
 
@@ -23,6 +23,8 @@ Open items, in signoff/pending with their reasons and measured figures:
 - band_5ghz: the 5 GHz band is not built.
 - drawn_leaves: the IF stages, bias, detector and comparator are not drawn yet.
 - threshold_fast_hot: the detector and comparator threshold misses its share at fast_hot over 30 mismatch samples (outside CI).
+- threshold_if_stage: the threshold row drives both detector inputs in phase from 100 ohm sources. With the IF stage driving, as in the receiver, the threshold moves with the IF tone's phase against the reference, and its 3 sigma range over mismatch at typical falls outside the +-0.35 dB share.
+- trim_code_calibration: the closed-loop code row runs at each corner's own temperature, while the trim is set at 27 C. At the fast corner's calibration condition (ff, 1.9 V, 27 C, res and cap low) the closed loop ends below code 2, outside the window of codes 2 to 13, and mismatch can take the search to either end of the trim.
 
 The design review and its cases are in doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst and the block notes in doc/notes/ (doc/notes/layout.rst for the drawn core, doc/notes/crossings.rst for the crossing corners, doc/notes/model.rst for the model, doc/notes/mixer.rst for the mixer's settling and the image tone, doc/notes/test_cost.rst for the test cost). The history of earlier runs is in doc/notes/test_cost.rst.
 
