@@ -105,6 +105,8 @@ b145c3b, 2026-12-25             2      7495 s    239.2       in series, taskset 
                                                              robustness 2314 s, veesub 5114 s
 5b7f2ca, 2026-12-25             2      6933 s    221.3       in series, taskset -c 0,1: core 45 s,
                                                              robustness 2227 s, veesub 4648 s
+377a17a, 2026-12-26             2      8191 s    262.1       in series, taskset -c 0,1: core 70 s,
+                                                             robustness 2673 s, veesub 5432 s
 =============================== ====== ========= =========== =========================================
 
 The run at 25f9040 shared the machine with up to three scratch simulations for part of its
@@ -117,6 +119,11 @@ the same value for every row. The run at 5b7f2ca, with the bias chain sized for 
 IF stage's load relief and the rf_bias and if_step benches, took 221.3 CPU minutes and 115 min 33 s under
 taskset -c 0,1, within CI's 120 minutes but beyond the plan's 100. No 8-core run was made at that
 commit.
+The run at 377a17a holds the same circuits and decks as the one at 5b7f2ca, with only documents
+changed, and gave the same value for every row that the README and the datasheet print. It ran
+on the design machine of a later session and took 262.1 CPU minutes (1.18 times those of the run
+at 5b7f2ca) and 136 min 31 s, beyond CI's 120 minutes, so whether make test fits a 2-core CI
+machine depends on the machine.
 
 Against the benches' own time budgets, the decks on the extracted core summed, in the run at
 b145c3b on 2 cores: chain 452 to 519 s a corner (budget 30 minutes), calibration 1620 s at
