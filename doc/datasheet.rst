@@ -297,10 +297,11 @@ the IF stage driving                      sources. With the IF stage driving, as
                                           and its 3 sigma range over mismatch at typical falls outside the
                                           +-0.35 dB share (failing).
 Trim code at the calibration temperature  The closed-loop code row runs at each corner's own temperature,
-                                          where the trim is never set. At the fast corner's calibration
-                                          condition (ff, 1.9 V, 27 C, res and cap low) the loop ends below
-                                          code 2, failing the window of codes 2 to 13, and mismatch can
-                                          take the search to either end of the trim.
+                                          85 C at fast_hot and -40 C at slow_cold, where the trim is never
+                                          set. At the fast corner's calibration condition (ff, 1.9 V,
+                                          27 C, res and cap low) the loop ends below code 2, failing the
+                                          window of codes 2 to 13, and mismatch can take the search to
+                                          either end of the trim.
 Supply power away from typical            30.5 mW at fast_hot (15.7 mW at slow_cold) with both paths
                                           running, printed; the 24 mW row is judged at typical (21.7 mW).
 IIP3                                      -15.1 dBm at slow_cold from the model, 0.9 dB above the stretch

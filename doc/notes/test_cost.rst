@@ -119,11 +119,13 @@ the same value for every row. The run at 5b7f2ca, with the bias chain sized for 
 IF stage's load relief and the rf_bias and if_step benches, took 221.3 CPU minutes and 115 min 33 s under
 taskset -c 0,1, within CI's 120 minutes but beyond the plan's 100. No 8-core run was made at that
 commit.
-The run at 377a17a holds the same circuits and decks as the one at 5b7f2ca, with only documents
-changed, and gave the same value for every row that the README and the datasheet print. It ran
-on the design machine of a later session and took 262.1 CPU minutes (1.18 times those of the run
-at 5b7f2ca) and 136 min 31 s, beyond CI's 120 minutes, so whether make test fits a 2-core CI
-machine depends on the machine.
+The run at 377a17a holds the same cells as the one at 5b7f2ca. Besides documents, the commits
+between them moved the receiver-at-rest lines of rf_bias and the characterisation into
+benches/testbench.tcl and added tools/results_docs.py, which CI does not run. It gave the same
+value for every row that the README and the datasheet print, and took 262.1 CPU minutes (1.18
+times those of the run at 5b7f2ca) and 136 min 31 s, beyond CI's 120 minutes. It ran on the
+design machine of a later session, so the ratio compares two machines as well as two commits,
+and make test does not fit CI's 120 minutes on every 2-core machine.
 
 Against the benches' own time budgets, the decks on the extracted core summed, in the run at
 b145c3b on 2 cores: chain 452 to 519 s a corner (budget 30 minutes), calibration 1620 s at
