@@ -40,7 +40,8 @@ measure-test:
 	tclsh tests/measure_test.tcl
 
 # one configuration after another, each with every core, so that no more ngspice runs start
-# than the machine has cores; each log ends with its wall time
+# than the machine has cores; each log ends with its wall time, and the failed items of all
+# logs are printed again last, where a shortened CI log still shows them
 signoff: rtl layout
 	@rm -rf $(BUILD)/logs && mkdir -p $(BUILD)/logs
 	@status=0; for config in $(CONFIGS); do \
@@ -56,7 +57,10 @@ signoff: rtl layout
 	        *) echo "$$config: $${verdict:-no verdict}"; status=1 ;; \
 	    esac; \
 	done; \
-	grep -h ' wall time: ' $(BUILD)/logs/*.log; exit $$status
+	grep -h ' wall time: ' $(BUILD)/logs/*.log; \
+	echo "failed items, [open] where signoff/pending lists them:"; \
+	grep -h -E '^FAIL |^ +fail ' $(BUILD)/logs/*.log | sed -e 's/ \[open: .*/ [open]/' | cut -c1-240; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"

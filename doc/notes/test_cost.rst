@@ -107,6 +107,9 @@ b145c3b, 2026-12-25             2      7495 s    239.2       in series, taskset 
                                                              robustness 2227 s, veesub 4648 s
 377a17a, 2026-12-26             2      8191 s    262.1       in series, taskset -c 0,1: core 70 s,
                                                              robustness 2673 s, veesub 5432 s
+4fa4376 in CI, 2026-12-26       > 2    4093 s    310.1       in series: core 39 s, robustness 1257 s,
+                                                             veesub 2778 s; veesub SIGNOFF FAIL on
+                                                             spec, row not in the printed tail
 =============================== ====== ========= =========== =========================================
 
 The run at 25f9040 shared the machine with up to three scratch simulations for part of its
@@ -138,3 +141,11 @@ with its two loops and 755 to 771 s at the other corners (30 minutes), the sprea
 128 s a case (30 minutes), and in signoff/robustness.toml 735 to 771 s for each mismatch sample
 of the calibration bench and 525 to 716 s for each closed loop at the crossings (45 minutes).
 rf_bias and if_step are plain decks of seconds.
+
+In the run at 377a17a on 2 cores the calibration bench at typical took 1745 s, its decks 65 s
+for the characterisation, 817 s for the loop and 853 s for the test_en loop, within 55 s of its
+30 minute budget; the other corners took 929 and 973 s, the chain 496 to 619 s a corner, the
+spread bench 66 to 141 s a case, and the closed loops of signoff/robustness.toml 586 to 937 s.
+The CI run of 4fa4376 failed the veesub configuration's spec check, most likely by the
+calibration bench at typical passing that budget (design notes), and the budget is now 60
+minutes.
