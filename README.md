@@ -101,7 +101,7 @@ The real-number model (model/, doc/notes/model.rst) runs sar_trim unchanged agai
 
 sar_trim has its own self-checking testbench and reset test in Icarus (rtl/tb/, `make sar`, doc/notes/sar.rst), and is taken from its RTL to a routed and extracted sky130hd layout by the stock OpenROAD-flow-scripts flow through flow/run.tcl (`make flow`, doc/notes/flow.rst). The script prints the worst setup and hold slack over the slow and fast Liberty corners with a 5% derate, and the detailed router's violation count. The flow's LVS target is not run, because it fails as installed.
 
-make test runs the configurations one after another, each with every core, and every command bench runs its own decks one at a time, so that no more ngspice runs are started than the machine has cores. It prints each configuration's wall time and the run's CPU time. doc/notes/test_cost.rst gives the cost of each deck against the landed decks.
+make test runs the configurations one after another, each with every core, and every command bench runs its own decks one at a time, so that no more ngspice runs are started than the machine has cores. It prints each configuration's wall time, then the failed items of every configuration again (those that signoff/pending lists marked [open]), and the run's CPU time. doc/notes/test_cost.rst gives the cost of each deck against the landed decks.
 
 The bias chain is sized for matching. Every m= copy of a kit device in the bias cell carries mult, and the beta multiplier's pair and mirror units are large and long (doc/notes/bias.rst). The mixer's turn-round mirrors are long devices drawn in common centroid (doc/notes/mixer.rst). The rf_bias bench holds the LO with one switch path of each mixer half on and reads the LNA's and the mixer's RF currents at the operating point over 30 mismatch samples. The spread bench's search code, from the model's search at 27 C, lay within codes 2 to 13 in the run above (2 to 13), and the bench prints the drift from 27 C at the search code, -0.52 to +0.38 dB over its 27 cases, inside the plan's +-0.55 dB share since the IF stage's load relief (a spread run of the design before the bias cell, IF stage and mixer mirrors were changed read -0.86 to -0.96 dB at fast_hot and 85 C, signoff sim, 2026-12-25). The IF stage keeps its headroom with the mixer idle or running at every corner and crossing, because PMOS sources carry part of its load current (doc/notes/if_amp.rst), and the characterisation's detector deck holds the LO as the code deck does, so the IF stages sit near their running operating point.
 
