@@ -117,8 +117,9 @@ tail that it printed does not name the failed row. In that run each closed loop 
 robustness configuration took up to 1257 s of wall time, against 937 s at most in the 2-core run
 at 377a17a, so the calibration bench at typical would have needed about 39 minutes there, and a
 bench that passes its budget fails its rows. The cause is taken to be that budget, because every
-other row of the 2-core run had a value and the stretch rows that CI printed were the same. The
-calibration bench's budget was raised to 60 minutes, and make signoff now prints the failed items
+other row of the 2-core run had a value and the stretch rows that CI printed were the same. In the
+clean-clone .ci/run at 2eaf678 under taskset -c 0,1 the same bench took 1808 s, past the former
+budget on 2 cores too. The calibration bench's budget was raised to 60 minutes, and make signoff now prints the failed items
 of every configuration again after the wall times, so that a shortened CI log names them. The
 CPU time of the whole run stays the open item (signoff/pending, cpu_budget).
 

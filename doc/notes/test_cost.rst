@@ -110,6 +110,8 @@ b145c3b, 2026-12-25             2      7495 s    239.2       in series, taskset 
 4fa4376 in CI, 2026-12-26       > 2    4093 s    310.1       in series: core 39 s, robustness 1257 s,
                                                              veesub 2778 s; veesub SIGNOFF FAIL on
                                                              spec, row not in the printed tail
+2eaf678, 2026-12-26             2      8519 s    273.6       in series, taskset -c 0,1: core 61 s,
+                                                             robustness 2961 s, veesub 5477 s
 =============================== ====== ========= =========== =========================================
 
 The run at 25f9040 shared the machine with up to three scratch simulations for part of its
@@ -149,3 +151,9 @@ spread bench 66 to 141 s a case, and the closed loops of signoff/robustness.toml
 The CI run of 4fa4376 failed the veesub configuration's spec check, most likely by the
 calibration bench at typical passing that budget (design notes), and the budget is now 60
 minutes.
+
+The clean-clone .ci/run at 2eaf678 under taskset -c 0,1 (2026-12-26, the same cells, the
+calibration budget at 60 minutes) exited 0 with every printed row value the same as at 377a17a.
+Its calibration bench at typical took 1808 s (decks 2, 1, 58 and 18 s for the characterisation,
+859 s for each loop), past the former 30 minute budget on this 2-core machine as well. The run
+took 273.6 CPU minutes and 141 min 59 s, beyond CI's 120 minutes.

@@ -109,7 +109,7 @@ Open items, in signoff/pending with their reasons and measured figures:
 
 - veesub:spec:rf_bias_lna: the LNA's one-finger replica moves xm1's current by about +-40% at 3 sigma. A 48-finger replica met the row but was taken out, because its current ratio to xm1 follows the supply through the cascode node and moved the slow_cold search to codes 14 and 15 (doc/notes/lna.rst). A replica whose drain is held at xm1's drain voltage is the next step.
 - robustness:spec:calibration_error_crossing: at ss, 1.7 V, 85 C the closed loop ends -0.505 dB from the reference's gain, against -0.50 dB. The IF headroom was mended without moving it, and the misread trial of code 12 there is still to be found.
-- cpu_budget: make test took more CPU time than the plan's 180 minutes in the run above, and more wall time than its 100 minutes on 2 cores, though within CI's 120 (Results). The clean-clone run at 377a17a, with the same cells on a later session's design machine, took 262.1 CPU minutes and 136 min 31 s, beyond CI's 120. The CI run of 4fa4376, on more than 2 cores, took 310.1 CPU minutes and 4093 s and failed, most likely by the calibration bench at typical passing its former 30 minute budget, now 60 (design notes). The 8-core figures were last measured at 25f9040: 211.8 CPU minutes and 49 min 28 s against 180 and 35 (signoff/pending, doc/notes/test_cost.rst). Ten closed loops carry about 100 CPU minutes of it.
+- cpu_budget: make test took more CPU time than the plan's 180 minutes in the run above, and more wall time than its 100 minutes on 2 cores, though within CI's 120 (Results). The clean-clone run at 377a17a, with the same cells on a later session's design machine, took 262.1 CPU minutes and 136 min 31 s, beyond CI's 120. The CI run of 4fa4376, on more than 2 cores, took 310.1 CPU minutes and 4093 s and failed, most likely by the calibration bench at typical passing its former 30 minute budget, now 60 (design notes). The clean-clone run at 2eaf678 under taskset -c 0,1, with that budget, exited 0 with the same row values and took 273.6 CPU minutes and 141 min 59 s, beyond CI's 120. The 8-core figures were last measured at 25f9040: 211.8 CPU minutes and 49 min 28 s against 180 and 35 (signoff/pending, doc/notes/test_cost.rst). Ten closed loops carry about 100 CPU minutes of it.
 - characterisation_time and closed_loop_time: 0.48 and 0.27 of the landed characterisation against a third and a quarter, and 0.92 of the landed closed loop against 0.9.
 - model_detector_level: the model's search can end one code above the closed loop, never below it. code_match and code_match_mismatch (within one code) are met.
 - detector_comparator_mult: the detector's and the comparator's bias groups are still written m= without mult=, so they simulate with one unit's mismatch; the fix waits for threshold_mismatch and det_balance to be rerun with it.
