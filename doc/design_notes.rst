@@ -113,15 +113,16 @@ after another, the second with test_en high. In the clean-clone .ci/run at 377a1
 taskset -c 0,1 it took 1745 s against its 30 minute budget (decks: characterisation 65 s, loop
 817 s, test_en loop 853 s). The CI run of 4fa4376 (2026-12-26), on a machine with more than 2
 cores, ended with SIGNOFF FAIL on the veesub configuration's spec check after 4093 s, and the
-tail that it printed does not name the failed row. In that run each closed loop of the
-robustness configuration took up to 1257 s of wall time, against 937 s at most in the 2-core run
-at 377a17a, so the calibration bench at typical would have needed about 39 minutes there, and a
-bench that passes its budget fails its rows. The cause is taken to be that budget, because every
-other row of the 2-core run had a value and the stretch rows that CI printed were the same. In the
-clean-clone .ci/run at 2eaf678 under taskset -c 0,1 the same bench took 1808 s, past the former
-budget on 2 cores too. The calibration bench's budget was raised to 60 minutes, and make signoff now prints the failed items
-of every configuration again after the wall times, so that a shortened CI log names them. The
-CPU time of the whole run stays the open item (signoff/pending, cpu_budget).
+tail that it printed does not name the failed row. Its closed loops of the robustness
+configuration took up to 1257 s of wall time, against 937 s at most in the 2-core run at
+377a17a, which puts the calibration bench at typical at about 39 minutes there. A bench that
+passes its budget fails its rows, and every other row of the 2-core run had a value, while the
+stretch rows that CI printed were the same. In the clean-clone .ci/run at 2eaf678 under taskset
+-c 0,1 the same bench took 1808 s, past the former budget on 2 cores as well.
+
+The calibration bench's budget was raised to 60 minutes, and make signoff now prints the failed
+items of every configuration again after the wall times, so that a shortened CI log names them.
+The CPU time of the whole run stays the open item (signoff/pending, cpu_budget).
 
 The eight-phase core with its 400 ns gain transients took the spread runs away from 27 C to
 about 20 minutes of wall time in CI. In the clean-clone .ci/run at 177a9d9 one of them (typical,

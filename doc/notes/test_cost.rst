@@ -124,6 +124,7 @@ the same value for every row. The run at 5b7f2ca, with the bias chain sized for 
 IF stage's load relief and the rf_bias and if_step benches, took 221.3 CPU minutes and 115 min 33 s under
 taskset -c 0,1, within CI's 120 minutes but beyond the plan's 100. No 8-core run was made at that
 commit.
+
 The run at 377a17a holds the same cells as the one at 5b7f2ca. Besides documents, the commits
 between them moved the receiver-at-rest lines of rf_bias and the characterisation into
 benches/testbench.tcl and added tools/results_docs.py, which CI does not run. It gave the same
@@ -154,6 +155,6 @@ minutes.
 
 The clean-clone .ci/run at 2eaf678 under taskset -c 0,1 (2026-12-26, the same cells, the
 calibration budget at 60 minutes) exited 0 with every printed row value the same as at 377a17a.
-Its calibration bench at typical took 1808 s (decks 2, 1, 58 and 18 s for the characterisation,
-859 s for each loop), past the former 30 minute budget on this 2-core machine as well. The run
+Its calibration bench at typical took 1808 s (79 s for the characterisation's
+decks and 859 s for each loop), past the former 30 minute budget on this 2-core machine as well. The run
 took 273.6 CPU minutes and 141 min 59 s, beyond CI's 120 minutes.
